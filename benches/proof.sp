@@ -1,0 +1,31 @@
+GOLDS proof run, load 1.8 to 0.1 to 1.8 mA
+.include $ROOT/benches/golds_ctrl_rtl.sp
+.include $ROOT/cells/golds_core.sp
+.include $ROOT/cells/golds_phase.sp
+.include $ROOT/cells/golds_start.sp
+.param t_en=0.1u t_load=1.2u t_down=6u t_up=13u t_stop=19u
+
+* SOURCES
+VVIN vin 0 {vdd}
+VREFS refs 0 {vref}
+RREF refs vref 1k
+VCLK clks 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
+RCLK clks clk 50
+VEN ens 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd})
+REN ens en 1k
+
+* CONVERTER
+XDUT vin 0 vout en clk vref golds_top_rtl
+
+* LOAD
+VLOAD vout vl 0
+ILOAD vl 0 pwl(0 0 {t_load} 0 {t_load+10n} 1.8m {t_down} 1.8m {t_down+10n} 0.1m {t_up} 0.1m {t_up+10n} 1.8m)
+
+.tran 1n {t_stop} 0 2n
+.control
+set num_threads=1
+save v(vout) i(vvin) i(vload) v(xdut.xcore.p1) v(xdut.xcore.low) v(xdut.psm) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.wend)
+run
+write proof.raw
+.endc
+.end

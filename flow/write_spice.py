@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+"""Write the synthesised golds_ctrl as a SPICE subcircuit with its kit cells."""
+
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+TOP = "golds_ctrl"
+PORTS = ["VDD", "VSS", "CLK", "RST_N", "FIRE", "LOW",
+         "SEG1", "SEG2", "SEG3", "SEG4", "SEG5", "PSM", "CODE0", "CODE1", "CODE2", "WEND"]
+SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
+
+
+def spice_port(name, index, width, offset):
+    """Name of one bit of an RTL port on the subcircuit line."""
+    base = name.upper()
+    if width == 1:
+        return base
+    return f"{base}{index + offset}"
+
+
+def read_kit(path):
+    """Every subcircuit of the kit file, as its port list and its text."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw)
+
+    cells = {}
+    name = None
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            name = words[1]
+            cells[name] = {"ports": [w for w in words[2:] if "=" not in w], "text": [line]}
+        elif name is not None:
+            cells[name]["text"].append(line)
+            if keyword == ".ends":
+                name = None
+    if not cells:
+        raise SystemExit(f"no subcircuit found in {path}")
+    return cells
+
+
+def referenced(text, cells):
+    """Kit subcircuits that a cell instantiates in turn."""
+    found = set()
+    for line in text:
+        words = line.split()
+        if words and words[0][0] in "Xx":
+            model = [w for w in words[1:] if "=" not in w][-1]
+            if model in cells:
+                found.add(model)
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("json", help="netlist written by Yosys write_json")
+    parser.add_argument("kit", help="sky130_fd_sc_hd.spice of the PDK")
+    parser.add_argument("output", help="SPICE file to write")
+    args = parser.parse_args()
+
+    design = json.loads(Path(args.json).read_text())
+    module = design["modules"].get(TOP)
+    if module is None:
+        raise SystemExit(f"{TOP} is missing from {args.json}")
+    kit = read_kit(args.kit)
+
+    # PORT NETS
+    nets = {}
+    for name, port in module["ports"].items():
+        width = len(port["bits"])
+        offset = port.get("offset", 0)
+        for index, bit in enumerate(port["bits"]):
+            if not isinstance(bit, int):
+                raise SystemExit(f"port {name}[{index}] is tied to constant {bit}")
+            label = spice_port(name, index, width, offset)
+            if bit in nets:
+                raise SystemExit(f"ports {nets[bit]} and {label} share one net")
+            nets[bit] = label
+
+    missing = sorted(set(PORTS) - set(nets.values()) - {"VDD", "VSS"})
+    extra = sorted(set(nets.values()) - set(PORTS))
+    if missing or extra:
+        raise SystemExit(f"port mismatch: missing {missing}, unexpected {extra}")
+
+    def net(bit):
+        if not isinstance(bit, int):
+            raise SystemExit(f"constant {bit} left on a cell pin; run hilomap")
+        return nets.setdefault(bit, f"n{bit}")
+
+    # INSTANCES
+    instances = []
+    used = set()
+    for index, (name, cell) in enumerate(sorted(module["cells"].items())):
+        kind = cell["type"]
+        if kind not in kit:
+            raise SystemExit(f"cell {name} of type {kind} is not in the kit file")
+        used.add(kind)
+        words = []
+        for pin in kit[kind]["ports"]:
+            if pin in SUPPLY:
+                words.append(SUPPLY[pin])
+                continue
+            bits = cell["connections"].get(pin)
+            if bits is None:
+                if cell.get("port_directions", {}).get(pin) != "output":
+                    raise SystemExit(f"pin {pin} of {name} ({kind}) is unconnected")
+                words.append(f"open{index}_{pin}")
+                continue
+            if len(bits) != 1:
+                raise SystemExit(f"pin {pin} of {name} is {len(bits)} bits wide")
+            words.append(net(bits[0]))
+        label = re.sub(r"[^A-Za-z0-9_]", "_", kind.replace("sky130_fd_sc_hd__", ""))
+        instances.append(f"X{index}_{label} {' '.join(words)} {kind}")
+
+    # KIT CELLS
+    pending = sorted(used)
+    copied = []
+    while pending:
+        kind = pending.pop(0)
+        if kind in copied:
+            continue
+        copied.append(kind)
+        pending.extend(sorted(referenced(kit[kind]["text"], kit) - set(copied)))
+
+    out = ["* golds_ctrl synthesised onto sky130_fd_sc_hd", ""]
+    for kind in sorted(copied):
+        out.extend(kit[kind]["text"])
+        out.append("")
+    out.append(".subckt golds_ctrl " + " ".join(PORTS))
+    out.extend(instances)
+    out.append(".ends golds_ctrl")
+    Path(args.output).write_text("\n".join(out) + "\n")
+
+    flops = sum(1 for cell in module["cells"].values() if "__df" in cell["type"])
+    print(f"{args.output}: {len(instances)} cells, {flops} flops, {len(copied)} kit cell types")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,194 @@
+"""Figures of the whole-converter benches, printed as "name = number" after each run.
+
+Usage: python3 -m golds.post BENCH
+The raw file is $SIGNOFF_DIR/BENCH.raw and the timing comes from the .param lines of
+benches/BENCH.sp, so that the deck and its figures share one set of numbers.
+"""
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from golds import measure as m
+
+ROOT = Path(__file__).resolve().parent.parent
+VREF = 1.2
+BAND = (0.97 * VREF, 1.03 * VREF)
+CLOCK_PERIOD = 50e-9
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def deck_params(bench):
+    """Plain numeric .param values of a bench deck."""
+    values = {}
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    for line in text.splitlines():
+        if not line.lower().startswith(".param"):
+            continue
+        for name, number, suffix in re.findall(r"(\w+)\s*=\s*([0-9.eE+-]+)([a-zA-Z]*)", line[6:]):
+            scale = SUFFIX.get(suffix.lower(), None) if suffix else 1.0
+            if scale is None:
+                raise ValueError(f"benches/{bench}.sp: unknown suffix in {name}={number}{suffix}")
+            values[name] = float(number) * scale
+    return values
+
+
+class Run:
+    """One run's waveforms, with the converter's signals by role."""
+
+    def __init__(self, bench):
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise RuntimeError("SIGNOFF_DIR is not set")
+        self.raw = m.read_raw(Path(folder) / f"{bench}.raw")
+        self.p = deck_params(bench)
+        self.t = self.raw.time
+        self.vout = self.raw["v(vout)"]
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+        if not np.isfinite(self.vdd):
+            raise RuntimeError("SIGNOFF_VDD is not set")
+
+    def __getitem__(self, name):
+        return self.raw[name]
+
+    def iin(self):
+        return m.supply_current(self.raw["i(vvin)"])
+
+    def iload(self):
+        return self.raw["i(vload)"]
+
+    def code(self):
+        """0 in PSM, else the PWM code 1 to 5, from the controller's outputs on VOUT."""
+        bits = m.decode_bus([self.raw[f"v(xdut.code{k})"] for k in range(3)], VREF / 2)
+        psm = m.digital(self.t, self.raw["v(xdut.psm)"], VREF / 2)
+        return np.where(psm == 1, 0, bits)
+
+    def phase_cycles(self, t0, t1):
+        """Whole two-fire cycles between phase-1 fires at equal VOUT."""
+        return m.whole_cycles(self.t, self.raw["v(xdut.xcore.p1)"], t0, t1, v=self.vout)
+
+    def low_count(self, t0, t1):
+        return m.count_rising(self.t, self.raw["v(xdut.xcore.low)"], self.vdd / 2, t0, t1)
+
+    def efficiency(self, a, b):
+        vin = np.full_like(self.t, self.vdd)
+        return m.efficiency_pct(self.t, self.vout, self.iload(), vin, self.iin(), a, b)
+
+
+# BENCHES
+
+def regulation(run):
+    a, b, _ = run.phase_cycles(run.p["t_meas"], run.p["t_stop"])
+    m.report("vout_mean_v", m.mean(run.t, run.vout, a, b))
+    m.report("low_count", run.low_count(run.p["t_meas"], run.p["t_stop"]))
+    m.report("code_end", run.code()[-1])
+
+
+def eff_1m8(run):
+    a, b = m.whole_periods(run.p["t_meas"], run.p["t_stop"], CLOCK_PERIOD, 0.0)
+    m.report("eff_pct", run.efficiency(a, b))
+    m.report("iin_ma", 1e3 * m.average_current(run.t, run.iin(), a, b))
+    m.report("iclk_ua", 1e6 * m.average_current(run.t, m.supply_current(run["i(vclk)"]), a, b))
+    m.report("iref_ua", 1e6 * m.average_current(run.t, m.supply_current(run["i(vrefs)"]), a, b))
+    m.report("low_count", run.low_count(run.p["t_meas"], run.p["t_stop"]))
+    m.report("code_end", run.code()[-1])
+
+
+def psm_span(run, t0):
+    """Start of the last stretch of PSM, which must reach the end of the run."""
+    code = run.code()
+    if code[-1] != 0:
+        raise RuntimeError(f"the controller is not in PSM at the end (code {code[-1]})")
+    after = (run.t >= t0)
+    left = np.nonzero(after & (code != 0))[0]
+    start = run.t[left[-1] + 1] if left.size else t0
+    return max(start, t0)
+
+
+def psm(run):
+    start = psm_span(run, run.p["t_meas"])
+    if run.p["t_stop"] - start < 2e-6:
+        raise RuntimeError(f"PSM holds only from {start * 1e6:.2f} us, less than 2 us")
+    a, b, mismatch = run.phase_cycles(start, run.p["t_stop"])
+    m.report("eff_pct", run.efficiency(a, b))
+    m.report("ripple_mv", 1e3 * m.ripple(run.t, run.vout, start, run.p["t_stop"]))
+    m.report("vout_mean_v", m.mean(run.t, run.vout, a, b))
+    m.report("cycle_mismatch_mv", 1e3 * mismatch)
+    m.report("psm_from_us", start * 1e6)
+
+
+def wake(run):
+    t_en = m.crossing_time(run.t, run["v(en)"], run.vdd / 2, "rising", 0.0)
+    m.report("wake_us", 1e6 * m.wake_time(run.t, run.vout, t_en, *BAND))
+    a, b, _ = run.phase_cycles(run.p["t_meas"], run.p["t_stop"])
+    m.report("vout_mean_v", m.mean(run.t, run.vout, a, b))
+    m.report("low_count", run.low_count(run.p["t_meas"], run.p["t_stop"]))
+
+
+def step(run):
+    t_step = run.p["t_step"]
+    m.report("undershoot_mv", 1e3 * m.undershoot(run.t, run.vout, t_step, 1e-6))
+    m.report("recover_us", 1e6 * m.recovery_time(run.t, run.vout, t_step, *BAND))
+    m.report("code_settle_us", 1e6 * m.settle_time(run.t, run.code(), t_step))
+    m.report("code_before", m.sample_at(run.t, run.code(), [t_step], hold=True)[0])
+    m.report("code_end", run.code()[-1])
+    m.report("low_count", run.low_count(t_step + 3e-6, run.p["t_stop"]))
+
+
+def noload(run):
+    a, b, mismatch = run.phase_cycles(run.p["t_meas"], run.p["t_stop"])
+    m.report("iin_ua", 1e6 * m.average_current(run.t, run.iin(), a, b))
+    m.report("cycle_us", 1e6 * (b - a))
+    m.report("cycle_mismatch_mv", 1e3 * mismatch)
+
+
+def powerdown(run):
+    a, b = m.whole_periods(run.p["t_meas"], run.p["t_stop"], CLOCK_PERIOD, 0.0)
+    m.report("iin_ua", 1e6 * m.average_current(run.t, run.iin(), a, b))
+
+
+def proof(run):
+    code = run.code()
+    wend = run["v(xdut.wend)"]
+    above = wend > VREF / 2
+    starts = np.nonzero(~above[:-1] & above[1:])[0] + 1
+    if starts.size == 0:
+        raise RuntimeError("no window end in the run")
+    for k in starts:
+        mode = "psm" if code[k] == 0 else "pwm"
+        print(f"window end {run.t[k] * 1e6:7.3f} us: code {code[k]} {mode}")
+    t_down, t_up = run.p["t_down"], run.p["t_up"]
+
+    # a step down, then PSM, then six segments after the load returns
+    down = np.nonzero((run.t[1:] > t_down) & (code[1:] < code[:-1]))[0]
+    first_down = run.t[down[0] + 1] if down.size else None
+    entered = None
+    if first_down is not None:
+        into = np.nonzero((run.t >= first_down) & (code == 0))[0]
+        entered = run.t[into[0]] if into.size else None
+    reentered = None
+    if entered is not None:
+        six = np.nonzero((run.t > max(entered, t_up)) & (code == 5))[0]
+        reentered = run.t[six[0]] if six.size else None
+    for name, value in (("step_down_us", first_down), ("psm_entry_us", entered),
+                        ("six_segments_us", reentered)):
+        if value is not None:
+            m.report(name, value * 1e6)
+    m.report("sequence_ok", 1 if reentered is not None else 0)
+
+
+BENCHES = {f.__name__: f for f in (regulation, eff_1m8, psm, wake, step, noload, powerdown, proof)}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m golds.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    BENCHES[argv[1]](Run(argv[1]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

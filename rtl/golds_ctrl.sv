@@ -1,0 +1,187 @@
+// Segment and mode controller of the GOLDS converter, clocked once per comparator decision.
+module golds_ctrl #(
+  // Capacity of each code in uA (PSM, then codes 1 to 5)
+  parameter int CAP_PSM = 400,
+  parameter int CAP_1   = 600,
+  parameter int CAP_2   = 1200,
+  parameter int CAP_3   = 1800,
+  parameter int CAP_4   = 2700,
+  parameter int CAP_5   = 7000,
+
+  // Lower load edge of each code's band in uA
+  parameter int EDGE_1 = 250,
+  parameter int EDGE_2 = 500,
+  parameter int EDGE_3 = 1000,
+  parameter int EDGE_4 = 1500,
+  parameter int EDGE_5 = 2000,
+
+  // Hysteresis in counts of the lower code
+  parameter int HYSTERESIS = 2
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       fire,
+  input  logic       low,
+  output logic [5:1] seg,
+  output logic       psm,
+  output logic [2:0] code,
+  output logic       wend
+);
+
+  // WINDOW AND TABLE SIZES
+  localparam int WINDOW = 64;            // decisions per window
+  localparam int NEVER  = WINDOW + 1;    // a count that no window reaches
+  localparam int W      = 7;             // count width, 0 to 64
+  localparam int TABLE  = 6 * 5 * W;
+
+  function automatic int capacity(input int k);
+    case (k)
+      0:       return CAP_PSM;
+      1:       return CAP_1;
+      2:       return CAP_2;
+      3:       return CAP_3;
+      4:       return CAP_4;
+      default: return CAP_5;
+    endcase
+  endfunction
+
+  function automatic int band_edge(input int j);
+    case (j)
+      1:       return EDGE_1;
+      2:       return EDGE_2;
+      3:       return EDGE_3;
+      4:       return EDGE_4;
+      default: return EDGE_5;
+    endcase
+  endfunction
+
+  // COUNT LIMITS
+  // At code k a window of c fires estimates the load as c x capacity(k) / WINDOW.
+  // Entry (k, j) is the least count whose estimate reaches band_edge(j).
+  function automatic logic [TABLE-1:0] edge_table();
+    int limit;
+    edge_table = '0;
+    for (int k = 0; k < 6; k++)
+      for (int j = 1; j <= 5; j++) begin
+        limit = (WINDOW * band_edge(j) + capacity(k) - 1) / capacity(k);
+        if (limit > NEVER) limit = NEVER;
+        edge_table[(k * 5 + j - 1) * W +: W] = W'(limit);
+      end
+  endfunction
+
+  localparam logic [TABLE-1:0] EDGE_COUNT = edge_table();
+
+  function automatic int edge_count(input int k, input int j);
+    return int'(EDGE_COUNT[(k * 5 + j - 1) * W +: W]);
+  endfunction
+
+  // UP_k is the count whose estimate reaches the next band. DOWN_k sits
+  // HYSTERESIS counts of code k-1 below the count that would have stepped
+  // code k-1 up, so that DOWN_k x CAP_k <= (UP_(k-1) - HYSTERESIS) x CAP_(k-1).
+  function automatic int up_count(input int k);
+    return (k < 5) ? edge_count(k, k + 1) : NEVER;
+  endfunction
+
+  function automatic int down_count(input int k);
+    return (k > 0) ? (up_count(k - 1) - HYSTERESIS) * capacity(k - 1) / capacity(k) : 0;
+  endfunction
+
+  function automatic logic [6*W-1:0] limit_row(input bit up);
+    for (int k = 0; k < 6; k++)
+      limit_row[k * W +: W] = W'(up ? up_count(k) : down_count(k));
+  endfunction
+
+  localparam logic [6*W-1:0] UP   = limit_row(1'b1);
+  localparam logic [6*W-1:0] DOWN = limit_row(1'b0);
+
+  // ELABORATION CHECKS
+  // A move lands on the band code alone, so the band of a count at UP_k must
+  // lie above k and the band of a count at DOWN_k below k.
+  for (genvar k = 0; k < 6; k++) begin : check
+    if (k < 5 && up_count(k) > WINDOW) begin : unreachable_up
+      $error("golds_ctrl: a code can never step up");
+    end
+    if (k > 0 && (down_count(k) < 0 || down_count(k) >= edge_count(k, k))) begin : down_in_band
+      $error("golds_ctrl: DOWN_k reaches into the band of code k");
+    end
+    if (k > 0 && down_count(k) + 1 >= up_count(k)) begin : no_hold_band
+      $error("golds_ctrl: DOWN_k and UP_k leave no band to hold");
+    end
+    if (k > 0 && down_count(k) * capacity(k) > (up_count(k - 1) - HYSTERESIS) * capacity(k - 1)) begin : thin_hysteresis
+      $error("golds_ctrl: hysteresis below HYSTERESIS counts");
+    end
+    if (k > 1 && band_edge(k) <= band_edge(k - 1)) begin : edge_order
+      $error("golds_ctrl: band edges must rise");
+    end
+  end
+
+  // RESET SYNCHRONISER
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_sync <= '0;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // STATE
+  // The code is held as its thermometer, so seg comes straight from flops and
+  // no decode glitch reaches the level shifters.
+  logic [5:0]   decisions;               // decisions of this window so far
+  logic [W-1:0] fires;                   // fires of this window so far
+  logic         restart;                 // window waits for a quiet decision after a low
+
+  // WINDOW COUNT
+  logic [W-1:0] count;
+  logic         closing;
+
+  assign count   = fires + W'(fire);
+  assign closing = &decisions;
+
+  // CODE DECODE
+  assign code[2] = seg[4];
+  assign code[1] = seg[2] & ~seg[4];
+  assign code[0] = (seg[1] & ~seg[2]) | (seg[3] & ~seg[4]) | seg[5];
+  assign psm     = ~seg[1];
+  assign wend    = closing & ~low;
+
+  // NEXT CODE
+  logic [2:0] band;
+  logic       move;
+  logic [5:1] target;
+
+  always_comb begin
+    band = '0;
+    for (int j = 1; j <= 5; j++)
+      if (count >= EDGE_COUNT[(int'(code) * 5 + j - 1) * W +: W]) band = 3'(j);
+
+    for (int k = 1; k <= 5; k++)
+      target[k] = band >= 3'(k);
+  end
+
+  assign move = count >= UP[code * W +: W] || (seg[1] && count <= DOWN[code * W +: W]);
+
+  // SEQUENCE
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      seg       <= 5'b00011;
+      decisions <= '0;
+      fires     <= '0;
+      restart   <= 1'b0;
+    end else if (low) begin
+      seg       <= 5'b11111;
+      decisions <= '0;
+      fires     <= '0;
+      restart   <= 1'b1;
+    end else if (restart) begin
+      decisions <= '0;
+      fires     <= '0;
+      restart   <= fire;
+    end else begin
+      decisions <= decisions + 1'b1;
+      fires     <= closing ? '0 : count;
+      if (closing && move) seg <= target;
+    end
+
+endmodule

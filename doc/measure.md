@@ -1,0 +1,87 @@
+# Measurements
+
+Every bench writes the nodes it needs to an ngspice raw file, and its post script reads that file
+with `golds.measure.read_raw` and prints figures through `golds.measure.report`. The figures come
+from plain functions on numpy arrays in `golds/measure.py`. Each one checks its window against the
+data and raises `ValueError` rather than return a number from too little or no data.
+
+## Raw files
+
+We read raw files with our own reader (`golds/rawfile.py`), not with spicelib. We tried spicelib
+1.6.4 on binary and ascii files written by ngspice-45 and on damaged copies of them:
+
+- A file cut short raises a clean `SpiceReadException`, for binary and ascii alike.
+- Bytes left after the last point are ignored, so a header whose point count is lower than the data
+  reads without complaint.
+- A variable count that disagrees with the variable list is ignored.
+- With the default arguments no trace is read at all, and the time axis then raises a
+  `RuntimeError` that names no file.
+- It brings in scipy, matplotlib and psutil.
+
+The reader takes one transient plot (real data, first variable `time`) in binary or ascii form. It
+raises `RawFileError`, a `ValueError`, whose message names the file, for any of these:
+
+| Fault | Example |
+| --- | --- |
+| missing or empty file | the run died before `write` |
+| garbled header | bad first line, count that is not a number, unknown flags, complex data |
+| header and data disagree | too few bytes or tokens (truncated), bytes after the last point, variable list of the wrong length |
+| unusable data | NaN or infinite values, time that does not strictly increase |
+| unknown vector | `r["v(vout)"]` when only `v(xdut.vout)` was written |
+
+Names are matched without regard to case. `xdut.vout` finds `v(xdut.vout)` and `vvin#branch`
+finds `i(vvin)`, because ngspice renames vectors that way when it writes them. An ascii file must
+end with the blank line that ngspice puts after every point, because a file cut inside its last
+number still splits into the right count of tokens.
+
+## Functions
+
+| Function | Returns |
+| --- | --- |
+| `mean(t, y, t0, t1)` | time-weighted mean over [t0, t1] |
+| `ripple(t, y, t0, t1)` | max minus min over [t0, t1] |
+| `whole_periods(t0, t1, period, phase0)` | largest span (a, b) of whole periods inside [t0, t1], starting on an edge |
+| `whole_cycles(t, marker, t0, t1, v=None, max_shift=3)` | span (a, b) between the first and last rising edge of a marker, or (a, b, mismatch) with v |
+| `average_current(t, i, a, b)` | mean current over [a, b] |
+| `efficiency_pct(t, vout, iout, vin, iin, a, b)` | output energy over input energy, in percent |
+| `supply_current(i_branch)` | current drawn from a supply, positive |
+| `charge_per_fire(t, i, edges)` | charge between consecutive edges |
+| `undershoot(t, v, t_step, t_pre)` | mean over [t_step - t_pre, t_step] minus the minimum after t_step |
+| `recovery_time(t, v, t_step, lo, hi)` | time from t_step until v enters [lo, hi] for good |
+| `wake_time(t, v, t_en, lo, hi)` | the same from the enable edge |
+| `settle_time(t, code, t_step)` | time from t_step to the first sample of the code's final value |
+| `crossing_time(t, y, level, direction, after)` | first "rising" or "falling" crossing after a time |
+| `digital(t, y, threshold)`, `decode_bus(bits, threshold)` | 0/1 array, integer code with bit 0 first |
+| `count_rising(t, y, threshold, t0, t1)` | number of rising crossings in [t0, t1] |
+| `sample_at(t, y, times, hold=False)` | interpolated values, or with hold the last sample at or before each time |
+
+Integrals are trapezoidal over the simulator's own, uneven time steps, with the waveform
+interpolated at both ends of the window. A window must lie inside the data and hold at least three
+samples. A window that ends past the data (beyond rounding) is an error and is never clipped,
+because a run that aborts still writes a shorter but well-formed file.
+
+## Conventions
+
+- ngspice reports the branch current of a source that delivers power as negative.
+  `supply_current` negates it, and it is the one place where that sign is handled.
+  `efficiency_pct` expects both currents positive and raises when the input energy is not
+  positive or the output energy is negative, so a flipped sign cannot pass as a low efficiency.
+- `recovery_time` and `wake_time` raise `NotSettledError` (a `ValueError`) when v is outside the
+  band at the end of the data. They count from the last entry into the band, so a band that is
+  entered, left and entered again gives the later time.
+- `whole_cycles` with v moves each end inward by at most `max_shift` edges and keeps the pair of
+  edges whose v values are closest, preferring the longer span on a tie. In pulse skipping and at
+  no load, averaging between fires at equal VOUT keeps charge taken from or given to the output
+  capacitor out of the input current. The mismatch is returned as v(b) - v(a).
+- Use `sample_at(..., hold=True)` for codes and modes, which must not be interpolated across a
+  transition.
+- `report` prints `name = value` with six significant digits, and raises on NaN or infinity.
+
+## Tests
+
+`tests/test_measure.py` checks every function on synthetic waveforms with known answers and uneven
+time steps, where a factor of 2, a swapped edge or a flipped sign would fail. Raw files are written
+by a small writer in the test, then spoiled (garbled, cut, padded, NaN, repeated time). The reader
+is also run on binary and ascii files from a real ngspice run of `tests/cases/rc_step.cir`, whose
+answers are known (1 V final, 0.5 ns time constant, 1 mA drawn, 50 % efficiency), and on truncated
+copies of them. That test fails when ngspice is not installed. The file runs in about a second.
