@@ -112,7 +112,8 @@ def main():
                 continue
             bits = cell["connections"].get(pin)
             if bits is None:
-                if cell.get("port_directions", {}).get(pin) != "output":
+                library = design["modules"].get(kind, {}).get("ports", {})
+                if library.get(pin, {}).get("direction") != "output":
                     raise SystemExit(f"pin {pin} of {name} ({kind}) is unconnected")
                 words.append(f"open{index}_{pin}")
                 continue

@@ -116,27 +116,25 @@ module golds_ctrl #(
   end
 
   // RESET SYNCHRONISER
-  logic [1:0] reset_sync;
-  logic       reset_n;
+  logic reset_meta;
+  logic reset_n;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) reset_sync <= '0;
-    else        reset_sync <= {reset_sync[0], 1'b1};
-
-  assign reset_n = reset_sync[1];
+    if (!rst_n) {reset_n, reset_meta} <= 2'b00;
+    else        {reset_n, reset_meta} <= {reset_meta, 1'b1};
 
   // STATE
   // The code is held as its thermometer, so seg comes straight from flops and
   // no decode glitch reaches the level shifters.
   logic [5:0]   decisions;               // decisions of this window so far
-  logic [W-1:0] fires;                   // fires of this window so far
+  logic [5:0]   fires;                   // fires before the closing decision, so at most 63
   logic         restart;                 // window waits for a quiet decision after a low
 
   // WINDOW COUNT
   logic [W-1:0] count;
   logic         closing;
 
-  assign count   = fires + W'(fire);
+  assign count   = {1'b0, fires} + W'(fire);
   assign closing = &decisions;
 
   // CODE DECODE
@@ -180,7 +178,7 @@ module golds_ctrl #(
       restart   <= fire;
     end else begin
       decisions <= decisions + 1'b1;
-      fires     <= closing ? '0 : count;
+      fires     <= closing ? '0 : count[5:0];
       if (closing && move) seg <= target;
     end
 

@@ -1,0 +1,36 @@
+PDK_ROOT ?= /opt/pdk
+BUILD ?= build
+PYTHON ?= python3
+
+# ---- SEGMENT AND MODE CONTROLLER ----
+
+CTRL_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CTRL_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CTRL_MODELS = $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+
+.PHONY: ctrl rtl-test ctrl-spice
+
+ctrl: $(BUILD)/golds_ctrl.sp
+
+rtl-test:
+	$(PYTHON) -m pytest -q tests/test_ctrl.py
+
+$(BUILD)/golds_ctrl.json: rtl/golds_ctrl.sv flow/golds_ctrl.tcl $(CTRL_LIBERTY)
+	mkdir -p $(BUILD)
+	TMPDIR=/tmp BUILD=$(BUILD) PDK_ROOT=$(PDK_ROOT) yosys -q -l $(BUILD)/golds_ctrl.yosys.log -c flow/golds_ctrl.tcl
+	cat $(BUILD)/golds_ctrl.stat
+
+$(BUILD)/golds_ctrl.sp: $(BUILD)/golds_ctrl.json flow/write_spice.py $(CTRL_CELLS)
+	$(PYTHON) flow/write_spice.py $< $(CTRL_CELLS) $@
+
+# Transistor-level run of the netlist alone; prints the codes it reads and
+# the CPU seconds per simulated microsecond.
+ctrl-spice: $(BUILD)/golds_ctrl.sp
+	echo ".lib $(CTRL_MODELS) tt" > $(BUILD)/ctrl_models.spice
+	echo "set num_threads=1" > $(BUILD)/.spiceinit
+	cd $(BUILD) && ngspice -b $(CURDIR)/tests/rtl/golds_ctrl_netlist.sp > ctrl_spice.log 2>&1
+	grep -E "^ctrl_|^sim_us|^Transient analysis time" $(BUILD)/ctrl_spice.log
+	awk '/^sim_us =/ {us = $$3} /^Transient analysis time/ {s = $$NF} \
+	     /^ctrl_failures =/ {f = $$3} \
+	     END {if (us == "" || s == "" || f == "") exit 1; \
+	          printf "cpu_s_per_us = %.2f\n", s / us; exit (f != 0)}' $(BUILD)/ctrl_spice.log

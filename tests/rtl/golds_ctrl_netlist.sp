@@ -1,0 +1,106 @@
+golds_ctrl synthesised netlist at 1.2 V and 40 MHz
+
+.option scale=1e-6
+.include ctrl_models.spice
+.include golds_ctrl.sp
+
+* SUPPLY
+Vdd vdd 0 1.2
+
+* DECISION STROBE AND RESET
+* Edges of 0.2 ns through 500 ohm stand in for the down-shifter outputs.
+* Rising edges fall at 12.5 ns + k x 25 ns, so decision k is sampled there.
+Vclk clk_src 0 PULSE(0 1.2 12.5n 0.2n 0.2n 12.3n 25n)
+Rclk clk_src clk 500
+Vrst rst_src 0 PWL(0 0 103n 0 103.2n 1.2)
+Rrst rst_src rst_n 500
+
+* DECISIONS
+* Levels change on falling edges (multiples of 25 ns). The synchroniser
+* releases after edge 5, so the first window is decisions 6 to 69.
+*   window 1, decisions 6-69: 64 fires at code 2, step up to 3
+*   window 2, 70-133: 5 fires at code 3, jump down to PSM
+*   window 3, 134-197: 48 fires in PSM, leave for code 1
+*   window 4, 198-261: 64 fires at code 1, step up to 2
+*   low at 270 with fires to 273, quiet 274, window 275-338 with 12 fires at code 5, jump down to 3
+Vfire fire_src 0 PWL(0 0
++ 150n 0 150.2n 1.2 1875n 1.2 1875.2n 0
++ 3350n 0 3350.2n 1.2 4550n 1.2 4550.2n 0
++ 4950n 0 4950.2n 1.2 6550n 1.2 6550.2n 0
++ 6750n 0 6750.2n 1.2 6850n 1.2 6850.2n 0
++ 6875n 0 6875.2n 1.2 7175n 1.2 7175.2n 0)
+Rfire fire_src fire 500
+Vlow low_src 0 PWL(0 0 6750n 0 6750.2n 1.2 6775n 1.2 6775.2n 0)
+Rlow low_src low 500
+
+* DEVICE UNDER TEST
+Xctrl vdd 0 clk rst_n fire low seg1 seg2 seg3 seg4 seg5 psm code0 code1 code2 wend golds_ctrl
+
+* UP-SHIFTER INPUT LOADS
+* One thick-oxide pull-down gate per enable, as in golds_upls.
+Xload1 0 seg1 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xload2 0 seg2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xload3 0 seg3 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xload4 0 seg4 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xload5 0 seg5 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.control
+set num_threads=1
+save v(seg1) v(seg2) v(seg3) v(seg4) v(seg5) v(psm) v(code0) v(code1) v(code2) v(wend) i(Vdd)
+tran 50p 8.6u
+
+* CODE AFTER EACH WINDOW
+* A code is read 5 ns after the closing edge of its window.
+let code = (v(code0) + 2 * v(code1) + 4 * v(code2)) / 1.2
+meas tran code_reset find code at=140n
+meas tran code_w1 find code at=1742.5n
+meas tran code_w2 find code at=3342.5n
+meas tran code_w3 find code at=4942.5n
+meas tran code_w4 find code at=6542.5n
+meas tran code_low find code at=6767.5n
+meas tran code_w5 find code at=8467.5n
+meas tran psm_w2 find v(psm) at=3342.5n
+meas tran idd_ua avg i(Vdd) from=1762.5n to=3312.5n
+
+let expected = vector(7)
+let expected[0] = 2
+let expected[1] = 3
+let expected[2] = 0
+let expected[3] = 1
+let expected[4] = 2
+let expected[5] = 5
+let expected[6] = 3
+let found = vector(7)
+let found[0] = code_reset
+let found[1] = code_w1
+let found[2] = code_w2
+let found[3] = code_w3
+let found[4] = code_w4
+let found[5] = code_low
+let found[6] = code_w5
+
+* A measure that fails keeps its old value, so every one is checked for a result.
+let failures = 0
+if length(code_reset) = 0 | length(code_w5) = 0 | length(idd_ua) = 0
+  let failures = failures + 100
+end
+let k = 0
+while k < 7
+  if abs(found[k] - expected[k]) > 0.1
+    let failures = failures + 1
+  end
+  let k = k + 1
+end
+if psm_w2 < 1.0
+  let failures = failures + 1
+end
+
+let supply_ua = -1e6 * idd_ua
+echo "ctrl_codes = $&code_reset $&code_w1 $&code_w2 $&code_w3 $&code_w4 $&code_low $&code_w5"
+echo "ctrl_failures = $&failures"
+echo "ctrl_idd_ua = $&supply_ua"
+echo "sim_us = 8.6"
+rusage everything
+.endc
+
+.end
