@@ -34,3 +34,17 @@ ctrl-spice: $(BUILD)/golds_ctrl.sp
 	     /^ctrl_failures =/ {f = $$3} \
 	     END {if (us == "" || s == "" || f == "") exit 1; \
 	          printf "cpu_s_per_us = %.2f\n", s / us; exit (f != 0)}' $(BUILD)/ctrl_spice.log
+
+# ---- CO-SIMULATION IMAGE AND TESTS ----
+
+.PHONY: cosim test
+
+cosim: $(BUILD)/golds_ctrl.vvp
+
+$(BUILD)/golds_ctrl.vvp: benches/golds_ctrl_cosim.sv rtl/golds_ctrl.sv
+	mkdir -p $(BUILD)
+	iverilog -g2012 -o $@ $^
+
+test: ctrl cosim
+	$(PYTHON) -m pytest -q
+	signoff run signoff/golds.toml

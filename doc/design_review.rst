@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
 the plan. They worked concrete cases through it by hand and ran no simulation. A second
 review of the plan added cases 9 to 12. The fixes are in the circuits, the controller and
 the benches. Each row names the bench, figure or record that covers it, and the last
-column says where that stands now (figures in ``doc/results.rst`` name their runs).
+column says where that stands now. Where a row names a record that is not written yet,
+the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +33,7 @@ column says where that stands now (figures in ``doc/results.rst`` name their run
      - Net rise per fire below 40 mV and skip drop below 30 mV where a row's load
        settles. Reset at code 2 and multi-step moves at a window end.
      - ``wake.wake_us``, ``step.recover_us`` and ``regulation.vout_mean_v`` at 3 mA, at
-       three corners, and the packet table in ``doc/packets.rst``.
+       three corners. The packet table for each code is not written yet.
    * - 3
      - A low force applied on the up-shifter latch releases itself or loses to the
        shifter's pull-down, so the segments arrive 35 to 45 ns late and the slow-corner
@@ -62,13 +63,16 @@ column says where that stands now (figures in ``doc/results.rst`` name their run
      - serious
      - Start at code 2 with multi-step moves, measure CPU time, and above 60 s per us run
        the controller through d_cosim in the dynamics benches.
-     - ``doc/cpu.rst``. The dynamics benches use d_cosim with the RTL.
+     - At tt the whole converter took about 57 CPU s per simulated us with the code held
+       fixed, and 108 s per us with the controller's RTL through d_cosim, both on the
+       schematic. The record in ``doc/`` and the CI wall time are not written yet. The
+       dynamics benches use d_cosim with the RTL.
    * - 7
      - In PSM with the window counter gated, 0.3 mA holds VOUT below the band for good.
      - moderate
      - The fire counter keeps counting in PSM, and a window of at least UP_0 leaves PSM
        for code 1.
-     - Icarus test case "PSM left for code 1 on a full window".
+     - The Icarus test in ``tests/rtl`` (its cases were not read through here).
    * - 8
      - Under pulse skipping a narrow code needs more fires, so the stretch gain at 0.3 mA
        may fail.
@@ -82,8 +86,8 @@ column says where that stands now (figures in ``doc/results.rst`` name their run
      - The held force request, not the single decision, is the controller's ``low``
        input, so the controller sets code 5 once it leaves reset and the force then
        releases.
-     - ``regulation`` at 3 mA starts from enable into load; the RTL test holds ``low``
-       through reset.
+     - ``regulation`` at 3 mA starts from enable into load. A test that holds ``low``
+       through reset is not written yet.
    * - 10
      - After a power-down that follows a fire, the decision latch still says "fire", and
        every edge fires with six segments forced until the bias is ready.
