@@ -48,3 +48,17 @@ $(BUILD)/golds_ctrl.vvp: benches/golds_ctrl_cosim.sv rtl/golds_ctrl.sv
 test: ctrl cosim
 	$(PYTHON) -m pytest -q
 	signoff run signoff/golds.toml
+
+# ---- ICARUS RESET TEST ----
+
+.PHONY: logic
+
+# Command bench of signoff: prints reset_unknowns, and fails when the run
+# ends without its closing lines.
+logic: rtl/golds_ctrl.sv tests/rtl/golds_ctrl_tb.sv
+	mkdir -p $(BUILD)
+	iverilog -g2012 -o $(BUILD)/golds_ctrl_tb.vvp $^
+	vvp -n $(BUILD)/golds_ctrl_tb.vvp > $(BUILD)/golds_ctrl_tb.log
+	grep -E "^FAIL|^[0-9]+ passed, [0-9]+ failed$$" $(BUILD)/golds_ctrl_tb.log || true
+	grep -Eq "^[0-9]+ passed, [0-9]+ failed$$" $(BUILD)/golds_ctrl_tb.log
+	grep -E "^reset_unknowns = [0-9]+$$" $(BUILD)/golds_ctrl_tb.log

@@ -45,6 +45,7 @@ cllw low 0 5f
 set num_threads=1
 let period = 25n
 let eval0 = 1.5n
+set failed = 0
 
 * COARSE PASS
 let tstop = 0.6u + 2*1.3u
@@ -56,6 +57,7 @@ let trdy = 1
 meas tran trdy when v(rdy)=$&vhalf rise=1
 if trdy > 0.6u
   echo "Error: RDY rose after the ramp started"
+  set failed = 1
 end
 
 * each trip is the midpoint of the two decisions around the flip
@@ -68,9 +70,11 @@ foreach node fire low
   meas tran tup when v($node)=$&vhalf fall=1 from=$&turn to=$&tstop
   if tdown < 0
     echo "Error: $node did not flip on the coarse falling ramp"
+    set failed = 1
   end
   if tup < 0
     echo "Error: $node did not flip on the coarse rising ramp"
+    set failed = 1
   end
   let kdown = floor((tdown - eval0)/period)
   let kup = floor((tup - eval0)/period)
@@ -126,9 +130,11 @@ foreach node fire low
   meas tran tup when v($node)=$&vhalf fall=1 from=$&turn to=$&tto
   if tdown < 0
     echo "Error: $node did not flip on the fine falling ramp"
+    set failed = 1
   end
   if tup < 0
     echo "Error: $node did not flip on the fine rising ramp"
+    set failed = 1
   end
   let kdown = floor((tdown - eval0)/period)
   let kup = floor((tup - eval0)/period)
@@ -160,5 +166,9 @@ let low_below_pct = 100*(regtrip - lowtrip)/vreal
 let reg_hyst_mv = 1000*reghyst
 let low_hyst_mv = 1000*lowhyst
 let flip_delay_ns = 1e9*delay
-print reg_offset_mv low_below_pct reg_hyst_mv low_hyst_mv flip_delay_ns
+if $failed = 0
+  print reg_offset_mv low_below_pct reg_hyst_mv low_hyst_mv flip_delay_ns
+else
+  echo "Error: a trip point was not found, so no figure is printed"
+end
 .endc

@@ -45,7 +45,7 @@ class Run:
         self.raw = m.read_raw(Path(folder) / f"{bench}.raw")
         self.p = deck_params(bench)
         self.t = self.raw.time
-        self.vout = self.raw["v(vout)"]
+        self.vout = self.raw["v(vout)"] if "v(vout)" in self.raw else None
         self.vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
         if not np.isfinite(self.vdd):
             raise RuntimeError("SIGNOFF_VDD is not set")
@@ -179,7 +179,28 @@ def proof(run):
     m.report("sequence_ok", 1 if reentered is not None else 0)
 
 
-BENCHES = {f.__name__: f for f in (regulation, eff_1m8, psm, wake, step, noload, powerdown, proof)}
+def bias_start(run, t_en, t_end):
+    """Time from t_en until the unit current is within 10% of its value at t_end."""
+    i = run["i(vsense)"]                 # into the sense source
+    final = m.mean(run.t, i, t_end - 0.3e-6, t_end)
+    if not final > 0:
+        raise RuntimeError(f"no bias current before {t_end * 1e6:.2f} us ({final:.3g} A)")
+    keep = run.t <= t_end
+    return m.recovery_time(run.t[keep], i[keep], t_en, 0.9 * final, 1.1 * final), final
+
+
+def bias(run):
+    start, unit = bias_start(run, run.p["t_en"], run.p["t_off"])
+    restart, _ = bias_start(run, run.p["t_on"], run.p["t_stop"])
+    m.report("start_us", 1e6 * max(start, restart))
+    m.report("first_start_us", 1e6 * start)
+    m.report("restart_us", 1e6 * restart)
+    m.report("unit_ua", 1e6 * unit)
+    m.report("ready_us", 1e6 * (m.crossing_time(run.t, run["v(rdy)"], run.vdd / 2, "rising", run.p["t_en"])
+                                - run.p["t_en"]))
+
+
+BENCHES = {f.__name__: f for f in (regulation, eff_1m8, psm, wake, step, noload, powerdown, proof, bias)}
 
 
 def main(argv):

@@ -124,10 +124,9 @@ module golds_ctrl_tb;
     decide(1'b0, 1'b0);
     expect_code(2, "code 2 after release");
 
-    // Dense fires step up one code per window
-    window(64, 3, "full window at code 2");
+    // Dense fires step up as far as the estimated load reaches
+    window(64, 4, "full window at code 2 reaches band 4");
     check(code_wide === 3'd5, "retuned instance jumps from code 2 to code 5");
-    window(64, 4, "full window at code 3");
     window(64, 5, "full window at code 4");
     window(64, 5, "full window at code 5 holds");
     window(30, 5, "30 fires at code 5 hold");
@@ -137,10 +136,11 @@ module golds_ctrl_tb;
     window(10, 0, "10 fires at code 1 enter PSM");
 
     // PSM keeps counting and leaves on a full enough window
-    window(39, 0, "39 fires in PSM hold");
-    window(40, 1, "40 fires in PSM leave for code 1");
+    window(19, 0, "19 fires in PSM hold");
+    window(20, 1, "20 fires in PSM leave for code 1");
     window(26, 1, "26 fires at code 1 hold");
-    window(25, 0, "25 fires at code 1 enter PSM");
+    window(13, 1, "13 fires at code 1 hold");
+    window(12, 0, "12 fires at code 1 enter PSM");
     window(2, 0, "2 fires in PSM hold");
 
     // Low from PSM in mid-window, then a recovery of fires
