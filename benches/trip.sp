@@ -2,9 +2,9 @@ GOLDS comparator trip points
 
 * RAMP
 * The first pass sweeps the whole range at 2 mV a decision. The second pass
-* repeats the sweep at 0.2 mV a decision, inside 6 mV windows around each trip
+* repeats the sweep at 0.25 mV a decision, inside 10 mV windows around each trip
 * that the first pass found, down and then up so that preamp lag cancels.
-.param vtop=1.228 vbottom=1.124 window=3m
+.param vtop=1.228 vbottom=1.124
 .param va={vtop} vb={vbottom} vc={vtop} vd={vbottom}
 .param tsettle=0.6u tramp=1.3u tgap=0.25u
 
@@ -99,17 +99,17 @@ end
 * FINE PASS
 set half = $&vhalf
 set reference = $&vreal
-let reghigh = regcoarse + 3m
-let reglow = regcoarse - 3m
-let lowhigh = lowcoarse + 3m
-let lowlow = lowcoarse - 3m
+let reghigh = regcoarse + 5m
+let reglow = regcoarse - 5m
+let lowhigh = lowcoarse + 5m
+let lowlow = lowcoarse - 5m
 alterparam va = $&reghigh
 alterparam vb = $&reglow
 alterparam vc = $&lowhigh
 alterparam vd = $&lowlow
-alterparam tramp = 0.75u
+alterparam tramp = 1u
 reset
-let tstop = 0.6u + 4*0.75u + 0.25u
+let tstop = 0.6u + 4*1u + 0.25u
 tran 2n $&tstop
 let vhalf = $half
 let vreal = $reference
@@ -120,10 +120,10 @@ foreach node fire low
   if found = 0
     let tfrom = 0.6u
   else
-    let tfrom = 0.6u + 2*0.75u + 0.25u
+    let tfrom = 0.6u + 2*1u + 0.25u
   end
-  let turn = tfrom + 0.75u
-  let tto = turn + 0.75u
+  let turn = tfrom + 1u
+  let tto = turn + 1u
   let tdown = -1
   let tup = -1
   meas tran tdown when v($node)=$&vhalf rise=1 from=$&tfrom to=$&turn

@@ -3,7 +3,7 @@ GOLDS wake-up at 1 mA
 .include $ROOT/cells/golds_core.sp
 .include $ROOT/cells/golds_phase.sp
 .include $ROOT/cells/golds_start.sp
-.param t_en=0.1u t_meas=4u t_stop=6u
+.param t_en=0.1u t_meas=3.5u t_off=5.0125u t_on=6u t_meas2=9.5u t_stop=11u
 
 * SOURCES
 VVIN vin 0 {vdd}
@@ -11,7 +11,9 @@ VREFS refs 0 {vref}
 RREF refs vref 1k
 VCLK clks 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 RCLK clks clk 50
-VEN ens 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd})
+* The second enable follows a power-down taken in the middle of a half period,
+* while the decision latches still hold the last fire.
+VEN ens 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd} {t_off} {vdd} {t_off+2n} 0 {t_on} 0 {t_on+2n} {vdd})
 REN ens en 1k
 
 * CONVERTER

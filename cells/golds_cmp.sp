@@ -1,9 +1,12 @@
 .subckt golds_cmp VIN GND INP INN PBIAS EVAL HOLD OUT
 
 * PREAMP
-* two bias units in the tail
+* Four bias units in the tail keep the output pole near 10 ns, so that a
+* decision lags VOUT by no more than its own clock edge.
 xpt1 tail PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpt2 tail PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpt3 tail PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpt4 tail PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * 320 um2 each for about 1 mV sigma of pair offset, W/L of 20 for weak inversion
 * wells tied to the tail for headroom
@@ -15,9 +18,9 @@ xpin can INN tail tail sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=23.2 as=23.2 pd=
 xcp pap GND cap cap sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcn pan GND can can sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* about 800 kohm loads put the outputs near 0.7 V, low enough for the PMOS pair below
-xrlp pap GND GND sky130_fd_pr__res_high_po_0p35 l=800
-xrln pan GND GND sky130_fd_pr__res_high_po_0p35 l=800
+* about 400 kohm loads put the outputs near 0.7 V, low enough for the PMOS pair below
+xrlp pap GND GND sky130_fd_pr__res_high_po_0p35 l=400
+xrln pan GND GND sky130_fd_pr__res_high_po_0p35 l=400
 
 * CLOCK
 xevp evb EVAL VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -120,11 +120,19 @@ def psm(run):
 
 
 def wake(run):
-    t_en = m.crossing_time(run.t, run["v(en)"], run.vdd / 2, "rising", 0.0)
-    m.report("wake_us", 1e6 * m.wake_time(run.t, run.vout, t_en, *BAND))
-    a, b, _ = run.phase_cycles(run.p["t_meas"], run.p["t_stop"])
+    """Both wake-ups, the first from cold and the second after a power-down."""
+    first = m.wake_time(run.t[run.t < run.p["t_off"]], run.vout[run.t < run.p["t_off"]],
+                        run.p["t_en"], *BAND)
+    second = m.wake_time(run.t, run.vout, run.p["t_on"], *BAND)
+    m.report("wake_us", 1e6 * max(first, second))
+    m.report("first_wake_us", 1e6 * first)
+    m.report("second_wake_us", 1e6 * second)
+    a, b, _ = run.phase_cycles(run.p["t_meas"], run.p["t_off"])
     m.report("vout_mean_v", m.mean(run.t, run.vout, a, b))
-    m.report("low_count", run.low_count(run.p["t_meas"], run.p["t_stop"]))
+    a, b, _ = run.phase_cycles(run.p["t_meas2"], run.p["t_stop"])
+    m.report("second_vout_mean_v", m.mean(run.t, run.vout, a, b))
+    m.report("low_count", run.low_count(run.p["t_meas"], run.p["t_off"])
+             + run.low_count(run.p["t_meas2"], run.p["t_stop"]))
 
 
 def step(run):
@@ -135,6 +143,10 @@ def step(run):
     m.report("code_before", m.sample_at(run.t, run.code(), [t_step], hold=True)[0])
     m.report("code_end", run.code()[-1])
     m.report("low_count", run.low_count(t_step + 3e-6, run.p["t_stop"]))
+    ends = run.t[1:][(run["v(xdut.wend)"][:-1] < VREF / 2) & (run["v(xdut.wend)"][1:] >= VREF / 2)]
+    before = ends[ends < t_step]
+    if before.size:
+        m.report("window_age_ns", 1e9 * (t_step - before[-1]))
 
 
 def noload(run):
