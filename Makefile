@@ -62,3 +62,12 @@ logic: rtl/golds_ctrl.sv tests/rtl/golds_ctrl_tb.sv
 	grep -E "^FAIL|^[0-9]+ passed, [0-9]+ failed$$" $(BUILD)/golds_ctrl_tb.log || true
 	grep -Eq "^[0-9]+ passed, [0-9]+ failed$$" $(BUILD)/golds_ctrl_tb.log
 	grep -E "^reset_unknowns = [0-9]+$$" $(BUILD)/golds_ctrl_tb.log
+
+# ---- PROOF RUN ----
+
+.PHONY: proof
+
+# The 19 us whole-converter run at tt, with its plot; about 40 minutes.
+proof: ctrl cosim
+	signoff sim signoff/golds.toml proof --corner tt
+	$(PYTHON) -m golds.plot $(BUILD)/signoff/golds.sim.proof/spec/proof/tt/proof.raw $(BUILD)/proof_tt.png

@@ -51,9 +51,11 @@ XBANK VIN GND ct cb VOUT
 + g2_0 g2_1 g2_2 g2_3 g2_4 g2_5
 + g3_0 g3_1 g3_2 g3_3 g3_4 g3_5
 + g4_0 g4_1 g4_2 g4_3 g4_4 g4_5 golds_bank
-* 500 pF and 3 nF at 2 fF/um2, top plate first
+* 500 pF and 4.5 nF at 2 fF/um2, top plate first
+* Cout holds a code 4 packet at fast to about 25 mV and a code 5 packet at tt to
+* about 40 mV, so that VOUT stays inside 3% at 1.8 mA once the code has settled.
 XCFLY ct cb sky130_fd_pr__cap_mim_m3_1 w=500 l=500
-XCOUT VOUT GND sky130_fd_pr__cap_mim_m3_1 w=1000 l=1500
+XCOUT VOUT GND sky130_fd_pr__cap_mim_m3_1 w=1500 l=1500
 
 * ESTIMATED WIRE LOADS
 * bottom plate of Cfly to substrate, 1% (met3 over substrate is about 0.6%)
