@@ -33,7 +33,8 @@ the row says so.
      - Net rise per fire below 40 mV and skip drop below 30 mV where a row's load
        settles. Reset at code 2 and multi-step moves at a window end.
      - ``wake.wake_us``, ``step.recover_us`` and ``regulation.vout_mean_v`` at 3 mA, at
-       three corners. The packet table for each code is not written yet.
+       three corners. The packet table for each code is not written yet and is listed as
+       ``packet_table`` in ``signoff/pending``.
    * - 3
      - A low force applied on the up-shifter latch releases itself or loses to the
        shifter's pull-down, so the segments arrive 35 to 45 ns late and the slow-corner
@@ -72,7 +73,8 @@ the row says so.
      - moderate
      - The fire counter keeps counting in PSM, and a window of at least UP_0 leaves PSM
        for code 1.
-     - The Icarus test in ``tests/rtl`` (its cases were not read through here).
+     - The Icarus test in ``tests/rtl`` counts through PSM windows of 19 fires, which
+       hold PSM, and 20 fires, which leave for code 1.
    * - 8
      - Under pulse skipping a narrow code needs more fires, so the stretch gain at 0.3 mA
        may fail.
@@ -86,8 +88,9 @@ the row says so.
      - The held force request, not the single decision, is the controller's ``low``
        input, so the controller sets code 5 once it leaves reset and the force then
        releases.
-     - ``regulation`` at 3 mA starts from enable into load. A test that holds ``low``
-       through reset is not written yet.
+     - ``regulation`` at 3 mA starts from enable into load. The Icarus test in
+       ``tests/rtl`` holds ``low`` across the release of reset and expects code 5 on the
+       third edge after it.
    * - 10
      - After a power-down that follows a fire, the decision latch still says "fire", and
        every edge fires with six segments forced until the bias is ready.
@@ -95,14 +98,16 @@ the row says so.
      - Both decision latches are held at "skip" and "not low" from EN low until the bias
        is ready, released just after a decision; every flop in ``golds_start`` and
        ``golds_phase`` clears its master too.
-     - ``wake`` with a second enable is not built yet and is listed.
+     - ``wake`` enables twice. The second enable follows a power-down taken in the middle
+       of a half period at 1 mA, and ``wake.wake_us`` is the later of the two wake-ups.
    * - 11
      - After a step from PSM, code 5 counts the first window's PSM fires and stays for
        another window, so VOUT is outside 3% for 3.2 us.
      - serious
      - The count and the window restart at the first quiet decision after a low.
-     - ``step`` applies the step at one time; a step just after a window start is not
-       built yet and is listed.
+     - ``step.recover_us`` at three corners. The step bench prints ``window_age_ns``, the
+       time from the last window end to the step, so that the step can be placed just after
+       a window start. It is applied at one fixed time at every corner.
    * - 12
      - No-load and PSM input current read low when Cout supplies part of the run.
      - serious

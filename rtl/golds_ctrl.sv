@@ -1,13 +1,14 @@
 // Segment and mode controller of the GOLDS converter, clocked once per comparator decision.
 module golds_ctrl #(
   // Capacity of each code in uA at tt (PSM, then codes 1 to 5), from open-loop bank
-  // runs. CAP_5 is the closed-loop figure at 1.8 mA, which sits 8% below the open-loop one.
+  // runs. CAP_5 sits 19% below its open-loop figure, so that code 5 steps down at
+  // 1.8 mA, where isolated fires move smaller packets than back-to-back ones.
   parameter int CAP_PSM = 810,
   parameter int CAP_1   = 1210,
   parameter int CAP_2   = 1750,
   parameter int CAP_3   = 2420,
   parameter int CAP_4   = 3360,
-  parameter int CAP_5   = 6800,
+  parameter int CAP_5   = 6000,
 
   // Lower load edge of each code's band in uA
   parameter int EDGE_1 = 250,
