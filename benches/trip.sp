@@ -1,12 +1,12 @@
 GOLDS comparator trip points
 
 * RAMP
-* The first pass sweeps the whole range at 2 mV a decision. The second pass
+* The first pass sweeps the whole range at 3 mV a decision, down to 0.88 x VREF. The second pass
 * repeats the sweep at 0.25 mV a decision, inside 10 mV windows around each trip
 * that the first pass found, down and then up so that preamp lag cancels.
-.param vtop=1.228 vbottom=1.124
+.param vtop=1.228 vbottom=1.060
 .param va={vtop} vb={vbottom} vc={vtop} vd={vbottom}
-.param tsettle=0.6u tramp=1.3u tgap=0.25u
+.param tsettle=0.6u tramp=1.4u tgap=0.25u
 
 vvin vin 0 {vdd}
 ven ens 0 pwl(0 0 50n 0 51n {vdd})
@@ -48,7 +48,7 @@ let eval0 = 1.5n
 set failed = 0
 
 * COARSE PASS
-let tstop = 0.6u + 2*1.3u
+let tstop = 0.6u + 2*1.4u
 tran 2n $&tstop
 meas tran vsup avg v(vin) from=10n to=40n
 meas tran vreal avg v(refs) from=10n to=40n
@@ -61,7 +61,7 @@ if trdy > 0.6u
 end
 
 * each trip is the midpoint of the two decisions around the flip
-let turn = 0.6u + 1.3u
+let turn = 0.6u + 1.4u
 let found = 0
 foreach node fire low
   let tdown = -1

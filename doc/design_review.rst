@@ -64,10 +64,10 @@ the row says so.
      - serious
      - Start at code 2 with multi-step moves, measure CPU time, and above 60 s per us run
        the controller through d_cosim in the dynamics benches.
-     - At tt the whole converter took about 57 CPU s per simulated us with the code held
-       fixed, and 108 s per us with the controller's RTL through d_cosim, both on the
-       schematic. The record in ``doc/`` and the CI wall time are not written yet. The
-       dynamics benches use d_cosim with the RTL.
+     - ``doc/cpu.md`` records 105 CPU s per simulated us at tt with the controller's RTL
+       through d_cosim and over 225 s with its transistor netlist, and the CI wall time.
+       The dynamics benches use d_cosim with the RTL, which can pass a clock edge twice;
+       that is listed in ``signoff/pending``.
    * - 7
      - In PSM with the window counter gated, 0.3 mA holds VOUT below the band for good.
      - moderate

@@ -80,8 +80,8 @@ class Run:
 # BENCHES
 
 def regulation(run):
-    a, b, _ = run.phase_cycles(run.p["t_meas"], run.p["t_stop"])
-    m.report("vout_mean_v", m.mean(run.t, run.vout, a, b))
+    # A plain time average, because at 0.05 mA a 2 us window can hold a single phase-1 fire.
+    m.report("vout_mean_v", m.mean(run.t, run.vout, run.p["t_meas"], run.p["t_stop"]))
     m.report("low_count", run.low_count(run.p["t_meas"], run.p["t_stop"]))
     m.report("code_end", run.code()[-1])
 

@@ -38,7 +38,38 @@ GND ──┴──────────────────────�
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic. Most come from one run of `.ci/run` on a clean
+clone (`signoff run signoff/golds.toml`). In that run the efficiency, PSM and power-down benches
+stopped on a configuration error (the controller cell had no schematic), so their figures come
+from `signoff sim signoff/golds.toml BENCH --corner CORNER` after the fix, one run folder per
+corner. The corners are tt (3.3 V, 27 C), slow (ss,
+3.0 V, -20 C, high resistors, low MIM) and fast (ff, 3.6 V, 85 C, low resistors, low MIM).
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Mean VOUT at 0.05 mA | 1.164 to 1.236 V | 1.204 V | 1.206 V | 1.203 V |
+| Mean VOUT at 3 mA | 1.164 to 1.236 V | 1.201 V | 1.193 V | 1.212 V |
+| Efficiency at 1.8 mA, VIN 3.3 V | at least 52% | EFF_TT | EFF_SLOW | EFF_FAST |
+| PSM efficiency at 0.1 mA | at least 30% | PSME_TT | PSME_SLOW | PSME_FAST |
+| PSM ripple at 0.1 mA | at most 50 mV | PSMR_TT | PSMR_SLOW | PSMR_FAST |
+| Wake-up to 3% at 1 mA, worse of two enables | at most 4 us | 0.95 us | 0.91 us | 0.74 us |
+| Undershoot, 0.1 to 1.8 mA step | at most 180 mV | 62.6 mV | 72.2 mV | 60.2 mV |
+| Recovery to 3% after the step | at most 2 us | 1.68 us | 0.24 us | 1.76 us |
+| Code settled after the step | at most 10 us | 1.83 us | 0.21 us | 1.73 us |
+| No-load input current | at most 40 uA (tt) | 38.8 uA | | |
+| Power-down input current at 85 C | at most 2 uA | PD_TT | PD_SLOW | PD_FAST |
+| Mean VOUT at 1 mA after wake-up | 1.164 to 1.236 V | 1.199 V | 1.200 V | 1.200 V |
+| Bias start-up, worse of two enables | at most 1 us | 0.15 us | 0.18 us | 0.23 us |
+| Regulation trip minus VREF, 30 mismatch samples | -15 to 15 mV | -2.9 to 4.0 mV | -3.1 to 4.1 mV | -4.0 to 3.8 mV |
+| Low trip below regulation trip, 30 samples | 3 to 5% | 3.82 to 4.58% | 3.76 to 4.44% | 3.70 to 4.47% |
+| Proof run: step down, PSM, six segments again | 1 (tt) | 1 | | |
+| Icarus reset test, unknown outputs | 0 | 0 | | |
+
+The mean VOUT at 0.05 and 3 mA is the time average from 4 to 6 us, computed by the post script
+of the regulation bench from the raw files of that run. The rows that are not met, and the parts
+not built yet, are in `signoff/pending`.
+
+![Proof run at tt](doc/proof_tt.png)
 
 ## Running it
 

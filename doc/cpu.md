@@ -1,0 +1,41 @@
+# Simulation cost
+
+The whole converter is about 1,400 thick-oxide BSIM4 transistors switching on every edge of a
+20 MHz clock, plus the controller. Every figure below comes from the schematic at tt, with one
+ngspice thread for each run on the eight-core build machine.
+
+| Run | Controller | Simulated | CPU time | CPU per simulated us |
+|---|---|---|---|---|
+| `signoff sim signoff/golds.toml step --corner tt` | RTL through d_cosim | 8.5 us | 897 s | 105 s |
+| `signoff sim signoff/golds.toml psm --corner tt` | transistor netlist | 8 us | over 1,800 s (stopped at the 30 minute limit) | over 225 s |
+
+The CPU times are the user times of the whole command, so they include the load of the kit's
+models and the post script. An earlier run with the code held fixed and no controller gave
+about 57 s per simulated us. That run was not kept.
+
+Both figures are above 60 s per simulated us, so the dynamics benches (wake, step, regulation
+and proof) run the controller's RTL through d_cosim with Icarus. The benches that measure input
+current (eff_1m8, psm, noload and powerdown) keep the transistor netlist of the controller,
+because its supply current is drawn from VOUT and is part of what they measure. Those benches
+have limits of 60 to 90 minutes in `signoff/golds.toml`.
+
+## CI wall time
+
+One run of `.ci/run` on a clean clone with an empty HOME took 6,283 s of wall time and
+36,490 s of CPU time on eight cores. Of that, the spec group took 5,270 s and the planted
+divider fault 1,006 s. The proof run and the no-load run, each about an hour on one core,
+set the length of the spec group. In that run the efficiency, PSM and power-down benches stopped
+at once on a configuration error, so a full run takes longer by about their nine runs, which
+can share the cores with the proof run.
+
+## Clock edges through d_cosim
+
+In the tt step run above, the controller's window ends came 1.45 us apart, which is 58 decisions
+of 25 ns, where the RTL closes a window every 64 clock edges. A rerun of the same deck, with more
+nodes saved and a shorter stop time, gave 63 edges of DCLK between two window ends. With a clean
+25 ns clock and no converter around it, the same RTL through d_cosim closed windows exactly
+1.6 us apart. Our reading is that d_cosim passes a clock edge to Icarus again when ngspice
+rejects a time step after the edge and repeats it, because Icarus cannot step back. The extra
+edges close windows early and can count a fire twice, so the code that the dynamics benches
+reach is not exactly the one that the netlist would reach. This stays on the pending list until
+a dynamics bench has been run with the transistor netlist for comparison.
