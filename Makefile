@@ -67,7 +67,7 @@ logic: rtl/golds_ctrl.sv tests/rtl/golds_ctrl_tb.sv
 
 .PHONY: proof
 
-# The 19 us whole-converter run at tt, with its plot; about 40 minutes.
+# The 19 us whole-converter run at tt, with its plot; about an hour.
 proof: ctrl cosim
 	signoff sim signoff/golds.toml proof --corner tt
 	$(PYTHON) -m golds.plot $(BUILD)/signoff/golds.sim.proof/spec/proof/tt/proof.raw $(BUILD)/proof_tt.png

@@ -49,7 +49,7 @@ corner. The corners are tt (3.3 V, 27 C), slow (ss,
 |---|---|---|---|---|
 | Mean VOUT at 0.05 mA | 1.164 to 1.236 V | 1.204 V | 1.206 V | 1.203 V |
 | Mean VOUT at 3 mA | 1.164 to 1.236 V | 1.201 V | 1.193 V | 1.212 V |
-| Efficiency at 1.8 mA, VIN 3.3 V | at least 52% | EFF_TT | EFF_SLOW | EFF_FAST |
+| Efficiency at 1.8 mA, VIN 3.3 V | at least 52% | 62.5% (a) | not measured (b) | not measured (b) |
 | PSM efficiency at 0.1 mA | at least 30% | PSME_TT | PSME_SLOW | PSME_FAST |
 | PSM ripple at 0.1 mA | at most 50 mV | PSMR_TT | PSMR_SLOW | PSMR_FAST |
 | Wake-up to 3% at 1 mA, worse of two enables | at most 4 us | 0.95 us | 0.91 us | 0.74 us |
@@ -57,13 +57,20 @@ corner. The corners are tt (3.3 V, 27 C), slow (ss,
 | Recovery to 3% after the step | at most 2 us | 1.68 us | 0.24 us | 1.76 us |
 | Code settled after the step | at most 10 us | 1.83 us | 0.21 us | 1.73 us |
 | No-load input current | at most 40 uA (tt) | 38.8 uA | | |
-| Power-down input current at 85 C | at most 2 uA | PD_TT | PD_SLOW | PD_FAST |
+| Power-down input current at 85 C | at most 2 uA | 0.014 uA | 0.008 uA | 0.031 uA |
 | Mean VOUT at 1 mA after wake-up | 1.164 to 1.236 V | 1.199 V | 1.200 V | 1.200 V |
 | Bias start-up, worse of two enables | at most 1 us | 0.15 us | 0.18 us | 0.23 us |
 | Regulation trip minus VREF, 30 mismatch samples | -15 to 15 mV | -2.9 to 4.0 mV | -3.1 to 4.1 mV | -4.0 to 3.8 mV |
 | Low trip below regulation trip, 30 samples | 3 to 5% | 3.82 to 4.58% | 3.76 to 4.44% | 3.70 to 4.47% |
 | Proof run: step down, PSM, six segments again | 1 (tt) | 1 | | |
 | Icarus reset test, unknown outputs | 0 | 0 | | |
+
+(a) From the proof run of the CI run, between phase-1 fires at equal VOUT from 15.8 to 18.7 us,
+where the load is 1.8 mA at code 4. The proof run drives the controller's RTL, whose supply
+current is not in the figure. (b) The eff_1m8 runs, which hold the transistor netlist of the
+controller, had not finished within their 60 minute limit on a machine shared with other runs.
+The step runs at 1.8 mA, at the corner's own supply, gave 70.0% at slow (3.0 V) and 56.5% at
+fast (3.6 V), read the same way.
 
 The mean VOUT at 0.05 and 3 mA is the time average from 4 to 6 us, computed by the post script
 of the regulation bench from the raw files of that run. The rows that are not met, and the parts
@@ -79,12 +86,12 @@ ngspice 45, Yosys, Icarus Verilog 13 and the sky130A PDK under `PDK_ROOT`. Only 
 the list in `signoff/pending`.
 
 The main job, the proof run at tt with a plot of VOUT, the load and the code in
-`build/proof_tt.png` (about 40 minutes):
+`build/proof_tt.png` (about an hour):
 
     make proof
 
 The tests: the measurement tests and the Icarus test in pytest, then `signoff run`, whole, at
-every corner (about an hour on eight cores):
+every corner (about two hours on eight cores):
 
     make test
 
