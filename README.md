@@ -50,8 +50,8 @@ corner. The corners are tt (3.3 V, 27 C), slow (ss,
 | Mean VOUT at 0.05 mA | 1.164 to 1.236 V | 1.204 V | 1.206 V | 1.203 V |
 | Mean VOUT at 3 mA | 1.164 to 1.236 V | 1.201 V | 1.193 V | 1.212 V |
 | Efficiency at 1.8 mA, VIN 3.3 V | at least 52% | 62.5% (a) | not measured (b) | not measured (b) |
-| PSM efficiency at 0.1 mA | at least 30% | PSME_TT | PSME_SLOW | PSME_FAST |
-| PSM ripple at 0.1 mA | at most 50 mV | PSMR_TT | PSMR_SLOW | PSMR_FAST |
+| PSM efficiency at 0.1 mA | at least 30% | 32.6% | not finished (c) | 27.3%, missed |
+| PSM ripple at 0.1 mA | at most 50 mV | 10.2 mV | not finished (c) | 14.5 mV |
 | Wake-up to 3% at 1 mA, worse of two enables | at most 4 us | 0.95 us | 0.91 us | 0.74 us |
 | Undershoot, 0.1 to 1.8 mA step | at most 180 mV | 62.6 mV | 72.2 mV | 60.2 mV |
 | Recovery to 3% after the step | at most 2 us | 1.68 us | 0.24 us | 1.76 us |
@@ -70,7 +70,8 @@ where the load is 1.8 mA at code 4. The proof run drives the controller's RTL, w
 current is not in the figure. (b) The eff_1m8 runs, which hold the transistor netlist of the
 controller, had not finished within their 60 minute limit on a machine shared with other runs.
 The step runs at 1.8 mA, at the corner's own supply, gave 70.0% at slow (3.0 V) and 56.5% at
-fast (3.6 V), read the same way.
+fast (3.6 V), read the same way. (c) The psm run at slow had not finished within its 90 minute limit on the
+same shared machine; the limit is now 120 minutes.
 
 The mean VOUT at 0.05 and 3 mA is the time average from 4 to 6 us, computed by the post script
 of the regulation bench from the raw files of that run. The rows that are not met, and the parts
