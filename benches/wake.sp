@@ -12,7 +12,7 @@ RREF refs vref 1k
 VCLK clks 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 RCLK clks clk 50
 * The second enable follows a power-down taken in the middle of a half period,
-* while the decision latches still hold the last fire.
+* when the decision latches can still hold a fire.
 VEN ens 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd} {t_off} {vdd} {t_off+2n} 0 {t_on} 0 {t_on+2n} {vdd})
 REN ens en 1k
 

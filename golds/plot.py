@@ -8,11 +8,8 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
-
 from golds import measure as m  # noqa: E402
-
-VREF = 1.2
+from golds.post import VREF, converter_code  # noqa: E402
 
 
 def main(argv):
@@ -21,8 +18,6 @@ def main(argv):
         return 2
     raw = m.read_raw(argv[1])
     t = raw.time * 1e6
-    code = m.decode_bus([raw[f"v(xdut.code{k})"] for k in range(3)], VREF / 2)
-    psm = m.digital(raw.time, raw["v(xdut.psm)"], VREF / 2)
 
     figure, (top, middle, bottom) = plt.subplots(3, 1, sharex=True, figsize=(7, 5.5),
                                                  gridspec_kw={"height_ratios": [3, 1, 1.5]})
@@ -35,7 +30,7 @@ def main(argv):
     middle.plot(t, 1e3 * raw["i(vload)"], color="C1")
     middle.set_ylabel("load (mA)")
 
-    bottom.step(t, np.where(psm == 1, 0, code), where="post", color="C2", label="code (0 = PSM)")
+    bottom.step(t, converter_code(raw), where="post", color="C2", label="code (0 = PSM)")
     bottom.set_ylabel("code")
     bottom.set_yticks(range(6))
     bottom.set_xlabel("time (us)")

@@ -35,6 +35,13 @@ def deck_params(bench):
     return values
 
 
+def converter_code(raw):
+    """0 in PSM, else the PWM code 1 to 5, from the controller's outputs on VOUT."""
+    bits = m.decode_bus([raw[f"v(xdut.code{k})"] for k in range(3)], VREF / 2)
+    psm = m.digital(raw.time, raw["v(xdut.psm)"], VREF / 2)
+    return np.where(psm == 1, 0, bits)
+
+
 class Run:
     """One run's waveforms, with the converter's signals by role."""
 
@@ -60,10 +67,7 @@ class Run:
         return self.raw["i(vload)"]
 
     def code(self):
-        """0 in PSM, else the PWM code 1 to 5, from the controller's outputs on VOUT."""
-        bits = m.decode_bus([self.raw[f"v(xdut.code{k})"] for k in range(3)], VREF / 2)
-        psm = m.digital(self.t, self.raw["v(xdut.psm)"], VREF / 2)
-        return np.where(psm == 1, 0, bits)
+        return converter_code(self.raw)
 
     def phase_cycles(self, t0, t1):
         """Whole two-fire cycles between phase-1 fires at equal VOUT."""
@@ -121,8 +125,8 @@ def psm(run):
 
 def wake(run):
     """Both wake-ups, the first from cold and the second after a power-down."""
-    first = m.wake_time(run.t[run.t < run.p["t_off"]], run.vout[run.t < run.p["t_off"]],
-                        run.p["t_en"], *BAND)
+    before = run.t < run.p["t_off"]
+    first = m.wake_time(run.t[before], run.vout[before], run.p["t_en"], *BAND)
     second = m.wake_time(run.t, run.vout, run.p["t_on"], *BAND)
     m.report("wake_us", 1e6 * max(first, second))
     m.report("first_wake_us", 1e6 * first)
