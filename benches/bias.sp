@@ -29,6 +29,8 @@ XHN hold rdy 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 p
 XUNIT sense pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VSENSE sense 0 1.5
 
+* KLU: the same waveforms as Sparse 1.3, and faster on this many devices (doc/cpu.md)
+.options klu
 .tran 2n {t_stop} 0 5n
 .control
 set num_threads=1

@@ -21,6 +21,8 @@ XDUT vin 0 vout en clk vref golds_top
 VLOAD vout vl 0
 RLOAD vl 0 1.2k
 
+* KLU: the same waveforms as Sparse 1.3, and faster on this many devices (doc/cpu.md)
+.options klu
 .tran 1n {t_stop} 0 2n
 .control
 set num_threads=1

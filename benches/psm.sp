@@ -22,6 +22,8 @@ XDUT vin 0 vout en clk vref golds_top
 VLOAD vout vl 0
 ILOAD vl 0 pwl(0 0 {t_load} 0 {t_load+10n} 1m {t_drain} 1m {t_drain+10n} 0.1m)
 
+* KLU: the same waveforms as Sparse 1.3, and faster on this many devices (doc/cpu.md)
+.options klu
 .tran 1n {t_stop} 0 2n
 .control
 set num_threads=1

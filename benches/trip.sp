@@ -1,12 +1,13 @@
 GOLDS comparator trip points
 
 * RAMP
-* The first pass sweeps the whole range at 3 mV a decision, down to 0.88 x VREF. The second pass
-* repeats the sweep at 0.25 mV a decision, inside 10 mV windows around each trip
+* The first pass sweeps the whole range at 4 mV a decision, down to 0.88 x VREF. The second pass
+* repeats the sweep at 0.5 mV a decision, inside 12 mV windows around each trip
 * that the first pass found, down and then up so that preamp lag cancels.
+* 0.5 mV is 0.04% of VREF, a thirtieth of the narrowest limit band (3 to 5%).
 .param vtop=1.228 vbottom=1.060
 .param va={vtop} vb={vbottom} vc={vtop} vd={vbottom}
-.param tsettle=0.6u tramp=1.4u tgap=0.25u
+.param tsettle=0.6u tramp=1.05u tgap=0.25u
 
 vvin vin 0 {vdd}
 ven ens 0 pwl(0 0 50n 0 51n {vdd})
@@ -41,6 +42,8 @@ xlln ll1 low 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3
 xlls ll2 low 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 cllw low 0 5f
 
+* KLU: the same trip points as Sparse 1.3, 1.3 times faster (doc/cpu.md)
+.options klu
 .control
 set num_threads=1
 let period = 25n
@@ -48,7 +51,7 @@ let eval0 = 1.5n
 set failed = 0
 
 * COARSE PASS
-let tstop = 0.6u + 2*1.4u
+let tstop = 0.6u + 2*1.05u
 tran 2n $&tstop
 meas tran vsup avg v(vin) from=10n to=40n
 meas tran vreal avg v(refs) from=10n to=40n
@@ -61,7 +64,7 @@ if trdy > 0.6u
 end
 
 * each trip is the midpoint of the two decisions around the flip
-let turn = 0.6u + 1.4u
+let turn = 0.6u + 1.05u
 let found = 0
 foreach node fire low
   let tdown = -1
@@ -99,17 +102,17 @@ end
 * FINE PASS
 set half = $&vhalf
 set reference = $&vreal
-let reghigh = regcoarse + 5m
-let reglow = regcoarse - 5m
-let lowhigh = lowcoarse + 5m
-let lowlow = lowcoarse - 5m
+let reghigh = regcoarse + 6m
+let reglow = regcoarse - 6m
+let lowhigh = lowcoarse + 6m
+let lowlow = lowcoarse - 6m
 alterparam va = $&reghigh
 alterparam vb = $&reglow
 alterparam vc = $&lowhigh
 alterparam vd = $&lowlow
-alterparam tramp = 1u
+alterparam tramp = 0.6u
 reset
-let tstop = 0.6u + 4*1u + 0.25u
+let tstop = 0.6u + 4*0.6u + 0.25u
 tran 2n $&tstop
 let vhalf = $half
 let vreal = $reference
@@ -120,10 +123,10 @@ foreach node fire low
   if found = 0
     let tfrom = 0.6u
   else
-    let tfrom = 0.6u + 2*1u + 0.25u
+    let tfrom = 0.6u + 2*0.6u + 0.25u
   end
-  let turn = tfrom + 1u
-  let tto = turn + 1u
+  let turn = tfrom + 0.6u
+  let tto = turn + 0.6u
   let tdown = -1
   let tup = -1
   meas tran tdown when v($node)=$&vhalf rise=1 from=$&tfrom to=$&turn
