@@ -3,7 +3,10 @@ GOLDS input current with no load
 .include $ROOT/cells/golds_core.sp
 .include $ROOT/cells/golds_phase.sp
 .include $ROOT/cells/golds_start.sp
-.param t_en=0.1u t_load=1.2u t_drain=2u t_meas=3.5u t_stop=8u
+* With no load a fire of about 20 pC comes about every 4.3 us at tt, against some 5 uA drawn
+* from VOUT. The post takes two fires of the same phase, so the run holds three fire intervals
+* after the drain.
+.param t_en=0.1u t_load=1.2u t_drain=2u t_meas=2.1u t_stop=15.5u
 
 * SOURCES
 VVIN vin 0 {vdd}
@@ -27,7 +30,7 @@ ILOAD vl 0 pwl(0 0 {t_load} 0 {t_load+10n} 1m {t_drain} 1m {t_drain+10n} 0)
 .tran 1n {t_stop} 0 2n
 .control
 set num_threads=1
-save v(vout) i(vvin) i(vload) v(xdut.xcore.p1) v(xdut.xcore.low) v(xdut.psm) v(xdut.code0) v(xdut.code1) v(xdut.code2)
+save v(vout) i(vvin) i(vload) v(xdut.xcore.p1) v(xdut.xcore.p2) v(xdut.xcore.low) v(xdut.psm) v(xdut.code0) v(xdut.code1) v(xdut.code2)
 run
 write noload.raw
 .endc

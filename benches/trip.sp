@@ -2,12 +2,14 @@ GOLDS comparator trip points
 
 * RAMP
 * The first pass sweeps the whole range at 4 mV a decision, down to 0.88 x VREF. The second pass
-* repeats the sweep at 0.5 mV a decision, inside 12 mV windows around each trip
+* repeats the sweep at 1 mV a decision, inside 24 mV windows around each trip
 * that the first pass found, down and then up so that preamp lag cancels.
-* 0.5 mV is 0.04% of VREF, a thirtieth of the narrowest limit band (3 to 5%).
+* 1 mV is 0.08% of VREF, a 25th of the narrowest limit band (3 to 5%). Up and down trips
+* differed by up to 10 mV in clean runs. In a run of the divider fault VLO sat 60 mV high
+* 0.5 us after enable and was still settling at 1.6 us, so the ramps wait 1 us.
 .param vtop=1.228 vbottom=1.060
 .param va={vtop} vb={vbottom} vc={vtop} vd={vbottom}
-.param tsettle=0.6u tramp=1.05u tgap=0.25u
+.param tsettle=1u tramp=1.05u tgap=0.25u
 
 vvin vin 0 {vdd}
 ven ens 0 pwl(0 0 50n 0 51n {vdd})
@@ -51,25 +53,25 @@ let eval0 = 1.5n
 set failed = 0
 
 * COARSE PASS
-let tstop = 0.6u + 2*1.05u
+let tstop = 1u + 2*1.05u
 tran 2n $&tstop
 meas tran vsup avg v(vin) from=10n to=40n
 meas tran vreal avg v(refs) from=10n to=40n
 let vhalf = vsup/2
 let trdy = 1
 meas tran trdy when v(rdy)=$&vhalf rise=1
-if trdy > 0.6u
+if trdy > 1u
   echo "Error: RDY rose after the ramp started"
   set failed = 1
 end
 
 * each trip is the midpoint of the two decisions around the flip
-let turn = 0.6u + 1.05u
+let turn = 1u + 1.05u
 let found = 0
 foreach node fire low
   let tdown = -1
   let tup = -1
-  meas tran tdown when v($node)=$&vhalf rise=1 from=0.6u to=$&turn
+  meas tran tdown when v($node)=$&vhalf rise=1 from=1u to=$&turn
   meas tran tup when v($node)=$&vhalf fall=1 from=$&turn to=$&tstop
   if tdown < 0
     echo "Error: $node did not flip on the coarse falling ramp"
@@ -102,17 +104,17 @@ end
 * FINE PASS
 set half = $&vhalf
 set reference = $&vreal
-let reghigh = regcoarse + 6m
-let reglow = regcoarse - 6m
-let lowhigh = lowcoarse + 6m
-let lowlow = lowcoarse - 6m
+let reghigh = regcoarse + 12m
+let reglow = regcoarse - 12m
+let lowhigh = lowcoarse + 12m
+let lowlow = lowcoarse - 12m
 alterparam va = $&reghigh
 alterparam vb = $&reglow
 alterparam vc = $&lowhigh
 alterparam vd = $&lowlow
 alterparam tramp = 0.6u
 reset
-let tstop = 0.6u + 4*0.6u + 0.25u
+let tstop = 1u + 4*0.6u + 0.25u
 tran 2n $&tstop
 let vhalf = $half
 let vreal = $reference
@@ -121,9 +123,9 @@ let delay = 0
 let found = 0
 foreach node fire low
   if found = 0
-    let tfrom = 0.6u
+    let tfrom = 1u
   else
-    let tfrom = 0.6u + 2*0.6u + 0.25u
+    let tfrom = 1u + 2*0.6u + 0.25u
   end
   let turn = tfrom + 0.6u
   let tto = turn + 0.6u

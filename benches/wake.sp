@@ -29,8 +29,6 @@ RLOAD vl 0 1.2k
 .tran 1n {t_stop} 0 2n
 .control
 set num_threads=1
-* keep ngspice's default trtol of 7, which the d_cosim devices would lower to 1 (doc/cpu.md)
-set xtrtol=7
 save v(vout) i(vvin) i(vload) v(xdut.xcore.p1) v(xdut.xcore.low) v(xdut.psm) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(en)
 run
 write wake.raw

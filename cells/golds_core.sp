@@ -9,7 +9,10 @@ XLOW VIN GND vlo VOUT pbias eval hold low golds_cmp
 XPHASE VIN GND CLK ena fire eval evalb p1 p2 golds_phase
 
 * SHIFTERS TO AND FROM THE CONTROLLER ON VOUT
-XDCLK VIN GND VOUT evalb DCLK golds_dnls
+* The controller clocks on the rise of EVAL, so each edge takes the decision before, which has
+* stood for a whole period. The shifter rises fast and falls slowly, so its high pulse widens
+* and the controller's clock keeps a long low time; from EVALB its low time shrank to 1 ns at slow.
+XDCLK VIN GND VOUT eval DCLK golds_dnls
 XDFIRE VIN GND VOUT fire DFIRE golds_dnls
 XDLOW VIN GND VOUT lowq DLOW golds_dnls
 XDRST VIN GND VOUT rstn DRST golds_dnls

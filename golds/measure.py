@@ -184,6 +184,24 @@ def whole_cycles(t, marker, t0, t1, v=None, max_shift=3):
     return float(edges[start]), float(edges[stop]), float(mismatch)
 
 
+def same_phase_cycles(t, markers, t0, t1, v):
+    """whole_cycles with v on each marker that rises twice in [t0, t1]; the longest span wins.
+
+    The markers are the two phases: a span between fires of one phase holds whole two-fire
+    cycles whichever phase it is, and taking either shortens the wait at a low fire rate.
+    """
+    spans = []
+    for marker in markers:
+        try:
+            spans.append(whole_cycles(t, marker, t0, t1, v=v))
+        except ValueError as error:
+            if "rising edges" not in str(error):
+                raise
+    if not spans:
+        raise ValueError(f"no marker rises twice in [{t0:.6g}, {t1:.6g}]")
+    return max(spans, key=lambda span: span[1] - span[0])
+
+
 def charge_per_fire(t, i, edges):
     """Charge carried by i between each pair of consecutive edge times."""
     t, (i,) = _series(t, i)

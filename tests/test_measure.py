@@ -297,6 +297,26 @@ def test_whole_cycles_matches_v_both_orders():
     assert measure.whole_cycles(t, marker, 0.5, 9.5, v=v) == pytest.approx((1.0, 8.2, 0.0), abs=1e-6)
 
 
+def test_same_phase_cycles_takes_the_phase_that_fires_twice():
+    t = uneven_time(20.0, 16000)
+    v = np.full_like(t, 1.2)
+    # phase 1 at 3 and 12, phase 2 at 7.5 and 17
+    p1 = pulse_train(t, [3.0, 12.0], 0.3)
+    p2 = pulse_train(t, [7.5, 17.0], 0.3)
+    # only phase 2 rises twice after 5
+    a, b, _ = measure.same_phase_cycles(t, [p1, p2], 5.0, 19.0, v)
+    assert (a, b) == pytest.approx((7.5, 17.0), abs=1e-6)
+    # both rise twice from 2: the longer span, 7.5 to 17, wins in either order
+    for markers in ([p1, p2], [p2, p1]):
+        a, b, _ = measure.same_phase_cycles(t, markers, 2.0, 19.0, v)
+        assert (a, b) == pytest.approx((7.5, 17.0), abs=1e-6)
+    # only phase 1 rises twice before 14
+    a, b, _ = measure.same_phase_cycles(t, [p1, p2], 2.0, 14.0, v)
+    assert (a, b) == pytest.approx((3.0, 12.0), abs=1e-6)
+    with pytest.raises(ValueError, match="no marker rises twice"):
+        measure.same_phase_cycles(t, [p1, p2], 5.0, 14.0, v)
+
+
 # SIGNS AND EFFICIENCY
 
 def test_supply_current_sign():

@@ -19,6 +19,24 @@ current (eff_1m8, psm, noload and powerdown) keep the transistor netlist of the 
 because its supply current is drawn from VOUT and is part of what they measure. Those benches
 have limits of 60 to 90 minutes in `signoff/golds.toml`.
 
+## Solver and options
+
+Pieces of two decks, eight runs at once on the eight-core machine (user CPU seconds; the
+whole converter at tt):
+
+| Deck piece | Sparse 1.3 | KLU | KLU, `set xtrtol=7` |
+|---|---|---|---|
+| step, 3 us, RTL through d_cosim | 379 s | 359 s | 249 s, but see below |
+| eff_1m8, 2 us, transistor netlist of the controller | 641 s | 522 s | (no XSPICE device) |
+| trip, one mismatch sample, 8.25 us of the old sweep | 39.5 s | 30.7 s | |
+
+KLU gave the same VOUT as Sparse 1.3 within 0.13 mV over the 3 us step piece, and the same trip
+points, so every deck now sets `.options klu`. `set xtrtol=7` keeps ngspice's default trtol in
+a deck with XSPICE devices and cut the time points of the step piece from 15,043 to 6,126, but
+in the whole run it made Icarus's shim stop on time reversals (doc/failures/xtrtol.md), so no
+deck sets it. The trip sweep was cut from 8.25 to 6.75 us of simulated time (4 mV a decision
+on the coarse pass, 1 mV in 24 mV windows on the fine one).
+
 ## CI wall time
 
 One run of `.ci/run` on a clean clone with an empty HOME took 6,283 s of wall time and
