@@ -4,9 +4,9 @@ GOLDS input current with no load
 .include $ROOT/cells/golds_phase.sp
 .include $ROOT/cells/golds_start.sp
 * With no load a fire of about 20 pC comes about every 4.3 us at tt, against some 5 uA drawn
-* from VOUT. The post takes two fires of the same phase, so the run holds three fire intervals
-* after the drain.
-.param t_en=0.1u t_load=1.2u t_drain=2u t_meas=2.1u t_stop=15.5u
+* from VOUT. The drain ends with a pulse of about 100 pC, some 23 mV on Cout, so the stage
+* fires at once, and the post takes two fires of the same phase, two fire intervals apart.
+.param t_en=0.1u t_load=1.2u t_drain=2u t_meas=2.2u t_stop=11.5u
 
 * SOURCES
 VVIN vin 0 {vdd}
@@ -21,9 +21,11 @@ REN ens en 1k
 XDUT vin 0 vout en clk vref golds_top
 
 * LOAD
-* 1 mA drains the start-up excess, then the load is removed
+* 1 mA drains the start-up excess, 3 mA for 35 ns takes VOUT below the trip, then the load
+* is removed
 VLOAD vout vl 0
-ILOAD vl 0 pwl(0 0 {t_load} 0 {t_load+10n} 1m {t_drain} 1m {t_drain+10n} 0)
+ILOAD vl 0 pwl(0 0 {t_load} 0 {t_load+10n} 1m {t_drain} 1m {t_drain+10n} 3m {t_drain+40n} 3m
++ {t_drain+50n} 0)
 
 * KLU: the same waveforms as Sparse 1.3, and faster on this many devices (doc/cpu.md)
 .options klu

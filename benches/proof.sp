@@ -21,8 +21,9 @@ XDUT vin 0 vout en clk vref golds_top_rtl
 VLOAD vout vl 0
 ILOAD vl 0 pwl(0 0 {t_load} 0 {t_load+10n} 1.8m {t_down} 1.8m {t_down+10n} 0.1m {t_up} 0.1m {t_up+10n} 1.8m)
 
-* KLU: the same waveforms as Sparse 1.3, and faster on this many devices (doc/cpu.md)
-.options klu
+* KLU: the same waveforms as Sparse 1.3, and faster on this many devices. reltol 2e-3 moved
+* VOUT by at most 0.4 mV over 3 us of the step deck and saves a fifth of the time (doc/cpu.md).
+.options klu reltol=2e-3
 .tran 1n {t_stop} 0 2n
 .control
 set num_threads=1

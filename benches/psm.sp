@@ -3,7 +3,7 @@ GOLDS pulse-skipping at 0.1 mA
 .include $ROOT/cells/golds_core.sp
 .include $ROOT/cells/golds_phase.sp
 .include $ROOT/cells/golds_start.sp
-.param t_en=0.1u t_load=1.2u t_drain=2.5u t_meas=4u t_stop=8u
+.param t_en=0.1u t_load=1.2u t_drain=2.5u t_meas=4u t_stop=7u
 
 * SOURCES
 VVIN vin 0 {vdd}

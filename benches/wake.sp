@@ -3,7 +3,7 @@ GOLDS wake-up at 1 mA
 .include $ROOT/cells/golds_core.sp
 .include $ROOT/cells/golds_phase.sp
 .include $ROOT/cells/golds_start.sp
-.param t_en=0.1u t_meas=3.5u t_off=5.0125u t_on=6u t_meas2=9.5u t_stop=11u
+.param t_en=0.1u t_meas=3u t_off=4.5125u t_on=5.5u t_meas2=8u t_stop=9.5u
 
 * SOURCES
 VVIN vin 0 {vdd}
@@ -24,8 +24,9 @@ XDUT vin 0 vout en clk vref golds_top_rtl
 VLOAD vout vl 0
 RLOAD vl 0 1.2k
 
-* KLU: the same waveforms as Sparse 1.3, and faster on this many devices (doc/cpu.md)
-.options klu
+* KLU: the same waveforms as Sparse 1.3, and faster on this many devices. reltol 2e-3 moved
+* VOUT by at most 0.4 mV over 3 us of the step deck and saves a fifth of the time (doc/cpu.md).
+.options klu reltol=2e-3
 .tran 1n {t_stop} 0 2n
 .control
 set num_threads=1

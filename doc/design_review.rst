@@ -51,23 +51,27 @@ the row says so.
      - Thresholds for each code, derived from the capacity of each code with two counts
        of hysteresis; the RTL refuses to elaborate when the hysteresis rule fails.
      - ``psm`` fails when the controller does not reach PSM; the Icarus test steps the
-       code both ways. The logic bench around the model comes later.
+       code both ways. At slow the psm run first stayed at code 1, because the
+       controller's clock was a 1 ns pulse there (``doc/failures/dclk_pulse.md``); with the
+       clock taken from EVAL it reported PSM from 4.30 us (``signoff sim signoff/golds.toml
+       psm --corner slow``). The logic bench around the model comes later.
    * - 5
      - The kept-on segment gave 7 to 15 pC per fire, so the bottom plate took most of the
        input at 0.1 mA at slow.
      - serious
      - The kept-on segment is sized for at least 10 pC per phase at slow and at most
        60 pC at fast, with a bottom-plate load of 1% of Cfly.
-     - ``psm.eff_pct`` at three corners.
+     - ``psm.eff_pct`` at three corners. Fast misses 30% and is listed in
+       ``signoff/pending``; ``doc/psm_efficiency.md`` splits its input current by block.
    * - 6
      - About 1,400 BSIM4 transistors at 20 MHz cost 50 to 150 CPU s per simulated us.
      - serious
      - Start at code 2 with multi-step moves, measure CPU time, and above 60 s per us run
        the controller through d_cosim in the dynamics benches.
-     - ``doc/cpu.md`` records 105 CPU s per simulated us at tt with the controller's RTL
-       through d_cosim and over 225 s with its transistor netlist, and the CI wall time.
-       The dynamics benches use d_cosim with the RTL, which can pass a clock edge twice;
-       that is listed in ``signoff/pending``.
+     - ``doc/cpu.md`` records the CPU s per simulated us at tt with the controller's RTL
+       through d_cosim and with its transistor netlist, the solver settings, and the CI
+       wall time. The dynamics benches use d_cosim with the RTL, which can pass a clock edge
+       twice; that is listed in ``signoff/pending``.
    * - 7
      - In PSM with the window counter gated, 0.3 mA holds VOUT below the band for good.
      - moderate
@@ -113,4 +117,7 @@ the row says so.
      - serious
      - The start-up excess is drained by a 1 mA load, and input current and efficiency
        are averaged between phase-1 fires at equal VOUT, over whole two-fire cycles.
-     - ``noload.iin_ua``, ``psm.eff_pct`` (both print ``cycle_mismatch_mv``).
+     - ``noload.iin_ua``, ``psm.eff_pct`` (both print ``cycle_mismatch_mv``). With no
+       load a fire comes every few us, so the no-load drain ends with a short pulse that
+       makes the stage fire at once, and the span runs between fires of either phase
+       (``doc/failures/noload_window.md``).

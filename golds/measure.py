@@ -185,7 +185,9 @@ def whole_cycles(t, marker, t0, t1, v=None, max_shift=3):
 
 
 def same_phase_cycles(t, markers, t0, t1, v):
-    """whole_cycles with v on each marker that rises twice in [t0, t1]; the longest span wins.
+    """whole_cycles with v on each marker that rises twice in [t0, t1].
+
+    The span whose ends are closest in v wins, the longer one on a tie.
 
     The markers are the two phases: a span between fires of one phase holds whole two-fire
     cycles whichever phase it is, and taking either shortens the wait at a low fire rate.
@@ -199,7 +201,7 @@ def same_phase_cycles(t, markers, t0, t1, v):
                 raise
     if not spans:
         raise ValueError(f"no marker rises twice in [{t0:.6g}, {t1:.6g}]")
-    return max(spans, key=lambda span: span[1] - span[0])
+    return min(spans, key=lambda span: (abs(span[2]), -(span[1] - span[0])))
 
 
 def charge_per_fire(t, i, edges):

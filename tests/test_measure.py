@@ -315,6 +315,11 @@ def test_same_phase_cycles_takes_the_phase_that_fires_twice():
     assert (a, b) == pytest.approx((3.0, 12.0), abs=1e-6)
     with pytest.raises(ValueError, match="no marker rises twice"):
         measure.same_phase_cycles(t, [p1, p2], 5.0, 14.0, v)
+    # v 10 mV apart at the ends of the longer span: the shorter, matched one wins
+    v = held_levels(t, [3.0, 7.5, 12.0, 17.0], [1.20, 1.19, 1.20, 1.20])
+    for markers in ([p1, p2], [p2, p1]):
+        a, b, mismatch = measure.same_phase_cycles(t, markers, 2.0, 19.0, v)
+        assert (a, b, mismatch) == pytest.approx((3.0, 12.0, 0.0), abs=1e-6)
 
 
 # SIGNS AND EFFICIENCY

@@ -24,7 +24,7 @@ CLK ──┼─► golds_phase   EVAL on both edges, phase toggle, NOR non-over
       │   golds_upls x5   VOUT to VIN ◄─ SEG1..SEG5 ◄───────── golds_ctrl
       │ golds_drv x24  phase AND (segment OR force), tapered driver ─► gates
       │ golds_bank     six segments of S1..S4 ── CT, CB ── Cfly 0.5 nF
-GND ──┴──────────────────────────────────────────── VOUT ── Cout 3 nF ── load
+GND ──┴────────────────────────────────────────── VOUT ── Cout 4.5 nF ── load
 ```
 
 | Port | Direction | Level | Function |
@@ -38,44 +38,42 @@ GND ──┴──────────────────────�
 
 ## Results
 
-Every figure below comes from the schematic. Most come from one run of `.ci/run` on a clean
-clone (`signoff run signoff/golds.toml`). In that run the efficiency, PSM and power-down benches
-stopped on a configuration error (the controller cell had no schematic), so their figures come
-from `signoff sim signoff/golds.toml BENCH --corner CORNER` after the fix, one run folder per
-corner. The corners are tt (3.3 V, 27 C), slow (ss,
-3.0 V, -20 C, high resistors, low MIM) and fast (ff, 3.6 V, 85 C, low resistors, low MIM).
+Every figure below comes from the schematic, from one run of `.ci/run` on a clean clone with an
+empty HOME at commit 0432ff8 (`signoff run signoff/golds.toml`, all corners). The corners are tt
+(3.3 V, 27 C), slow (ss, 3.0 V, -20 C, high resistors, low MIM) and fast (ff, 3.6 V, 85 C, low
+resistors, low MIM). After that run the benches that drive the controller's RTL through d_cosim
+were given reltol 2e-3, and the wake run was shortened to 9.5 us, the psm run to 7 us and the
+no-load run to 12.5 us, so that CI ends inside its two hours (`doc/cpu.md`); their figures from
+the next CI run are not in this table yet.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Mean VOUT at 0.05 mA | 1.164 to 1.236 V | 1.204 V | 1.206 V | 1.203 V |
-| Mean VOUT at 3 mA | 1.164 to 1.236 V | 1.201 V | 1.193 V | 1.212 V |
-| Efficiency at 1.8 mA, VIN 3.3 V | at least 52% | 62.5% (a) | not measured (b) | not measured (b) |
-| PSM efficiency at 0.1 mA | at least 30% | 32.6% | not finished (c) | 27.3%, missed |
-| PSM ripple at 0.1 mA | at most 50 mV | 10.2 mV | not finished (c) | 14.5 mV |
+| Mean VOUT at 0.05 mA | 1.164 to 1.236 V | 1.204 V | 1.201 V | 1.203 V |
+| Mean VOUT at 3 mA | 1.164 to 1.236 V | 1.201 V | 1.193 V | 1.213 V |
+| Efficiency at 1.8 mA, VIN 3.3 V | at least 52% | 61.5% | 62.4% | 62.4% |
+| PSM efficiency at 0.1 mA | at least 30% | 31.7% | 33.9% | 27.8%, missed (a) |
+| PSM ripple at 0.1 mA | at most 50 mV | 8.9 mV | 6.7 mV | 14.3 mV |
 | Wake-up to 3% at 1 mA, worse of two enables | at most 4 us | 0.95 us | 0.91 us | 0.74 us |
-| Undershoot, 0.1 to 1.8 mA step | at most 180 mV | 62.6 mV | 72.2 mV | 60.2 mV |
-| Recovery to 3% after the step | at most 2 us | 1.68 us | 0.24 us | 1.76 us |
-| Code settled after the step | at most 10 us | 1.83 us | 0.21 us | 1.73 us |
-| No-load input current | at most 40 uA (tt) | 38.8 uA | | |
+| Undershoot, 0.1 to 1.8 mA step | at most 180 mV | 66.2 mV | 64.3 mV | 60.8 mV |
+| Recovery to 3% after the step | at most 2 us | 1.88 us | 0.24 us | 1.79 us |
+| Code settled after the step | at most 10 us | 1.85 us | 0.23 us | 1.98 us |
+| No-load input current | at most 40 uA (tt) | 44.4 uA, missed (b) | | |
 | Power-down input current at 85 C | at most 2 uA | 0.014 uA | 0.008 uA | 0.031 uA |
-| Mean VOUT at 1 mA after wake-up | 1.164 to 1.236 V | 1.199 V | 1.200 V | 1.200 V |
+| Mean VOUT at 1 mA after wake-up | 1.164 to 1.236 V | 1.199 V | 1.208 V | 1.200 V |
 | Bias start-up, worse of two enables | at most 1 us | 0.15 us | 0.18 us | 0.23 us |
-| Regulation trip minus VREF, 30 mismatch samples | -15 to 15 mV | -2.9 to 4.0 mV | -3.1 to 4.1 mV | -4.0 to 3.8 mV |
-| Low trip below regulation trip, 30 samples | 3 to 5% | 3.82 to 4.58% | 3.76 to 4.44% | 3.70 to 4.47% |
-| Proof run: step down, PSM, six segments again | 1 (tt) | 1 | | |
+| Regulation trip minus VREF, 30 mismatch samples | -15 to 15 mV | -2.5 to 4.5 mV | -3.5 to 3.0 mV | -4.0 to 3.0 mV |
+| Low trip below regulation trip, 30 samples | 3 to 5% | 3.79 to 4.46% | 3.75 to 4.38% | 3.71 to 4.50% |
+| Proof run: step down, PSM, six segments again | 1 (tt) | PROOF | | |
 | Icarus reset test, unknown outputs | 0 | 0 | | |
 
-(a) From the proof run of the CI run, between phase-1 fires at equal VOUT from 15.8 to 18.7 us,
-where the load is 1.8 mA at code 4. The proof run drives the controller's RTL, whose supply
-current is not in the figure. (b) The eff_1m8 runs, which hold the transistor netlist of the
-controller, had not finished within their 60 minute limit on a machine shared with other runs.
-The step runs at 1.8 mA, at the corner's own supply, gave 70.0% at slow (3.0 V) and 56.5% at
-fast (3.6 V), read the same way. (c) The psm run at slow had not finished within its 90 minute limit on the
-same shared machine; the limit is now 120 minutes.
+(a) Listed in `signoff/pending`; `doc/psm_efficiency.md` splits the input current by block.
+(b) From `signoff sim signoff/golds.toml noload --corner tt` with the 12.5 us no-load deck, between
+phase-2 fires at 7.48 and 11.93 us in PSM; listed in `signoff/pending`
+(`doc/failures/noload_window.md`).
 
-The mean VOUT at 0.05 and 3 mA is the time average from 4 to 6 us, computed by the post script
-of the regulation bench from the raw files of that run. The rows that are not met, and the parts
-not built yet, are in `signoff/pending`.
+The efficiency at 1.8 mA is taken at 3.3 V at every corner, as the row asks. The mean VOUT at
+0.05 and 3 mA is the time average from 4 to 6 us. The rows that are not met, and the parts not
+built yet, are in `signoff/pending`.
 
 ![Proof run at tt](doc/proof_tt.png)
 
@@ -92,7 +90,7 @@ The main job, the proof run at tt with a plot of VOUT, the load and the code in
     make proof
 
 The tests: the measurement tests and the Icarus test in pytest, then `signoff run`, whole, at
-every corner (about two hours on eight cores):
+every corner (about 100 minutes on eight cores):
 
     make test
 

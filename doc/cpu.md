@@ -17,7 +17,7 @@ Both figures are above 60 s per simulated us, so the dynamics benches (wake, ste
 and proof) run the controller's RTL through d_cosim with Icarus. The benches that measure input
 current (eff_1m8, psm, noload and powerdown) keep the transistor netlist of the controller,
 because its supply current is drawn from VOUT and is part of what they measure. Those benches
-have limits of 60 to 90 minutes in `signoff/golds.toml`.
+have limits of 90 and 120 minutes in `signoff/golds.toml`.
 
 ## Solver and options
 
@@ -31,7 +31,13 @@ whole converter at tt):
 | trip, one mismatch sample, 8.25 us of the old sweep | 39.5 s | 30.7 s | |
 
 KLU gave the same VOUT as Sparse 1.3 within 0.13 mV over the 3 us step piece, and the same trip
-points, so every deck now sets `.options klu`. `set xtrtol=7` keeps ngspice's default trtol in
+points, so every deck now sets `.options klu`. With KLU and reltol 2e-3 (ngspice's default is
+1e-3) the step piece took 285 s against 359 s, and VOUT moved by at most 0.37 mV (0.10 mV rms),
+so the four benches that drive the RTL through d_cosim (regulation, wake, step, proof) set it.
+On the eff_1m8 piece reltol 2e-3 took 449 s against 522 s, but the fires fell at other edges
+and the mean VOUT over the last 0.5 us differed by 8 mV, so the benches with the controller's
+transistor netlist keep the default. These two pieces ran beside a whole CI run on the same
+eight cores, so their times are not directly comparable with the table. `set xtrtol=7` keeps ngspice's default trtol in
 a deck with XSPICE devices and cut the time points of the step piece from 15,043 to 6,126, but
 in the whole run it made Icarus's shim stop on time reversals (doc/failures/xtrtol.md), so no
 deck sets it. The trip sweep was cut from 8.25 to 6.75 us of simulated time (4 mV a decision
@@ -57,3 +63,11 @@ rejects a time step after the edge and repeats it, because Icarus cannot step ba
 edges close windows early and can count a fire twice, so the code that the dynamics benches
 reach is not exactly the one that the netlist would reach. This stays on the pending list until
 a dynamics bench has been run with the transistor netlist for comparison.
+
+Runs with the transistor netlist of the controller bear this out at tt and fast: in the eff_1m8
+and psm runs of a clean-clone run of `.ci/run` (before the clock fix of
+doc/failures/dclk_pulse.md), the code changed at window ends 1.599 us apart. The psm run at slow
+of that same run closed a window after 1.447 us, but there the controller's clock pulse was too
+short (the same note). After the clock fix, the tt step run (`signoff sim signoff/golds.toml step
+--corner tt`) still had window ends 1.575 and 1.475 us apart, 63 and 59 edges, with the RTL
+through d_cosim.

@@ -11,5 +11,18 @@ failed run VOUT fell 4.7 mV in 4.5 us between fires, about 4.7 uA on 4.5 nF, so 
 of 4.5 us holds two phase-1 fires only when they happen to fall at its ends; the earlier run was
 lucky, and the solver change moved the fires.
 
-Fix: the run measures from 2.1 us, just after the 1 mA drain ends, to 15.5 us, which holds two
-phase-1 fires even when the first comes a whole fire interval after the drain.
+Fix: the drain now ends with 3 mA for 35 ns, about 100 pC or 23 mV on Cout, half the way to the
+low trip, so the stage fires at once and refills Cout by the end of the burst. The post takes
+its span between two fires of the same phase, of either phase, so it needs two fire intervals
+after the burst.
+
+With these changes the no-load run at tt (`signoff sim signoff/golds.toml noload --corner tt`,
+schematic, the deck run to 12.5 us) fired at 6.28 and 10.46 us in phase 1 and at 7.48 and
+11.93 us in phase 2, after the controller had reached PSM at 4.18 us. The span from 7.48 to
+11.93 us, with VOUT 0.77 mV apart at its ends, gave 44.4 uA, and the plain average from 8 to
+12.5 us gave 44.35 uA. That misses the limit of 40 uA. The earlier 38.8 uA came from the
+circuit before the controller clock fix (doc/failures/dclk_pulse.md) and from another span;
+which of the two makes the difference was not checked. The row is listed in `signoff/pending`. To save CI time the run now measures from 2.2 us, after the last fire of
+the burst, to 11.5 us, after the phase-1 pair; on the same raw file that window gives the span
+from 6.28 to 10.46 us, 1.2 mV apart, and 44.8 uA. Where both phases fire twice, the span whose
+ends are closest in VOUT is taken.
