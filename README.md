@@ -57,25 +57,28 @@ the next CI run are not in this table yet.
 | Undershoot, 0.1 to 1.8 mA step | at most 180 mV | 66.2 mV | 64.3 mV | 60.8 mV |
 | Recovery to 3% after the step | at most 2 us | 1.88 us | 0.24 us | 1.79 us |
 | Code settled after the step | at most 10 us | 1.85 us | 0.23 us | 1.98 us |
-| No-load input current | at most 40 uA (tt) | 44.4 uA, missed (b) | | |
+| No-load input current | at most 40 uA (tt) | 41.7 uA, missed (b) | | |
 | Power-down input current at 85 C | at most 2 uA | 0.014 uA | 0.008 uA | 0.031 uA |
 | Mean VOUT at 1 mA after wake-up | 1.164 to 1.236 V | 1.199 V | 1.208 V | 1.200 V |
 | Bias start-up, worse of two enables | at most 1 us | 0.15 us | 0.18 us | 0.23 us |
 | Regulation trip minus VREF, 30 mismatch samples | -15 to 15 mV | -2.5 to 4.5 mV | -3.5 to 3.0 mV | -4.0 to 3.0 mV |
 | Low trip below regulation trip, 30 samples | 3 to 5% | 3.79 to 4.46% | 3.75 to 4.38% | 3.71 to 4.50% |
-| Proof run: step down, PSM, six segments again | 1 (tt) | PROOF | | |
+| Proof run: step down, PSM, six segments again | 1 (tt) | 1: step down at 6.60 us, PSM at 8.20 us, six segments at 13.28 us | | |
 | Icarus reset test, unknown outputs | 0 | 0 | | |
 
 (a) Listed in `signoff/pending`; `doc/psm_efficiency.md` splits the input current by block.
-(b) From `signoff sim signoff/golds.toml noload --corner tt` with the 12.5 us no-load deck, between
-phase-2 fires at 7.48 and 11.93 us in PSM; listed in `signoff/pending`
-(`doc/failures/noload_window.md`).
+(b) Over 8.0 us between fires of one phase, with VOUT 0.38 mV apart at the ends. The present deck,
+which ends the drain with a short pulse, gave 44.4 uA (`signoff sim signoff/golds.toml noload
+--corner tt`, run to 12.5 us). Listed in `signoff/pending` (`doc/failures/noload_window.md`).
 
 The efficiency at 1.8 mA is taken at 3.3 V at every corner, as the row asks. The mean VOUT at
 0.05 and 3 mA is the time average from 4 to 6 us. The rows that are not met, and the parts not
 built yet, are in `signoff/pending`.
 
 ![Proof run at tt](doc/proof_tt.png)
+
+The proof run at tt (schematic) from the clean-clone run of commit 0432ff8, drawn by
+`python3 -m golds.plot` from its raw file.
 
 ## Running it
 

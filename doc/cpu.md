@@ -45,12 +45,25 @@ on the coarse pass, 1 mV in 24 mV windows on the fine one).
 
 ## CI wall time
 
-One run of `.ci/run` on a clean clone with an empty HOME took 6,283 s of wall time and
-36,490 s of CPU time on eight cores. Of that, the spec group took 5,270 s and the planted
-divider fault 1,006 s. The proof run and the no-load run, each about an hour on one core,
-set the length of the spec group. In that run the efficiency, PSM and power-down benches stopped
-at once on a configuration error, so a full run takes longer by about their nine runs, which
-can share the cores with the proof run.
+CI has 7,200 s for the whole of `.ci/run`, on this eight-core machine. Runs of it on a clean
+clone with an empty HOME:
+
+| Commit | What changed before it | Wall time | Result |
+|---|---|---|---|
+| 20ea962 | | 6,283 s | the efficiency, PSM and power-down benches stopped at once on a configuration error |
+| c519bca | those benches run | over 7,200 s | CI stopped it inside the spec group |
+| fb8b255 | KLU in every deck, `set xtrtol=7` in the d_cosim decks, trip sweep at 4 and 0.5 mV | 3,841 s | every d_cosim run stopped on time reversals (doc/failures/xtrtol.md) |
+| 0432ff8 | xtrtol taken out, controller clock from EVAL, 15.5 us no-load run, trip ramps after 1 us | 7,130 s (spec group 6,609 s, divider fault 512 s) | SIGNOFF FAIL: only the no-load row (41.7 uA), not yet listed; the fault was caught |
+
+signoff starts the runs in the order of the locked rows, so the no-load and proof runs, which
+come late in that order and last longest, set the end. In the run of 0432ff8 they started 51 and
+56 minutes in and ended after 110 and 102 minutes; one to four other simulations shared the cores
+with it for most of that time. After
+it the d_cosim benches took reltol 2e-3 (about a fifth less time), the wake run went from 11 to
+9.5 us, the psm run from 8 to 7 us and the no-load run from 15.5 to 11.5 us.
+
+A whole run needs roughly 11 to 12 CPU hours at eight runs at once. On a machine with two cores it
+could not finish inside CI's two hours; the benches would have to be cut further or split.
 
 ## Clock edges through d_cosim
 

@@ -20,7 +20,8 @@ With these changes the no-load run at tt (`signoff sim signoff/golds.toml noload
 schematic, the deck run to 12.5 us) fired at 6.28 and 10.46 us in phase 1 and at 7.48 and
 11.93 us in phase 2, after the controller had reached PSM at 4.18 us. The span from 7.48 to
 11.93 us, with VOUT 0.77 mV apart at its ends, gave 44.4 uA, and the plain average from 8 to
-12.5 us gave 44.35 uA. That misses the limit of 40 uA. The earlier 38.8 uA came from the
+12.5 us gave 44.35 uA. That misses the limit of 40 uA. The clean-clone run of `.ci/run` at commit 0432ff8, with the 15.5 us deck before the pulse, read
+41.7 uA over an 8.0 us span. The earlier 38.8 uA came from the
 circuit before the controller clock fix (doc/failures/dclk_pulse.md) and from another span;
 which of the two makes the difference was not checked. The row is listed in `signoff/pending`. To save CI time the run now measures from 2.2 us, after the last fire of
 the burst, to 11.5 us, after the phase-1 pair; on the same raw file that window gives the span
