@@ -16,6 +16,10 @@ MIN_WINDOW_POINTS = 3     # samples inside a window, ends included
 EDGE_TOLERANCE = 1e-9     # of the data span, for windows that end on the last sample
 
 
+class TooFewEdgesError(ValueError):
+    """A marker rises fewer than twice inside the window, so it spans no whole cycle."""
+
+
 class NotSettledError(ValueError):
     """The waveform is outside its band at the end of the data."""
 
@@ -162,11 +166,11 @@ def whole_cycles(t, marker, t0, t1, v=None, max_shift=3):
     _, values = _clip(t, marker, t0, t1)
     low, high = values.min(), values.max()
     if not high > low:
-        raise ValueError("marker does not switch inside the window")
+        raise TooFewEdgesError("marker does not switch inside the window")
     edges = _rising_edges(t, marker, 0.5 * (low + high))
     edges = edges[(edges >= t0) & (edges <= t1)]
     if edges.size < 2:
-        raise ValueError(f"marker has {edges.size} rising edges in [{t0:.6g}, {t1:.6g}], "
+        raise TooFewEdgesError(f"marker has {edges.size} rising edges in [{t0:.6g}, {t1:.6g}], "
                          "two are needed")
     if v is None:
         return float(edges[0]), float(edges[-1])
@@ -196,9 +200,8 @@ def same_phase_cycles(t, markers, t0, t1, v):
     for marker in markers:
         try:
             spans.append(whole_cycles(t, marker, t0, t1, v=v))
-        except ValueError as error:
-            if "rising edges" not in str(error):
-                raise
+        except TooFewEdgesError:
+            pass
     if not spans:
         raise ValueError(f"no marker rises twice in [{t0:.6g}, {t1:.6g}]")
     return min(spans, key=lambda span: (abs(span[2]), -(span[1] - span[0])))

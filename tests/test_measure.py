@@ -315,6 +315,12 @@ def test_same_phase_cycles_takes_the_phase_that_fires_twice():
     assert (a, b) == pytest.approx((3.0, 12.0), abs=1e-6)
     with pytest.raises(ValueError, match="no marker rises twice"):
         measure.same_phase_cycles(t, [p1, p2], 5.0, 14.0, v)
+    # a phase that never fires inside the window is passed over, not an error
+    a, b, _ = measure.same_phase_cycles(t, [p1, p2], 2.5, 13.0, v)
+    assert (a, b) == pytest.approx((3.0, 12.0), abs=1e-6)
+    flat = np.zeros_like(t)
+    a, b, _ = measure.same_phase_cycles(t, [flat, p1], 2.0, 14.0, v)
+    assert (a, b) == pytest.approx((3.0, 12.0), abs=1e-6)
     # v 10 mV apart at the ends of the longer span: the shorter, matched one wins
     v = held_levels(t, [3.0, 7.5, 12.0, 17.0], [1.20, 1.19, 1.20, 1.20])
     for markers in ([p1, p2], [p2, p1]):
