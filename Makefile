@@ -15,7 +15,7 @@ ctrl: $(BUILD)/golds_ctrl.sp
 rtl-test:
 	$(PYTHON) -m pytest -q tests/test_ctrl.py
 
-$(BUILD)/golds_ctrl.json: rtl/golds_ctrl.sv flow/golds_ctrl.tcl $(CTRL_LIBERTY)
+$(BUILD)/golds_ctrl.json: rtl/golds_cgate.sv rtl/golds_ctrl.sv flow/golds_ctrl.tcl $(CTRL_LIBERTY)
 	mkdir -p $(BUILD)
 	TMPDIR=/tmp BUILD=$(BUILD) PDK_ROOT=$(PDK_ROOT) yosys -q -l $(BUILD)/golds_ctrl.yosys.log -c flow/golds_ctrl.tcl
 	cat $(BUILD)/golds_ctrl.stat
@@ -41,7 +41,7 @@ ctrl-spice: $(BUILD)/golds_ctrl.sp
 
 cosim: $(BUILD)/golds_ctrl.vvp
 
-$(BUILD)/golds_ctrl.vvp: benches/golds_ctrl_cosim.sv rtl/golds_ctrl.sv
+$(BUILD)/golds_ctrl.vvp: benches/golds_ctrl_cosim.sv rtl/golds_cgate.sv rtl/golds_ctrl.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $^
 
@@ -55,7 +55,7 @@ test: ctrl cosim
 
 # Command bench of signoff: prints reset_unknowns, and fails when the run
 # ends without its closing lines.
-logic: rtl/golds_ctrl.sv tests/rtl/golds_ctrl_tb.sv
+logic: rtl/golds_cgate.sv rtl/golds_ctrl.sv tests/rtl/golds_ctrl_tb.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $(BUILD)/golds_ctrl_tb.vvp $^
 	vvp -n $(BUILD)/golds_ctrl_tb.vvp > $(BUILD)/golds_ctrl_tb.log

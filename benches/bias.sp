@@ -36,6 +36,7 @@ VSENSE sense 0 1.5
 set num_threads=1
 save i(vsense) v(en) v(rdy) v(pbias)
 run
+rusage tranpoints trantime
 write bias.raw
 .endc
 .end

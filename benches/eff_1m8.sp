@@ -3,7 +3,7 @@ GOLDS efficiency at 1.8 mA
 .include $ROOT/cells/golds_core.sp
 .include $ROOT/cells/golds_phase.sp
 .include $ROOT/cells/golds_start.sp
-.param t_en=0.1u t_load=1.2u t_meas=3.5u t_stop=6u
+.param t_en=0.1u t_load=0.6u t_meas=3.5u t_stop=6u
 
 * SOURCES
 VVIN vin 0 {vdd}
@@ -18,16 +18,19 @@ REN ens en 1k
 XDUT vin 0 vout en clk vref golds_top
 
 * LOAD
+* 1.8 mA from 0.6 us, so that the first window counts the whole load
 VLOAD vout vl 0
 ILOAD vl 0 pwl(0 0 {t_load} 0 {t_load+10n} 1.8m)
 
-* KLU: the same waveforms as Sparse 1.3, and faster on this many devices (doc/cpu.md)
-.options klu
+* KLU: the same waveforms as Sparse 1.3, and faster on this many devices. Bypass skips the
+* quiet devices of the controller's netlist and saves about 30% (doc/cpu.md).
+.options klu bypass=1
 .tran 1n {t_stop} 0 2n
 .control
 set num_threads=1
 save v(vout) i(vvin) i(vload) v(xdut.xcore.p1) v(xdut.xcore.low) v(xdut.psm) v(xdut.code0) v(xdut.code1) v(xdut.code2) i(vclk) i(vrefs)
 run
+rusage tranpoints trantime
 write eff_1m8.raw
 .endc
 .end

@@ -3,10 +3,10 @@ GOLDS input current with no load
 .include $ROOT/cells/golds_core.sp
 .include $ROOT/cells/golds_phase.sp
 .include $ROOT/cells/golds_start.sp
-* With no load a fire of about 20 pC comes about every 4.3 us at tt, against some 5 uA drawn
-* from VOUT. The drain ends with a pulse of about 100 pC, some 23 mV on Cout, so the stage
-* fires at once, and the post takes two fires of the same phase, two fire intervals apart.
-.param t_en=0.1u t_load=1.2u t_drain=2u t_meas=2.2u t_stop=11.5u
+* With no load a fire comes about every 5 us at tt, and the post needs two fires of the same
+* phase, two fire intervals apart. A pulse of about 100 pC, some 23 mV on Cout, once PSM has
+* been entered at 4.2 us makes the stage fire at once with its smallest packets.
+.param t_en=0.1u t_load=1.2u t_drain=2u t_pulse=4.4u t_meas=4.4u t_stop=17.5u
 
 * SOURCES
 VVIN vin 0 {vdd}
@@ -21,19 +21,22 @@ REN ens en 1k
 XDUT vin 0 vout en clk vref golds_top
 
 * LOAD
-* 1 mA drains the start-up excess, 3 mA for 35 ns takes VOUT below the trip, then the load
-* is removed
+* 1 mA drains the start-up excess, then after PSM entry 3 mA for 35 ns takes VOUT below the
+* trip
 VLOAD vout vl 0
-ILOAD vl 0 pwl(0 0 {t_load} 0 {t_load+10n} 1m {t_drain} 1m {t_drain+10n} 3m {t_drain+40n} 3m
-+ {t_drain+50n} 0)
+ILOAD vl 0 pwl(0 0 {t_load} 0 {t_load+10n} 1m {t_drain} 1m {t_drain+10n} 0 {t_pulse} 0 {t_pulse+10n} 3m
++ {t_pulse+40n} 3m {t_pulse+50n} 0)
 
-* KLU: the same waveforms as Sparse 1.3, and faster on this many devices (doc/cpu.md)
-.options klu
+* KLU: the same waveforms as Sparse 1.3, and faster on this many devices. Bypass skips the
+* quiet devices of the controller's netlist and saves about 30%; the input current over a span
+* without fires moved by 0.7% with it (doc/cpu.md).
+.options klu bypass=1
 .tran 1n {t_stop} 0 2n
 .control
 set num_threads=1
 save v(vout) i(vvin) i(vload) v(xdut.xcore.p1) v(xdut.xcore.p2) v(xdut.xcore.low) v(xdut.psm) v(xdut.code0) v(xdut.code1) v(xdut.code2)
 run
+rusage tranpoints trantime
 write noload.raw
 .endc
 .end

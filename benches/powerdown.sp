@@ -28,6 +28,7 @@ RLOAD vl 0 1.2k
 set num_threads=1
 save v(vout) i(vvin)
 run
+rusage tranpoints trantime
 write powerdown.raw
 .endc
 .end

@@ -22,13 +22,15 @@ XDUT vin 0 vout en clk vref golds_top
 VLOAD vout vl 0
 ILOAD vl 0 pwl(0 0 {t_load} 0 {t_load+10n} 1m {t_drain} 1m {t_drain+10n} 0.1m)
 
-* KLU: the same waveforms as Sparse 1.3, and faster on this many devices (doc/cpu.md)
+* KLU: the same waveforms as Sparse 1.3, and faster on this many devices (doc/cpu.md). No
+* bypass here, because the PSM figure could not be shown to stay within a tenth of its margin.
 .options klu
 .tran 1n {t_stop} 0 2n
 .control
 set num_threads=1
 save v(vout) i(vvin) i(vload) v(xdut.xcore.p1) v(xdut.xcore.low) v(xdut.psm) v(xdut.code0) v(xdut.code1) v(xdut.code2)
 run
+rusage tranpoints trantime
 write psm.raw
 .endc
 .end

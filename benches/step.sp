@@ -3,7 +3,7 @@ GOLDS load step 0.1 to 1.8 mA
 .include $ROOT/cells/golds_core.sp
 .include $ROOT/cells/golds_phase.sp
 .include $ROOT/cells/golds_start.sp
-.param t_en=0.1u t_load=1.2u t_drain=2.5u t_step=4.55u t_stop=8.5u
+.param t_en=0.1u t_load=1.2u t_drain=2.5u t_step=5.5u t_stop=9.45u
 
 * SOURCES
 VVIN vin 0 {vdd}
@@ -19,17 +19,22 @@ XDUT vin 0 vout en clk vref golds_top_rtl
 
 * LOAD
 * 1 mA drains the start-up excess, PSM at 0.1 mA, then the step with a 10 ns edge
+* PSM begins 4.0 to 4.3 us after enable at the three corners, so the step comes at 5.5 us,
+* after at least 1 us of PSM
 VLOAD vout vl 0
 ILOAD vl 0 pwl(0 0 {t_load} 0 {t_load+10n} 1m {t_drain} 1m {t_drain+10n} 0.1m {t_step} 0.1m {t_step+10n} 1.8m)
 
-* KLU: the same waveforms as Sparse 1.3, and faster on this many devices. reltol 2e-3 moved
-* VOUT by at most 0.4 mV over 3 us of the step deck and saves a fifth of the time (doc/cpu.md).
+* KLU: the same waveforms as Sparse 1.3, and faster on this many devices. reltol 2e-3 and
+* xtrtol 7, which keeps trtol at its default beside the XSPICE bridges, halve the time; against
+* reltol 1e-4 the tt step figures moved by less than a tenth of their margins (doc/cpu.md).
 .options klu reltol=2e-3
 .tran 1n {t_stop} 0 2n
 .control
 set num_threads=1
+set xtrtol=7
 save v(vout) i(vvin) i(vload) v(xdut.xcore.p1) v(xdut.xcore.low) v(xdut.psm) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.wend)
 run
+rusage tranpoints trantime
 write step.raw
 .endc
 .end

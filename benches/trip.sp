@@ -55,6 +55,8 @@ set failed = 0
 * COARSE PASS
 let tstop = 1u + 2*1.05u
 tran 2n $&tstop
+rusage tranpoints trantime
+set coarse_stop = $&tstop
 meas tran vsup avg v(vin) from=10n to=40n
 meas tran vreal avg v(refs) from=10n to=40n
 let vhalf = vsup/2
@@ -116,6 +118,8 @@ alterparam tramp = 0.6u
 reset
 let tstop = 1u + 4*0.6u + 0.25u
 tran 2n $&tstop
+rusage tranpoints trantime
+let simulated = $coarse_stop + tstop
 let vhalf = $half
 let vreal = $reference
 
@@ -171,8 +175,9 @@ let low_below_pct = 100*(regtrip - lowtrip)/vreal
 let reg_hyst_mv = 1000*reghyst
 let low_hyst_mv = 1000*lowhyst
 let flip_delay_ns = 1e9*delay
+let sim_us = 1e6*simulated
 if $failed = 0
-  print reg_offset_mv low_below_pct reg_hyst_mv low_hyst_mv flip_delay_ns
+  print reg_offset_mv low_below_pct reg_hyst_mv low_hyst_mv flip_delay_ns sim_us
 else
   echo "Error: a trip point was not found, so no figure is printed"
 end

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and
 the plan. They worked concrete cases through it by hand and ran no simulation. A second
-review of the plan added cases 9 to 12. The fixes are in the circuits, the controller and
+review of the plan added cases 9 to 12, and the next cases 13 to 19. Cases 20 to 22 come from a
+review of a proposed change to the controller's sequence, which was not built. The fixes are in the circuits, the controller and
 the benches. Each row names the bench, figure or record that covers it, and the last
 column says where that stands now. Where a row names a record that is not written yet,
 the row says so.
@@ -121,3 +122,94 @@ the row says so.
        load a fire comes every few us, so the no-load drain ends with a short pulse that
        makes the stage fire at once, and the span runs between fires of either phase
        (``doc/failures/noload_window.md``).
+   * - 13
+     - The input bridge of the controller's RTL switched at 0.55 and 0.65 V. A time point
+       between the two gives an unknown value, and Icarus takes both 0 to x and x to 1 as
+       rising edges, so a 2 ns clock edge stepped at 50 ps was counted twice and the windows
+       closed after 58 to 63 decisions.
+     - serious
+     - One threshold at 0.6 V (``in_low = in_high``).
+     - ``tests/test_bridge.py`` counts 32 clock edges of 2 ns at a 50 ps step through the
+       benches' own bridge model, and checks that the same deck with the two thresholds
+       miscounts. The tt step bench was run once with the controller's transistor netlist
+       and compared with the RTL run (``doc/cpu.md``).
+   * - 14
+     - The RTL bridges drove SEG, PSM and CODE at a fixed 1.2 V, so no dynamics bench drove
+       ``golds_upls`` at the real VOUT, which is 1.14 V at the tt undershoot and 0 to 1.15 V
+       during wake-up.
+     - moderate
+     - Every output of the RTL controller is driven through a ``sky130_fd_sc_hd__buf_1``
+       powered from VOUT.
+     - ``wake.wake_us``, ``step.undershoot_mv`` and ``step.recover_us`` at three corners.
+   * - 15
+     - ``eff_1m8`` took whole clock periods, whose ends can differ by tens of mV on Cout. At
+       fast that read 62.4% where the span between phase-1 fires at equal VOUT read 63.3%.
+     - moderate
+     - The efficiency span runs between phase-1 fires at equal VOUT, as in ``psm``.
+     - ``tests/test_post.py`` feeds the post a waveform whose span of whole clock periods
+       reads about 4% high; ``eff_1m8.cycle_mismatch_mv`` is printed.
+   * - 16
+     - The step at fast started from code 1, not PSM, with 28 mV of undershoot, so the worst
+       case was not run there.
+     - serious
+     - The step comes at 5.2 us, at least 0.9 us after PSM entry at every corner with the
+       present window timing, and the post fails unless PSM holds over the 0.5 us before the
+       step, which is also the reference for the undershoot.
+     - ``tests/test_post.py`` (a step from code 1 or 2 fails); ``step.code_before`` at three
+       corners.
+   * - 17
+     - After a low decision code 5 holds for a whole window, and at 1.8 mA its packets keep
+       VOUT outside 3% until the window closes, so recovery is 1.9 us against 2 us at tt.
+     - serious
+     - Not fixed yet. It is listed as ``step_recovery_margin`` in ``signoff/pending``.
+     - ``step.recover_us`` at three corners.
+   * - 18
+     - While charge flows in phase 2 the bottom plate CB goes below ground by about
+       (Vfly - VOUT) R4/(R3 + R4): -0.77 V in the forced start-up at tt and -0.49 V at code 5
+       at fast and 3 mA, where the n+ drains on CB inject into the substrate.
+     - serious
+     - Not fixed yet. It is listed as ``bottom_plate`` in ``signoff/pending``.
+     - The minimum of V(cb) from the wake and step benches at every corner, not printed yet.
+   * - 19
+     - The bias bench enables the block at a fixed VIN only. A VIN ramp with EN high is the
+       row's second case, and the start-up node has no discharge path, so a second ramp may
+       not start the bias again.
+     - moderate
+     - Not fixed yet. It is listed as ``bias_vin_ramp`` in ``signoff/pending``.
+     - ``bias.start_us`` with a VIN ramp, not built yet.
+   * - 20
+     - Proposed short first window after a low (32 decisions, count doubled): at tt a 0.1 to
+       1.8 mA step gives 9 fires, doubled to 18, above DOWN_5, so code 5 holds for a short
+       and a long window and recovery takes about 2.5 us.
+     - serious
+     - The change was not built. A short window would need its own exit from code 5 and
+       would start at the first skip.
+     - An Icarus case with 9 fires in a short window at code 5 that expects code 4, once the
+       change is reworked; ``step_recovery_margin`` in ``signoff/pending``.
+   * - 21
+     - The code-5 thresholds assume CAP_5 = 6000 uA. The review took the plan's figure of 40
+       to 50 mV of VOUT rise per code-5 fire at 1.8 mA, about 10 mA of capacity, and found
+       that a window after a low then counts too few fires and can land on a code that
+       carries less than the load. The tt step run shows about 32 mV a fire within 25 ns
+       (about 190 pC, or 7.6 mA), so the gap is smaller than the review assumed.
+     - moderate
+     - The code-5 capacity at tt on 4.5 nF comes from the packet table, and DOWN_5 and the
+       code-5 band edges follow from it.
+     - ``packet_table`` in ``signoff/pending``; ``step.code_settle_us`` at three corners.
+   * - 22
+     - A low decision on the edge at which the controller leaves reset could be lost, so the
+       force would never drop and six segments would run under a PSM code.
+     - moderate
+     - Already in the design (case 9): the held force request is the controller's ``low``
+       input, so it is still high when the controller leaves reset.
+     - The Icarus test in ``tests/rtl`` holds ``low`` across the release of reset and expects
+       code 5 on the third edge after it.
+   * - 23
+     - At fast and 3.3 V with 1.8 mA, code 4 counted about 40 fires a window, above UP_4 = 39,
+       and code 5 about 18, below DOWN_5 = 20, so the code cycled between 4 and 5
+       (``doc/failures/eff_limit_cycle.md``).
+     - serious
+     - CAP_4 from 3360 to 3100 uA, so that UP_4 is 42 and DOWN_4 is 29, with code 4
+       counting 31 fires at slow and 34 at tt.
+     - ``eff_1m8`` at three corners, whose post fails unless one code holds for the last
+       1.2 us of the run.

@@ -5,7 +5,7 @@ set build $::env(BUILD)
 
 # ELABORATE
 read_liberty -lib $liberty
-read_slang rtl/golds_ctrl.sv --top golds_ctrl
+read_slang rtl/golds_cgate.sv rtl/golds_ctrl.sv --top golds_ctrl
 hierarchy -check -top golds_ctrl
 
 # MAP

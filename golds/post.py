@@ -90,31 +90,36 @@ def regulation(run):
     m.report("code_end", run.code()[-1])
 
 
+def settled_span(run, t0, least):
+    """Start of the last stretch of one code after t0, which must last `least` to the end."""
+    code = run.code()
+    changed = np.nonzero((run.t[1:] >= t0) & (code[1:] != code[:-1]))[0]
+    start = max(run.t[changed[-1] + 1], t0) if changed.size else t0
+    if run.t[-1] - start < least:
+        raise RuntimeError(f"code {code[-1]} holds only from {start * 1e6:.2f} us, "
+                           f"less than {least * 1e6:g} us before the end")
+    return start, int(code[-1])
+
+
 def eff_1m8(run):
-    a, b = m.whole_periods(run.p["t_meas"], run.p["t_stop"], CLOCK_PERIOD, 0.0)
+    # between phase-1 fires at equal VOUT, so that the charge held on Cout is the same at both ends
+    start, code = settled_span(run, run.p["t_meas"], 1.2e-6)
+    a, b, mismatch = run.phase_cycles(start, run.p["t_stop"])
     m.report("eff_pct", run.efficiency(a, b))
     m.report("iin_ma", 1e3 * m.average_current(run.t, run.iin(), a, b))
     m.report("iclk_ua", 1e6 * m.average_current(run.t, m.supply_current(run["i(vclk)"]), a, b))
     m.report("iref_ua", 1e6 * m.average_current(run.t, m.supply_current(run["i(vrefs)"]), a, b))
-    m.report("low_count", run.low_count(run.p["t_meas"], run.p["t_stop"]))
-    m.report("code_end", run.code()[-1])
-
-
-def psm_span(run, t0):
-    """Start of the last stretch of PSM, which must reach the end of the run."""
-    code = run.code()
-    if code[-1] != 0:
-        raise RuntimeError(f"the controller is not in PSM at the end (code {code[-1]})")
-    after = (run.t >= t0)
-    left = np.nonzero(after & (code != 0))[0]
-    start = run.t[left[-1] + 1] if left.size else t0
-    return max(start, t0)
+    m.report("low_count", run.low_count(start, run.p["t_stop"]))
+    m.report("code_end", code)
+    m.report("settled_from_us", 1e6 * start)
+    m.report("cycle_mismatch_mv", 1e3 * mismatch)
+    m.report("cycle_us", 1e6 * (b - a))
 
 
 def psm(run):
-    start = psm_span(run, run.p["t_meas"])
-    if run.p["t_stop"] - start < 2e-6:
-        raise RuntimeError(f"PSM holds only from {start * 1e6:.2f} us, less than 2 us")
+    start, code = settled_span(run, run.p["t_meas"], 2e-6)
+    if code != 0:
+        raise RuntimeError(f"the controller is not in PSM at the end (code {code})")
     a, b, mismatch = run.phase_cycles(start, run.p["t_stop"])
     m.report("eff_pct", run.efficiency(a, b))
     m.report("ripple_mv", 1e3 * m.ripple(run.t, run.vout, start, run.p["t_stop"]))
@@ -140,12 +145,20 @@ def wake(run):
 
 
 def step(run):
-    t_step = run.p["t_step"]
-    m.report("undershoot_mv", 1e3 * m.undershoot(run.t, run.vout, t_step, 1e-6))
+    # the step must leave PSM, which must hold over the reference span of the undershoot
+    t_step, t_pre = run.p["t_step"], 1e-6
+    code = run.code()
+    before = int(m.sample_at(run.t, code, [t_step], hold=True)[0])
+    if before != 0:
+        raise RuntimeError(f"the controller is at code {before}, not in PSM, when the load steps")
+    reference = (run.t >= t_step - t_pre) & (run.t <= t_step)
+    if np.any(code[reference] != 0):
+        raise RuntimeError(f"PSM does not hold over the {t_pre * 1e6:g} us before the step")
+    m.report("undershoot_mv", 1e3 * m.undershoot(run.t, run.vout, t_step, t_pre))
     m.report("recover_us", 1e6 * m.recovery_time(run.t, run.vout, t_step, *BAND))
-    m.report("code_settle_us", 1e6 * m.settle_time(run.t, run.code(), t_step))
-    m.report("code_before", m.sample_at(run.t, run.code(), [t_step], hold=True)[0])
-    m.report("code_end", run.code()[-1])
+    m.report("code_settle_us", 1e6 * m.settle_time(run.t, code, t_step))
+    m.report("code_before", before)
+    m.report("code_end", code[-1])
     m.report("low_count", run.low_count(t_step + 3e-6, run.p["t_stop"]))
     ends = run.t[1:][(run["v(xdut.wend)"][:-1] < VREF / 2) & (run["v(xdut.wend)"][1:] >= VREF / 2)]
     before = ends[ends < t_step]

@@ -2,12 +2,14 @@
 module golds_ctrl #(
   // Capacity of each code in uA at tt (PSM, then codes 1 to 5), from open-loop bank
   // runs. CAP_5 sits 19% below its open-loop figure, so that code 5 steps down at
-  // 1.8 mA, where isolated fires move smaller packets than back-to-back ones.
+  // 1.8 mA, where isolated fires move smaller packets than back-to-back ones. CAP_4
+  // sits 8% below, so that code 4 holds 1.8 mA at fast and 3.3 V, where it counts
+  // about 40 fires a window (UP_4 is 42), and at slow, where it counts 31 (DOWN_4 is 29).
   parameter int CAP_PSM = 810,
   parameter int CAP_1   = 1210,
   parameter int CAP_2   = 1750,
   parameter int CAP_3   = 2420,
-  parameter int CAP_4   = 3360,
+  parameter int CAP_4   = 3100,
   parameter int CAP_5   = 6000,
 
   // Lower load edge of each code's band in uA
@@ -162,26 +164,37 @@ module golds_ctrl #(
 
   assign move = count >= UP[code * W +: W] || (seg[1] && count <= DOWN[code * W +: W]);
 
+  // CLOCK GATES
+  // Only the decision count changes on every edge. The fire count and the code
+  // get their clock on the edges that can change them, to save controller current.
+  logic count_clk;
+  logic code_clk;
+
+  golds_cgate count_gate (.clk, .enable(low | restart | fire | closing), .gclk(count_clk));
+  golds_cgate code_gate  (.clk, .enable(low | closing),                  .gclk(code_clk));
+
   // SEQUENCE
   always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)           decisions <= '0;
+    else if (low | restart) decisions <= '0;
+    else                    decisions <= decisions + 1'b1;
+
+  always_ff @(posedge count_clk or negedge reset_n)
     if (!reset_n) begin
-      seg       <= 5'b00011;
-      decisions <= '0;
-      fires     <= '0;
-      restart   <= 1'b0;
+      fires   <= '0;
+      restart <= 1'b0;
     end else if (low) begin
-      seg       <= 5'b11111;
-      decisions <= '0;
-      fires     <= '0;
-      restart   <= 1'b1;
+      fires   <= '0;
+      restart <= 1'b1;
     end else if (restart) begin
-      decisions <= '0;
-      fires     <= '0;
-      restart   <= fire;
-    end else begin
-      decisions <= decisions + 1'b1;
-      fires     <= closing ? '0 : count[5:0];
-      if (closing && move) seg <= target;
-    end
+      fires   <= '0;
+      restart <= fire;
+    end else
+      fires   <= closing ? '0 : count[5:0];
+
+  always_ff @(posedge code_clk or negedge reset_n)
+    if (!reset_n)                        seg <= 5'b00011;
+    else if (low)                        seg <= 5'b11111;
+    else if (!restart && closing && move) seg <= target;
 
 endmodule

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "rtl" / "golds_ctrl.sv", ROOT / "tests" / "rtl" / "golds_ctrl_tb.sv"]
+SOURCES = [ROOT / "rtl" / "golds_cgate.sv", ROOT / "rtl" / "golds_ctrl.sv", ROOT / "tests" / "rtl" / "golds_ctrl_tb.sv"]
 
 
 def run_testbench(build: Path) -> str:

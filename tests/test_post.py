@@ -1,0 +1,133 @@
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from golds import measure, post  # noqa: E402
+from rawwriter import write_raw  # noqa: E402
+
+VIN = 3.3
+STEP = 0.5e-9
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
+
+
+def run_post(bench, folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VIN))
+    assert post.main(["post", bench]) == 0
+    return figures(capsys.readouterr().out)
+
+
+def code_levels(t, code, psm):
+    """Controller outputs on VOUT for a code waveform (0 to 5) and a PSM flag."""
+    bits = [np.where((code >> k) & 1, 1.2, 0.0) for k in range(3)]
+    return bits + [np.where(psm, 1.2, 0.0)]
+
+
+# EFFICIENCY AT 1.8 MA
+
+def eff_raw(folder, load=1.8e-3, fire_period=150e-9, charge=180e-12, code_until=0.0):
+    """A fire every 150 ns, the phases alternating, and a sawtooth VOUT equal at every phase-1
+    fire. The controller holds code 3 until code_until and code 4 after it."""
+    # sample counts, so that every fire starts exactly on a sample
+    n = np.arange(round(6e-6 / STEP) + 1)
+    t = n * STEP
+    first, spacing = round(20e-9 / STEP), round(fire_period / STEP)
+    started = n >= first
+    age = np.mod(n - first, spacing) * STEP
+    index = (n - first) // spacing
+
+    pulse = started & (age < 10e-9)
+    iin = np.where(pulse, charge / 10e-9, 0.0)
+    rising = np.clip(age / 10e-9, 0, 1)
+    falling = np.clip((age - 10e-9) / (fire_period - 10e-9), 0, 1)
+    vout = np.where(started, 1.19 + 0.02 * rising - 0.02 * falling, 1.19)
+    p1 = np.where(started & (index % 2 == 0) & (age < 10e-9), VIN * np.clip(age / 0.5e-9, 0, 1), 0.0)
+    code, psm = np.where(t < code_until, 3, 4), np.zeros(t.shape, dtype=bool)
+    names = ["time", "v(vout)", "i(vvin)", "i(vload)", "v(xdut.xcore.p1)", "v(xdut.xcore.low)",
+             "v(xdut.code0)", "v(xdut.code1)", "v(xdut.code2)", "v(xdut.psm)", "i(vclk)", "i(vrefs)"]
+    columns = [t, vout, -iin, np.full(t.shape, load), p1, np.zeros(t.shape),
+               *code_levels(t, code, psm), np.full(t.shape, -1e-6), np.full(t.shape, -1e-9)]
+    write_raw(folder / "eff_1m8.raw", names, columns)
+    return t, vout, iin
+
+
+def test_eff_1m8_takes_the_equal_vout_span(tmp_path, monkeypatch, capsys):
+    load, fire_period, charge = 1.8e-3, 150e-9, 180e-12
+    t, vout, iin = eff_raw(tmp_path, load, fire_period, charge)
+    expected = 100 * 1.2 * load * fire_period / (VIN * charge)
+    result = run_post("eff_1m8", tmp_path, monkeypatch, capsys)
+    assert result["eff_pct"] == pytest.approx(expected, abs=0.02)
+    assert result["cycle_mismatch_mv"] == pytest.approx(0, abs=0.01)
+    assert result["code_end"] == 4
+    # whole phase-1 cycles of 0.3 us; rounding in VOUT decides between equal spans
+    cycles = result["cycle_us"] / 0.3
+    assert cycles == pytest.approx(round(cycles), abs=1e-3) and 5 <= round(cycles) <= 7
+
+    # The run's 2.5 us of whole clock periods hold 16 fires for 16.7 fires' worth of load, so
+    # that span reads about 4% high on the same waveforms.
+    a, b = measure.whole_periods(3.5e-6, 6e-6, 50e-9, 0.0)
+    periods = measure.efficiency_pct(t, vout, np.full(t.shape, load), np.full(t.shape, VIN), iin, a, b)
+    assert abs(periods - expected) > 1
+
+
+def test_eff_1m8_waits_for_the_last_code(tmp_path, monkeypatch, capsys):
+    eff_raw(tmp_path, code_until=4.2e-6)
+    result = run_post("eff_1m8", tmp_path, monkeypatch, capsys)
+    assert result["settled_from_us"] == pytest.approx(4.2, abs=1e-3)
+    assert result["cycle_us"] <= 1.8 + 1e-6
+    # code 4 from 5 us leaves less than 1.2 us to measure
+    eff_raw(tmp_path, code_until=5e-6)
+    with pytest.raises(RuntimeError, match="code 4 holds only from 5.00 us"):
+        run_post("eff_1m8", tmp_path, monkeypatch, capsys)
+
+
+# LOAD STEP
+
+def step_raw(folder, code_before, psm_from=np.inf):
+    """VOUT dips 80 mV after the deck's step and is back inside 3% 0.5 us later."""
+    timing = post.deck_params("step")
+    t_step = timing["t_step"]
+    t = np.arange(0, timing["t_stop"] + STEP / 2, STEP)
+    after = np.clip((t - t_step) / 0.25e-6, 0, None)
+    vout = 1.2 - 0.08 * np.where(after < 1, after, np.clip(2 - after, 0, 1))
+    code = np.where(t < t_step + 50e-9, code_before, 5)
+    code = np.where(t < t_step - psm_from, 2, code)
+    code = np.where(t > t_step + 1e-6, 3, code)
+    psm = code == 0
+    wend = np.where(np.mod(t, 1.6e-6) < 25e-9, 1.2, 0.0)
+    names = ["time", "v(vout)", "v(xdut.xcore.low)", "v(xdut.code0)", "v(xdut.code1)",
+             "v(xdut.code2)", "v(xdut.psm)", "v(xdut.wend)"]
+    columns = [t, vout, np.zeros(t.shape), *code_levels(t, np.where(psm, 1, code), psm), wend]
+    write_raw(folder / "step.raw", names, columns)
+
+
+def test_step_from_psm(tmp_path, monkeypatch, capsys):
+    step_raw(tmp_path, 0)
+    result = run_post("step", tmp_path, monkeypatch, capsys)
+    assert result["undershoot_mv"] == pytest.approx(80, abs=0.01)
+    # back above 1.164 V when the dip has 36 of its 80 mV left, 0.25 us x (2 - 0.45) after the step
+    assert result["recover_us"] == pytest.approx(0.3875, abs=1e-3)
+    assert result["code_settle_us"] == pytest.approx(1.0, abs=1e-3)
+    assert result["code_before"] == 0
+
+
+@pytest.mark.parametrize("code_before", [1, 2])
+def test_step_must_start_in_psm(tmp_path, monkeypatch, capsys, code_before):
+    step_raw(tmp_path, code_before)
+    with pytest.raises(RuntimeError, match=f"code {code_before}, not in PSM"):
+        run_post("step", tmp_path, monkeypatch, capsys)
+
+
+def test_step_needs_psm_over_the_reference_span(tmp_path, monkeypatch, capsys):
+    # PSM from 0.6 us before the step: the 1 us before it is partly at code 2
+    step_raw(tmp_path, 0, psm_from=0.6e-6)
+    with pytest.raises(RuntimeError, match="PSM does not hold"):
+        run_post("step", tmp_path, monkeypatch, capsys)

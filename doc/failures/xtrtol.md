@@ -18,3 +18,7 @@ ngspice's shim was not read.
 
 Fix: `set xtrtol=7` was taken out of the four decks. They keep trtol at 1, and the time saved in
 CI comes from the KLU solver and the shorter trip sweep instead (doc/cpu.md).
+
+Later the bridge into d_cosim was given one threshold (`doc/failures/bridge_edges.md`). With it,
+`set xtrtol=7` ran the tt step deck in 129 CPU s against 310 s, with no time reversal, and the
+d_cosim decks set it again.
