@@ -24,14 +24,13 @@ XDUT vin 0 vout en clk vref golds_top_rtl
 VLOAD vout vl 0
 RLOAD vl 0 1.2k
 
-* KLU: the same waveforms as Sparse 1.3, and faster on this many devices. reltol 2e-3 and
-* xtrtol 7, which keeps trtol at its default beside the XSPICE bridges, halve the time; against
-* reltol 1e-4 the tt step figures moved by less than a tenth of their margins (doc/cpu.md).
+* KLU: the same waveforms as Sparse 1.3, and faster on this many devices. reltol 2e-3 moved
+* VOUT by at most 0.4 mV over 3 us of the step deck and saves a fifth of the time. trtol stays
+* at 1 beside the XSPICE bridges, because xtrtol 7 stopped Icarus on time reversals (doc/cpu.md).
 .options klu reltol=2e-3
 .tran 1n {t_stop} 0 2n
 .control
 set num_threads=1
-set xtrtol=7
 save v(vout) i(vvin) i(vload) v(xdut.xcore.p1) v(xdut.xcore.low) v(xdut.psm) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(en)
 run
 rusage tranpoints trantime

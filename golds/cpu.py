@@ -1,7 +1,7 @@
 """Simulation cost of every run under a signoff folder, as a markdown table.
 
 Usage: python3 -m golds.cpu build/signoff/golds
-Each run folder holds the run.log of one ngspice run. Its analysis CPU time and time points come
+Each run folder holds the deck (run.sp) and the log (run.log) of one ngspice run. Its analysis CPU time and time points come
 from the `rusage tranpoints trantime` lines that each deck prints after its transient, and its
 simulated time from the deck's t_stop parameter or, for the trip bench, the printed sim_us.
 """
@@ -37,9 +37,10 @@ def run_cost(folder):
 
 
 def group_of(path, top):
-    """Bench and corner of a run folder; mismatch samples and faults keep their own name."""
-    parts = path.relative_to(top).parts
-    return " / ".join(part for part in parts if part != "spec")
+    """Bench and corner of a run folder, with the mismatch samples of a corner taken together."""
+    parts = [part for part in path.relative_to(top).parts if part not in ("spec", "run")]
+    parts[-1] = re.sub(r"_sample_\d+$", "", parts[-1])
+    return " / ".join(parts)
 
 
 def main(argv):
@@ -47,15 +48,14 @@ def main(argv):
         print(__doc__.strip().splitlines()[2], file=sys.stderr)
         return 2
     top = Path(argv[1])
-    logs = sorted(top.rglob("run.log"))
+    # an ngspice run folder holds its deck beside its log; signoff's own logs have none
+    logs = sorted(log for log in top.rglob("run.log") if (log.parent / "run.sp").is_file())
     if not logs:
-        print(f"no run.log under {top}", file=sys.stderr)
+        print(f"no ngspice run under {top}", file=sys.stderr)
         return 1
     groups = defaultdict(list)
     for log in logs:
-        folder = log.parent
-        label = group_of(folder.parent if re.fullmatch(r"(sample|s)?\d+", folder.name) else folder, top)
-        groups[label].append(run_cost(folder))
+        groups[group_of(log.parent, top)].append(run_cost(log.parent))
 
     print("| Runs | Count | Simulated per run (us) | CPU (s) | CPU per simulated us (s) | Time points per run |")
     print("|---|---|---|---|---|---|")

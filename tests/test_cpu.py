@@ -50,3 +50,16 @@ def test_missing_or_garbled_lines_fail(tmp_path):
     with pytest.raises(ValueError, match="no t_stop"):
         cpu.run_cost(folder)
     assert cpu.main(["cpu", str(tmp_path / "nothing")]) == 1
+
+
+def test_samples_and_faults_are_grouped(tmp_path, capsys):
+    for k in (1, 2):
+        run_folder(tmp_path / "spec" / "trip" / f"tt_sample_{k}", [600], [6.0], printed=6.75)
+        run_folder(tmp_path / "faults" / "vdiv" / "run" / "spec" / "trip" / f"tt_sample_{k}",
+                   [600], [5.0], printed=6.75)
+    # signoff's own log, with no deck beside it, is not a run
+    (tmp_path / "faults" / "vdiv" / "run.log").write_text("signoff log\n")
+    assert cpu.main(["cpu", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "| trip / tt | 2 | 6.75 | 12 | 0.9 | 600 |" in out
+    assert "| faults / vdiv / trip / tt | 2 | 6.75 | 10 | 0.7 | 600 |" in out

@@ -75,13 +75,25 @@ because a run that aborts still writes a shorter but well-formed file.
   capacitor out of the input current. The mismatch is returned as v(b) - v(a).
 - Use `sample_at(..., hold=True)` for codes and modes, which must not be interpolated across a
   transition.
+- The efficiency and PSM posts take their span only after the last change of code
+  (`settled_span` in `golds/post.py`), and fail when less than 1.2 us (efficiency) or 2 us (PSM)
+  is left, so a figure never mixes two codes.
+- The step post fails unless PSM holds over the microsecond before the step, which is also the
+  reference span of the undershoot.
 - `report` prints `name = value` with six significant digits, and raises on NaN or infinity.
 
 ## Tests
 
 `tests/test_measure.py` checks every function on synthetic waveforms with known answers and uneven
 time steps, where a factor of 2, a swapped edge or a flipped sign would fail. Raw files are written
-by a small writer in the test, then spoiled (garbled, cut, padded, NaN, repeated time). The reader
+by a small writer (`tests/rawwriter.py`), then spoiled (garbled, cut, padded, NaN, repeated time). The reader
 is also run on binary and ascii files from a real ngspice run of `tests/cases/rc_step.cir`, whose
 answers are known (1 V final, 0.5 ns time constant, 1 mA drawn, 50 % efficiency), and on truncated
 copies of them. That test fails when ngspice is not installed. The file runs in about a second.
+
+`tests/test_post.py` runs the efficiency and step posts on synthetic raw files. The efficiency
+case is a sawtooth VOUT with one fire every 150 ns, where a span of whole clock periods reads
+about 4% high and the span between phase-1 fires at equal VOUT gives the known answer; a code
+change inside the run moves the span or fails the post. The step cases fail when the controller
+is not in PSM at the step or over the microsecond before it. `tests/test_cpu.py` checks the cost
+table of `golds/cpu.py` on made-up run logs.

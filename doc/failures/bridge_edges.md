@@ -15,6 +15,5 @@ counter through the benches' own bridge model at a 50 ps step and expects 32, an
 same deck with the two thresholds miscounts.
 
 With the fix, the tt step bench closed windows exactly 1.600 us apart, with the RTL and with the
-transistor netlist alike (`doc/cpu.md`). The single threshold also let `set xtrtol=7` back into
-the d_cosim decks, which had stopped on time reversals with the two thresholds
-(`doc/failures/xtrtol.md`).
+transistor netlist alike (`doc/cpu.md`). The single threshold did not make `set xtrtol=7` safe
+in the d_cosim decks (`doc/failures/xtrtol.md`).

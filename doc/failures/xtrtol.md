@@ -20,5 +20,11 @@ Fix: `set xtrtol=7` was taken out of the four decks. They keep trtol at 1, and t
 CI comes from the KLU solver and the shorter trip sweep instead (doc/cpu.md).
 
 Later the bridge into d_cosim was given one threshold (`doc/failures/bridge_edges.md`). With it,
-`set xtrtol=7` ran the tt step deck in 129 CPU s against 310 s, with no time reversal, and the
-d_cosim decks set it again.
+`set xtrtol=7` ran the step deck in 129 CPU s against 310 s at tt, with no time reversal at tt,
+slow or fast, and the tt step figures moved by less than a tenth of their margins against
+reltol 1e-4, so the d_cosim decks set it again. In the next clean-clone run of `.ci/run`
+(commit 5112c2d) the step run at fast and the 0.05 mA regulation run at fast both stopped with
+"time reversal (5.05561e-07->5.055406226e-07) in Icarus Shim VPI!", 20 ps back, during the
+wake-up, while the 3 mA regulation run at fast, whose deck is the same up to 2.5 us, ran
+through. The reversal is rare but not ruled out, so no deck sets xtrtol, and the d_cosim decks
+run at about 35 CPU s per simulated us instead of 16.
