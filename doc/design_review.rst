@@ -69,10 +69,9 @@ the row says so.
      - serious
      - Start at code 2 with multi-step moves, measure CPU time, and above 60 s per us run
        the controller through d_cosim in the dynamics benches.
-     - ``doc/cpu.md`` records the CPU s per simulated us at tt with the controller's RTL
-       through d_cosim and with its transistor netlist, the solver settings, and the CI
-       wall time. The dynamics benches use d_cosim with the RTL, which can pass a clock edge
-       twice; that is listed in ``signoff/pending``.
+     - ``doc/cpu.md`` holds the cost of every run from one clean-clone run of ``.ci/run``,
+       the levers that were measured and the CI wall time. The dynamics benches use d_cosim
+       with the RTL, whose input bridge now counts each clock edge once (case 13).
    * - 7
      - In PSM with the window counter gated, 0.3 mA holds VOUT below the band for good.
      - moderate
@@ -152,11 +151,11 @@ the row says so.
      - The step at fast started from code 1, not PSM, with 28 mV of undershoot, so the worst
        case was not run there.
      - serious
-     - The step comes at 5.2 us, at least 0.9 us after PSM entry at every corner with the
-       present window timing, and the post fails unless PSM holds over the 0.5 us before the
-       step, which is also the reference for the undershoot.
-     - ``tests/test_post.py`` (a step from code 1 or 2 fails); ``step.code_before`` at three
-       corners.
+     - The step comes at 5.5 us, at least 1.2 us after PSM entry at every corner with the
+       present window timing, and the post fails unless PSM holds over the microsecond before
+       the step, which is also the reference for the undershoot.
+     - ``tests/test_post.py`` (a step from code 1 or 2, or from PSM entered 0.6 us before,
+       fails); ``step.code_before`` at three corners.
    * - 17
      - After a low decision code 5 holds for a whole window, and at 1.8 mA its packets keep
        VOUT outside 3% until the window closes, so recovery is 1.9 us against 2 us at tt.

@@ -148,16 +148,16 @@ def step(run):
     # the step must leave PSM, which must hold over the reference span of the undershoot
     t_step, t_pre = run.p["t_step"], 1e-6
     code = run.code()
-    before = int(m.sample_at(run.t, code, [t_step], hold=True)[0])
-    if before != 0:
-        raise RuntimeError(f"the controller is at code {before}, not in PSM, when the load steps")
+    code_before = int(m.sample_at(run.t, code, [t_step], hold=True)[0])
+    if code_before != 0:
+        raise RuntimeError(f"the controller is at code {code_before}, not in PSM, when the load steps")
     reference = (run.t >= t_step - t_pre) & (run.t <= t_step)
     if np.any(code[reference] != 0):
         raise RuntimeError(f"PSM does not hold over the {t_pre * 1e6:g} us before the step")
     m.report("undershoot_mv", 1e3 * m.undershoot(run.t, run.vout, t_step, t_pre))
     m.report("recover_us", 1e6 * m.recovery_time(run.t, run.vout, t_step, *BAND))
     m.report("code_settle_us", 1e6 * m.settle_time(run.t, code, t_step))
-    m.report("code_before", before)
+    m.report("code_before", code_before)
     m.report("code_end", code[-1])
     m.report("low_count", run.low_count(t_step + 3e-6, run.p["t_stop"]))
     ends = run.t[1:][(run["v(xdut.wend)"][:-1] < VREF / 2) & (run["v(xdut.wend)"][1:] >= VREF / 2)]

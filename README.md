@@ -39,45 +39,45 @@ GND ──┴──────────────────────�
 ## Results
 
 Every figure below comes from the schematic, from one run of `.ci/run` on a clean clone with an
-empty HOME at commit 0432ff8 (`signoff run signoff/golds.toml`, all corners). The corners are tt
+empty HOME at commit 6e5b2e5 (`signoff run signoff/golds.toml`, all corners). The corners are tt
 (3.3 V, 27 C), slow (ss, 3.0 V, -20 C, high resistors, low MIM) and fast (ff, 3.6 V, 85 C, low
-resistors, low MIM). After that run the benches that drive the controller's RTL through d_cosim
-were given reltol 2e-3, and the wake run was shortened to 9.5 us, the psm run to 7 us and the
-no-load run to 12.5 us, so that CI ends inside its two hours (`doc/cpu.md`); their figures from
-the next CI run are not in this table yet.
+resistors, low MIM).
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Mean VOUT at 0.05 mA | 1.164 to 1.236 V | 1.204 V | 1.201 V | 1.203 V |
-| Mean VOUT at 3 mA | 1.164 to 1.236 V | 1.201 V | 1.193 V | 1.213 V |
-| Efficiency at 1.8 mA, VIN 3.3 V | at least 52% | 61.5% | 62.4% | 62.4% |
-| PSM efficiency at 0.1 mA | at least 30% | 31.7% | 33.9% | 27.8%, missed (a) |
-| PSM ripple at 0.1 mA | at most 50 mV | 8.9 mV | 6.7 mV | 14.3 mV |
+| Mean VOUT at 0.05 mA | 1.164 to 1.236 V | 1.203 V | 1.201 V | 1.203 V |
+| Mean VOUT at 3 mA | 1.164 to 1.236 V | 1.201 V | 1.193 V | 1.199 V |
+| Efficiency at 1.8 mA, VIN 3.3 V | at least 52% | 62.1% | 63.0% | 60.8% |
+| PSM efficiency at 0.1 mA | at least 30% | 32.2% | 33.5% | 28.0%, missed (a) |
+| PSM ripple at 0.1 mA | at most 50 mV | 7.2 mV | 8.7 mV | 13.8 mV |
 | Wake-up to 3% at 1 mA, worse of two enables | at most 4 us | 0.95 us | 0.91 us | 0.74 us |
-| Undershoot, 0.1 to 1.8 mA step | at most 180 mV | 66.2 mV | 64.3 mV | 60.8 mV |
-| Recovery to 3% after the step | at most 2 us | 1.88 us | 0.24 us | 1.79 us |
-| Code settled after the step | at most 10 us | 1.85 us | 0.23 us | 1.98 us |
-| No-load input current | at most 40 uA (tt) | 41.7 uA, missed (b) | | |
+| Undershoot, 0.1 to 1.8 mA step from PSM | at most 180 mV | 63.1 mV | 62.9 mV | 63.0 mV |
+| Recovery to 3% after the step | at most 2 us | 1.87 us (b) | 0.22 us | 1.76 us (b) |
+| Code settled after the step | at most 10 us | 1.95 us | 0.20 us | 2.00 us |
+| No-load input current | at most 40 uA (tt) | 41.0 uA, missed (c) | | |
 | Power-down input current at 85 C | at most 2 uA | 0.014 uA | 0.008 uA | 0.031 uA |
-| Mean VOUT at 1 mA after wake-up | 1.164 to 1.236 V | 1.199 V | 1.208 V | 1.200 V |
+| Mean VOUT at 1 mA after wake-up | 1.164 to 1.236 V | 1.199 V | 1.199 V | 1.200 V |
 | Bias start-up, worse of two enables | at most 1 us | 0.15 us | 0.18 us | 0.23 us |
 | Regulation trip minus VREF, 30 mismatch samples | -15 to 15 mV | -2.5 to 4.5 mV | -3.5 to 3.0 mV | -4.0 to 3.0 mV |
 | Low trip below regulation trip, 30 samples | 3 to 5% | 3.79 to 4.46% | 3.75 to 4.38% | 3.71 to 4.50% |
-| Proof run: step down, PSM, six segments again | 1 (tt) | 1: step down at 6.60 us, PSM at 8.20 us, six segments at 13.28 us | | |
+| Proof run: step down, PSM, six segments again | 1 (tt) | 1: step down at 7.38 us, PSM at 8.98 us, six segments at 13.28 us | | |
 | Icarus reset test, unknown outputs | 0 | 0 | | |
 
 (a) Listed in `signoff/pending`; `doc/psm_efficiency.md` splits the input current by block.
-(b) Over 8.0 us between fires of one phase, with VOUT 0.38 mV apart at the ends. The present deck,
-which ends the drain with a short pulse, gave 44.4 uA (`signoff sim signoff/golds.toml noload
---corner tt`, run to 12.5 us). Listed in `signoff/pending` (`doc/failures/noload_window.md`).
+(b) Recovery follows the 64-decision window that code 5 holds after the low decision, so its
+margin is thin. Listed as `step_recovery_margin` in `signoff/pending`.
+(c) Over 8.95 us between fires of one phase, with VOUT 1.4 mV apart at the ends. With no fire the
+input current is 38.4 uA, nearly all of it the VIN-side blocks. Listed in `signoff/pending`.
 
-The efficiency at 1.8 mA is taken at 3.3 V at every corner, as the row asks. The mean VOUT at
-0.05 and 3 mA is the time average from 4 to 6 us. The rows that are not met, and the parts not
-built yet, are in `signoff/pending`.
+The efficiency at 1.8 mA is taken at 3.3 V at every corner, as the row asks, between phase-1
+fires at equal VOUT after the code has settled (code 4 at every corner). The PSM figures are
+taken the same way while the controller reports PSM. The mean VOUT at 0.05 and 3 mA is the time
+average from 4 to 6 us. The rows that are not met, and the parts not built yet, are in
+`signoff/pending`.
 
 ![Proof run at tt](doc/proof_tt.png)
 
-The proof run at tt (schematic) from the clean-clone run of commit 0432ff8, drawn by
+The proof run at tt (schematic) from the clean-clone run of commit 6e5b2e5, drawn by
 `python3 -m golds.plot` from its raw file.
 
 ## Running it
@@ -88,12 +88,12 @@ ngspice 45, Yosys, Icarus Verilog 13 and the sky130A PDK under `PDK_ROOT`. Only 
 the list in `signoff/pending`.
 
 The main job, the proof run at tt with a plot of VOUT, the load and the code in
-`build/proof_tt.png` (about an hour):
+`build/proof_tt.png` (about 12 minutes):
 
     make proof
 
 The tests: the measurement tests and the Icarus test in pytest, then `signoff run`, whole, at
-every corner (about 100 minutes on eight cores):
+every corner (about 23 minutes on eight cores, `doc/cpu.md`):
 
     make test
 
@@ -104,10 +104,10 @@ every corner (about 100 minutes on eight cores):
 | Folder | Contents |
 |---|---|
 | `cells/` | one subcircuit per block; `golds_core` and `golds_top` wire them |
-| `rtl/` | the segment and mode controller |
+| `rtl/` | the segment and mode controller and its clock gate |
 | `flow/` | Yosys synthesis onto sky130_fd_sc_hd and the SPICE writer for its netlist |
 | `benches/` | ngspice decks, one for each bench that the limits name |
-| `golds/` | raw-file reader, measurements, post scripts and the proof plot |
+| `golds/` | raw-file reader, measurements, post scripts, the proof plot and the cost table |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, the Icarus testbench, test inputs and planted faults |
 | `doc/` | design review, measurement notes, CPU record and notes on design failures |
@@ -119,5 +119,7 @@ spicelib 1.6.4 reads a file with extra bytes or a wrong variable count without c
 The controller netlist in `build/golds_ctrl.sp` is generated by `flow/write_spice.py` from the
 Yosys netlist and is not committed. The dynamics benches (wake, step, regulation, proof) run the
 controller's RTL through ngspice's d_cosim with Icarus, because the whole converter with the
-controller as transistors costs more than 60 CPU seconds per simulated microsecond
-(`doc/cpu.md`). The benches that measure input current keep the transistor netlist.
+controller as transistors costs 90 to 120 CPU seconds per simulated microsecond against about
+35 with the RTL (`doc/cpu.md`). The RTL's inputs pass one bridge threshold at 0.6 V, and each of
+its outputs drives a `sky130_fd_sc_hd__buf_1` powered from VOUT, so that the shifters see the
+real output level. The benches that measure input current keep the transistor netlist.

@@ -19,9 +19,9 @@ rule of the controller at that corner. At 1.8 mA code 4 counted about 34 fires a
 
 Fix in the controller: CAP_4 went from 3360 to 3100 uA, which puts UP_4 at 42 and DOWN_4 at 29,
 so that code 4 holds 1.8 mA at all three corners, with two counts to spare at fast and one or two
-at slow. With it (`signoff sim`-made decks, schematic, RTL and netlist alike), code 4 held from
-2.48 us at fast (60.8%) and from 2.63 us at tt (62.1%). At slow the load step at 0.6 us gave a
-low decision during the wake-up, and the code went 5, 3 and 4, the last at 4.34 us, so the run
-stays at 6 us. The 3 mA regulation runs at fast and slow and the step runs at three corners
-kept their codes. The margins are thin, and the thresholds are still to be retuned across
-corners and loads with the real-number model and the controller bench.
+at slow. With it, in eff_1m8 decks made by `signoff sim` and rerun by hand (schematic, transistor
+netlist of the controller, bypass), code 4 held from 2.48 us at fast (60.8%) and from 2.63 us at
+tt (62.1%). At slow the load step at 0.6 us gave a low decision during the wake-up, and the code
+went 5, 3 and 4, the last at 4.34 us, so the run stays at 6 us. The margins are thin, and the
+thresholds are still to be retuned across corners and loads with the real-number model and the
+controller bench.
