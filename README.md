@@ -66,8 +66,9 @@ resistors, low MIM).
 (a) Listed in `signoff/pending`; `doc/psm_efficiency.md` splits the input current by block.
 (b) Recovery follows the 64-decision window that code 5 holds after the low decision, so its
 margin is thin. Listed as `step_recovery_margin` in `signoff/pending`.
-(c) Over 8.95 us between fires of one phase, with VOUT 1.4 mV apart at the ends. With no fire the
-input current is 38.4 uA, nearly all of it the VIN-side blocks. Listed in `signoff/pending`.
+(c) Over 8.95 us between fires of one phase, with VOUT 1.4 mV apart at the ends. In a 10.5 us copy
+of the deck run by hand, the input current from 7 to 10.5 us, with no fire, was 38.4 uA, nearly
+all of it the VIN-side blocks. Listed in `signoff/pending`.
 
 The efficiency at 1.8 mA is taken at 3.3 V at every corner, as the row asks, between phase-1
 fires at equal VOUT after the code has settled (code 4 at every corner). The PSM figures are
