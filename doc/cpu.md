@@ -122,6 +122,7 @@ eight-core build machine:
 | 0432ff8 | xtrtol taken out, controller clock from EVAL, 15.5 us no-load run, trip ramps after 1 us | 7,130 s | SIGNOFF FAIL: only the no-load row (41.7 uA), not yet listed |
 | 5112c2d | one bridge threshold, xtrtol 7 again, bypass in the netlist decks, gated controller clocks, 17.5 us no-load run | 1,272 s | SIGNOFF FAIL: the step run and the 0.05 mA regulation run at fast stopped on time reversals |
 | 6e5b2e5 | xtrtol taken out again | 1,399 s | SIGNOFF OPEN: every failed row is listed in `signoff/pending` |
+| c9208d4 | records of the run above, and a renamed variable in the step post | 1,377 s | SIGNOFF OPEN, with the same figures |
 
 ## Clock edges through d_cosim
 
