@@ -1,21 +1,21 @@
 """Simulation cost of every run under a signoff folder, as a markdown table.
 
 Usage: python3 -m golds.cpu build/signoff/golds
-Each run folder holds the deck (run.sp) and the log (run.log) of one ngspice run. Its analysis CPU time and time points come
-from the `rusage tranpoints trantime` lines that each deck prints after its transient, and its
-simulated time from the deck's t_stop parameter or, for the trip bench, the printed sim_us.
+Each run folder holds the deck (run.sp) and the log (run.log) of one ngspice run. Its analysis
+CPU time and time points come from the `rusage tranpoints trantime` lines that each deck prints
+after its transient, and its simulated time from the deck's t_stop parameter or, for the trip
+bench, the printed sim_us.
 """
 import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-from golds.post import SUFFIX
+from golds.post import spice_params
 
 POINTS = re.compile(r"^Transient timepoints = (\d+)\s*$", re.MULTILINE)
 SECONDS = re.compile(r"^Transient analysis time = ([0-9.eE+-]+)\s*$", re.MULTILINE)
 PRINTED = re.compile(r"^sim_us = ([0-9.eE+-]+)\s*$", re.MULTILINE)
-STOP = re.compile(r"^\.param\s.*\bt_stop=([0-9.eE+-]+)([a-zA-Z]*)", re.MULTILINE | re.IGNORECASE)
 
 
 def run_cost(folder):
@@ -29,10 +29,11 @@ def run_cost(folder):
     if printed:
         simulated = float(printed[-1])
     else:
-        stop = STOP.search((folder / "run.sp").read_text(errors="replace"))
+        deck = folder / "run.sp"
+        stop = spice_params(deck.read_text(errors="replace"), deck).get("t_stop")
         if stop is None:
             raise ValueError(f"{folder}: run.sp has no t_stop parameter")
-        simulated = float(stop.group(1)) * SUFFIX.get(stop.group(2).lower(), 1.0) * 1e6
+        simulated = stop * 1e6
     return simulated, sum(seconds), sum(points)
 
 

@@ -20,19 +20,23 @@ CLOCK_PERIOD = 50e-9
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
-def deck_params(bench):
-    """Plain numeric .param values of a bench deck."""
+def spice_params(text, where):
+    """Plain numeric .param values of a deck's text; where names the deck in errors."""
     values = {}
-    text = (ROOT / "benches" / f"{bench}.sp").read_text()
     for line in text.splitlines():
         if not line.lower().startswith(".param"):
             continue
         for name, number, suffix in re.findall(r"(\w+)\s*=\s*([0-9.eE+-]+)([a-zA-Z]*)", line[6:]):
             scale = SUFFIX.get(suffix.lower(), None) if suffix else 1.0
             if scale is None:
-                raise ValueError(f"benches/{bench}.sp: unknown suffix in {name}={number}{suffix}")
+                raise ValueError(f"{where}: unknown suffix in {name}={number}{suffix}")
             values[name] = float(number) * scale
     return values
+
+
+def deck_params(bench):
+    """Plain numeric .param values of a bench deck."""
+    return spice_params((ROOT / "benches" / f"{bench}.sp").read_text(), f"benches/{bench}.sp")
 
 
 def converter_code(raw):
