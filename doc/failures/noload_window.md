@@ -27,3 +27,11 @@ which of the two makes the difference was not checked. The row is listed in `sig
 the burst, to 11.5 us, after the phase-1 pair; on the same raw file that window gives the span
 from 6.28 to 10.46 us, 1.2 mV apart, and 44.8 uA. Where both phases fire twice, the span whose
 ends are closest in VOUT is taken.
+
+Later the controller's clocks were gated and it drew about 5 uA from VOUT instead of 8, so a fire
+came only about every 5 us. In a 10.5 us copy of the deck with the burst at the end of the drain
+(bypass, tt), VOUT stood 17 mV above the trip after the burst at code 2 and no phase fired twice
+after 2.2 us, so the post found no span. Fix: the burst now comes at 4.4 us, after PSM entry, so
+the stage refills Cout with its smallest packets, and the run is 17.5 us, long enough for two
+fires of one phase after it. The clean-clone run of `.ci/run` at 6e5b2e5 read 41.0 uA over a span
+of 8.95 us with VOUT 1.4 mV apart at the ends.
