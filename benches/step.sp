@@ -31,7 +31,7 @@ ILOAD vl 0 pwl(0 0 {t_load} 0 {t_load+10n} 1m {t_drain} 1m {t_drain+10n} 0.1m {t
 .tran 1n {t_stop} 0 2n
 .control
 set num_threads=1
-save v(vout) i(vvin) i(vload) v(xdut.xcore.p1) v(xdut.xcore.low) v(xdut.psm) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.wend)
+save v(vout) i(vvin) i(vload) v(xdut.xcore.cb) v(xdut.xcore.p1) v(xdut.xcore.low) v(xdut.psm) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.wend)
 run
 rusage tranpoints trantime
 write step.raw

@@ -31,7 +31,7 @@ RLOAD vl 0 1.2k
 .tran 1n {t_stop} 0 2n
 .control
 set num_threads=1
-save v(vout) i(vvin) i(vload) v(xdut.xcore.p1) v(xdut.xcore.low) v(xdut.psm) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(en)
+save v(vout) i(vvin) i(vload) v(xdut.xcore.cb) v(xdut.xcore.p1) v(xdut.xcore.low) v(xdut.psm) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(en)
 run
 rusage tranpoints trantime
 write wake.raw

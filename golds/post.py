@@ -146,6 +146,7 @@ def wake(run):
     m.report("second_vout_mean_v", m.mean(run.t, run.vout, a, b))
     m.report("low_count", run.low_count(run.p["t_meas"], run.p["t_off"])
              + run.low_count(run.p["t_meas2"], run.p["t_stop"]))
+    bottom_plate(run, [(run.p["t_meas"], run.p["t_off"]), (run.p["t_meas2"], run.p["t_stop"])])
 
 
 def step(run):
@@ -168,6 +169,17 @@ def step(run):
     before = ends[ends < t_step]
     if before.size:
         m.report("window_age_ns", 1e9 * (t_step - before[-1]))
+    bottom_plate(run, [(t_step - t_pre, run.p["t_stop"])])
+
+
+def bottom_plate(run, settled):
+    """Lowest CB over the whole run, and over the spans where the output has come up."""
+    cb = run["v(xdut.xcore.cb)"]
+    inside = np.zeros(run.t.size, dtype=bool)
+    for a, b in settled:
+        inside |= (run.t >= a) & (run.t <= b)
+    m.report("cb_min_v", cb.min())
+    m.report("cb_min_settled_v", cb[inside].min())
 
 
 def noload(run):

@@ -103,9 +103,12 @@ def step_raw(folder, code_before, psm_from=np.inf):
     code = np.where(t > t_step + 1e-6, 3, code)
     psm = code == 0
     wend = np.where(np.mod(t, 1.6e-6) < 25e-9, 1.2, 0.0)
+    # the bottom plate dips to -0.8 V in the start-up and to -0.25 V after the step
+    cb = np.where(np.abs(t - 0.5e-6) < 5e-9, -0.8, 0.6)
+    cb = np.where(np.abs(t - t_step - 0.2e-6) < 5e-9, -0.25, cb)
     names = ["time", "v(vout)", "v(xdut.xcore.low)", "v(xdut.code0)", "v(xdut.code1)",
-             "v(xdut.code2)", "v(xdut.psm)", "v(xdut.wend)"]
-    columns = [t, vout, np.zeros(t.shape), *code_levels(t, np.where(psm, 1, code), psm), wend]
+             "v(xdut.code2)", "v(xdut.psm)", "v(xdut.wend)", "v(xdut.xcore.cb)"]
+    columns = [t, vout, np.zeros(t.shape), *code_levels(t, np.where(psm, 1, code), psm), wend, cb]
     write_raw(folder / "step.raw", names, columns)
 
 
@@ -117,6 +120,8 @@ def test_step_from_psm(tmp_path, monkeypatch, capsys):
     assert result["recover_us"] == pytest.approx(0.3875, abs=1e-3)
     assert result["code_settle_us"] == pytest.approx(1.0, abs=1e-3)
     assert result["code_before"] == 0
+    assert result["cb_min_v"] == pytest.approx(-0.8)
+    assert result["cb_min_settled_v"] == pytest.approx(-0.25)
 
 
 @pytest.mark.parametrize("code_before", [1, 2])
