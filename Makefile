@@ -1,6 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 BUILD ?= build
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
 # ---- SEGMENT AND MODE CONTROLLER ----
 
@@ -45,9 +46,24 @@ $(BUILD)/golds_ctrl.vvp: benches/golds_ctrl_cosim.sv rtl/golds_cgate.sv rtl/gold
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $^
 
-test: ctrl cosim
+test: ctrl cosim stage
 	$(PYTHON) -m pytest -q
+	signoff run signoff/golds_stage.toml
 	signoff run signoff/golds.toml
+
+# ---- SWITCH STAGE LAYOUT ----
+
+.PHONY: stage stage-png
+
+# klayout.db only: the kit's PCell library does not load in this Python.
+stage: $(BUILD)/golds_stage.gds
+
+$(BUILD)/golds_stage.gds: layout/golds_stage.py cells/golds_stage.sp
+	mkdir -p $(BUILD)
+	$(PYTHON_EXE) layout/golds_stage.py $@
+
+stage-png: $(BUILD)/golds_stage.gds layout/golds_stage_png.py
+	$(PYTHON_EXE) layout/golds_stage_png.py $< doc/golds_stage.png
 
 # ---- ICARUS RESET TEST ----
 

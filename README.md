@@ -8,8 +8,10 @@ SystemVerilog controller on the output picks how many of them conduct from the r
 so that each fire moves a small packet at every load. Below about 0.25 mA the converter runs
 in pulse-skipping mode (PSM) on the kept-on segment alone.
 
-This is a first cut. Every block is a hand-written SPICE subcircuit on the kit's devices and is
-simulated as a schematic with estimated wire loads. Nothing is drawn yet.
+This is a first cut. Every block is a hand-written SPICE subcircuit on the kit's devices. The
+switch stage (`golds_stage`, the 24 switches with their drivers) is drawn by a klayout.db script,
+and every whole-converter bench simulates its capacitance-only extraction. The other blocks are
+simulated as schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -22,8 +24,8 @@ VOUT ─┼─► golds_cmp x2  preamp, StrongARM, SR latch ── FIRE, LOW    
 CLK ──┼─► golds_phase   EVAL on both edges, phase toggle, NOR non-overlap ─► P1 P2
       │   golds_dnls x4   VIN to VOUT ─► CLK FIRE LOW RST_N ─► golds_ctrl (on VOUT)
       │   golds_upls x5   VOUT to VIN ◄─ SEG1..SEG5 ◄───────── golds_ctrl
-      │ golds_drv x24  phase AND (segment OR force), tapered driver ─► gates
-      │ golds_bank     six segments of S1..S4 ── CT, CB ── Cfly 0.5 nF
+      │ golds_stage    24 drivers: phase AND (segment OR force), taper ─► gates
+      │                six segments of S1..S4 ── CT, CB ── Cfly 0.5 nF
 GND ──┴────────────────────────────────────────── VOUT ── Cout 4.5 nF ── load
 ```
 
@@ -93,8 +95,9 @@ The main job, the proof run at tt with a plot of VOUT, the load and the code in
 
     make proof
 
-The tests: the measurement tests and the Icarus test in pytest, then `signoff run`, whole, at
-every corner (about 23 minutes on eight cores, `doc/cpu.md`):
+The tests: the measurement tests and the Icarus test in pytest, the stage layout, then
+`signoff run`, whole, at every corner, on the stage's own configuration and on the converter
+(about 23 minutes on eight cores, `doc/cpu.md`):
 
     make test
 
@@ -105,6 +108,7 @@ every corner (about 23 minutes on eight cores, `doc/cpu.md`):
 | Folder | Contents |
 |---|---|
 | `cells/` | one subcircuit per block; `golds_core` and `golds_top` wire them |
+| `layout/` | the klayout.db script that draws `golds_stage` and the one that draws its picture |
 | `rtl/` | the segment and mode controller and its clock gate |
 | `flow/` | Yosys synthesis onto sky130_fd_sc_hd and the SPICE writer for its netlist |
 | `benches/` | ngspice decks, one for each bench that the limits name |
