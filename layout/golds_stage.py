@@ -275,16 +275,21 @@ def main():
     globals_ = ["VIN", "GND", "P1", "P2", "FORCE", "ENA"] + [f"SEGH{k}" for k in range(1, 6)]
     local_order = ["y", "gp", "gn", "a", "b", "c", "g"]
 
-    # driver columns, two per band and segment
-    pairs = {"upper": (1, 3), "lower": (2, 4)}
+    # Driver bands sit beside the gate bars of their switches. CT and CB join their two switch
+    # bands directly, so these swinging rails never cover a driver channel.
+    bands = {"top": (1,), "middle": (2, 3), "bottom": (4,)}
+    bar_below = {1: False, 2: False, 3: True, 4: True}
+    rail_nets = {1: ("VIN", "CT"), 3: ("CT", "VOUT"), 2: ("VOUT", "CB"), 4: ("CB", "GND")}
+
+    # driver columns
     column_x = {}
     x = x_start
     dry = Stage()
     for seg in segments:
         widths = []
-        for band in ("upper", "lower"):
+        for members in bands.values():
             width = 0
-            for sw in pairs[band]:
+            for sw in members:
                 _, exit_x = driver(dry, drivers[(sw, seg)], 0, 0)
                 width += exit_x + 1500
             widths.append(width)
@@ -299,41 +304,42 @@ def main():
     def half_height(sw):
         return band_finger[sw] // 2 + BAR_GAP + BAR + 400
 
-    # vertical budget, bottom up
-    y = 2000
-    centres = {}
-    guard = TAP + 600 + 330 + TAP + 330       # p ring, gap, n-well ring
-    # S4 band with guard rings
-    y += guard + 600
-    centres[4] = y + half_height(4)
-    y = centres[4] + half_height(4) + 600 + guard
-    y_db = y + 2500
-    # driver band DB is placed later, its height is set by its tracks
+    # VERTICAL BUDGET, BOTTOM UP
     channel = (len(globals_) - 2) * TRACK_PITCH + 2 * (POWER_TRACK + 280) + len(local_order) * TRACK_PITCH
-    db_row = y_db + 1950
-    db_tracks = db_row + DRIVER_FINGER_MAX + 900
-    y = db_tracks + channel + 1500
-    y += guard + 600
-    centres[2] = y + half_height(2)
-    y = centres[2] + half_height(2) + 600 + guard + 1200
-    y += TAP + 600
-    centres[3] = y + half_height(3)
-    y = centres[3] + half_height(3) + 600 + TAP
-    y_da = y + 1500
-    da_row = y_da + 1950
-    da_tracks = da_row + DRIVER_FINGER_MAX + 900
-    y = da_tracks + channel + 1500
-    y += 330 + TAP + 500
-    centres[1] = y + half_height(1)
-    y_top = centres[1] + half_height(1) + 500 + TAP + 330
+    guard = TAP + 600 + 330 + TAP + 330       # p ring, gap, n-well ring
+    rows = {}
+    tracks = {}
+    centres = {}
+    edge = {}
+
+    def driver_rows(name, y):
+        rows[name] = y + 1950
+        tracks[name] = rows[name] + DRIVER_FINGER_MAX + 900
+        return tracks[name] + channel + 1500
+
+    y = driver_rows("bottom", 2000)
+    edge["S4 bottom"] = y
+    centres[4] = y + guard + 600 + half_height(4)
+    y = centres[4] + half_height(4) + 600 + guard + 2500
+    centres[2] = y + guard + 600 + half_height(2)
+    y = centres[2] + half_height(2) + 600 + guard
+    edge["S2 top"] = y
+    y = driver_rows("middle", y + 2500)
+    edge["S3 bottom"] = y
+    centres[3] = y + TAP + 600 + half_height(3)
+    y = centres[3] + half_height(3) + 600 + TAP + 1200
+    centres[1] = y + 330 + TAP + 500 + half_height(1)
+    y = centres[1] + half_height(1) + 500 + TAP + 330
+    edge["S1 top"] = y
+    y_top = driver_rows("top", y + 2500)
 
     # DRIVER BANDS
     exits = {}
 
-    def driver_band(band, y_row, y_tracks):
+    def driver_band(band):
         track_y = {}
-        t = y_tracks
-        for i, name in enumerate(local_order):
+        t = tracks[band]
+        for name in local_order:
             track_y[name] = t + TRACK // 2
             t += TRACK_PITCH
         for net in globals_:
@@ -345,16 +351,12 @@ def main():
                 t += TRACK_PITCH
         for seg in segments:
             x = column_x[seg]
-            for sw in pairs[band]:
-                devices_ = drivers[(sw, seg)]
-                pins, exit_x = driver(stage, devices_, x, y_row)
+            for sw in bands[band]:
+                pins, exit_x = driver(stage, drivers[(sw, seg)], x, rows[band])
                 suffix = f"{sw}_{seg}"
                 local = {}
                 for net, pin_x, pin_y in pins:
-                    if net.endswith(suffix):
-                        key = net[: -len(suffix)]
-                    else:
-                        key = net
+                    key = net[: -len(suffix)] if net.endswith(suffix) else net
                     track = track_y[key]
                     stage.box("met1", pin_x - STRIPE // 2, pin_y, pin_x + STRIPE // 2, track + TRACK // 2)
                     stage.square("via1", pin_x, track, 150)
@@ -364,28 +366,22 @@ def main():
                 for key, xs in local.items():
                     stage.box("met2", min(xs) - 160, track_y[key] - TRACK // 2,
                               max(xs) + 160, track_y[key] + TRACK // 2)
-                # gate exit
                 stage.square("via1", exit_x, track_y["g"], 150)
                 exits[(sw, seg)] = (exit_x, track_y["g"])
                 x = exit_x + 1500
+
         # global tracks
         for net in globals_:
             width = POWER_TRACK if net in ("VIN", "GND") else TRACK
             left = {"VIN": x_vin, "GND": x_gnd}.get(net, input_x.get(net))
             stage.box("met2", left - 500, track_y[net] - width // 2, x_end, track_y[net] + width // 2)
-            if net in ("VIN", "GND"):
-                stage.stack(left, track_y[net], "met4", bottom="met2", count=2)
-            else:
-                stage.stack(left, track_y[net], "met4", bottom="met2", count=1)
+            stage.stack(left, track_y[net], "met4", bottom="met2", count=2 if net in ("VIN", "GND") else 1)
         return track_y
 
-    da_track_y = driver_band("upper", da_row, da_tracks)
-    db_track_y = driver_band("lower", db_row, db_tracks)
+    track_y = {band: driver_band(band) for band in bands}
 
     # SWITCHES
     # Each switch sits on the exit of its own driver, gate bar towards the driver band.
-    bar_below = {1: True, 2: True, 3: False, 4: False}
-    rail_nets = {1: ("VIN", "CT"), 3: ("CT", "VOUT"), 2: ("VOUT", "CB"), 4: ("CB", "GND")}
     switch_right = 0
     for sw in range(1, 5):
         upper, lower = rail_nets[sw]
@@ -452,15 +448,22 @@ def main():
     rail_x1 = x_start - 500
     rail_x2 = ring_right + 3000
     edges = {
-        "VIN": (centres[1] + 200, y_top),
+        "VIN": (centres[1] + 200, edge["S1 top"]),
         "CT": (centres[3] + 200, centres[1] - 200),
         "VOUT": (centres[2] + 200, centres[3] - 200),
         "CB": (centres[4] + 200, centres[2] - 200),
-        "GND": (500, centres[4] - 200),
+        "GND": (edge["S4 bottom"], centres[4] - 200),
     }
     for net, (y1, y2) in edges.items():
         left = {"VIN": x_vin - 1000, "GND": x_gnd - 1000}.get(net, rail_x1)
-        stage.box("met3", left, y1, rail_x2, y2)
+        if net == "VOUT":
+            # VOUT crosses the middle driver band on straps only, to keep the driver tracks light
+            stage.box("met3", left, y1, rail_x2, edge["S2 top"])
+            stage.box("met3", left, edge["S3 bottom"], rail_x2, y2)
+            for x in [rail_x1] + [column_x[seg] + 500 for seg in segments] + [rail_x2 - 3000]:
+                stage.box("met3", x, edge["S2 top"], x + 3000, edge["S3 bottom"])
+        else:
+            stage.box("met3", left, y1, rail_x2, y2)
         stage.label("met3", net, rail_x2 - 1000, (y1 + y2) // 2)
     for x, (y1, y2) in ((x_vin, edges["VIN"]), (x_gnd, edges["GND"])):
         for column in (x - 400, x, x + 400):
@@ -468,11 +471,11 @@ def main():
 
     # SPINES AND INPUTS
     stage.box("met4", x_vin - 1000, 500, x_vin + 1000, y_top)
-    stage.box("met4", x_gnd - 1000, 500, x_gnd + 1000, y_top - 3000)
+    stage.box("met4", x_gnd - 1000, 500, x_gnd + 1000, y_top)
     for net, x in input_x.items():
-        y1, y2 = db_track_y[net], da_track_y[net]
+        y1, y2 = track_y["bottom"][net], track_y["top"][net]
         stage.box("met4", x - 200, y1 - 200, x + 200, y2 + 200)
-        stage.label("met4", net, x, (y1 + y2) // 2)
+        stage.label("met4", net, x, (track_y["middle"][net] + y2) // 2)
 
     # MARKERS
     stage.implants()

@@ -14,17 +14,20 @@ implant and marker layers hidden.
 
 ## Floorplan
 
-The segments sit side by side, segment 0 on the left, in six bands that run the whole width. From
-top to bottom:
+The segments sit side by side, segment 0 on the left, in seven bands that run the whole width.
+Each driver band lies against the gate bars of the switches it drives, and CT and CB join their
+two switch bands directly, so these swinging rails never cover a driver channel. From top to
+bottom:
 
-| Band | Contents | met3 rails over it |
+| Band | Contents | met3 over it |
 |---|---|---|
+| top drivers | drivers of S1 | none |
 | S1 | PMOS switches in their own well with an n-tap ring | VIN (upper half), CT (lower half) |
-| driver band A | drivers of S1 and S3 | CT |
 | S3 | NMOS switches inside a grounded p-tap ring | CT, VOUT |
+| middle drivers | drivers of S2 and S3 | VOUT straps, one per segment and one at each end |
 | S2 | NMOS switches inside a p+ ring and an n-well ring | VOUT, CB |
-| driver band B | drivers of S2 and S4 | CB |
 | S4 | NMOS switches inside a p+ ring and an n-well ring | CB, GND |
+| bottom drivers | drivers of S4 | none |
 
 - Every switch is fingered (PMOS fingers up to 14 um, NMOS up to 10.5 um) and centred on the gate
   wire of its own driver, with its gate bar and a met1 strap on the side that faces the driver.
@@ -34,9 +37,9 @@ top to bottom:
   tap strips under the gate bars) and a channel of met2 tracks above it. Every pin is a vertical
   met1 strip up to the track of its net, so no two wires can cross on one layer. The driver
   output leaves at the right end of the row on a met1 wire to the switch.
-- P1, P2, FORCE, ENA and SEGH1 to SEGH5 run as tracks through both driver bands and are joined by
-  met4 verticals at the left edge. The VIN and GND spines on met4 beside them feed the driver
-  bands, the rings and the two outer rails.
+- P1, P2, FORCE, ENA and SEGH1 to SEGH5 run as tracks through the three driver bands and are
+  joined by met4 verticals at the left edge. The VIN and GND spines on met4 beside them feed the
+  driver bands, the rings and the two outer rails.
 - S2 and S4 have their drains on CB, which swings below ground in phase 2. Each is surrounded by
   a grounded p+ ring and then an n-well ring on VIN that collects injected electrons.
 - One hvi shape covers the whole cell, hvntm is drawn around every NMOS diffusion, and npc covers
@@ -56,8 +59,8 @@ All ports are labelled in the top cell.
 We ran `signoff run signoff/golds_stage.toml` on the working copy: zero DRC errors in the KLayout
 deck and in Magic's full rules, and an LVS match. The extracted netlist holds 392 transistors
 against 324 in the schematic, because the wide switches and the last driver stages are fingered.
-The extraction is capacitance only (5.62 pF of wiring, signoff's `golds_stage.wiring_fF`) and the
-cell covers 53,587 um2.
+The extraction is capacitance only (4.84 pF of wiring, signoff's `golds_stage.wiring_fF`) and the
+cell covers 59,790 um2 (432 by 137 um).
 
 The `stage_res` bench holds VIN at the corner's supply and VOUT at 1.2 V, drives the inputs
 through 1 kohm, and pushes 0.5 mA through each conducting switch in the direction of operation,
@@ -79,20 +82,25 @@ Metal resistance is not extracted, so these figures hold the devices alone.
 
 ## Effect on the whole converter
 
-`signoff sim signoff/golds.toml eff_1m8 --corner tt`, working copy, both runs on a loaded
-machine (ngspice's transient analysis time):
+`signoff sim signoff/golds.toml eff_1m8 --corner tt`, working copy, all runs on a machine shared
+with other simulations (ngspice's transient analysis time):
 
 | Stage netlist | eff_pct | iin_ma | Time points | CPU (s) |
 |---|---|---|---|---|
 | schematic of `golds_stage`, CCT and CVO still in `golds_core` | 62.7 | 1.043 | 17,319 | 552 |
-| extracted `golds_stage`, CCT and CVO removed | 58.8 | 1.112 | 18,455 | 512 |
+| extracted, first floorplan (CT and CB rails over the driver bands) | 58.8 | 1.112 | 18,455 | 512 |
+| extracted, floorplan above | 59.5 | 1.098 | 18,262 | 475 |
 
 The schematic run is 0.6 points above the last CI figure (62.1%), because the 24 estimated gate
 loads of 20 fF cannot sit on nets inside a leaf cell and were dropped with the old driver
-instances. The extracted stage costs 3.9 points. A scratch deck of the stage alone (not committed), driven at code 3
-with ideal phases, took the same input charge as the schematic once the extracted capacitors were
-removed. About half of the loss is the capacitance of CT and CB (0.87 and 0.86 pF, against the
-former 1 pF estimate on CT alone), most of it where these rails cover the driver bands. The other
-half is the wiring of the driver nets (about 10 to 15 fF on each internal net, 2 fF of it to the
-CT or CB rail above). The row still holds (limit 52%), but the slow and fast corners and the PSM
-rows have not been run on the extracted stage.
+instances. A scratch deck of the stage alone (not committed), driven at code 3 with ideal
+phases, took the same input charge from the extracted netlist as from the schematic once the
+extracted capacitors were removed, so the loss is wiring capacitance. In the first floorplan
+about half of it was on CT and CB (0.87 and 0.86 pF), mostly where these rails covered the driver
+channels. The floorplan above brings them to 0.27 pF each and won back 0.7 points. The rest is
+the wiring of the 24 driver channels (1.1 pF over all internal driver nets, 8 to 30 fF a net)
+and the input tracks (P1 0.34 pF, P2 0.32 pF), which shorter tracks or drivers drawn with shared
+gates would reduce.
+
+The row still holds at tt (limit 52%). The slow and fast corners, the PSM rows and the other
+benches have not been run on the extracted stage.
