@@ -63,6 +63,37 @@ logic: rtl/golds_cgate.sv rtl/golds_ctrl.sv tests/rtl/golds_ctrl_tb.sv
 	grep -Eq "^[0-9]+ passed, [0-9]+ failed$$" $(BUILD)/golds_ctrl_tb.log
 	grep -E "^reset_unknowns = [0-9]+$$" $(BUILD)/golds_ctrl_tb.log
 
+# ---- BLOCK BENCHES ----
+
+# Each block bench at one corner, for example make block-upls-slow; the mc target runs the
+# block's mismatch row at tt. A new block needs its [[bench]] and rows in signoff/blocks.toml
+# and its name in BLOCKS.
+BLOCKS = upls dnls drv drvp phase start
+SAMPLES ?= 30
+BLOCK_SIM = signoff sim signoff/blocks.toml
+
+.PHONY: blocks crossings
+
+block-%-tt:
+	$(BLOCK_SIM) $* --corner tt --samples 0
+
+block-%-slow:
+	$(BLOCK_SIM) $* --corner slow --samples 0
+
+block-%-fast:
+	$(BLOCK_SIM) $* --corner fast --samples 0
+
+block-%-mc:
+	$(BLOCK_SIM) $* --corner tt --samples $(SAMPLES) -j 2
+
+blocks:
+	$(BLOCK_SIM) $(BLOCKS) --corner tt,slow,fast --samples 0 -j 2
+
+# Every block once at the crossings, outside CI: ss at 3.6 V and -20 C with low resistors and
+# capacitors, ff at 3.0 V and 85 C with high ones. trip covers golds_cmp and golds_vdiv.
+crossings:
+	$(BLOCK_SIM) $(BLOCKS) trip bias --corner cross_ss,cross_ff --samples 0 -j 2
+
 # ---- PROOF RUN ----
 
 .PHONY: proof

@@ -1,0 +1,206 @@
+GOLDS start-up, hold, forces and rst_n
+.include $ROOT/cells/golds_start.sp
+.include $ROOT/cells/golds_dff.sp
+.include $ROOT/cells/golds_bias.sp
+.include $ROOT/cells/golds_vdiv.sp
+.include $ROOT/cells/golds_cmp.sp
+.include $ROOT/cells/golds_drv.sp
+.include $ROOT/cells/golds_upls.sp
+.include $ROOT/cells/golds_dnls.sp
+.param t_en=50n t_stop=2.8u
+
+* SUPPLIES AND REFERENCE
+* VOUT rises as under the forced stage, crosses the low trip near 1.45 us, and dips
+* 50 mV below it at 2.05 us for a low decision after start-up.
+VVIN vin 0 {vdd}
+VVOUT vout 0 pwl(0 0 0.2u 0 1.5u {vref} 2.05u {vref} 2.06u {vref-0.1} 2.15u {vref-0.1} 2.16u {vref})
+VREFS refs 0 {vref}
+RREF refs vref 1k
+
+* ENABLE
+VEN ens 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd})
+REN ens en 1k
+
+* EVAL FROM golds_phase, both edges of the 20 MHz clock
+VEVAL evals 0 pulse(0 {vdd} 1n 1n 1n 3.5n 25n)
+REVAL evals eval 1k
+VEVALB evalbs 0 pulse({vdd} 0 1n 1n 1n 3.5n 25n)
+REVALB evalbs evalb 1k
+
+* SHIFTED CODE FROM golds_upls
+* code 2 after enable, all six segments from 2.4 us
+VSEGA segas 0 pwl(0 0 0.1u 0 0.101u {vdd})
+RSEG1 segas seg1 1k
+RSEG2 segas seg2 1k
+VSEGB segbs 0 pwl(0 0 2.4u 0 2.401u {vdd})
+RSEG3 segbs seg3 1k
+RSEG4 segbs seg4 1k
+RSEG5 segbs seg5 1k
+
+* DEVICE UNDER TEST
+XSTART vin 0 en rdy low evalb seg1 seg2 seg3 seg4 seg5 ena hold force lowq rstn golds_start
+
+* BIAS AND COMPARATORS
+XBIAS vin 0 ena pbias rdy golds_bias
+XVDIV vref vlo 0 golds_vdiv
+XREG vin 0 vref vout pbias eval hold fire golds_cmp
+XLOW vin 0 vlo vout pbias eval hold low golds_cmp
+
+* ENA LOADS
+* clock gate and toggle flop of golds_phase, the five up-shifters
+XCGP cn clk vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCGN cx ena 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCGE cn ena vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+VCLK clk 0 0
+XTOG vin 0 0 0 ena tog golds_dff
+VCODE code 0 0
+XUP1 vin 0 vout ena code up1 golds_upls
+XUP2 vin 0 vout ena code up2 golds_upls
+XUP3 vin 0 vout ena code up3 golds_upls
+XUP4 vin 0 vout ena code up4 golds_upls
+XUP5 vin 0 vout ena code up5 golds_upls
+
+* RSTN AND LOWQ LOADS
+XDRST vin 0 vout rstn drst golds_dnls
+XDLOW vin 0 vout lowq dlow golds_dnls
+
+* DRIVERS ON ENA AND FORCE
+* phases held low, so the gates stay off and only the inputs load the block
+VPH ph 0 0
+XDRV1_0 vin 0 ph ena force g1_0 golds_drvp wn=0.8
+XDRV2_0 vin 0 ph ena force g2_0 golds_drv wn=0.81
+XDRV3_0 vin 0 ph ena force g3_0 golds_drv wn=0.81
+XDRV4_0 vin 0 ph ena force g4_0 golds_drv wn=0.42
+XDRV1_1 vin 0 ph seg1 force g1_1 golds_drvp wn=0.42
+XDRV2_1 vin 0 ph seg1 force g2_1 golds_drv wn=0.42
+XDRV3_1 vin 0 ph seg1 force g3_1 golds_drv wn=0.42
+XDRV4_1 vin 0 ph seg1 force g4_1 golds_drv wn=0.42
+XDRV1_2 vin 0 ph seg2 force g1_2 golds_drvp wn=0.53
+XDRV2_2 vin 0 ph seg2 force g2_2 golds_drv wn=0.54
+XDRV3_2 vin 0 ph seg2 force g3_2 golds_drv wn=0.54
+XDRV4_2 vin 0 ph seg2 force g4_2 golds_drv wn=0.42
+XDRV1_3 vin 0 ph seg3 force g1_3 golds_drvp wn=0.66
+XDRV2_3 vin 0 ph seg3 force g2_3 golds_drv wn=0.67
+XDRV3_3 vin 0 ph seg3 force g3_3 golds_drv wn=0.67
+XDRV4_3 vin 0 ph seg3 force g4_3 golds_drv wn=0.42
+XDRV1_4 vin 0 ph seg4 force g1_4 golds_drvp wn=0.93
+XDRV2_4 vin 0 ph seg4 force g2_4 golds_drv wn=0.94
+XDRV3_4 vin 0 ph seg4 force g3_4 golds_drv wn=0.94
+XDRV4_4 vin 0 ph seg4 force g4_4 golds_drv wn=0.47
+XDRV1_5 vin 0 ph seg5 force g1_5 golds_drvp wn=3.95
+XDRV2_5 vin 0 ph seg5 force g2_5 golds_drv wn=4.04
+XDRV3_5 vin 0 ph seg5 force g3_5 golds_drv wn=4.04
+XDRV4_5 vin 0 ph seg5 force g4_5 golds_drv wn=2.04
+
+.options klu
+.tran 1n {t_stop} 0 2n
+.control
+set num_threads=1
+save v(vin) v(vref) v(vout) v(en) v(ena) v(rdy) v(hold) v(low) v(force) v(lowq) v(rstn) v(evalb)
+run
+rusage tranpoints trantime
+set failed = 0
+set okall = 1
+
+meas tran vsup avg v(vin) from=5n to=40n
+meas tran vreal avg v(vref) from=5n to=40n
+let half = 0.5*vsup
+let low = 0.1*vsup
+let trip = 0.96*vreal
+let decision = 25n
+
+* OFF WHILE EN IS LOW
+meas tran off_max max v(force) from=0 to=45n
+meas tran hold_min min v(hold) from=0 to=45n
+meas tran rstn_max max v(rstn) from=0 to=45n
+if off_max > low or hold_min < vsup - low or rstn_max > low
+  set okall = 0
+end
+
+* HOLD UNTIL RDY, FORCE ON ENABLE
+let ten = -1
+let tena = -1
+let tforce = -1
+let trdy = -1
+let thold = -1
+meas tran ten when v(en)=$&half rise=1
+meas tran tena when v(ena)=$&half rise=1
+meas tran tforce when v(force)=$&half rise=1
+meas tran trdy when v(rdy)=$&half rise=1
+meas tran thold when v(hold)=$&half fall=1
+if ten < 0 or tena < 0
+  echo "Error: enable did not reach ENA"
+  set failed = 1
+end
+if tforce < 0 or trdy < 0 or thold < 0
+  echo "Error: no force, no RDY or no hold release"
+  set okall = 0
+  let tforce = 1
+  let trdy = 1
+  let thold = 0
+end
+if thold < trdy or thold - trdy > 2*decision or tforce - tena > decision
+  set okall = 0
+end
+
+* START-UP DECISION, RST_N AND FORCE RELEASE
+let tcross = -1
+let trst = -1
+let trelease = -1
+meas tran tcross when v(vout)=$&trip rise=1
+meas tran trst when v(rstn)=$&half rise=1
+meas tran trelease when v(force)=$&half fall=1
+if tcross < 0
+  echo "Error: VOUT did not cross the low trip"
+  set failed = 1
+end
+if trst < 0 or trelease < 0
+  echo "Error: rst_n did not rise or the start-up force was not released"
+  set okall = 0
+  let trst = 0
+  let trelease = 1
+end
+if trst < thold or trst - tcross > 3*decision or trelease - trst > decision
+  set okall = 0
+end
+
+* HELD LOW FORCE
+* set by the dip at 2.05 us, released only after all six segments from 2.4 us
+let tlow = -1
+let tlowq = -1
+let tforce2 = -1
+let trelease2 = -1
+meas tran tlow when v(vout)=$&trip fall=1
+meas tran tlowq when v(lowq)=$&half rise=1 from=2u
+meas tran tforce2 when v(force)=$&half rise=1 from=2u
+meas tran trelease2 when v(force)=$&half fall=1 from=2u
+meas tran rstn_low min v(rstn) from=2u to=2.8u
+if tlow < 0
+  echo "Error: VOUT did not dip below the low trip"
+  set failed = 1
+end
+if tlowq < 0 or tforce2 < 0 or trelease2 < 0
+  echo "Error: the low force was not set or not released"
+  set okall = 0
+  let tforce2 = 1
+  let trelease2 = 0
+end
+if tforce2 - tlow > 2*decision or trelease2 < 2.4u or trelease2 - 2.4u > 2*decision or rstn_low < vsup - low
+  set okall = 0
+end
+
+let rdy_us = 1e6*(trdy - ten)
+let hold_after_rdy_ns = 1e9*(thold - trdy)
+let force_on_ns = 1e9*(tforce - tena)
+let rstn_after_trip_ns = 1e9*(trst - tcross)
+let release_after_rstn_ns = 1e9*(trelease - trst)
+let low_force_ns = 1e9*(tforce2 - tlow)
+let low_release_ns = 1e9*(trelease2 - 2.4u)
+if $failed = 0
+  print rdy_us hold_after_rdy_ns force_on_ns rstn_after_trip_ns release_after_rstn_ns low_force_ns low_release_ns
+  echo "sequence_ok = $okall"
+else
+  echo "Error: the bench did not run its checks, so no pass figure is printed"
+end
+.endc
+.end
