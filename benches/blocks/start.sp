@@ -96,7 +96,7 @@ XDRV4_5 vin 0 ph seg5 force g4_5 golds_drv wn=2.04
 .tran 1n {t_stop} 0 2n
 .control
 set num_threads=1
-save v(vin) v(vref) v(vout) v(en) v(ena) v(rdy) v(hold) v(low) v(force) v(lowq) v(rstn) v(evalb)
+save v(vin) v(vref) v(vlo) v(vout) v(en) v(ena) v(rdy) v(hold) v(low) v(force) v(lowq) v(rstn) v(evalb)
 run
 rusage tranpoints trantime
 set failed = 0
@@ -105,7 +105,7 @@ set okall = 1
 meas tran vsup avg v(vin) from=5n to=40n
 meas tran vreal avg v(vref) from=5n to=40n
 let half = 0.5*vsup
-let low = 0.1*vsup
+let margin = 0.1*vsup
 let trip = 0.96*vreal
 let decision = 25n
 
@@ -113,7 +113,7 @@ let decision = 25n
 meas tran off_max max v(force) from=0 to=45n
 meas tran hold_min min v(hold) from=0 to=45n
 meas tran rstn_max max v(rstn) from=0 to=45n
-if off_max > low or hold_min < vsup - low or rstn_max > low
+if off_max > margin or hold_min < vsup - margin or rstn_max > margin
   set okall = 0
 end
 
@@ -144,23 +144,30 @@ if thold < trdy or thold - trdy > 2*decision or tforce - tena > decision
 end
 
 * START-UP DECISION, RST_N AND FORCE RELEASE
+* Timed from the first decision above the low trip, at the fall of LOW. VLO is pumped up by
+* the low comparator's kickback while VOUT is far below it and settles through the divider,
+* so the crossing of 0.96 VREF is printed beside it and not judged.
 let tcross = -1
+let tdecide = -1
 let trst = -1
 let trelease = -1
 meas tran tcross when v(vout)=$&trip rise=1
+meas tran tdecide when v(low)=$&half fall=1 from=$&thold
 meas tran trst when v(rstn)=$&half rise=1
 meas tran trelease when v(force)=$&half fall=1
 if tcross < 0
   echo "Error: VOUT did not cross the low trip"
   set failed = 1
 end
-if trst < 0 or trelease < 0
-  echo "Error: rst_n did not rise or the start-up force was not released"
+if tdecide < 0 or trst < 0 or trelease < 0
+  echo "Error: no decision above the low trip, rst_n did not rise or the force stayed on"
   set okall = 0
+  let tdecide = 0
   let trst = 0
   let trelease = 1
 end
-if trst < thold or trst - tcross > 3*decision or trelease - trst > decision
+meas tran vlo_rst find v(vlo) at=$&trst
+if trst < tdecide or trst - tdecide > decision or trelease - trst > decision
   set okall = 0
 end
 
@@ -185,7 +192,7 @@ if tlowq < 0 or tforce2 < 0 or trelease2 < 0
   let tforce2 = 1
   let trelease2 = 0
 end
-if tforce2 - tlow > 2*decision or trelease2 < 2.4u or trelease2 - 2.4u > 2*decision or rstn_low < vsup - low
+if tforce2 - tlow > 2*decision or trelease2 < 2.4u or trelease2 - 2.4u > 2*decision or rstn_low < vsup - margin
   set okall = 0
 end
 
@@ -193,11 +200,13 @@ let rdy_us = 1e6*(trdy - ten)
 let hold_after_rdy_ns = 1e9*(thold - trdy)
 let force_on_ns = 1e9*(tforce - tena)
 let rstn_after_trip_ns = 1e9*(trst - tcross)
+let rstn_after_low_ns = 1e9*(trst - tdecide)
+let vlo_at_rstn_v = vlo_rst
 let release_after_rstn_ns = 1e9*(trelease - trst)
 let low_force_ns = 1e9*(tforce2 - tlow)
 let low_release_ns = 1e9*(trelease2 - 2.4u)
 if $failed = 0
-  print rdy_us hold_after_rdy_ns force_on_ns rstn_after_trip_ns release_after_rstn_ns low_force_ns low_release_ns
+  print rdy_us hold_after_rdy_ns force_on_ns rstn_after_low_ns rstn_after_trip_ns vlo_at_rstn_v release_after_rstn_ns low_force_ns low_release_ns
   echo "sequence_ok = $okall"
 else
   echo "Error: the bench did not run its checks, so no pass figure is printed"
