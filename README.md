@@ -100,6 +100,12 @@ every corner (about 23 minutes on eight cores, `doc/cpu.md`):
 
 `.ci/run` installs the Python packages from `requirements.txt` and calls `make test`.
 
+Each control and drive block also has a short bench of its own, run through
+`signoff/blocks.toml` at one corner (`make block-upls-slow`), over mismatch
+(`make block-upls-mc`), at all three corners (`make blocks`) or once at the crossings of process
+against supply, temperature and passives (`make crossings`). These run outside CI, and their
+results are in `doc/crossings.md`.
+
 ## Files
 
 | Folder | Contents |
@@ -107,9 +113,9 @@ every corner (about 23 minutes on eight cores, `doc/cpu.md`):
 | `cells/` | one subcircuit per block; `golds_core` and `golds_top` wire them |
 | `rtl/` | the segment and mode controller and its clock gate |
 | `flow/` | Yosys synthesis onto sky130_fd_sc_hd and the SPICE writer for its netlist |
-| `benches/` | ngspice decks, one for each bench that the limits name |
+| `benches/` | ngspice decks, one for each bench that the limits name, and the block benches in `benches/blocks/` |
 | `golds/` | raw-file reader, measurements, post scripts, the proof plot and the cost table |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations of the converter and of the blocks, the locked limits and the pending list |
 | `tests/` | pytest tests, the Icarus testbench, test inputs and planted faults |
 | `doc/` | design review, measurement notes, CPU record and notes on design failures |
 
