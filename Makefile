@@ -65,9 +65,9 @@ logic: rtl/golds_cgate.sv rtl/golds_ctrl.sv tests/rtl/golds_ctrl_tb.sv
 
 # ---- BLOCK BENCHES ----
 
-# Each block bench at one corner, for example make block-upls-slow; the mc target runs the
-# block's mismatch row at tt. A new block needs its [[bench]] and rows in signoff/blocks.toml
-# and its name in BLOCKS.
+# One block bench at one corner, as in make block-upls-slow. The mc target runs the block's
+# mismatch row at tt. A new block needs its [[bench]] and rows in signoff/blocks.toml and its
+# name in BLOCKS.
 BLOCKS = upls dnls drv drvp phase start
 SAMPLES ?= 30
 BLOCK_SIM = signoff sim signoff/blocks.toml
@@ -89,8 +89,9 @@ block-%-mc:
 blocks:
 	$(BLOCK_SIM) $(BLOCKS) --corner tt,slow,fast --samples 0 -j 2
 
-# Every block once at the crossings, outside CI: ss at 3.6 V and -20 C with low resistors and
-# capacitors, ff at 3.0 V and 85 C with high ones. trip covers golds_cmp and golds_vdiv.
+# Every block once at the crossings, outside CI. The ss crossing is at 3.6 V and -20 C with low
+# resistors and capacitors, the ff one at 3.0 V and 85 C with high ones. The trip bench covers
+# golds_cmp and golds_vdiv.
 crossings:
 	$(BLOCK_SIM) $(BLOCKS) trip bias --corner cross_ss,cross_ff --samples 0 -j 2
 

@@ -21,7 +21,7 @@ RFORCE forces force 1k
 XDRV vin 0 ph seg force out golds_drv wn=4.04
 
 * LOAD
-* S3 of segment 5 with drain and source on VOUT, where its gate charge is largest
+* S3 of segment 5 with drain and source on VOUT, as it sits when it conducts
 VGATE out gate 0
 XS3 sw gate sw 0 sky130_fd_pr__nfet_g5v0d10v5 w=105 l=0.5 ad=30.45 as=30.45 pd=210.58 ps=210.58
 CW gate 0 20f

@@ -41,7 +41,7 @@ A level counts as reached within 10% of its rail. The other rules are the block'
 | golds_drv | `drv.sp` | the code-5 S3 gate reaches both rails, FORCE alone switches it, neither SEG nor FORCE keeps it off, and the charge drawn from VIN per cycle beyond the gate charge is at most the gate charge |
 | golds_drvp | `drvp.sp` | the same for the code-5 S1 gate |
 | golds_phase | `phase.sp` | with 24 drivers and their switches as load, the last switch of the ending phase is off before the first switch of the next one is on at both transitions, and over 16 decisions with 3 skips the phases alternate, one for each fire |
-| golds_start | `start.sp` | everything off with EN low, FORCE on enable, HOLD released by the first EVALB edge after RDY, rst_n and the release of the force within one decision of the first low decision above the trip, and a low decision forcing all segments until the shifted code reads all six |
+| golds_start | `start.sp` | everything off with EN low, FORCE within one decision of enable, HOLD released within two decisions of RDY, rst_n and the release of the force within one decision of the first low decision above the trip, and a dip below the trip forcing all segments within two decisions and until the shifted code reads all six, with rst_n staying high |
 
 A switch counts as off only within 10% of VIN of its off rail and as on once its gate has moved
 10% of VIN away from it, which is harsher than the switch thresholds. The start bench uses the
@@ -120,6 +120,29 @@ From `make blocks` at commit 67a3e4d (working copy clean), schematic.
 Every pass figure is 1 at all three corners. The driver skew that the dead time must cover is
 the off delay of golds_drvp against the on delay of golds_drv, 0.40 ns at tt and 0.45 ns at slow,
 well inside the 2.4 ns least dead time.
+
+## Mismatch
+
+Each mismatch row runs 30 samples with fixed seeds at tt (`make block-BLOCK-mc`), from the
+schematic with the cells and benches of commit 67a3e4d. The shifter's row was also run at slow and at cross_ss, 30 samples
+each, with `signoff sim signoff/blocks.toml upls --corner cross_ss,slow --samples 30`. Every sample
+passed.
+
+| Block | Figure | Corner | Least | Greatest |
+|---|---|---|---|---|
+| golds_upls | VOUT 1.0 V, slower edge to its rail (ns, limit 25) | tt | 6.04 | 6.36 |
+| | | slow | 10.76 | 13.73 |
+| | | cross_ss | 11.12 | 15.18 |
+| golds_dnls | peak OUT during the VOUT ramp, share of VOUT (%) | tt | 0.15 | 0.17 |
+| | 4 ns EVAL pulse at the output (ns) | tt | 5.07 | 5.44 |
+| golds_drv | VIN charge beyond the gate charge (%) | tt | 37.1 | 38.2 |
+| golds_drvp | VIN charge beyond the gate charge (%) | tt | 24.4 | 24.6 |
+| golds_phase | dead time at the switches, 1 to 2 (ns) | tt | 2.82 | 2.90 |
+| | dead time at the switches, 2 to 1 (ns) | tt | 3.46 | 3.59 |
+| golds_start | low decision to rst_n (ns) | tt | 3.58 | 3.67 |
+| | RDY to HOLD release (ns) | tt | 1.99 | 25.8 |
+
+RDY is asynchronous to EVALB, so the hold release falls anywhere in the following decision.
 
 ## Failures and findings
 

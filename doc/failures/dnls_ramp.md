@@ -17,5 +17,16 @@ pulse now comes out 5.2 ns wide at tt (5.4 ns before) and 5.7 ns at slow (6.6 ns
 DCLK keeps its long low time. A shorter device held OUT lower still but narrowed the pulse
 further, and a longer one loaded `inb` enough to slow the rise more.
 
-Figures: `signoff sim signoff/blocks.toml dnls`, schematic, working copy at commit c58811c
-before the fix and with it.
+Figures: the dnls bench through `signoff/blocks.toml`, schematic, at commit c58811c before the
+fix and at commit 67a3e4d with it.
+
+With the fix, single whole-converter runs through `signoff/golds.toml` (schematic, commit
+67a3e4d) stayed close to the clean-clone run of commit 6e5b2e5, whose figures are in
+parentheses:
+
+| Bench | Corner | Figure | With the fix |
+|---|---|---|---|
+| wake | slow | wake-up time | 0.91 us (0.91 us) |
+| wake | fast | wake-up time | 0.74 us (0.74 us) |
+| eff_1m8 | slow | efficiency at 1.8 mA, code at the end | 62.97%, code 4 (63.0%) |
+| step | slow | undershoot, recovery | 63.8 mV, 0.22 us (62.9 mV, 0.22 us) |
