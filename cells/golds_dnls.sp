@@ -17,7 +17,7 @@ XP2 b a VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 p
 XO1 OUT a VOUT VOUT sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XO2 OUT a GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * Holds OUT low from the VIN side while VOUT is too low for the loads to set the latch.
-* Without it OUT reached 54% of VOUT at ff and 85 C. Small, because its gate charge on inb
-* is paid from VIN at every edge.
-XK1 OUT inb GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Without it OUT reached 54% of VOUT at ff and 85 C. Long and weak, because it shortens the
+* fall of OUT, and with l=2 the controller counted fewer fires at slow and 1.8 mA.
+XK1 OUT inb GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends golds_dnls
