@@ -51,7 +51,7 @@ Its VOUT is a source that ramps through the low trip at 1.45 us and dips 50 mV b
 
 ## Results at the crossings
 
-All figures below come from the schematic, from `make crossings` at commit 67a3e4d
+All figures below come from the schematic, from `make crossings` at commit c2c9aa1
 (working copy clean). Trip and bias are nominal runs without mismatch.
 
 | Block | Figure | cross_ss | cross_ff |
@@ -98,7 +98,7 @@ Every block works at both crossings, and every row is met there.
 
 ## Results at the three corners
 
-From `make blocks` at commit 67a3e4d (working copy clean), schematic.
+From `make blocks` at commit c2c9aa1 (working copy clean), schematic.
 
 | Block | Figure | tt | slow | fast |
 |---|---|---|---|---|
@@ -124,7 +124,7 @@ well inside the 2.4 ns least dead time.
 ## Mismatch
 
 Each mismatch row runs 30 samples with fixed seeds at tt (`make block-BLOCK-mc`), from the
-schematic with the cells and benches of commit 67a3e4d. The shifter's row was also run at slow and at cross_ss, 30 samples
+schematic with the cells and benches of commit 67a3e4d, which equal those of c2c9aa1. The shifter's row was also run at slow and at cross_ss, 30 samples
 each, with `signoff sim signoff/blocks.toml upls --corner cross_ss,slow --samples 30`. Every sample
 passed.
 
@@ -148,8 +148,10 @@ RDY is asynchronous to EVALB, so the hold release falls anywhere in the followin
 
 - golds_dnls let its output rise to 54% of VOUT while VOUT ramped, at fast and at cross_ff
   (0.32 V at VOUT 0.59 V). It now has a weak pull-down from the VIN side, and the note is in
-  `doc/failures/dnls_ramp.md`. The fix moves the shifter's edges by up to 0.4 ns, and DCLK,
-  DFIRE, DLOW and DRST all pass through it.
+  `doc/failures/dnls_ramp.md`. DCLK, DFIRE, DLOW and DRST all pass through this shifter, and the
+  controller turned out to be sensitive to its fall time. A stronger pull-down (l=2) made the
+  controller step down from code 4 at slow and 1.8 mA, so the weak one (l=8) was kept, and the
+  whole-converter runs made with it are listed in that note.
 - The first start bench timed rst_n from VOUT crossing 0.96 VREF and allowed three decisions.
   It missed at cross_ff with 84.1 ns, and the cause is outside golds_start. The low comparator's
   kickback pumps VLO up while VOUT is far below it, and the divider then settles slowly, so that
