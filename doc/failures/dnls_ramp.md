@@ -46,6 +46,12 @@ run of commit 6e5b2e5, whose figures are in parentheses:
 | step | slow | undershoot, recovery | 63.8 mV, 0.22 us (62.9 mV, 0.22 us) |
 | step | tt | undershoot, recovery, code settled | 60.9 mV, 1.88 us, 1.95 us (63.1 mV, 1.87 us, 1.95 us) |
 | psm | fast | efficiency, ripple | 27.56%, 14.1 mV (28.0%, 13.8 mV) |
+| eff_1m8 | tt | efficiency at 1.8 mA, code at the end | 62.06%, code 4 (62.1%) |
+| noload | tt | input current | 44.3 uA over a 5.80 us span (41.0 uA over 8.95 us) |
+
+The no-load figure rose by 3.3 uA against a limit of 40 uA that was already missed. Part of that
+may come from the shorter span between fires, and no run without the device over the same span
+was made, so the share of the hold-down device is not known.
 
 Block figures come from the dnls bench through `signoff/blocks.toml`, schematic, at commit
 c58811c before the fix, 67a3e4d with l=8 and 60d980c with l=2. The eff_1m8 run with l=2 is at
