@@ -103,6 +103,12 @@ The tests: the measurement tests and the Icarus test in pytest, the stage layout
 
 `.ci/run` installs the Python packages from `requirements.txt` and calls `make test`.
 
+Each control and drive block also has a short bench of its own, run through
+`signoff/blocks.toml` at one corner (`make block-upls-slow`), over mismatch
+(`make block-upls-mc`), at all three corners (`make blocks`) or once at the crossings of process
+against supply, temperature and passives (`make crossings`). These run outside CI, and their
+results are in `doc/crossings.md`.
+
 ## Files
 
 | Folder | Contents |
@@ -111,9 +117,9 @@ The tests: the measurement tests and the Icarus test in pytest, the stage layout
 | `layout/` | the klayout.db script that draws `golds_stage` and the one that draws its picture |
 | `rtl/` | the segment and mode controller and its clock gate |
 | `flow/` | Yosys synthesis onto sky130_fd_sc_hd and the SPICE writer for its netlist |
-| `benches/` | ngspice decks, one for each bench that the limits name |
+| `benches/` | ngspice decks, one for each bench that the limits name, and the block benches in `benches/blocks/` |
 | `golds/` | raw-file reader, measurements, post scripts, the proof plot and the cost table |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations of the converter and of the blocks, the locked limits and the pending list |
 | `tests/` | pytest tests, the Icarus testbench, test inputs and planted faults |
 | `doc/` | design review, measurement notes, CPU record and notes on design failures |
 
