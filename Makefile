@@ -46,10 +46,14 @@ $(BUILD)/golds_ctrl.vvp: benches/golds_ctrl_cosim.sv rtl/golds_cgate.sv rtl/gold
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $^
 
+# The block configuration runs beside the whole converter, whose last runs leave cores idle.
 test: ctrl cosim stage
 	$(PYTHON) -m pytest -q
 	signoff run signoff/golds_stage.toml
-	signoff run signoff/golds.toml
+	signoff run signoff/golds.toml > $(BUILD)/golds_signoff.log 2>&1 & golds=$$!; \
+	signoff run signoff/blocks.toml; blocks=$$?; \
+	wait $$golds; status=$$?; cat $(BUILD)/golds_signoff.log; \
+	test $$blocks -eq 0 && test $$status -eq 0
 
 # ---- SWITCH STAGE LAYOUT ----
 
@@ -84,7 +88,7 @@ logic: rtl/golds_cgate.sv rtl/golds_ctrl.sv tests/rtl/golds_ctrl_tb.sv
 # One block bench at one corner, as in make block-upls-slow. The mc target runs the block's
 # mismatch row at tt. A new block needs its [[bench]] and rows in signoff/blocks.toml and its
 # name in BLOCKS.
-BLOCKS = upls dnls drv drvp phase start
+BLOCKS = upls dnls phase start
 SAMPLES ?= 30
 BLOCK_SIM = signoff sim signoff/blocks.toml
 
@@ -110,6 +114,15 @@ blocks:
 # golds_cmp and golds_vdiv.
 crossings:
 	$(BLOCK_SIM) $(BLOCKS) trip bias --corner cross_ss,cross_ff --samples 0 -j 2
+
+# ---- PACKET TABLE ----
+
+.PHONY: packets
+
+# Charge and net output rise per fire for each code at tt, written to doc/packets.md by hand.
+packets:
+	$(BLOCK_SIM) packets --corner tt --samples 0
+	cat $(BUILD)/signoff/blocks.sim.packets/spec/packets/tt/post.log
 
 # ---- PROOF RUN ----
 

@@ -1,9 +1,12 @@
 """Packet size and net output rise per fire for each code, from a run of benches/packets.sp.
 
-Usage: python3 -m golds.packets RAW
-Prints a Markdown table.
+Usage: python3 -m golds.packets [RAW]
+Prints a Markdown table and the figures as "name = number"; without RAW, the run's own
+$SIGNOFF_DIR/packets.raw is read, as the bench's post.
 """
+import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -31,6 +34,7 @@ def main(path):
     t, vout = raw.time, raw["v(vout)"]
     iin = m.supply_current(raw["i(vvin)"])
     p1, p2 = fires(t, raw["v(xcore.p1)"]), fires(t, raw["v(xcore.p2)"])
+    figures = {}
     print("| Code | Load | Fires per us | Charge from VIN per phase-1 fire | Net VOUT rise per fire, mean | max |")
     print("|---|---|---|---|---|---|")
     for k, (code, load) in enumerate(zip(CODES, LOADS_MA)):
@@ -49,11 +53,21 @@ def main(path):
 
         charge = window_charge(t, iin, first) - base
         rise = np.interp(every + HALF_PERIOD - 2e-9, t, vout) - np.interp(every - 2e-9, t, vout)
+        name = "psm" if code == "PSM" else f"code{code}"
+        figures[f"charge_pc_{name}"] = charge.mean() * 1e12
+        figures[f"rise_mv_{name}"] = rise.mean() * 1e3
         print(f"| {code} | {load:g} mA | {every.size / (SPAN * 1e6):.1f} | {charge.mean() * 1e12:.0f} pC "
               f"| {rise.mean() * 1e3:.1f} mV | {rise.max() * 1e3:.1f} mV |")
 
 
+    for name, value in figures.items():
+        m.report(name, value)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
+    if len(sys.argv) == 2:
+        main(sys.argv[1])
+    elif len(sys.argv) == 1 and os.environ.get("SIGNOFF_DIR"):
+        main(Path(os.environ["SIGNOFF_DIR"]) / "packets.raw")
+    else:
         sys.exit(__doc__)
-    main(sys.argv[1])

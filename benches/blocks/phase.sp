@@ -1,7 +1,7 @@
 GOLDS phase generator, non-overlap and toggle
 .include $ROOT/cells/golds_phase.sp
 .include $ROOT/cells/golds_dff.sp
-.include $ROOT/cells/golds_drv.sp
+.include $ROOT/cells/golds_stage.sp
 .include $ROOT/cells/golds_dnls.sp
 .param t_en=30n t_stop=450n
 
@@ -37,68 +37,19 @@ XRDY vin 0 0 evalb ena q1 golds_dff
 XSTUP vin 0 0 evalb ena q2 golds_dff
 
 * PHASE LOADS
-* the 24 drivers of golds_core, every segment enabled, each into its own switch
+* golds_stage with every segment enabled, Cfly between CT and CB and VOUT held, so that every
+* gate carries its switch's charge as it does in the converter
 VSEG segs 0 {vdd}
 RSEG segs seg 1k
 VFORCE force 0 0
-XDRV1_0 vin 0 p1 seg force g1_0 golds_drvp wn=0.8
-XDRV2_0 vin 0 p1 seg force g2_0 golds_drv wn=0.81
-XDRV3_0 vin 0 p2 seg force g3_0 golds_drv wn=0.81
-XDRV4_0 vin 0 p2 seg force g4_0 golds_drv wn=0.42
-XDRV1_1 vin 0 p1 seg force g1_1 golds_drvp wn=0.42
-XDRV2_1 vin 0 p1 seg force g2_1 golds_drv wn=0.42
-XDRV3_1 vin 0 p2 seg force g3_1 golds_drv wn=0.42
-XDRV4_1 vin 0 p2 seg force g4_1 golds_drv wn=0.42
-XDRV1_2 vin 0 p1 seg force g1_2 golds_drvp wn=0.53
-XDRV2_2 vin 0 p1 seg force g2_2 golds_drv wn=0.54
-XDRV3_2 vin 0 p2 seg force g3_2 golds_drv wn=0.54
-XDRV4_2 vin 0 p2 seg force g4_2 golds_drv wn=0.42
-XDRV1_3 vin 0 p1 seg force g1_3 golds_drvp wn=0.66
-XDRV2_3 vin 0 p1 seg force g2_3 golds_drv wn=0.67
-XDRV3_3 vin 0 p2 seg force g3_3 golds_drv wn=0.67
-XDRV4_3 vin 0 p2 seg force g4_3 golds_drv wn=0.42
-XDRV1_4 vin 0 p1 seg force g1_4 golds_drvp wn=0.93
-XDRV2_4 vin 0 p1 seg force g2_4 golds_drv wn=0.94
-XDRV3_4 vin 0 p2 seg force g3_4 golds_drv wn=0.94
-XDRV4_4 vin 0 p2 seg force g4_4 golds_drv wn=0.47
-XDRV1_5 vin 0 p1 seg force g1_5 golds_drvp wn=3.95
-XDRV2_5 vin 0 p1 seg force g2_5 golds_drv wn=4.04
-XDRV3_5 vin 0 p2 seg force g3_5 golds_drv wn=4.04
-XDRV4_5 vin 0 p2 seg force g4_5 golds_drv wn=2.04
-
-* SWITCH GATES
-* The switches of golds_bank, each with drain and source on the rail it sits at when on,
-* so that every gate carries its whole channel charge.
-XS1_0 vin g1_0 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XS2_0 vout g2_0 vout 0 sky130_fd_pr__nfet_g5v0d10v5 w=21 l=0.5 ad=6.09 as=6.09 pd=42.58 ps=42.58
-XS3_0 vout g3_0 vout 0 sky130_fd_pr__nfet_g5v0d10v5 w=21 l=0.5 ad=6.09 as=6.09 pd=42.58 ps=42.58
-XS4_0 0 g4_0 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10.5 l=0.5 ad=3.045 as=3.045 pd=21.58 ps=21.58
-XS1_1 vin g1_1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XS2_1 vout g2_1 vout 0 sky130_fd_pr__nfet_g5v0d10v5 w=10.5 l=0.5 ad=3.045 as=3.045 pd=21.58 ps=21.58
-XS3_1 vout g3_1 vout 0 sky130_fd_pr__nfet_g5v0d10v5 w=10.5 l=0.5 ad=3.045 as=3.045 pd=21.58 ps=21.58
-XS4_1 0 g4_1 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5.3 l=0.5 ad=1.537 as=1.537 pd=11.18 ps=11.18
-XS1_2 vin g1_2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=21 l=0.5 ad=6.09 as=6.09 pd=42.58 ps=42.58
-XS2_2 vout g2_2 vout 0 sky130_fd_pr__nfet_g5v0d10v5 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XS3_2 vout g3_2 vout 0 sky130_fd_pr__nfet_g5v0d10v5 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XS4_2 0 g4_2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XS1_3 vin g1_3 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=26.5 l=0.5 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XS2_3 vout g2_3 vout 0 sky130_fd_pr__nfet_g5v0d10v5 w=17.5 l=0.5 ad=5.075 as=5.075 pd=35.58 ps=35.58
-XS3_3 vout g3_3 vout 0 sky130_fd_pr__nfet_g5v0d10v5 w=17.5 l=0.5 ad=5.075 as=5.075 pd=35.58 ps=35.58
-XS4_3 0 g4_3 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=8.8 l=0.5 ad=2.552 as=2.552 pd=18.18 ps=18.18
-XS1_4 vin g1_4 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=37 l=0.5 ad=10.73 as=10.73 pd=74.58 ps=74.58
-XS2_4 vout g2_4 vout 0 sky130_fd_pr__nfet_g5v0d10v5 w=24.5 l=0.5 ad=7.105 as=7.105 pd=49.58 ps=49.58
-XS3_4 vout g3_4 vout 0 sky130_fd_pr__nfet_g5v0d10v5 w=24.5 l=0.5 ad=7.105 as=7.105 pd=49.58 ps=49.58
-XS4_4 0 g4_4 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=12.3 l=0.5 ad=3.567 as=3.567 pd=25.18 ps=25.18
-XS1_5 vin g1_5 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=158 l=0.5 ad=45.82 as=45.82 pd=316.58 ps=316.58
-XS2_5 vout g2_5 vout 0 sky130_fd_pr__nfet_g5v0d10v5 w=105 l=0.5 ad=30.45 as=30.45 pd=210.58 ps=210.58
-XS3_5 vout g3_5 vout 0 sky130_fd_pr__nfet_g5v0d10v5 w=105 l=0.5 ad=30.45 as=30.45 pd=210.58 ps=210.58
-XS4_5 0 g4_5 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=53 l=0.5 ad=15.37 as=15.37 pd=106.58 ps=106.58
+XSTAGE vin 0 ct cb vout p1 p2 seg seg seg seg seg seg force golds_stage
+XCFLY ct cb sky130_fd_pr__cap_mim_m3_1 w=500 l=500
 
 .options klu
 .tran 0.05n {t_stop} 0 0.2n
 .control
 set num_threads=1
-save v(vin) v(clk) v(fire) v(eval) v(p1) v(p2) v(g1_0) v(g2_0) v(g3_0) v(g4_0) v(g1_5) v(g2_5) v(g3_5) v(g4_5)
+save v(vin) v(clk) v(fire) v(eval) v(p1) v(p2) v(xstage.g1_0) v(xstage.g2_0) v(xstage.g3_0) v(xstage.g4_0) v(xstage.g1_5) v(xstage.g2_5) v(xstage.g3_5) v(xstage.g4_5)
 run
 rusage tranpoints trantime
 set failed = 0
@@ -147,16 +98,16 @@ while k <= 3
     foreach seg 0 5
       let ta = -1
       let tb = -1
-      meas tran ta when v(g1_$seg)=$&high rise=1 from=$&start
-      meas tran tb when v(g2_$seg)=$&low fall=1 from=$&start
+      meas tran ta when v(xstage.g1_$seg)=$&high rise=1 from=$&start
+      meas tran tb when v(xstage.g2_$seg)=$&low fall=1 from=$&start
       let off = max(off, max(ta, tb))
     end
     let on = 1
     foreach seg 0 5
       let ta = 1
       let tb = 1
-      meas tran ta when v(g3_$seg)=$&low rise=1 from=$&start
-      meas tran tb when v(g4_$seg)=$&low rise=1 from=$&start
+      meas tran ta when v(xstage.g3_$seg)=$&low rise=1 from=$&start
+      meas tran tb when v(xstage.g4_$seg)=$&low rise=1 from=$&start
       let on = min(on, min(ta, tb))
     end
     let dead12 = min(dead12, on - off)
@@ -175,16 +126,16 @@ while k <= 3
     foreach seg 0 5
       let ta = -1
       let tb = -1
-      meas tran ta when v(g3_$seg)=$&low fall=1 from=$&start
-      meas tran tb when v(g4_$seg)=$&low fall=1 from=$&start
+      meas tran ta when v(xstage.g3_$seg)=$&low fall=1 from=$&start
+      meas tran tb when v(xstage.g4_$seg)=$&low fall=1 from=$&start
       let off = max(off, max(ta, tb))
     end
     let on = 1
     foreach seg 0 5
       let ta = 1
       let tb = 1
-      meas tran ta when v(g1_$seg)=$&high fall=1 from=$&start
-      meas tran tb when v(g2_$seg)=$&low rise=1 from=$&start
+      meas tran ta when v(xstage.g1_$seg)=$&high fall=1 from=$&start
+      meas tran tb when v(xstage.g2_$seg)=$&low rise=1 from=$&start
       let on = min(on, min(ta, tb))
     end
     let dead21 = min(dead21, on - off)

@@ -4,7 +4,7 @@ GOLDS start-up, hold, forces and rst_n
 .include $ROOT/cells/golds_bias.sp
 .include $ROOT/cells/golds_vdiv.sp
 .include $ROOT/cells/golds_cmp.sp
-.include $ROOT/cells/golds_drv.sp
+.include $ROOT/cells/golds_stage.sp
 .include $ROOT/cells/golds_upls.sp
 .include $ROOT/cells/golds_dnls.sp
 .param t_en=50n t_stop=2.8u
@@ -64,33 +64,11 @@ XUP5 vin 0 vout ena code up5 golds_upls
 XDRST vin 0 vout rstn drst golds_dnls
 XDLOW vin 0 vout lowq dlow golds_dnls
 
-* DRIVERS ON ENA AND FORCE
-* phases held low, so the gates stay off and only the inputs load the block
+* STAGE ON ENA AND FORCE
+* phases held low, so the switches stay off and only the driver inputs load the block
 VPH ph 0 0
-XDRV1_0 vin 0 ph ena force g1_0 golds_drvp wn=0.8
-XDRV2_0 vin 0 ph ena force g2_0 golds_drv wn=0.81
-XDRV3_0 vin 0 ph ena force g3_0 golds_drv wn=0.81
-XDRV4_0 vin 0 ph ena force g4_0 golds_drv wn=0.42
-XDRV1_1 vin 0 ph seg1 force g1_1 golds_drvp wn=0.42
-XDRV2_1 vin 0 ph seg1 force g2_1 golds_drv wn=0.42
-XDRV3_1 vin 0 ph seg1 force g3_1 golds_drv wn=0.42
-XDRV4_1 vin 0 ph seg1 force g4_1 golds_drv wn=0.42
-XDRV1_2 vin 0 ph seg2 force g1_2 golds_drvp wn=0.53
-XDRV2_2 vin 0 ph seg2 force g2_2 golds_drv wn=0.54
-XDRV3_2 vin 0 ph seg2 force g3_2 golds_drv wn=0.54
-XDRV4_2 vin 0 ph seg2 force g4_2 golds_drv wn=0.42
-XDRV1_3 vin 0 ph seg3 force g1_3 golds_drvp wn=0.66
-XDRV2_3 vin 0 ph seg3 force g2_3 golds_drv wn=0.67
-XDRV3_3 vin 0 ph seg3 force g3_3 golds_drv wn=0.67
-XDRV4_3 vin 0 ph seg3 force g4_3 golds_drv wn=0.42
-XDRV1_4 vin 0 ph seg4 force g1_4 golds_drvp wn=0.93
-XDRV2_4 vin 0 ph seg4 force g2_4 golds_drv wn=0.94
-XDRV3_4 vin 0 ph seg4 force g3_4 golds_drv wn=0.94
-XDRV4_4 vin 0 ph seg4 force g4_4 golds_drv wn=0.47
-XDRV1_5 vin 0 ph seg5 force g1_5 golds_drvp wn=3.95
-XDRV2_5 vin 0 ph seg5 force g2_5 golds_drv wn=4.04
-XDRV3_5 vin 0 ph seg5 force g3_5 golds_drv wn=4.04
-XDRV4_5 vin 0 ph seg5 force g4_5 golds_drv wn=2.04
+XSTAGE vin 0 ct cb vout ph ph ena seg1 seg2 seg3 seg4 seg5 force golds_stage
+XCFLY ct cb sky130_fd_pr__cap_mim_m3_1 w=500 l=500
 
 .options klu
 .tran 1n {t_stop} 0 2n

@@ -13,7 +13,7 @@ make targets run through `signoff sim`.
 | `make blocks` | every block bench at tt, slow and fast |
 | `make crossings` | every block bench, trip and bias once at both crossings |
 
-BLOCK is one of `upls`, `dnls`, `drv`, `drvp`, `phase` and `start`. A new block, such as the
+BLOCK is one of `upls`, `dnls`, `phase` and `start`. A new block, such as the
 loop resistance of golds_stage, needs a `[[bench]]` and its rows in `signoff/blocks.toml` and its
 name in `BLOCKS` in the Makefile. The crossings then pick it up as well.
 
@@ -40,7 +40,7 @@ A level counts as reached within 10% of its rail. The other rules are the block'
 | golds_dnls | `dnls.sp` | with IN low, OUT stays below 30% of VOUT (a logic low) wherever VOUT is above 0.3 V during a 0.3 us ramp, a 4 ns EVAL-wide pulse comes through to the rail, and both levels are reached |
 | golds_drv | `drv.sp` | the code-5 S3 gate reaches both rails, FORCE alone switches it, neither SEG nor FORCE keeps it off, and the charge drawn from VIN per cycle beyond the gate charge is at most the gate charge |
 | golds_drvp | `drvp.sp` | the same for the code-5 S1 gate |
-| golds_phase | `phase.sp` | with 24 drivers and their switches as load, the last switch of the ending phase is off before the first switch of the next one is on at both transitions, and over 16 decisions with 3 skips the phases alternate, one for each fire |
+| golds_phase | `phase.sp` | with golds_stage (24 drivers and their switches, Cfly across CT and CB, VOUT held) as load, the last switch of the ending phase is off before the first switch of the next one is on at both transitions, and over 16 decisions with 3 skips the phases alternate, one for each fire |
 | golds_start | `start.sp` | everything off with EN low, FORCE within one decision of enable, HOLD released within two decisions of RDY, rst_n and the release of the force within one decision of the first low decision above the trip, and a dip below the trip forcing all segments within two decisions and until the shifted code reads all six, with rst_n staying high |
 
 A switch counts as off only within 10% of VIN of its off rail and as on once its gate has moved
@@ -48,6 +48,17 @@ A switch counts as off only within 10% of VIN of its off rail and as on once its
 kit-level golds_bias, golds_vdiv and both golds_cmp, so RDY and LOW come from the real blocks.
 Its VOUT is a source that ramps through the low trip at 1.45 us and dips 50 mV below it at
 2.05 us.
+
+## Drivers inside golds_stage
+
+The drivers were first benched as a cell of their own (`drv.sp` and `drvp.sp`, golds_drv and
+golds_drvp into the code-5 S3 and S1). Their results below come from that cell at commit c2c9aa1.
+The drivers have since become flat devices of the same sizes inside the leaf cell golds_stage,
+so those two benches and their rows were taken out, and the phase and start benches now load
+their blocks with golds_stage. A bench of the stage's own drivers is not written yet, and the
+row `block_drivers` in `signoff/pending` says so. The phase bench on the new load gave 2.89 ns
+and 3.52 ns of dead time at tt (schematic, `signoff sim signoff/blocks.toml phase --corner tt`
+on the working copy after the merge); the crossings were not run again on it.
 
 ## Results at the crossings
 
