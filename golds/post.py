@@ -214,25 +214,38 @@ def proof(run):
     m.report("sequence_ok", 1 if reentered is not None else 0)
 
 
-def bias_start(run, t_en, t_end):
-    """Time from t_en until the unit current is within 10% of its value at t_end."""
+def bias_start(run, t0, t_end, expected=None):
+    """Time from t0 until the unit current is within 10% of its value at t_end.
+
+    A current that settles away from the expected one means that the core did not start (a
+    leakage current settles too), so it raises.
+    """
     i = run["i(vsense)"]                 # into the sense source
     final = m.mean(run.t, i, t_end - 0.3e-6, t_end)
     if not final > 0:
         raise RuntimeError(f"no bias current before {t_end * 1e6:.2f} us ({final:.3g} A)")
+    if expected is not None and abs(final - expected) > 0.1 * expected:
+        raise RuntimeError(f"the bias current before {t_end * 1e6:.2f} us is {final:.3g} A, "
+                           f"against {expected:.3g} A after the first enable")
     keep = run.t <= t_end
-    return m.recovery_time(run.t[keep], i[keep], t_en, 0.9 * final, 1.1 * final), final
+    return m.recovery_time(run.t[keep], i[keep], t0, 0.9 * final, 1.1 * final), final
 
 
 def bias(run):
-    start, unit = bias_start(run, run.p["t_en"], run.p["t_off"])
-    restart, _ = bias_start(run, run.p["t_on"], run.p["t_stop"])
-    m.report("start_us", 1e6 * max(start, restart))
+    """Two enables with VIN up, then two VIN ramps with EN following VIN."""
+    p = run.p
+    start, unit = bias_start(run, p["t_en"], p["t_off"])
+    restart, _ = bias_start(run, p["t_on"], p["t_down"], unit)
+    ramp, _ = bias_start(run, p["t_top1"], p["t_down1"], unit)
+    second_ramp, _ = bias_start(run, p["t_top2"], p["t_stop"], unit)
+    m.report("start_us", 1e6 * max(start, restart, ramp, second_ramp))
     m.report("first_start_us", 1e6 * start)
     m.report("restart_us", 1e6 * restart)
+    m.report("ramp_us", 1e6 * ramp)
+    m.report("second_ramp_us", 1e6 * second_ramp)
     m.report("unit_ua", 1e6 * unit)
-    m.report("ready_us", 1e6 * (m.crossing_time(run.t, run["v(rdy)"], run.vdd / 2, "rising", run.p["t_en"])
-                                - run.p["t_en"]))
+    m.report("ready_us", 1e6 * (m.crossing_time(run.t, run["v(rdy)"], run.vdd / 2, "rising", p["t_en"])
+                                - p["t_en"]))
 
 
 BENCHES = {f.__name__: f for f in (regulation, eff_1m8, psm, wake, step, noload, powerdown, proof, bias)}

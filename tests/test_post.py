@@ -131,3 +131,40 @@ def test_step_needs_psm_over_the_reference_span(tmp_path, monkeypatch, capsys):
     step_raw(tmp_path, 0, psm_from=0.6e-6)
     with pytest.raises(RuntimeError, match="PSM does not hold"):
         run_post("step", tmp_path, monkeypatch, capsys)
+
+
+# BIAS START-UP
+
+def bias_raw(folder, delays, second_ramp_unit=1e-6):
+    """The unit current steps to 1 uA at each of the deck's four starts plus its delay, the
+    second ramp settling at second_ramp_unit."""
+    timing = post.deck_params("bias")
+    t = np.arange(0, timing["t_stop"] + STEP / 2, STEP)
+    starts = [timing[name] for name in ("t_en", "t_on", "t_top1", "t_top2")]
+    ends = [timing[name] for name in ("t_off", "t_down", "t_down1", "t_stop")]
+    units = [1e-6, 1e-6, 1e-6, second_ramp_unit]
+    isense = np.zeros(t.shape)
+    for start, end, delay, unit in zip(starts, ends, delays, units):
+        isense = np.where((t >= start + delay) & (t <= end), unit, isense)
+    rdy = np.where((t >= timing["t_en"] + 0.4e-6) & (t < timing["t_off"]), VIN, 0.0)
+    names = ["time", "i(vsense)", "v(rdy)"]
+    write_raw(folder / "bias.raw", names, [t, isense, rdy])
+
+
+def test_bias_takes_the_worst_start(tmp_path, monkeypatch, capsys):
+    bias_raw(tmp_path, [0.2e-6, 0.1e-6, 0.05e-6, 0.35e-6])
+    result = run_post("bias", tmp_path, monkeypatch, capsys)
+    assert result["first_start_us"] == pytest.approx(0.2, abs=1e-3)
+    assert result["restart_us"] == pytest.approx(0.1, abs=1e-3)
+    assert result["ramp_us"] == pytest.approx(0.05, abs=1e-3)
+    assert result["second_ramp_us"] == pytest.approx(0.35, abs=1e-3)
+    assert result["start_us"] == pytest.approx(0.35, abs=1e-3)
+    assert result["unit_ua"] == pytest.approx(1.0, abs=1e-6)
+    assert result["ready_us"] == pytest.approx(0.4, abs=1e-3)
+
+
+def test_bias_ramp_that_leaves_only_leakage_fails(tmp_path, monkeypatch, capsys):
+    # a core that stays off after the second ramp settles too, at its leakage
+    bias_raw(tmp_path, [0.2e-6, 0.1e-6, 0.05e-6, 0.0], second_ramp_unit=1e-12)
+    with pytest.raises(RuntimeError, match="against"):
+        run_post("bias", tmp_path, monkeypatch, capsys)
