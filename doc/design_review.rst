@@ -62,8 +62,9 @@ the row says so.
      - serious
      - The kept-on segment is sized for at least 10 pC per phase at slow and at most
        60 pC at fast, with a bottom-plate load of 1% of Cfly.
-     - ``psm.eff_pct`` at three corners. Fast misses 30% and is listed in
-       ``signoff/pending``; ``doc/psm_efficiency.md`` splits its input current by block.
+     - ``psm.eff_pct`` at three corners. Fast missed 30% until the comparators and the
+       clock path were cut down; ``doc/psm_efficiency.md`` splits the input current by block
+       and records the attempts.
    * - 6
      - About 1,400 BSIM4 transistors at 20 MHz cost 50 to 150 CPU s per simulated us.
      - serious
