@@ -1,44 +1,110 @@
-# PSM efficiency at fast: where the input current goes
+# PSM efficiency and no-load current
 
-The psm bench at fast (ff, 3.6 V, 85 C, 0.1 mA) gave 27.2% in the clean-clone run of `.ci/run`
-(schematic, transistor netlist of the controller), against the limit of 30%: 122 uA from VIN
-for 120 uW out. 30% at 3.6 V allows 111 uA, so about 11 uA must go.
+At 0.1 mA in PSM the stage fires only every few hundred ns, but both comparators decide on every
+clock edge and the clock path makes an EVAL pulse on both edges. Those blocks run at 40 million
+decisions a second whatever the load, so they set the efficiency at 0.1 mA and nearly all of the
+no-load current. The limits are a PSM efficiency of at least 30% at every corner and at most
+40 uA with no load at tt.
+
+The clean-clone run of `.ci/run` at commit 6e5b2e5 gave 28.0% at fast, 32.2% at tt and 33.5% at
+slow, and 41.0 uA with no load at tt (38.4 uA over a span without fires).
 
 ## Split by block
 
-A copy of the psm deck (not committed) gave every block of `golds_core` its own 0 V source from
-VIN and ran the controller's RTL through d_cosim, at fast, through `signoff sim`. That copy also
-set `xtrtol`, and Icarus's shim reported time reversals (doc/failures/xtrtol.md), so the code
-sequence is not to be trusted in detail; the controller still entered PSM at 3.98 us. Averages
-over the whole two-fire cycle from 4.33 to 5.93 us, in uA from VIN:
+A copy of the psm deck (not committed) fed every block of `golds_core` from VIN through its own
+0 V source, and each section of `golds_cmp` and `golds_phase` as well. It ran with `ngspice -b`
+on a deck put together as signoff does (models, corner, cells of commit 20e57f6, controller as
+transistors). It used the Sparse solver, because with KLU the 0 V sources inside subcircuits made
+the run about 20 times slower (a 0.3 us piece took 15 s without them and more than 300 s with
+them). The currents are averaged over the span that the psm post takes, whole two-fire cycles at
+equal VOUT after PSM entry. Figures in uA from VIN, schematic.
 
-| Part | Current | Budget (architecture, fast PSM) |
-|---|---|---|
-| power stage (VIN minus the blocks below): IOUT/2 plus bottom plate, top plate and losses | 61.7 | 50 + 3 + 1 |
-| golds_cmp x2: preamps and StrongARMs | 28.3 | 16 |
-| golds_phase: clock gate, EVAL pulse, phase logic and buffers | 20.5 | 8 |
-| golds_start | 2.1 | |
-| golds_drv x24 | 1.9 | |
-| golds_bias | 1.6 | 2 |
-| golds_dnls x4 | 1.0 | 1 |
-| golds_upls x5 | 0.0 | |
-| total | 117.1 | 89 |
+| Part | tt | fast | Budget at fast |
+|---|---|---|---|
+| power stage (VIN minus the blocks below) | 69.9 | 66.3 | 54 |
+| golds_cmp x2 | 21.7 | 28.2 | 16 |
+| of which preamps | 6.7 | 10.7 | |
+| of which EVAL inverters | 2.9 | 3.4 | |
+| of which StrongARMs | 9.0 | 10.7 | |
+| of which decision gating, SR latch and output | 3.1 | 3.4 | |
+| golds_phase | 16.8 | 20.4 | 8 |
+| of which clock gate | 1.4 | 1.9 | |
+| of which EVAL width delay | 2.6 | 2.9 | |
+| of which edge XOR | 3.8 | 5.1 | |
+| of which EVAL buffers | 6.3 | 8.3 | |
+| of which toggle, requests, non-overlap and phase buffers | 2.7 | 2.2 | |
+| golds_drv x24 | 2.5 | 2.1 | |
+| golds_start | 1.1 | 1.8 | |
+| golds_bias | 1.0 | 1.6 | 2 |
+| golds_dnls x4 | 0.5 | 0.7 | 1 |
+| golds_upls x5 | 0.0 | 0.0 | |
+| total | 113.6 | 121.1 | 89 |
+| efficiency over that span | 32.1% | 27.6% | |
 
-That run read 28.6% over its own window, against 27.2% in the CI run, which used the
-controller's transistor netlist and a longer window.
+The runs are `split0_tt` (1,020 CPU s) and `split0_fast` (1,030 CPU s). The fast copy read 27.6%
+over its own span, against 28.0% in the CI run, because the span is one pair of fires.
 
-A deck of the bias block and both comparators alone (the trip bench's circuit with the ramp held,
-fast, sample 1) drew 31.1 uA with EVAL running at 40 million decisions a second and 13.3 uA
-with EVAL held low, so the StrongARMs and their gating take about 18 uA and the preamps with
-the bias about 13 uA.
+Three things stand out:
 
-## Where the 11 uA can come from
+- The EVAL buffers and the edge XOR take 13 uA at fast, more than the delay chain. They were
+  built from w=1 to w=4 devices and drive the wide request NOR inputs as well as the comparators.
+- The StrongARMs switch input devices of w=4 l=1 and latch devices of w=2 on every decision.
+- The two flops in `golds_start` are clocked by EVALB long after they have done their job.
 
-- The StrongARMs switch about 62 fF each per decision at 3.6 V. Their devices (input pair
-  w=4 l=1, latch w=2) are larger than the offset needs behind a preamp gain estimated at about 20 (weak-inversion gm times 400 kohm), which was not simulated.
-- The clock path switches about 140 fF per decision, four times its budget. The EVAL width
-  chain of long devices and MOS capacitors has slow edges and so draws crowbar current.
-- Larger PSM packets would pay the per-fire bottom-plate and gate charge less often; the PSM
-  ripple at fast is 14.3 mV against 50 mV.
+## Attempts
 
-None of these has been tried yet. The row stays in `signoff/pending` until it is met.
+A deck of the VIN-side control alone (bias, divider, both comparators, `golds_phase`,
+`golds_start` and three shifters, with VOUT held 20 mV above VREF so that nothing fires) was used
+to size each change before the long runs. It ran in about 35 CPU s per corner and printed the
+current of each section and the EVAL width on both CLK edges. Its totals at fast were 50.9 uA for
+the design of commit 20e57f6 and 34.3 uA after attempt 1.
+
+### Attempt 1
+
+- `golds_phase`: clock gate, edge XOR and EVAL buffers at close to minimum size. The EVAL width
+  delay has two stages that are slow on their pull-down alone (l=5 and l=20) and no MOS
+  capacitors, so every CLK edge passes one long device. The EVAL width came out at 3.2 to 4.0 ns
+  at tt, 3.7 to 4.5 ns at slow and 3.0 to 3.9 ns at fast (control deck), against 3.8, 4.3 and
+  3.6 ns before.
+- `golds_cmp`: StrongARM input pair w=1 l=1 (was w=4 l=1), latch w=0.84 (was w=2), tail w=1
+  (was w=4), EVAL inverter w=0.84.
+- `golds_start`: the flop clock is gated off once the start-up latch has set.
+
+The preamps were left alone, because their tail current sets the decision lag
+(`doc/failures/comparator_lag.md`).
+
+### Attempt 2
+
+The trip spread at fast grew with the smaller StrongARM pair of attempt 1, to a lowest low
+threshold of 3.17% against a limit of 3%. Attempt 2 keeps everything of attempt 1 but widens
+that pair to w=2 l=1, twice the area, to bring its offset down by a factor of 1.4.
+
+### Figures
+
+All from `signoff sim signoff/golds.toml BENCH --corner CORNER`, schematic, one run each. The
+attempt 2 runs used the cells of commit 7c63043, and attempt 1 the same cells with the smaller
+StrongARM pair. Trip figures are the range over 30 mismatch samples.
+
+| Run | CI run at 6e5b2e5 | Attempt 1 | Attempt 2 |
+|---|---|---|---|
+| psm.eff_pct, fast | 28.0% | 31.9% (556 CPU s) | 31.6% (492 CPU s) |
+| psm.eff_pct, tt | 32.2% | 36.2% (449 CPU s) | 36.0% (549 CPU s) |
+| psm.eff_pct, slow | 33.5% | not run | 37.5% (580 CPU s) |
+| noload.iin_ua, tt | 41.0 uA | 29.9 uA (774 CPU s) | 30.0 uA (783 CPU s) |
+| trip.reg_offset_mv, fast | -4.0 to 3.0 | -6.5 to 4.5 (335 CPU s) | -6.0 to 3.5 (363 CPU s) |
+| trip.low_below_pct, fast | 3.71 to 4.50 | 3.17 to 4.79 | 3.38 to 4.71 |
+| trip, tt | -2.5 to 4.5 mV, 3.79 to 4.46% | not run | -4.5 to 2.5 mV, 3.54 to 4.58% (339 CPU s) |
+| trip, slow | -3.5 to 3.0 mV, 3.75 to 4.38% | not run | -4.5 to 2.5 mV, 3.54 to 4.63% (316 CPU s) |
+| step.undershoot_mv, tt | 63.1 | not run | 62.7 (282 CPU s) |
+| step.recover_us, tt | 1.87 | not run | 1.79 |
+
+Attempt 1 met both current rows but was not kept, because its low threshold sat 0.17% from its
+limit at fast. Attempt 2 is kept. It meets the PSM efficiency at every corner with 1.6% to spare
+at fast and the no-load current with 10 uA to spare, and the trip rows hold at every corner with
+their margin to the low-threshold limit down from 0.71% to 0.38%. Its step run at tt moved by
+less than 0.5 mV of undershoot and 0.1 us of recovery.
+
+The preamps (10.7 uA at fast) and the power stage are now the largest terms. Three preamp bias
+units in place of four, with the loads raised to keep the gain and the output common mode, would
+save about 2.7 uA at fast, at the cost of decision lag. It has not been tried, because both rows
+are met without it.
