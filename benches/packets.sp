@@ -48,7 +48,7 @@ CDLOW dlow 0 5f
 .tran 1n {t_stop} 0 2n
 .control
 set num_threads=1
-save v(vout) i(vvin) i(vload) v(xcore.p1) v(xcore.p2) v(xcore.low) v(seg1) v(seg5) v(xcore.cb)
+save v(vout) i(vvin) i(vload) v(xcore.p1) v(xcore.p2) v(xcore.low) v(xcore.force) v(xcore.segh1) v(xcore.segh5) v(xcore.lowq) v(seg1) v(seg5) v(xcore.cb)
 run
 rusage tranpoints trantime
 write packets.raw

@@ -1,6 +1,6 @@
 GOLDS up-shifter, VOUT 1.0 V and 1.2 V
 .include $ROOT/cells/golds_upls.sp
-.include $ROOT/cells/golds_drv.sp
+.include $ROOT/cells/golds_stage.sp
 .param t_en=60n t_fall1=120n t_rise=200n t_fall=280n t_stop=360n edge=0.3n
 
 * SUPPLIES
@@ -26,20 +26,15 @@ XUP10 vin 0 vout10 ena in10 out10 golds_upls
 XUP12 vin 0 vout12 ena in12 out12 golds_upls
 
 * LOADS
-* the four code-5 drivers and the all-six gate of golds_start on each output
+* the stage's four code-5 drivers and the all-six gate of golds_start on each output; the
+* phases are held low, so the switches stay off
 VPH ph 0 0
 VFORCE force 0 0
-XD1_10 vin 0 ph out10 force g1_10 golds_drvp wn=3.95
-XD2_10 vin 0 ph out10 force g2_10 golds_drv wn=4.04
-XD3_10 vin 0 ph out10 force g3_10 golds_drv wn=4.04
-XD4_10 vin 0 ph out10 force g4_10 golds_drv wn=2.04
+XST10 vin 0 vin 0 vout10 ph ph 0 0 0 0 0 out10 force golds_stage
 XAP_10 vin out10 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XAN_10 0 out10 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CW10 out10 0 10f
-XD1_12 vin 0 ph out12 force g1_12 golds_drvp wn=3.95
-XD2_12 vin 0 ph out12 force g2_12 golds_drv wn=4.04
-XD3_12 vin 0 ph out12 force g3_12 golds_drv wn=4.04
-XD4_12 vin 0 ph out12 force g4_12 golds_drv wn=2.04
+XST12 vin 0 vin 0 vout12 ph ph 0 0 0 0 0 out12 force golds_stage
 XAP_12 vin out12 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XAN_12 0 out12 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CW12 out12 0 10f
