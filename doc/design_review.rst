@@ -165,18 +165,24 @@ the row says so.
      - ``step.recover_us`` at three corners.
    * - 18
      - While charge flows in phase 2 the bottom plate CB goes below ground by about
-       (Vfly - VOUT) R4/(R3 + R4): -0.77 V in the forced start-up at tt and -0.49 V at code 5
+       (Vfly - VOUT) R4/(R3 + R4): -0.77 V in the forced start-up at tt and -0.43 V at code 5
        at fast and 3 mA, where the n+ drains on CB inject into the substrate.
      - serious
-     - Not fixed yet. It is listed as ``bottom_plate`` in ``signoff/pending``.
-     - The minimum of V(cb) from the wake and step benches at every corner, not printed yet.
+     - Not fixed. Three sizings were tried (``doc/failures/bottom_plate.md``): a stronger S4
+       made the packets larger and cost 4.6 points of efficiency at fast, and leaving S3 out of
+       the start-up force slowed the wake-up. The drawn stage puts a grounded p+ ring and an
+       n-well ring on VIN round S2 and S4. Listed as ``bottom_plate`` in ``signoff/pending``.
+     - ``wake.cb_min_v``, ``wake.cb_min_settled_v``, ``step.cb_min_v`` and
+       ``step.cb_min_settled_v`` at three corners; ``tests/test_post.py``.
    * - 19
-     - The bias bench enables the block at a fixed VIN only. A VIN ramp with EN high is the
-       row's second case, and the start-up node has no discharge path, so a second ramp may
-       not start the bias again.
+     - The bias bench enabled the block at a fixed VIN only. A VIN ramp with EN high is the
+       row's second case, and the start-up node had no discharge path, so a second ramp might
+       not start the bias again. At slow the first version took 2.96 us after a ramp
+       (``doc/failures/bias_vin_ramp.md``).
      - moderate
-     - Not fixed yet. It is listed as ``bias_vin_ramp`` in ``signoff/pending``.
-     - ``bias.start_us`` with a VIN ramp, not built yet.
+     - The kick's sense input is skewed and the ready node is cleared while the kick runs.
+     - ``bias.start_us`` over two enables and two 10 us VIN ramps with EN high, at three
+       corners; ``tests/test_post.py``.
    * - 20
      - Proposed short first window after a low (32 decisions, count doubled): at tt a 0.1 to
        1.8 mA step gives 9 fires, doubled to 18, above DOWN_5, so code 5 holds for a short
@@ -195,7 +201,7 @@ the row says so.
      - moderate
      - The code-5 capacity at tt on 4.5 nF comes from the packet table, and DOWN_5 and the
        code-5 band edges follow from it.
-     - ``packet_table`` in ``signoff/pending``; ``step.code_settle_us`` at three corners.
+     - ``doc/packets.md`` (``make packets``); ``step.code_settle_us`` at three corners.
    * - 22
      - A low decision on the edge at which the controller leaves reset could be lost, so the
        force would never drop and six segments would run under a PSM code.

@@ -40,37 +40,44 @@ GND ──┴──────────────────────�
 
 ## Results
 
-Every figure below comes from the schematic, from one run of `.ci/run` on a clean clone with an
-empty HOME at commit 6e5b2e5 (`signoff run signoff/golds.toml`, all corners). The corners are tt
-(3.3 V, 27 C), slow (ss, 3.0 V, -20 C, high resistors, low MIM) and fast (ff, 3.6 V, 85 C, low
-resistors, low MIM).
+Every figure below comes from one run of `.ci/run` on a clean clone with an empty HOME at commit
+e3f763b (`signoff run` on `signoff/golds.toml`, all corners). The whole-converter rows simulate
+the capacitance-only extraction of the drawn `golds_stage` and the schematic of every other
+block. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -20 C, high resistors, low MIM) and
+fast (ff, 3.6 V, 85 C, low resistors, low MIM).
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Mean VOUT at 0.05 mA | 1.164 to 1.236 V | 1.203 V | 1.201 V | 1.203 V |
-| Mean VOUT at 3 mA | 1.164 to 1.236 V | 1.201 V | 1.193 V | 1.199 V |
-| Efficiency at 1.8 mA, VIN 3.3 V | at least 52% | 62.1% | 63.0% | 60.8% |
-| PSM efficiency at 0.1 mA | at least 30% | 32.2% | 33.5% | 28.0%, missed (a) |
-| PSM ripple at 0.1 mA | at most 50 mV | 7.2 mV | 8.7 mV | 13.8 mV |
-| Wake-up to 3% at 1 mA, worse of two enables | at most 4 us | 0.95 us | 0.91 us | 0.74 us |
-| Undershoot, 0.1 to 1.8 mA step from PSM | at most 180 mV | 63.1 mV | 62.9 mV | 63.0 mV |
-| Recovery to 3% after the step | at most 2 us | 1.87 us (b) | 0.22 us | 1.76 us (b) |
+| Mean VOUT at 0.05 mA | 1.164 to 1.236 V | 1.203 V | 1.204 V | 1.205 V |
+| Mean VOUT at 3 mA | 1.164 to 1.236 V | 1.202 V | 1.192 V | 1.199 V |
+| Efficiency at 1.8 mA, VIN 3.3 V | at least 52% | 60.1% | 60.8% | 58.1% |
+| PSM efficiency at 0.1 mA | at least 30% | 34.4% | 33.6% | 30.0% (a) |
+| PSM ripple at 0.1 mA | at most 50 mV | 10.6 mV | 7.5 mV | 14.0 mV |
+| Wake-up to 3% at 1 mA, worse of two enables | at most 4 us | 0.90 us | 0.95 us | 0.69 us |
+| Undershoot, 0.1 to 1.8 mA step from PSM | at most 180 mV | 61.7 mV | 65.6 mV | 65.3 mV |
+| Recovery to 3% after the step | at most 2 us | 1.87 us (b) | 0.22 us | 1.77 us (b) |
 | Code settled after the step | at most 10 us | 1.95 us | 0.20 us | 2.00 us |
-| No-load input current | at most 40 uA (tt) | 41.0 uA, missed (c) | | |
-| Power-down input current at 85 C | at most 2 uA | 0.014 uA | 0.008 uA | 0.031 uA |
-| Mean VOUT at 1 mA after wake-up | 1.164 to 1.236 V | 1.199 V | 1.199 V | 1.200 V |
-| Bias start-up, worse of two enables | at most 1 us | 0.15 us | 0.18 us | 0.23 us |
-| Regulation trip minus VREF, 30 mismatch samples | -15 to 15 mV | -2.5 to 4.5 mV | -3.5 to 3.0 mV | -4.0 to 3.0 mV |
-| Low trip below regulation trip, 30 samples | 3 to 5% | 3.79 to 4.46% | 3.75 to 4.38% | 3.71 to 4.50% |
-| Proof run: step down, PSM, six segments again | 1 (tt) | 1: step down at 7.38 us, PSM at 8.98 us, six segments at 13.28 us | | |
+| No-load input current | at most 40 uA (tt) | 31.7 uA | | |
+| Power-down input current at 85 C | at most 2 uA | 0.011 uA | 0.006 uA | 0.028 uA |
+| Mean VOUT at 1 mA after wake-up | 1.164 to 1.236 V | 1.199 V | 1.199 V | 1.201 V |
+| Bias start-up, worse of two enables and two VIN ramps | at most 1 us | 0.44 us | 0.50 us | 0.34 us |
+| Regulation trip minus VREF, 30 mismatch samples | -15 to 15 mV | -4.5 to 2.5 mV | -4.5 to 2.5 mV | -6.0 to 3.5 mV |
+| Low trip below regulation trip, 30 samples | 3 to 5% | 3.54 to 4.58% | 3.54 to 4.63% | 3.38 to 4.71% |
+| Proof run: step down, PSM, six segments again | 1 (tt) | 1: step down at 7.33 us, PSM at 8.93 us, six segments at 13.28 us | | |
 | Icarus reset test, unknown outputs | 0 | 0 | | |
+| Lowest CB, step bench, whole run and once settled | above -0.3 V (design review 18) | -0.80 V, -0.28 V (c) | -0.85 V, -0.20 V (c) | -0.72 V, -0.49 V (c) |
+| Code-5 switch resistance, `golds_stage` alone | at most 39 ohm | 20.9 to 23.0 ohm over the three corners, extracted (`signoff/golds_stage.toml`) | | |
 
-(a) Listed in `signoff/pending`; `doc/psm_efficiency.md` splits the input current by block.
+(a) Met with 0.04 points to spare. The input current by block is in `doc/psm_efficiency.md`.
 (b) Recovery follows the 64-decision window that code 5 holds after the low decision, so its
 margin is thin. Listed as `step_recovery_margin` in `signoff/pending`.
-(c) Over 8.95 us between fires of one phase, with VOUT 1.4 mV apart at the ends. In a 10.5 us copy
-of the deck run by hand, the input current from 7 to 10.5 us, with no fire, was 38.4 uA, nearly
-all of it the VIN-side blocks. Listed in `signoff/pending`.
+(c) No locked row. Listed as `bottom_plate` in `signoff/pending`; `doc/failures/bottom_plate.md`
+records three sizings that were tried.
+
+The same run gave `SIGNOFF PASS` for `signoff/golds_stage.toml` (zero DRC errors in the KLayout
+deck and Magic, an LVS match, the resistance row and the layout fault caught) and for
+`signoff/blocks.toml`, and `SIGNOFF OPEN` for the converter, whose open items are the model, the
+logic bench and the flow rows that are not built yet.
 
 The efficiency at 1.8 mA is taken at 3.3 V at every corner, as the row asks, between phase-1
 fires at equal VOUT after the code has settled (code 4 at every corner). The PSM figures are
@@ -80,7 +87,7 @@ average from 4 to 6 us. The rows that are not met, and the parts not built yet, 
 
 ![Proof run at tt](doc/proof_tt.png)
 
-The proof run at tt (schematic) from the clean-clone run of commit 6e5b2e5, drawn by
+The proof run at tt from the clean-clone run of commit 6e5b2e5 (schematic, before the stage was drawn), drawn by
 `python3 -m golds.plot` from its raw file.
 
 ## Running it
@@ -96,18 +103,18 @@ The main job, the proof run at tt with a plot of VOUT, the load and the code in
     make proof
 
 The tests: the measurement tests and the Icarus test in pytest, the stage layout, then
-`signoff run`, whole, at every corner, on the stage's own configuration and on the converter
-(about 23 minutes on eight cores, `doc/cpu.md`):
+`signoff run`, whole, at every corner, on the stage's own configuration, on the block benches
+and on the converter (`doc/cpu.md` gives the time on eight cores):
 
     make test
 
 `.ci/run` installs the Python packages from `requirements.txt` and calls `make test`.
 
-Each control and drive block also has a short bench of its own, run through
-`signoff/blocks.toml` at one corner (`make block-upls-slow`), over mismatch
+Each control block also has a short bench of its own in `signoff/blocks.toml`, which `make test`
+runs whole. One bench can be run at one corner (`make block-upls-slow`), over mismatch
 (`make block-upls-mc`), at all three corners (`make blocks`) or once at the crossings of process
-against supply, temperature and passives (`make crossings`). These run outside CI, and their
-results are in `doc/crossings.md`.
+against supply, temperature and passives (`make crossings`, outside CI). The results are in
+`doc/crossings.md`. `make packets` runs the packet-size bench of `doc/packets.md`.
 
 ## Files
 

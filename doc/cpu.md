@@ -6,58 +6,86 @@ figure below comes from the schematic, with one ngspice thread for each run.
 
 ## Cost of each run in CI
 
-The table comes from one run of `.ci/run` on a clean clone with an empty HOME at commit 6e5b2e5,
-on a machine with 8 cores, and is printed by `python3 -m golds.cpu build/signoff/golds`. CPU is
-ngspice's own transient analysis time (`rusage trantime`), without the load of the kit's models
-and the post script. The trip rows hold 30 mismatch samples each, and the fault rows rerun the
-low-threshold row with the divider fault at every corner.
+The tables come from one run of `.ci/run` on a clean clone with an empty HOME at commit e3f763b,
+on a machine with 8 cores, and are printed by `python3 -m golds.cpu build/signoff/golds` and
+`python3 -m golds.cpu build/signoff/blocks`. CPU is ngspice's own transient analysis time
+(`rusage trantime`), without the load of the kit's models and the post script. The trip rows hold
+30 mismatch samples each, and the fault rows rerun the low-threshold row with the divider fault
+at every corner. The whole-converter decks simulate the extracted `golds_stage`. The block
+configuration ran beside the converter's, so both shared the eight cores, and a `make crossings`
+of about 130 CPU s ran on the same machine during the first minutes.
 
 | Runs | Count | Simulated per run (us) | CPU (s) | CPU per simulated us (s) | Time points per run |
 |---|---|---|---|---|---|
-| noload / tt | 1 | 17.50 | 1025 | 58.6 | 39242 |
-| psm / slow | 1 | 7.00 | 791 | 113.0 | 17644 |
-| psm / tt | 1 | 7.00 | 720 | 102.9 | 17254 |
-| psm / fast | 1 | 7.00 | 651 | 92.9 | 16548 |
-| proof / tt | 1 | 19.00 | 631 | 33.2 | 100304 |
-| eff_1m8 / fast_vdd_3.3 | 1 | 6.00 | 470 | 78.3 | 17172 |
-| eff_1m8 / tt_vdd_3.3 | 1 | 6.00 | 470 | 78.3 | 17312 |
-| eff_1m8 / slow_vdd_3.3 | 1 | 6.00 | 467 | 77.8 | 16765 |
-| faults / vdiv_ratio / trip / fast | 30 | 6.75 | 416 | 2.1 | 12776 |
-| faults / vdiv_ratio / trip / slow | 30 | 6.75 | 402 | 2.0 | 13082 |
-| trip / tt | 30 | 6.75 | 392 | 1.9 | 13282 |
-| faults / vdiv_ratio / trip / tt | 30 | 6.75 | 385 | 1.9 | 13198 |
-| trip / slow | 30 | 6.75 | 382 | 1.9 | 13089 |
-| trip / fast | 30 | 6.75 | 379 | 1.9 | 12755 |
-| step / slow | 1 | 9.45 | 328 | 34.7 | 50805 |
-| wake / slow | 1 | 9.50 | 321 | 33.8 | 50426 |
-| step / fast | 1 | 9.45 | 311 | 32.9 | 48659 |
-| step / tt | 1 | 9.45 | 308 | 32.6 | 48826 |
-| wake / fast | 1 | 9.50 | 295 | 31.0 | 46721 |
-| wake / tt | 1 | 9.50 | 293 | 30.8 | 48066 |
-| regulation / slow_iload_0.003 | 1 | 6.00 | 224 | 37.3 | 36394 |
-| regulation / tt_iload_0.003 | 1 | 6.00 | 212 | 35.3 | 32993 |
-| regulation / fast_iload_0.003 | 1 | 6.00 | 210 | 35.0 | 32639 |
-| regulation / slow_iload_5e-05 | 1 | 6.00 | 203 | 33.8 | 30063 |
-| regulation / fast_iload_5e-05 | 1 | 6.00 | 188 | 31.3 | 28849 |
-| regulation / tt_iload_5e-05 | 1 | 6.00 | 185 | 30.8 | 29207 |
-| powerdown / fast_temp_85 | 1 | 2.00 | 34 | 17.0 | 1605 |
-| powerdown / tt_temp_85 | 1 | 2.00 | 33 | 16.6 | 1605 |
-| powerdown / slow_temp_85 | 1 | 2.00 | 33 | 16.6 | 1605 |
-| bias / fast | 1 | 6.50 | 12 | 1.9 | 11531 |
-| bias / tt | 1 | 6.50 | 12 | 1.8 | 11832 |
-| bias / slow | 1 | 6.50 | 11 | 1.8 | 11235 |
-| all | 206 | | 10794 | | |
+| noload / tt | 1 | 17.50 | 1359 | 77.6 | 35233 |
+| proof / tt | 1 | 19.00 | 1115 | 58.7 | 94676 |
+| psm / slow | 1 | 7.00 | 1078 | 154.0 | 16910 |
+| psm / tt | 1 | 7.00 | 960 | 137.1 | 15589 |
+| psm / fast | 1 | 7.00 | 954 | 136.3 | 15373 |
+| eff_1m8 / slow_vdd_3.3 | 1 | 6.00 | 817 | 136.2 | 16402 |
+| eff_1m8 / tt_vdd_3.3 | 1 | 6.00 | 809 | 134.9 | 16604 |
+| eff_1m8 / fast_vdd_3.3 | 1 | 6.00 | 789 | 131.5 | 16458 |
+| trip / fast | 30 | 6.75 | 389 | 1.9 | 12142 |
+| wake / slow | 1 | 9.50 | 384 | 40.4 | 49912 |
+| faults / vdiv_ratio / trip / fast | 30 | 6.75 | 372 | 1.8 | 12165 |
+| wake / tt | 1 | 9.50 | 366 | 38.6 | 46031 |
+| step / slow | 1 | 9.45 | 366 | 38.8 | 48389 |
+| step / tt | 1 | 9.45 | 364 | 38.5 | 45422 |
+| wake / fast | 1 | 9.50 | 351 | 37.0 | 44499 |
+| faults / vdiv_ratio / trip / tt | 30 | 6.75 | 351 | 1.7 | 11728 |
+| step / fast | 1 | 9.45 | 349 | 36.9 | 45560 |
+| trip / tt | 30 | 6.75 | 336 | 1.7 | 11310 |
+| faults / vdiv_ratio / trip / slow | 30 | 6.75 | 322 | 1.6 | 10938 |
+| trip / slow | 30 | 6.75 | 316 | 1.6 | 10744 |
+| regulation / slow_iload_0.003 | 1 | 6.00 | 257 | 42.8 | 35582 |
+| regulation / tt_iload_0.003 | 1 | 6.00 | 235 | 39.1 | 30953 |
+| regulation / fast_iload_0.003 | 1 | 6.00 | 225 | 37.5 | 30823 |
+| regulation / slow_iload_5e-05 | 1 | 6.00 | 214 | 35.7 | 28171 |
+| regulation / tt_iload_5e-05 | 1 | 6.00 | 200 | 33.4 | 26329 |
+| regulation / fast_iload_5e-05 | 1 | 6.00 | 194 | 32.4 | 26561 |
+| bias / fast | 1 | 39.50 | 51 | 1.3 | 53949 |
+| bias / tt | 1 | 39.50 | 49 | 1.3 | 51156 |
+| bias / slow | 1 | 39.50 | 45 | 1.1 | 50177 |
+| powerdown / tt_temp_85 | 1 | 2.00 | 35 | 17.3 | 1605 |
+| powerdown / slow_temp_85 | 1 | 2.00 | 32 | 15.9 | 1605 |
+| powerdown / fast_temp_85 | 1 | 2.00 | 32 | 15.8 | 1605 |
+| all | 206 | | 13716 | | |
 
-The whole run took 1,399 s of wall time (the spec group 1,227 s, the divider fault 167 s),
-against a goal of 20 minutes. The runs hold 10,794 s of analysis time, so eight cores need at
-least 22 minutes for it, and the no-load run alone takes 17 minutes. On two cores the same work
-needs at least 90 minutes of analysis time, plus about 2 s of model loading for each of the 206
-runs, inside the 110 minutes allowed; this was not run on a two-core machine.
+The block benches of `signoff/blocks.toml`, whose 31 runs per block are the nominal tt run and
+30 mismatch samples:
 
-Against the goals: the d_cosim decks run at 31 to 37 CPU s per simulated us, not 20, because
-xtrtol could not be kept (below). The decks with the transistor netlist ran at 131 to 167 CPU s per
-simulated us before. Bypass brought eff_1m8 to 78 and noload to 59, about half, while psm, which
-runs without bypass, is at 93 to 113.
+| Runs | Count | Simulated per run (us) | CPU (s) | CPU per simulated us (s) | Time points per run |
+|---|---|---|---|---|---|
+| start / tt | 31 | 2.80 | 2471 | 28.5 | 5087 |
+| upls / tt | 31 | 0.36 | 639 | 57.2 | 1849 |
+| phase / tt | 31 | 0.45 | 633 | 45.4 | 2835 |
+| start / fast | 1 | 2.80 | 77 | 27.4 | 5172 |
+| bias / tt | 1 | 39.50 | 76 | 1.9 | 51156 |
+| start / slow | 1 | 2.80 | 74 | 26.3 | 4656 |
+| trip / tt | 1 | 6.75 | 29 | 4.3 | 11210 |
+| upls / slow | 1 | 0.36 | 22 | 60.4 | 1842 |
+| phase / slow | 1 | 0.45 | 20 | 43.6 | 2800 |
+| phase / fast | 1 | 0.45 | 18 | 39.7 | 2845 |
+| upls / fast | 1 | 0.36 | 17 | 47.0 | 1852 |
+| dnls / tt | 31 | 0.70 | 10 | 0.4 | 3540 |
+| dnls / slow | 1 | 0.70 | 0 | 0.4 | 3540 |
+| dnls / fast | 1 | 0.70 | 0 | 0.4 | 3540 |
+| all | 134 | | 4084 | | |
+
+The stage's own configuration (`signoff/golds_stage.toml`: DRC, extraction, LVS, its DC
+resistance bench at three corners and the layout fault) took about 30 s and prints no transient
+cost.
+
+The whole run took 1,809 s of wall time (12:40:43 to 13:10:52), against a goal of 20 minutes,
+and the converter's spec group 1,647 s of it. The converter's runs report 13,716 s of analysis
+time and the blocks' 4,084 s. Their sum, 17,800 s, is more than eight cores can give in 1,809 s,
+so under this load ngspice's reported analysis time is not the CPU time of the process alone; we
+have not found out why, and the figures of this table are upper bounds. On two cores the work
+would need more than the 110 minutes allowed if those figures held; this was not run on a two-core machine. Against the run of 6e5b2e5, the netlist decks cost about
+70% more per simulated us (eff_1m8 135 against 78, psm 136 to 154 against 93 to 113). Part of that
+is the extracted stage (392 transistors against 324, and 4.8 pF of wiring in many small
+capacitors), and part is the load of the block configuration on the same cores; the two were not
+separated.
 
 The benches that run the controller's RTL through d_cosim (regulation, wake, step and proof) cost
 about 35 CPU s per simulated us. The benches that measure input current (eff_1m8, psm, noload and
@@ -123,6 +151,7 @@ eight-core build machine:
 | 5112c2d | one bridge threshold, xtrtol 7 again, bypass in the netlist decks, gated controller clocks, 17.5 us no-load run | 1,272 s | SIGNOFF FAIL: the step run and the 0.05 mA regulation run at fast stopped on time reversals |
 | 6e5b2e5 | xtrtol taken out again | 1,399 s | SIGNOFF OPEN: every failed row is listed in `signoff/pending` |
 | c9208d4 | records of the run above, and a renamed variable in the step post | 1,377 s | SIGNOFF OPEN, with the same figures |
+| e3f763b | drawn and extracted stage, block configuration beside the converter, cuts in quiescent current | 1,809 s | SIGNOFF PASS for the stage and the blocks, SIGNOFF OPEN for the converter |
 
 ## Clock edges through d_cosim
 

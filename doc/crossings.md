@@ -183,3 +183,21 @@ RDY is asynchronous to EVALB, so the hold release falls anywhere in the followin
 - The loop resistance of golds_stage per code, whose bench is written elsewhere.
 - The controller (golds_ctrl) at the crossings, and any whole-converter bench at the crossings.
 - The golds_dff flop alone. It is exercised inside the phase and start benches.
+
+## Rerun on the present cells
+
+After the drivers moved into golds_stage and the comparator, phase, start and bias cells were cut
+for quiescent current, `make crossings` was run again on the working copy of commit e3f763b
+(schematic, 6 benches at both crossings). Every row held:
+
+| Row | Lowest | Highest |
+|---|---|---|
+| upls_switch, dnls_levels, phase_sequence, start_sequence | 1 | 1 |
+| phase_dead_12 (ns) | 2.74 (cross_ss) | 3.74 |
+| phase_dead_21 (ns) | 2.89 (cross_ss) | 3.73 |
+| reg_offset (mV), nominal | -0.5 | 2.0 (cross_ff) |
+| low_threshold (%), nominal | 4.08 | 4.33 (cross_ff) |
+| bias_startup (us) | 0.41 | 0.43 (cross_ff) |
+
+Each range covers both crossings, and the corner named is the one that signoff reported as the
+worst case.

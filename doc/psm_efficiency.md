@@ -108,3 +108,11 @@ The preamps (10.7 uA at fast) and the power stage are now the largest terms. Thr
 units in place of four, with the loads raised to keep the gain and the output common mode, would
 save about 2.7 uA at fast, at the cost of decision lag. It has not been tried, because both rows
 are met without it.
+
+### With the drawn stage
+
+The clean-clone run of `.ci/run` at commit e3f763b simulates the extracted `golds_stage` and
+the hold-down device of `golds_dnls` (`doc/failures/dnls_ramp.md`) together with attempt 2.
+It read 34.4%, 33.6% and 30.0% of PSM efficiency at tt, slow and fast, and 31.7 uA of no-load
+current at tt. The stage's wiring (4.8 pF, most of it on the driver nets and the P1 and P2
+tracks) takes about 1.1 points at fast, so the fast corner is met with 0.04 points to spare.
