@@ -44,7 +44,9 @@ CDRST drst 0 5f
 CDFIRE dfire 0 5f
 CDLOW dlow 0 5f
 
-.options klu reltol=2e-3
+* default reltol: at 2e-3 the held low force latch of golds_start flipped in one 0.8 ns step
+* with every input steady (doc/packets.md)
+.options klu
 .tran 1n {t_stop} 0 2n
 .control
 set num_threads=1

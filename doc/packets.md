@@ -15,25 +15,25 @@ file and takes the last microsecond of each code.
 
 ## Results at tt
 
-From one run of the deck at tt (schematic with estimated wire loads, 3:2:2:1 bank), on the
-working copy of commit 20e57f6, 158 CPU s.
+From one run of `make packets` at tt on the working copy of commit 53760ed (schematic, with
+`golds_stage` as its schematic, so without the stage's wiring, at the default reltol), 201 CPU s.
 
 | Code | Load | Fires per us | Charge from VIN per phase-1 fire | Net VOUT rise per fire, mean | max |
 |---|---|---|---|---|---|
-| 5 | 2.5 mA | 12.0 | 197 pC | 27.9 mV | 30.7 mV |
-| 4 | 1.75 mA | 18.0 | 97 pC | 10.1 mV | 12.5 mV |
-| 3 | 1.25 mA | 19.0 | 73 pC | 7.6 mV | 9.4 mV |
-| 2 | 0.75 mA | 16.0 | 53 pC | 6.1 mV | 7.5 mV |
-| 1 | 0.4 mA | 12.0 | 37 pC | 4.7 mV | 6.1 mV |
-| PSM | 0.1 mA | 5.0 | 27 pC | 3.7 mV | 5.1 mV |
+| 5 | 2.5 mA | 13.0 | 190 pC | 26.3 mV | 27.8 mV |
+| 4 | 1.75 mA | 20.0 | 95 pC | 9.8 mV | 11.6 mV |
+| 3 | 1.25 mA | 20.0 | 69 pC | 7.0 mV | 8.5 mV |
+| 2 | 0.75 mA | 16.0 | 51 pC | 6.0 mV | 7.4 mV |
+| 1 | 0.4 mA | 13.0 | 37 pC | 4.7 mV | 6.0 mV |
+| PSM | 0.1 mA | 6.0 | 24 pC | 3.8 mV | 5.0 mV |
 
 Every code keeps its net rise below 40 mV. Code 5 moves about twice the charge of code 4, because
-segment 5 holds half of the bank's width. At 1.8 mA its packet of about 197 pC gives about 34 mV
+segment 5 holds half of the bank's width. At 1.8 mA its packet of about 190 pC gives about 32 mV
 of net rise, which is why VOUT touches the top of the 3% band after a low decision until the
-window closes (`step_recovery_margin` in `signoff/pending`).
+window closes (`step_recovery_margin` in `signoff/pending`). The fire counts are over one
+microsecond, so they carry a count of one either way.
 
-A second run on the cells after the quiescent-current changes (`make packets`, working copy of
-commit e3f763b) did not give a table. The held low force of `golds_start` set at 4.83 us with no
-low decision and no set or reset input, and forced all six segments from then on, so codes 3 to
-PSM carried six segments. The cause is not found yet. It is listed as `low_force_latch` in
-`signoff/pending`.
+An earlier run on the cells of commit 20e57f6 gave 197, 97, 73, 53, 37 and 27 pC. A run on the
+present cells at `reltol=2e-3` gave no table, because the held low force latch of `golds_start`
+flipped in one time step and forced six segments at every lower code
+(`doc/failures/latch_step.md`). The deck now runs at the default reltol.
