@@ -152,6 +152,7 @@ eight-core build machine:
 | 6e5b2e5 | xtrtol taken out again | 1,399 s | SIGNOFF OPEN: every failed row is listed in `signoff/pending` |
 | c9208d4 | records of the run above, and a renamed variable in the step post | 1,377 s | SIGNOFF OPEN, with the same figures |
 | e3f763b | drawn and extracted stage, block configuration beside the converter, cuts in quiescent current | 1,809 s | SIGNOFF PASS for the stage and the blocks, SIGNOFF OPEN for the converter |
+| 53760ed | records of the run above (docs and the project's rows of `signoff/pending`) | 1,732 s | the same verdicts and figures, without `make crossings` running beside it |
 
 ## Clock edges through d_cosim
 
