@@ -14,6 +14,7 @@ from golds import measure as m
 from golds.post import deck_params
 
 HALF_PERIOD = 25e-9
+LEAD = 2e-9                  # a fire's window opens this far before the phase edge
 SPAN = 1.0e-6
 LOADS_MA = [2.5, 1.75, 1.25, 0.75, 0.4, 0.1]
 CODES = ["5", "4", "3", "2", "1", "PSM"]
@@ -25,7 +26,7 @@ def fires(t, p):
 
 
 def window_charge(t, i, starts):
-    return np.array([m._integral(t, i, a - 2e-9, a + HALF_PERIOD - 2e-9) for a in starts])
+    return np.array([m._integral(t, i, a - LEAD, a + HALF_PERIOD - LEAD) for a in starts])
 
 
 def main(path):
@@ -47,18 +48,17 @@ def main(path):
             raise RuntimeError(f"code {code}: too few fires in [{a * 1e6:.2f}, {b * 1e6:.2f}] us")
 
         # quiescent charge per half period from the half periods with no fire
-        grid = np.arange(np.ceil(a / HALF_PERIOD), np.floor(b / HALF_PERIOD)) * HALF_PERIOD + 2e-9
+        grid = np.arange(np.ceil(a / HALF_PERIOD), np.floor(b / HALF_PERIOD)) * HALF_PERIOD + LEAD
         idle = grid[np.min(np.abs(grid[:, None] - every[None, :]), axis=1) > HALF_PERIOD]
         base = np.median(window_charge(t, iin, idle)) if idle.size else 0.0
 
-        charge = window_charge(t, iin, first) - base
-        rise = np.interp(every + HALF_PERIOD - 2e-9, t, vout) - np.interp(every - 2e-9, t, vout)
+        charge_pc = 1e12 * (window_charge(t, iin, first) - base).mean()
+        rise_mv = 1e3 * (np.interp(every + HALF_PERIOD - LEAD, t, vout) - np.interp(every - LEAD, t, vout))
         name = "psm" if code == "PSM" else f"code{code}"
-        figures[f"charge_pc_{name}"] = charge.mean() * 1e12
-        figures[f"rise_mv_{name}"] = rise.mean() * 1e3
-        print(f"| {code} | {load:g} mA | {every.size / (SPAN * 1e6):.1f} | {charge.mean() * 1e12:.0f} pC "
-              f"| {rise.mean() * 1e3:.1f} mV | {rise.max() * 1e3:.1f} mV |")
-
+        figures[f"charge_pc_{name}"] = charge_pc
+        figures[f"rise_mv_{name}"] = rise_mv.mean()
+        print(f"| {code} | {load:g} mA | {every.size / (SPAN * 1e6):.1f} | {charge_pc:.0f} pC "
+              f"| {rise_mv.mean():.1f} mV | {rise_mv.max():.1f} mV |")
 
     for name, value in figures.items():
         m.report(name, value)
