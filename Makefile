@@ -3,6 +3,14 @@ BUILD ?= build
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
+# ---- PYTHON PACKAGES ----
+
+.PHONY: packages
+
+# Both README commands start here, so that they run on a fresh machine with an empty HOME.
+packages:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+
 # ---- SEGMENT AND MODE CONTROLLER ----
 
 CTRL_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -47,7 +55,7 @@ $(BUILD)/golds_ctrl.vvp: benches/golds_ctrl_cosim.sv rtl/golds_cgate.sv rtl/gold
 	iverilog -g2012 -o $@ $^
 
 # The block configuration runs beside the whole converter, whose last runs leave cores idle.
-test: ctrl cosim stage
+test: packages ctrl cosim stage
 	$(PYTHON) -m pytest -q
 	signoff run signoff/golds_stage.toml
 	signoff run signoff/golds.toml > $(BUILD)/golds_signoff.log 2>&1 & golds=$$!; \
@@ -124,11 +132,29 @@ packets:
 	$(BLOCK_SIM) packets --corner tt --samples 0
 	cat $(BUILD)/signoff/blocks.sim.packets/spec/packets/tt/post.log
 
+# ---- RECORDS OUTSIDE CI ----
+
+.PHONY: staircase segmentation
+
+# The 50 us load staircase at tt with the controller's transistor netlist; about two hours.
+# Its table is recorded in doc/staircase.md with the commit that made it.
+staircase: ctrl cosim stage
+	signoff sim signoff/golds.toml staircase --corner tt
+	cat $(BUILD)/signoff/golds.sim.staircase/spec/staircase/tt/post.log
+
+# Segmented against all six held on at 0.3, 0.75 and 1.8 mA at tt; six runs of about ten minutes.
+SEGMENTATION_RUNS = $(BUILD)/signoff/golds.sim.segmentation/spec/segmentation
+
+segmentation: ctrl cosim stage
+	signoff sim signoff/golds.toml segmentation --corner tt --at iload=3e-4,7.5e-4,1.8e-3 \
+	  --at allon=0,1 -j 3
+	for run in $(SEGMENTATION_RUNS)/*/; do echo "$$run"; cat "$$run/post.log"; done
+
 # ---- PROOF RUN ----
 
 .PHONY: proof
 
 # The 19 us whole-converter run at tt, with its plot; about an hour.
-proof: ctrl cosim
+proof: packages ctrl cosim
 	signoff sim signoff/golds.toml proof --corner tt
 	$(PYTHON) -m golds.plot $(BUILD)/signoff/golds.sim.proof/spec/proof/tt/proof.raw $(BUILD)/proof_tt.png

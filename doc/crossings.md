@@ -180,7 +180,6 @@ RDY is asynchronous to EVALB, so the hold release falls anywhere in the followin
 
 ## Not run
 
-- The loop resistance of golds_stage per code, whose bench is written elsewhere.
 - The controller (golds_ctrl) at the crossings, and any whole-converter bench at the crossings.
 - The golds_dff flop alone. It is exercised inside the phase and start benches.
 
@@ -201,3 +200,12 @@ for quiescent current, `make crossings` was run again on the working copy of com
 
 Each range covers both crossings, and the corner named is the one that signoff reported as the
 worst case.
+
+## Stage resistance at the crossings
+
+The loop resistance bench of golds_stage (`benches/stage_res.sp`, the row switch_resistance of
+`signoff/golds_stage.toml`) was run once at both crossings on its capacitance-only extraction,
+through a scratch copy of that configuration with the two crossing corners added, on the
+working copy of commit a5e6c0e. The code-5 mean switch resistance was 16.8 ohm at cross_ss and
+27.2 ohm at cross_ff, against at most 39 ohm. The loop resistances per code ran from 33 ohm
+(code 5) to 324 ohm (PSM) at cross_ss and from 54 to 543 ohm at cross_ff.
