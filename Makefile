@@ -96,7 +96,7 @@ logic: rtl/golds_cgate.sv rtl/golds_ctrl.sv tests/rtl/golds_ctrl_tb.sv
 # One block bench at one corner, as in make block-upls-slow. The mc target runs the block's
 # mismatch row at tt. A new block needs its [[bench]] and rows in signoff/blocks.toml and its
 # name in BLOCKS.
-BLOCKS = upls dnls phase start
+BLOCKS = upls dnls drivers phase start
 SAMPLES ?= 30
 BLOCK_SIM = signoff sim signoff/blocks.toml
 

@@ -1,0 +1,142 @@
+"""Plots of the datasheet, from the output folder of a whole `signoff run` of signoff/golds.toml.
+
+Usage: python3 -m golds.datasheet OUT DOC
+OUT is the run's folder (build/signoff/golds); the plots are written into DOC. The staircase
+points come from the table in DOC/staircase.md, which records a run outside CI.
+"""
+import csv
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from golds import measure as m  # noqa: E402
+from golds.post import VREF, deck_params  # noqa: E402
+
+CORNERS = ("tt", "slow", "fast")
+COLOURS = {"tt": "C0", "slow": "C1", "fast": "C2"}
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+MODEL_EFF = re.compile(r"^model_(allon_)?eff_(\w+?)_pct$")
+
+
+# INPUTS
+
+def figures(text):
+    """Every "name = number" line of a log."""
+    values = {}
+    for name, value in FIGURE.findall(text):
+        values[name] = float(value)
+    return values
+
+
+def load_ma(tag):
+    """Load in mA from a figure's tag, with m for the decimal point (0m75 is 0.75 mA)."""
+    if not re.fullmatch(r"\d+(m\d+)?", tag):
+        raise ValueError(f"not a load tag: {tag}")
+    return float(tag.replace("m", "."))
+
+
+def model_curves(values):
+    """(loads, segmented, all on) in mA and percent from the model bench's figures."""
+    curves = {False: {}, True: {}}
+    for name, value in values.items():
+        match = MODEL_EFF.match(name)
+        if match:
+            curves[bool(match.group(1))][load_ma(match.group(2))] = value
+    if not curves[False] or set(curves[False]) != set(curves[True]):
+        raise ValueError("the model's segmented and all-on loads differ or are missing")
+    loads = sorted(curves[False])
+    return np.array(loads), np.array([curves[False][x] for x in loads]), \
+        np.array([curves[True][x] for x in loads])
+
+
+def row_values(path, row):
+    """{corner: value} of one row in signoff's values.csv."""
+    values = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            if record["row"] == row:
+                values[record["where"].split()[0]] = float(record["value"])
+    if not values:
+        raise ValueError(f"{path}: no values for row {row}")
+    return values
+
+
+def staircase_points(path):
+    """(load mA, efficiency %) of every settled row of the staircase table."""
+    points = []
+    for line in Path(path).read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) >= 3 and re.fullmatch(r"[0-9.]+", cells[0]) and "not settled" not in cells[1]:
+            points.append((float(cells[0]), float(cells[2])))
+    if not points:
+        raise ValueError(f"{path}: no staircase rows")
+    return points
+
+
+# PLOTS
+
+def efficiency_plot(out, doc):
+    figure, axis = plt.subplots(figsize=(6.5, 4.2))
+    for corner in CORNERS:
+        log = out / "spec" / "model" / corner / "command.log"
+        loads, segmented, all_on = model_curves(figures(log.read_text()))
+        axis.plot(loads, segmented, color=COLOURS[corner], label=f"model, segmented, {corner}")
+        axis.plot(loads, all_on, color=COLOURS[corner], ls="--", lw=0.8,
+                  label=f"model, six on, {corner}")
+        transistors = figures(log.read_text()).get("eff_0m75_pct")
+        if transistors is not None:
+            axis.plot([0.75], [transistors], "o", color=COLOURS[corner], mfc="none")
+    # the 1.8 mA row is taken at 3.3 V at every corner, the model and the other points at the corner's VIN
+    for row, load, marker in (("efficiency_1m8", 1.8, "s"), ("psm_efficiency", 0.1, "o")):
+        for corner, value in row_values(out / "spec" / "values.csv", row).items():
+            axis.plot([load], [value], marker, color=COLOURS.get(corner, "k"), mfc="none")
+    stair = np.array(staircase_points(doc / "staircase.md"))
+    axis.plot(stair[:, 0], stair[:, 1], "k^", ms=5, label="staircase, tt, transistors")
+    axis.plot([], [], "ko", mfc="none", label="CI benches, transistors")
+    axis.plot([], [], "ks", mfc="none", label="CI, 1.8 mA at 3.3 V, transistors")
+    axis.set_xscale("log")
+    axis.set_xlabel("load (mA)")
+    axis.set_ylabel("efficiency (%)")
+    axis.set_ylim(0, 80)
+    axis.grid(True, which="both", lw=0.3)
+    axis.legend(fontsize=6.5, ncol=2, loc="lower right")
+    figure.tight_layout()
+    figure.savefig(doc / "efficiency.png", dpi=90)
+
+
+def step_plot(out, doc):
+    raw = m.read_raw(out / "spec" / "step" / "tt" / "step.raw")
+    t = raw.time * 1e6
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.5, 4),
+                                         gridspec_kw={"height_ratios": [3, 1]})
+    top.plot(t, raw["v(vout)"], lw=0.5)
+    for level in (0.97 * VREF, 1.03 * VREF):
+        top.axhline(level, ls="--", lw=0.7, color="gray")
+    top.set_ylabel("VOUT (V)")
+    top.set_ylim(1.05, 1.3)
+    bottom.plot(t, 1e3 * raw["i(vload)"], color="C1")
+    bottom.set_ylabel("load (mA)")
+    bottom.set_xlabel("time (us)")
+    bottom.set_xlim(1e6 * deck_params("step")["t_step"] - 1, t[-1])
+    figure.tight_layout()
+    figure.savefig(doc / "step_tt.png", dpi=90)
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: python3 -m golds.datasheet OUT DOC", file=sys.stderr)
+        return 2
+    out, doc = Path(argv[1]), Path(argv[2])
+    efficiency_plot(out, doc)
+    step_plot(out, doc)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -13,7 +13,7 @@ make targets run through `signoff sim`.
 | `make blocks` | every block bench at tt, slow and fast |
 | `make crossings` | every block bench, trip and bias once at both crossings |
 
-BLOCK is one of `upls`, `dnls`, `phase` and `start`. A new block, such as the
+BLOCK is one of `upls`, `dnls`, `drivers`, `phase` and `start`. A new block, such as the
 loop resistance of golds_stage, needs a `[[bench]]` and its rows in `signoff/blocks.toml` and its
 name in `BLOCKS` in the Makefile. The crossings then pick it up as well.
 
@@ -40,6 +40,7 @@ A level counts as reached within 10% of its rail. The other rules are the block'
 | golds_dnls | `dnls.sp` | with IN low, OUT stays below 30% of VOUT (a logic low) wherever VOUT is above 0.3 V during a 0.3 us ramp, a 4 ns EVAL-wide pulse comes through to the rail, and both levels are reached |
 | golds_drv | `drv.sp` | the code-5 S3 gate reaches both rails, FORCE alone switches it, neither SEG nor FORCE keeps it off, and the charge drawn from VIN per cycle beyond the gate charge is at most the gate charge |
 | golds_drvp | `drvp.sp` | the same for the code-5 S1 gate |
+| golds_stage drivers | `drivers.sp` | the S1 and S3 gates of segment 5 reach both rails with SEGH5, FORCE alone switches them, neither keeps them off, and the kept-on segment follows ENA |
 | golds_phase | `phase.sp` | with golds_stage (24 drivers and their switches, Cfly across CT and CB, VOUT held) as load, the last switch of the ending phase is off before the first switch of the next one is on at both transitions, and over 16 decisions with 3 skips the phases alternate, one for each fire |
 | golds_start | `start.sp` | everything off with EN low, FORCE within one decision of enable, HOLD released within two decisions of RDY, rst_n and the release of the force within one decision of the first low decision above the trip, and a dip below the trip forcing all segments within two decisions and until the shifted code reads all six, with rst_n staying high |
 
@@ -55,10 +56,27 @@ The drivers were first benched as a cell of their own (`drv.sp` and `drvp.sp`, g
 golds_drvp into the code-5 S3 and S1). Their results below come from that cell at commit c2c9aa1.
 The drivers have since become flat devices of the same sizes inside the leaf cell golds_stage,
 so those two benches and their rows were taken out, and the phase and start benches now load
-their blocks with golds_stage. A bench of the stage's own drivers is not written yet, and the
-row `block_drivers` in `signoff/pending` says so. The phase bench on the new load gave 2.89 ns
-and 3.52 ns of dead time at tt (schematic, `signoff sim signoff/blocks.toml phase --corner tt`
-on the working copy after the merge); the crossings were not run again on it.
+their blocks with golds_stage. The phase bench on the new load gave 2.89 ns and 3.52 ns of dead
+time at tt (schematic, `signoff sim signoff/blocks.toml phase --corner tt` on the working copy
+after the merge); the crossings were not run again on it.
+
+`benches/blocks/drivers.sp` now benches the drivers in place. It runs golds_stage with Cfly
+across CT and CB and VOUT held, segments 1 to 4 off, and the phases as golds_phase gives them
+(19 ns, 5 ns apart, through 1 kohm). It checks that the S1 and S3 gates of segment 5 reach their
+rails with SEGH5, that FORCE alone switches them, that neither keeps them off, and that the
+kept-on segment follows ENA. Its row is stage_drivers. From
+`signoff sim signoff/blocks.toml drivers --corner tt,slow,fast,cross_ss,cross_ff` on the working
+copy of commit 1ccb3be (schematic of golds_stage):
+
+| Figure | tt | slow | fast | cross_ss | cross_ff |
+|---|---|---|---|---|---|
+| P2 to S3 gate, on and off (ns) | 0.59, 0.76 | 0.64, 0.81 | 0.56, 0.74 | 0.55, 0.71 | 0.65, 0.82 |
+| P1 to S1 gate, on and off (ns) | 0.72, 0.94 | 0.78, 1.03 | 0.71, 0.90 | 0.65, 0.88 | 0.83, 1.04 |
+| highest off S3 gate, lowest off S1 gate (V) | 0.085, 3.16 | 0.063, 2.90 | 0.097, 3.43 | 0.082, 3.46 | 0.089, 2.88 |
+| drive_ok | 1 | 1 | 1 | 1 | 1 |
+
+The off gates move by up to 0.1 V of their rail when CT and CB swing, coupled through the
+switches' overlap capacitance. This stays far from either threshold.
 
 ## Results at the crossings
 
