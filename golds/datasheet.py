@@ -1,12 +1,16 @@
-"""Plots of the datasheet, from the output folder of a whole `signoff run` of signoff/golds.toml.
+"""Plots and the table of characteristics of the datasheet, from a whole `signoff run` of
+signoff/golds.toml.
 
-Usage: python3 -m golds.datasheet OUT DOC
-OUT is the run's folder (build/signoff/golds); the plots are written into DOC. The staircase
+Usage: python3 -m golds.datasheet OUT DOC RUN
+OUT is the run's folder (build/signoff/golds) and RUN names the run in the table. The plots are
+written into DOC, and the table replaces the marked section of DOC/datasheet.md. The staircase
 points come from the table in DOC/staircase.md, which records a run outside CI.
 """
 import csv
 import re
 import sys
+import tomllib
+from collections import defaultdict
 from pathlib import Path
 
 import matplotlib
@@ -19,6 +23,19 @@ from golds import measure as m  # noqa: E402
 from golds.post import VREF, deck_params  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "golds.limits.toml"
+BEGIN = "<!-- characteristics: written by python3 -m golds.datasheet, do not edit -->"
+END = "<!-- end of characteristics -->"
+
+# what each row's figure is taken from
+SOURCE = {
+    "reg_offset": "schematic, 30 samples", "low_threshold": "schematic, 30 samples",
+    "bias_startup": "schematic", "model_agreement": "model and transistors",
+    "segmentation_gain": "model", "logic_bench": "RTL and model", "logic_reset": "RTL",
+    "flow_violations": "routed controller", "slack_slow": "routed controller",
+    "slack_fast": "routed controller",
+}
+CONVERTER = "transistors, extracted stage"
 COLOURS = {"tt": "C0", "slow": "C1", "fast": "C2"}
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 MODEL_EFF = re.compile(r"^model_(allon_)?eff_(\w+?)_pct$")
@@ -79,6 +96,90 @@ def staircase_points(path):
     return points
 
 
+# TABLE OF CHARACTERISTICS
+
+def corner_values(path):
+    """{row: {corner: [values]}} from signoff's values.csv; samples and sweeps stay apart."""
+    rows = defaultdict(lambda: defaultdict(list))
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            if record["value"] == "":
+                continue
+            rows[record["row"]][record["where"].split()[0]].append(float(record["value"]))
+    return rows
+
+
+def limit_text(spec):
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    return f"at least {low:g}" if low is not None else f"at most {high:g}"
+
+
+def number_text(values):
+    if not values:
+        return ""
+    low, high = min(values), max(values)
+    return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
+
+
+def verdict(spec, values):
+    if not values:
+        return "not measured"
+    low, high = spec.get("min", float("-inf")), spec.get("max", float("inf"))
+    met = all(low <= v <= high for v in values)
+    if spec.get("stretch"):
+        return "stretch, met" if met else "stretch, not met"
+    return "met" if met else "not met"
+
+
+def characteristics(values_csv, run):
+    specs = tomllib.loads(LIMITS.read_text())["spec"]
+    values = corner_values(values_csv)
+    lines = [BEGIN, "",
+             f"From {run}. Where a corner has several values (mismatch samples, or the two ends of "
+             "the load range), both extremes are given.", "",
+             "| Characteristic | Limit | Unit | Min | tt | Max | Corners | Status | Source |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for spec in specs:
+        row = values.get(spec["name"], {})
+        every = [v for corner in row.values() for v in corner]
+        least = number_text([min(every)]) if every else ""
+        most = number_text([max(every)]) if every else ""
+        corners = ", ".join(c for c in CORNERS if c in row)
+        lines.append(
+            f"| {spec['about']} | {limit_text(spec)} | {spec.get('unit', '')} | {least} "
+            f"| {number_text(row.get('tt', []))} | {most} | {corners} | {verdict(spec, every)} "
+            f"| {SOURCE.get(spec['name'], CONVERTER)} |")
+    return lines
+
+
+def inrush(out):
+    """{corner: (peak mA, mean mA over the first us)} of the input current after enable."""
+    start = deck_params("wake")["t_en"]
+    figures = {}
+    for corner in CORNERS:
+        raw = m.read_raw(out / "spec" / "wake" / corner / "wake.raw")
+        iin = m.supply_current(raw["i(vvin)"])
+        inside = (raw.time >= start) & (raw.time <= start + 1e-6)
+        figures[corner] = (1e3 * float(iin[inside].max()),
+                           1e3 * m.mean(raw.time, iin, start, start + 1e-6))
+    return figures
+
+
+def inrush_lines(figures):
+    lines = ["| Input current after enable, wake bench at 1 mA | tt | slow | fast |", "|---|---|---|---|"]
+    for k, name in enumerate(("peak (mA)", "mean over the first us (mA)")):
+        lines.append(f"| {name} | " + " | ".join(f"{figures[c][k]:.1f}" for c in CORNERS) + " |")
+    return lines
+
+
+def replace_section(text, section):
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise ValueError("the datasheet must hold the characteristics markers once, in order")
+    return text[:text.index(BEGIN)] + section + text[text.index(END) + len(END):]
+
+
 # PLOTS
 
 def efficiency_plot(out, doc):
@@ -129,10 +230,14 @@ def step_plot(out, doc):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: python3 -m golds.datasheet OUT DOC", file=sys.stderr)
+    if len(argv) != 4:
+        print("usage: python3 -m golds.datasheet OUT DOC RUN", file=sys.stderr)
         return 2
     out, doc = Path(argv[1]), Path(argv[2])
+    sheet = doc / "datasheet.md"
+    lines = characteristics(out / "spec" / "values.csv", argv[3])
+    lines += [""] + inrush_lines(inrush(out)) + ["", END]
+    sheet.write_text(replace_section(sheet.read_text(), "\n".join(lines)))
     efficiency_plot(out, doc)
     step_plot(out, doc)
     return 0

@@ -42,3 +42,24 @@ def test_staircase_rows_skip_unsettled_loads(tmp_path):
     table.write_text("no table\n")
     with pytest.raises(ValueError):
         datasheet.staircase_points(table)
+
+
+def test_characteristics_give_extremes_and_status(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n"
+                      "efficiency_1m8,tt vdd=3.3,60.1,%,schematic\n"
+                      "efficiency_1m8,fast vdd=3.3,51.0,%,schematic\n"
+                      "efficiency_1m8,slow vdd=3.3,60.8,%,schematic\n")
+    table = "\n".join(datasheet.characteristics(values, "a test run"))
+    line = next(row for row in table.splitlines() if row.startswith("| efficiency at 1.8 mA"))
+    cells = [cell.strip() for cell in line.strip("|").split("|")]
+    assert cells[3:8] == ["51", "60.1", "60.8", "tt, slow, fast", "not met"]
+    assert "| not measured |" in table
+
+
+def test_the_section_markers_must_stand_once(tmp_path):
+    section = datasheet.BEGIN + "\nnew\n" + datasheet.END
+    text = "head\n" + datasheet.BEGIN + "\nold\n" + datasheet.END + "\ntail\n"
+    assert datasheet.replace_section(text, section) == "head\n" + section + "\ntail\n"
+    with pytest.raises(ValueError):
+        datasheet.replace_section("no markers\n", section)

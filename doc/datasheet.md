@@ -1,0 +1,125 @@
+# GOLDS datasheet
+
+GOLDS is an on-chip 2:1 switched-capacitor step-down converter for an always-on domain, built on
+SKY130 with thick-oxide switches and MIM capacitors. It takes 3.0 to 3.6 V and regulates 1.2 V
+for loads from 0.05 to 3 mA. Two clocked comparators decide on each edge of a 20 MHz clock
+whether the stage fires a phase, so the converter pulse-skips at every load. Each switch is split
+into six segments, and a small controller on the output picks how many conduct from the rate of
+fires, so that a fire moves a packet sized for the load. Below about 0.25 mA the converter runs
+in pulse-skipping mode (PSM) on the kept-on segment alone. A low decision, 4% below the
+reference, turns every segment on from the same edge.
+
+## Block diagram
+
+```
+VIN ──┬────────────────────────────────────────────────────────────────────┐
+EN ──►│ golds_start   enable, hold until bias ready, start-up and low force │
+      │ golds_bias    beta multiplier with start-up ── PBIAS, RDY           │
+VREF ─┼─ golds_vdiv   24/25 x VREF ── VLO                                   │
+VOUT ─┼─► golds_cmp x2  preamp, StrongARM, SR latch ── FIRE, LOW            │
+CLK ──┼─► golds_phase   EVAL on both edges, phase toggle, NOR non-overlap ─► P1 P2
+      │   golds_dnls x4   VIN to VOUT ─► CLK FIRE LOW RST_N ─► golds_ctrl (on VOUT)
+      │   golds_upls x5   VOUT to VIN ◄─ SEG1..SEG5 ◄───────── golds_ctrl
+      │ golds_stage    24 drivers: phase AND (segment OR force), taper ─► gates
+      │                six segments of S1..S4 ── CT, CB ── Cfly 0.5 nF
+GND ──┴────────────────────────────────────────── VOUT ── Cout 4.5 nF ── load
+```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VIN | supply | 3.0 to 3.6 V | input, and supply of every block but the controller |
+| GND | supply | 0 V | ground and substrate |
+| VOUT | output | 1.2 V | regulated output, and supply of the controller |
+| EN | input | 0 or VIN | high enables, low is power-down |
+| CLK | input | 0 or VIN | 20 MHz clock, one decision on each edge |
+| VREF | input | 1.2 V | reference, loaded by two comparator gates and a 2.4 Mohm divider |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Input voltage VIN | 3.0 | 3.3 | 3.6 | V |
+| Junction temperature | -20 | 27 | 85 | C |
+| Load current | 0.05 | | 3 | mA |
+| Clock frequency | | 20 | | MHz |
+| Reference VREF | | 1.2 | | V |
+| EN and CLK swing | | VIN | | V |
+
+The specification's corners are tt (3.3 V, 27 C), slow (ss devices, 3.0 V, -20 C, high resistors,
+low MIM density) and fast (ff devices, 3.6 V, 85 C, low resistors, low MIM density). Every row
+below is judged at all three unless its corner list says otherwise.
+
+## Electrical characteristics
+
+Whole-converter figures come from ngspice runs of the complete converter, with the
+capacitance-only extraction of the drawn switch stage and the schematic of every other block.
+The wake, step, regulation and proof benches run the controller's RTL through d_cosim; the
+efficiency, PSM and no-load benches use its transistor netlist. The model rows compare the
+real-number model with a transistor run at the same corner.
+
+<!-- characteristics: written by python3 -m golds.datasheet, do not edit -->
+<!-- end of characteristics -->
+
+## Rows not met
+
+Every row that is not met stays open in `signoff/pending` with its best figure:
+
+- Step recovery meets its 2 us limit with little margin (1.87 us at tt and 1.77 us at fast).
+  After a low decision code 5 holds for one 64-decision window, and recovery follows that window.
+- The bottom plate CB swings to -0.80 V during the forced start-up and to -0.49 V at fast once
+  settled, against -0.3 V wanted to keep its n+ drains from conducting to the substrate. Three
+  sizings that were tried each cost efficiency, wake-up time or step recovery
+  (`doc/failures/bottom_plate.md`).
+- Segmentation does not gain efficiency at 0.3 mA (stretch row, see below).
+
+## Typical performance
+
+![Efficiency against load](efficiency.png)
+
+Efficiency against load. The lines are the model at each corner's VIN, with the controller's
+segment choice (solid) and with all six segments held on (dashed). Circles are transistor runs
+of CI (PSM at 0.1 mA, and the model bench's own transistor run at 0.75 mA), squares the 1.8 mA
+row, which is taken at 3.3 V at every corner, and triangles the load staircase at tt
+(`doc/staircase.md`).
+
+![Load step at tt](step_tt.png)
+
+The 0.1 to 1.8 mA load step at tt from CI's step bench. The low decision turns every segment on
+from the next edge, so the undershoot stops about 60 mV below the mean.
+
+![Proof run at tt](proof_tt.png)
+
+The proof run at tt: the load falls from 1.8 to 0.1 mA and returns, the code steps down, PSM is
+entered and all six segments come back on the low decision.
+
+## Segmentation
+
+Under pulse skipping segmentation buys small packets, which means low ripple, a mean output
+close to the reference, and a PSM that can regulate 0.05 mA. It does not buy efficiency. With
+the transistors at tt (`doc/segmentation.md`), holding all six segments on raised the
+efficiency by 9.0 points at 0.3 mA, 9.4 at 0.75 mA and 4.5 at 1.8 mA, but tripled the ripple at
+the light loads (40 mV against 11.5 mV at 0.3 mA) and let the mean output sit 14 to 22 mV
+high. A narrow code fires more often for the same load, and each fire pays the bottom-plate
+charge and the gate charge of its switches. The model carries those as per-fire terms
+(`doc/model.md`).
+
+## Controller
+
+The segment and mode controller is synthesisable SystemVerilog on sky130_fd_sc_hd cells,
+powered from VOUT. It counts fires over windows of 64 decisions and steps the code at each
+window end, with hysteresis. Reset puts it at code 2. Its self-checking bench around the model,
+its reset test and its pass through the stock OpenROAD flow are rows of the table above.
+
+## Area
+
+| Part | Size | Area |
+|---|---|---|
+| Flying capacitor Cfly, cap_mim_m3_1 | 500 x 500 um | 0.25 mm2 |
+| Output capacitor Cout, cap_mim_m3_1 | 1500 x 1500 um | 2.25 mm2 |
+| Switch stage golds_stage, drawn | 432 x 137 um | 0.060 mm2 (59,790 um2) |
+
+The MIM capacitors take nearly all the area. The other blocks and the controller are not drawn.
+
+![golds_stage layout](golds_stage.png)
