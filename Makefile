@@ -83,6 +83,18 @@ logic: rtl/golds_cgate.sv rtl/golds_ctrl.sv tests/rtl/golds_ctrl_tb.sv
 	grep -Eq "^[0-9]+ passed, [0-9]+ failed$$" $(BUILD)/golds_ctrl_tb.log
 	grep -E "^reset_unknowns = [0-9]+$$" $(BUILD)/golds_ctrl_tb.log
 
+# ---- REAL-NUMBER MODEL ----
+
+.PHONY: model-sim
+
+# The sweep takes every model parameter as a plusarg, as in
+# vvp -n build/model/golds_sweep.vvp $$(grep -v '^#' tests/cases/golds_plant_tt.args)
+model-sim: $(BUILD)/model/golds_sweep.vvp
+
+$(BUILD)/model/golds_sweep.vvp: model/golds_model.sv model/golds_sweep.sv rtl/golds_cgate.sv rtl/golds_ctrl.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
 # ---- BLOCK BENCHES ----
 
 # One block bench at one corner, as in make block-upls-slow. The mc target runs the block's
