@@ -69,19 +69,27 @@ $(BUILD)/golds_stage.gds: layout/golds_stage.py cells/golds_stage.sp
 stage-png: $(BUILD)/golds_stage.gds layout/golds_stage_png.py
 	$(PYTHON_EXE) layout/golds_stage_png.py $< doc/golds_stage.png
 
-# ---- ICARUS RESET TEST ----
+# ---- ICARUS LOGIC BENCHES ----
 
 .PHONY: logic
 
-# Command bench of signoff: prints reset_unknowns, and fails when the run
-# ends without its closing lines.
-logic: rtl/golds_cgate.sv rtl/golds_ctrl.sv tests/rtl/golds_ctrl_tb.sv
+LOGIC_PLANT = tests/cases/golds_plant_tt.args
+
+# Command bench of signoff: the reset test prints reset_unknowns and the bench around
+# the model prints failures. Either run ending without its closing lines fails the target.
+logic: rtl/golds_cgate.sv rtl/golds_ctrl.sv tests/rtl/golds_ctrl_tb.sv model/golds_model.sv \
+       tests/rtl/golds_ctrl_model_tb.sv $(LOGIC_PLANT)
 	mkdir -p $(BUILD)
-	iverilog -g2012 -o $(BUILD)/golds_ctrl_tb.vvp $^
-	vvp -n $(BUILD)/golds_ctrl_tb.vvp > $(BUILD)/golds_ctrl_tb.log
-	grep -E "^FAIL|^[0-9]+ passed, [0-9]+ failed$$" $(BUILD)/golds_ctrl_tb.log || true
+	iverilog -g2012 -o $(BUILD)/golds_ctrl_tb.vvp rtl/golds_cgate.sv rtl/golds_ctrl.sv tests/rtl/golds_ctrl_tb.sv
+	vvp -n $(BUILD)/golds_ctrl_tb.vvp > $(BUILD)/golds_ctrl_tb.log 2>&1 || true
+	grep -E "^FAIL|^FATAL|^[0-9]+ passed, [0-9]+ failed$$" $(BUILD)/golds_ctrl_tb.log || true
 	grep -Eq "^[0-9]+ passed, [0-9]+ failed$$" $(BUILD)/golds_ctrl_tb.log
 	grep -E "^reset_unknowns = [0-9]+$$" $(BUILD)/golds_ctrl_tb.log
+	iverilog -g2012 -o $(BUILD)/golds_ctrl_model_tb.vvp rtl/golds_cgate.sv rtl/golds_ctrl.sv \
+	  model/golds_model.sv tests/rtl/golds_ctrl_model_tb.sv
+	vvp -n $(BUILD)/golds_ctrl_model_tb.vvp $$(grep -v "^#" $(LOGIC_PLANT)) > $(BUILD)/golds_ctrl_model_tb.log 2>&1 || true
+	grep -E "^FAIL|^FATAL|^[0-9]+ passed, [0-9]+ failed$$" $(BUILD)/golds_ctrl_model_tb.log || true
+	grep -E "^failures = [0-9]+$$" $(BUILD)/golds_ctrl_model_tb.log
 
 # ---- REAL-NUMBER MODEL ----
 
