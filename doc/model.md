@@ -39,7 +39,9 @@ end, and a figure carries an error of up to about 1/fires of its value.
 | `vout` | output | real | VOUT after the last decision in V |
 
 `fire` and `low` change just after the edge that takes them, so `golds_ctrl` samples each
-decision on the following edge, as it does in the converter. The bench reads the figures through
+decision on the following edge, as it does in the converter. A packet uses the `seg` that stood
+before its edge. In the converter the phase starts after the controller's edge, so there a new
+code already carries the packet of the closing decision, one packet earlier than in the model. The bench reads the figures through
 the tasks `restart(v)` and `clear()`, the functions `efficiency()` and `vout_mean()` and the
 counts `fires` and `decisions`.
 
