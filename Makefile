@@ -132,3 +132,11 @@ packets:
 proof: ctrl cosim
 	signoff sim signoff/golds.toml proof --corner tt
 	$(PYTHON) -m golds.plot $(BUILD)/signoff/golds.sim.proof/spec/proof/tt/proof.raw $(BUILD)/proof_tt.png
+
+# ---- PLACE AND ROUTE ----
+
+.PHONY: flow
+
+# The stock OpenROAD flow on two cores, under build/flow; prints violations and slack.
+flow:
+	PDK_ROOT=$(PDK_ROOT) flow/run_flow.sh

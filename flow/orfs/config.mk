@@ -1,0 +1,41 @@
+export DESIGN_NAME = golds_ctrl
+export PLATFORM = sky130hd
+
+export GOLDS_ROOT ?= $(abspath $(DESIGN_DIR)/../..)
+export GOLDS_ORFS = $(GOLDS_ROOT)/flow/orfs
+export PDK_ROOT ?= /opt/pdk
+GOLDS_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# SOURCES
+export VERILOG_FILES = $(GOLDS_ROOT)/rtl/golds_cgate.sv $(GOLDS_ROOT)/rtl/golds_ctrl.sv
+export SDC_FILE = $(GOLDS_ORFS)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# Each golds_cgate becomes the kit's dlclkp_1, which is the same latch and AND
+# as one cell, so the gate's enable gets the cell's own setup and hold to CLK.
+export SYNTH_CANONICALIZE_TCL = $(GOLDS_ORFS)/cgate.tcl
+export GOLDS_CGATE_CELL = $(GOLDS_ORFS)/golds_cgate_cell.v
+
+# CORNERS
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(GOLDS_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v28.lib
+export FAST_LIB_FILES = $(GOLDS_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v56.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# SYNTHESIS
+# Mapping is done against the slow Liberty, where the fire count's carry path
+# sets the period. The half-adder map is dropped because its ripple of ha
+# cells is the slowest form of that increment.
+export LIB_FILES = $(SLOW_LIB_FILES)
+export ADDER_MAP_FILE :=
+
+# The _0 sizes are too weak for a netlist on the converter output
+export DONT_USE_CELLS += sky130_fd_sc_hd__*_0
+
+# FLOORPLAN
+export CORE_UTILIZATION = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 4
+export PLACE_DENSITY = 0.60
+
+export NUM_CORES = 2
