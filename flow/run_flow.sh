@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Runs the controller through OpenROAD-flow-scripts and prints its figures.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)

@@ -1,5 +1,3 @@
-# Figures of the routed controller, one kind for each session:
-# GOLDS_FIGURE=violations, or slack with GOLDS_CORNER naming one Liberty corner.
 set results $::env(GOLDS_RESULTS)
 set lib_dir $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
