@@ -1,3 +1,4 @@
+// The kit's integrated clock gate, put in place of each golds_cgate by the flow.
 module golds_cgate_cell (
   input  clk,
   input  enable,
