@@ -170,6 +170,19 @@ segmentation: ctrl cosim stage
 	  --at allon=0,1 -j 3
 	for run in $(SEGMENTATION_RUNS)/*/; do echo "$$run"; cat "$$run/post.log"; done
 
+# ---- DATASHEET ----
+
+.PHONY: datasheet
+
+# After a whole signoff run of the converter: the table of characteristics in doc/datasheet.md
+# and its plots, from the run's own outputs. RUN names that run in the table.
+SIGNOFF_OUT = $(BUILD)/signoff/golds
+
+datasheet:
+	test -n "$(RUN)" || { echo "name the run: make datasheet RUN='...'" >&2; exit 1; }
+	$(PYTHON) -m golds.datasheet $(SIGNOFF_OUT) doc "$(RUN)"
+	$(PYTHON) -m golds.plot $(SIGNOFF_OUT)/spec/proof/tt/proof.raw doc/proof_tt.png
+
 # ---- PROOF RUN ----
 
 .PHONY: proof

@@ -36,7 +36,7 @@ def main(argv):
     bottom.set_xlabel("time (us)")
     bottom.legend(loc="upper center", fontsize=8)
 
-    figure.suptitle("GOLDS proof run, tt, schematic", fontsize=10)
+    figure.suptitle("GOLDS proof run, tt, extracted stage", fontsize=10)
     figure.tight_layout()
     figure.savefig(argv[2], dpi=90)
     return 0
