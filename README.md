@@ -8,10 +8,13 @@ SystemVerilog controller on the output picks how many of them conduct from the r
 so that each fire moves a small packet at every load. Below about 0.25 mA the converter runs
 in pulse-skipping mode (PSM) on the kept-on segment alone.
 
-This is a first cut. Every block is a hand-written SPICE subcircuit on the kit's devices. The
-switch stage (`golds_stage`, the 24 switches with their drivers) is drawn by a klayout.db script,
-and every whole-converter bench simulates its capacitance-only extraction. The other blocks are
-simulated as schematics with estimated wire loads.
+Every block is a hand-written SPICE subcircuit on the kit's devices. The switch stage
+(`golds_stage`, the 24 switches with their drivers) is drawn by a klayout.db script, and every
+whole-converter bench simulates its capacitance-only extraction. The other blocks are simulated
+as schematics with estimated wire loads. The controller is synthesisable SystemVerilog, checked
+by a self-checking bench around a real-number model of the converter and placed and routed by
+the stock OpenROAD flow. The model takes its terms from block runs at each corner and is
+compared with the transistors at 0.75 mA. `doc/datasheet.md` is the datasheet.
 
 ## Block diagram
 
@@ -93,7 +96,8 @@ The proof run at tt from the clean-clone run of commit 6e5b2e5 (schematic, befor
 ## Running it
 
 The project needs `signoff`, the project's sign-off tool, installed on the machine, with
-ngspice 45, Yosys, Icarus Verilog 13 and the sky130A PDK under `PDK_ROOT`. Only a last line of
+ngspice 45, Yosys, Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, and
+the sky130A PDK under `PDK_ROOT`. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on
 the list in `signoff/pending`.
 
@@ -108,13 +112,20 @@ and on the converter (`doc/cpu.md` gives the time on eight cores):
 
     make test
 
-`.ci/run` installs the Python packages from `requirements.txt` and calls `make test`.
+Both commands first install the Python packages of `requirements.txt`. `.ci/run` checks the
+tools and calls `make test`.
 
 Each control block also has a short bench of its own in `signoff/blocks.toml`, which `make test`
 runs whole. One bench can be run at one corner (`make block-upls-slow`), over mismatch
 (`make block-upls-mc`), at all three corners (`make blocks`) or once at the crossings of process
 against supply, temperature and passives (`make crossings`, outside CI). The results are in
 `doc/crossings.md`. `make packets` runs the packet-size bench of `doc/packets.md`.
+
+Longer records run outside CI and are written into `doc/` with the commit that made them:
+`make staircase` (the load staircase from 3 to 0.05 mA on transistors, `doc/staircase.md`) and
+`make segmentation` (the controller's segments against all six held on, `doc/segmentation.md`).
+After a whole `make test`, `make datasheet RUN='...'` writes the table of characteristics and the
+plots of `doc/datasheet.md` from that run's outputs.
 
 ## Files
 
@@ -123,11 +134,12 @@ against supply, temperature and passives (`make crossings`, outside CI). The res
 | `cells/` | one subcircuit per block; `golds_core` and `golds_top` wire them |
 | `layout/` | the klayout.db script that draws `golds_stage` and the one that draws its picture |
 | `rtl/` | the segment and mode controller and its clock gate |
-| `flow/` | Yosys synthesis onto sky130_fd_sc_hd and the SPICE writer for its netlist |
+| `model/` | the real-number model of the converter and its load sweep |
+| `flow/` | Yosys synthesis onto sky130_fd_sc_hd, the SPICE writer for its netlist, and the stock OpenROAD flow's script and design configuration |
 | `benches/` | ngspice decks, one for each bench that the limits name, and the block benches in `benches/blocks/` |
-| `golds/` | raw-file reader, measurements, post scripts, the proof plot and the cost table |
+| `golds/` | raw-file reader, measurements, post scripts, the model bench and its fit, the datasheet's table and plots, and the cost table |
 | `signoff/` | the configurations of the converter and of the blocks, the locked limits and the pending list |
-| `tests/` | pytest tests, the Icarus testbench, test inputs and planted faults |
+| `tests/` | pytest tests, the Icarus testbenches, test inputs and planted faults |
 | `doc/` | design review, measurement notes, CPU record and notes on design failures |
 
 Raw files are read with our own reader in `golds/rawfile.py`, not with spicelib, because
