@@ -190,7 +190,9 @@ def fit(vin, blocks):
         vout = fire[f"vout_code{code}"]
         vouts.append(vout)
         charges.append(fire[f"qout_fire_code{code}"] + p["c_bp"] * vout / 2)
-        p[f"q_gate{n}"] = positive(f"q_gate{n}", drivers[f"qgate_fire_code{code}"])
+        p[f"q_drive{n}"] = positive(f"q_drive{n}", drivers[f"qgate_fire_code{code}"])
+        phase = positive(f"q_phase{n}", fire[f"qphase_fire_code{code}"])
+        p[f"q_gate{n}"] = positive(f"q_gate{n}", fire[f"qin_fire_code{code}"] - charges[-1] / 2 + phase)
     p["r_ssl"], p["duty"], p["fit_spread"] = fit_stage(vin, vouts, charges, r_loop)
     for n, value in zip(SEGMENTS, r_loop):
         p[f"r_fsl{n}"] = value / p["duty"]
@@ -288,7 +290,7 @@ BLOCK_RUNS = {
     "stage_res.sp": [f"loop{k}_ohm_code{c}" for c in range(6) for k in (1, 2)],
     "bottom_plate.sp": ["c_bp_f"],
     "stage_fire.sp": [f"{name}_code{c}" for c in range(6)
-                      for name in ("qout_fire", "qin_fire", "vout")],
+                      for name in ("qout_fire", "qin_fire", "vout", "qphase_fire")],
     "drivers.sp": [f"qgate_fire_code{c}" for c in range(6)],
     "quiescent.sp": ["i_q_vin_a", "i_q_vout_a", "p1_max_v", "p2_max_v", "eval_max_v"],
     "ctrl.sp": ["i_ctrl_a"],
@@ -304,6 +306,8 @@ def report_parameters(p):
     m.report("c_bp_pf", 1e12 * p["c_bp"])
     for n in SEGMENTS:
         m.report(f"q_gate{n}_pc", 1e12 * p[f"q_gate{n}"])
+    for n in SEGMENTS:
+        m.report(f"q_drive{n}_pc", 1e12 * p[f"q_drive{n}"])
     m.report("i_q_vin_ua", 1e6 * p["i_q_vin"])
     m.report("i_ctrl_ua", 1e6 * p["i_ctrl"])
     m.report("cfly_pf", 1e12 * p["cfly"])

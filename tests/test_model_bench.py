@@ -62,6 +62,8 @@ def block_figures():
     for c in range(6):
         blocks["stage_fire"][f"qout_fire_code{c}"] = q[c]
         blocks["stage_fire"][f"vout_code{c}"] = 1.2
+        blocks["stage_fire"][f"qin_fire_code{c}"] = charges(25.0, 0.72)[c] / 2 + (c + 1) * 0.9e-12
+        blocks["stage_fire"][f"qphase_fire_code{c}"] = 0.3e-12
     return blocks
 
 
@@ -71,7 +73,15 @@ def test_parameters_from_blocks():
     assert p["r_fsl6"] == pytest.approx(41.9 / 0.72, rel=1e-6)
     args = mb.plusargs(p)
     assert len(args) == 20
-    assert "+q_gate6=4.2e-12" in args
+    assert p["q_gate6"] == pytest.approx(5.7e-12, rel=1e-6)
+    assert p["q_drive6"] == pytest.approx(4.2e-12, rel=1e-6)
+
+
+def test_excess_input_charge_below_zero_fails():
+    blocks = block_figures()
+    blocks["stage_fire"]["qin_fire_code2"] = 0.4 * blocks["stage_fire"]["qout_fire_code2"]
+    with pytest.raises(mb.BenchError, match="q_gate3"):
+        mb.fit(VIN, blocks)
 
 
 def test_negative_bottom_plate_fails():

@@ -11,6 +11,8 @@ VVOUT vouts 0 1.2
 RVOUT vout vouts 0.1
 
 * PHASES
+* The charge that VP1 and VP2 give on their rising edges is what golds_phase's buffers draw
+* from VIN on every fire.
 * each phase from about 4 ns after the decision edge (EVAL width) to the next edge
 VP1 p1s 0 pulse(0 {vdd} 4n 1n 1n 19n 50n)
 RP1 p1s p1 1k
@@ -50,11 +52,15 @@ foreach code 0 1 2 3 4 5
   meas tran qout integ i(vvout) from=0.6u to=1.2u
   meas tran qin integ i(vvin) from=0.6u to=1.2u
   meas tran vout_mean avg v(vout) from=0.6u to=1.2u
+  meas tran qp1 integ i(vp1) from=902n to=915n
+  meas tran qp2 integ i(vp2) from=927n to=940n
   let qout_fire = qout / 24
   let qin_fire = -qin / 24
+  let qphase_fire = -(qp1 + qp2) / 2
   echo "qout_fire_code$code = $&qout_fire"
   echo "qin_fire_code$code = $&qin_fire"
   echo "vout_code$code = $&vout_mean"
+  echo "qphase_fire_code$code = $&qphase_fire"
 end
 .endc
 .end

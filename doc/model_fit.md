@@ -1,0 +1,89 @@
+# Fitting the real-number model
+
+The model bench (`python3 -m golds.model_bench`, bench `model` in `signoff/golds.toml`) sets every
+parameter of `model/golds_model.sv` from short transistor runs of single blocks, runs the model's
+load sweep with them, and checks the sweep at 0.75 mA against one whole-converter run at the same
+corner. Every run starts from the decks in `benches/model/`, at the corner's VIN and temperature,
+and nothing is kept between corners. The sizes of the flying and output capacitors and the
+bottom-plate wire load are read from `cells/golds_core.sp` and passed to the decks as
+`model_core.sp`, so the decks follow the core.
+
+## Block runs
+
+Every deck feeds its block through real source impedances (1 kohm on logic inputs, 0.1 to 1 ohm
+on held rails) with 1 ns edges. The stage is the capacitance-only extraction of `golds_stage`.
+
+| Deck | Block and conditions | Figures |
+|---|---|---|
+| `mim.sp` | `cap_mim_m3_1` at golds_core's w and l, AC at 1 MHz | C_FLY, C_OUT |
+| `stage_res.sp` | stage and Cfly, 0.5 mA forced through each loop, DC, codes 0 to 5 | loop1, loop2 |
+| `bottom_plate.sp` | stage off, CB swung 0 to 1.2 V with CT following at VIN/2 above it | C_BP |
+| `stage_fire.sp` | stage and Cfly, a fire on every decision, VOUT held at 1.2 V, codes 0 to 5 | charge per fire into VOUT and from VIN, phase input charge |
+| `drivers.sp` | stage with CT held at VIN and CB at ground, a fire on every decision | driver charge from VIN |
+| `quiescent.sp` | golds_core with VOUT held 20 mV above VREF, so EVAL runs and nothing fires | I_Q_VIN |
+| `ctrl.sp` | golds_ctrl on 1.2 V, decision clock, fire on every second decision, up-shifters as loads | I_CTRL |
+| `eff_0m75.sp` | whole converter with the controller netlist, 0.75 mA | transistor efficiency |
+
+In `stage_fire.sp` and `drivers.sp` each phase runs from 4 ns after the decision edge (the EVAL
+width) to the next edge. The quiescent run fails when P1 or P2 rises or when EVAL does not run,
+and it is measured over 2 to 3 us, after the bias has started.
+
+## Fit
+
+- R_FSL(n) is (loop1 + loop2) / (2 duty). Seeman's sum of R_i a_i^2 / D_i with a_i = 1/2 gives
+  (loop1 + loop2)/2 for switches that conduct for the whole decision, and duty is the fraction
+  for which they actually conduct (`doc/failures/model_conduction.md`).
+- The gross charge per fire is the measured charge into VOUT plus C_BP VOUT/2. R_SSL and duty are
+  fitted by Gauss-Newton to that charge over the six codes, on the relative misfit, so that code 0
+  weighs as much as code 5.
+- Q_GATE(n) is all the VIN charge of a fire beyond q_fire/2 in `stage_fire.sp` (drivers and the
+  CT node's own capacitance), plus the charge that the phase sources give the stage's phase
+  inputs, which golds_phase's buffers draw from VIN in the converter. The driver charge of
+  `drivers.sp` is printed beside it as `q_driveN_pc` and is the larger part.
+- I_CTRL is the controller's VOUT current over one whole 64-decision window.
+
+The bench stops with a message and a non-zero exit when ngspice fails or a measure is missing,
+when the fit does not converge, or when R_SSL^2, duty, a resistance, a charge, a capacitance or
+a current has the wrong sign. agree_pts is the distance between the model's segmented efficiency
+at 750 uA and the transistor efficiency at 0.75 mA, and gain_0m3_pts is segmented minus all-on at
+300 uA, both from the model.
+
+## Results at tt
+
+One run of `signoff sim signoff/golds.toml model --corner tt`, working copy of branch fit, VIN
+3.3 V, 27 C. Block figures come from the schematic with the extracted stage, the efficiencies
+marked "model" from the model sweep, and the 0.75 mA efficiency from the schematic of the whole
+converter with the extracted stage.
+
+| Parameter | Value |
+|---|---|
+| R_SSL | 27.5 ohm |
+| duty | 0.730 |
+| fit misfit, rms | 2.6% |
+| R_FSL(1) ... R_FSL(6) | 550, 360, 247, 177, 127, 57.3 ohm |
+| C_BP | 5.41 pF |
+| Q_GATE(1) ... Q_GATE(6) | 2.69, 3.29, 3.92, 4.57, 5.27, 6.83 pC |
+| driver charge alone, 1 ... 6 segments | 0.65, 1.19, 1.76, 2.37, 3.07, 4.73 pC |
+| phase input charge per fire | 1.19 to 1.26 pC |
+| I_Q_VIN | 27.5 uA |
+| I_CTRL | 9.18 uA |
+| C_FLY, C_OUT | 500 pF, 4.50 nF |
+
+| Load (mA) | Model, segmented (%) | Model, all on (%) |
+|---|---|---|
+| 0.05 | 25.27 | 31.21 |
+| 0.1 | 33.24 | 42.39 |
+| 0.3 | 46.18 | 56.16 |
+| 0.75 | 53.84 | 62.30 |
+| 1.8 | 60.56 | 64.72 |
+| 3 | 65.31 | 65.27 |
+
+The transistor run at 0.75 mA settled at code 2, as the model did, and gave 53.76% over 1.73 us of
+whole cycles from 3.5 us, with no low decision. The model gives 53.84%, so agree_pts is 0.08
+(limit 3). Its transient took 382 CPU s, and the whole bench 721 CPU s with one ngspice thread.
+
+Segmentation costs efficiency in the model at every load below 2.5 mA (gain_0m3_pts is -9.98,
+against the stretch goal of +5). The charges that a fire costs whatever its size (the phase
+inputs, the CT node and the bottom plate) are as large as the driver charge that segmentation
+saves, and fewer segments mean more, smaller fires for the same load. The slow and fast corners
+were not run.
