@@ -276,9 +276,14 @@ class DeckRun(post.Run):
 def transistor_efficiency(folder, env, vdd):
     run_deck("eff_0m75.sp", [], folder, env)
     run = DeckRun(folder / "eff_0m75.raw", DECKS / "eff_0m75.sp", vdd)
+    vout = m.mean(run.t, run.vout, run.p["t_meas"], run.p["t_stop"])
+    if not post.BAND[0] <= vout <= post.BAND[1]:
+        raise BenchError(f"the transistor run holds VOUT at {vout:.4g} V after "
+                         f"{run.p['t_meas'] * 1e6:g} us, outside the band")
     start, code = post.settled_span(run, run.p["t_meas"], 1.2e-6)
     a, b, mismatch = run.phase_cycles(start, run.p["t_stop"])
     return {"eff_pct": run.efficiency(a, b), "code": code, "settled_from_us": 1e6 * start,
+            "vout_v": m.mean(run.t, run.vout, a, b),
             "cycle_us": 1e6 * (b - a), "cycle_mismatch_mv": 1e3 * mismatch,
             "low_count": run.low_count(start, run.p["t_stop"])}
 
@@ -353,6 +358,7 @@ def main():
     transistors = transistor_efficiency(folder, env, vin)
     m.report("eff_0m75_pct", transistors["eff_pct"])
     m.report("code_0m75", transistors["code"])
+    m.report("vout_0m75_v", transistors["vout_v"])
     m.report("settled_from_us", transistors["settled_from_us"])
     m.report("cycle_us", transistors["cycle_us"])
     m.report("cycle_mismatch_mv", transistors["cycle_mismatch_mv"])
