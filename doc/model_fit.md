@@ -94,3 +94,10 @@ the same sources as at tt. The fit gave R_SSL 36.4 ohm, duty 0.740, an rms misfi
 C_FLY 445 pF, I_Q_VIN 22.1 uA and I_CTRL 9.02 uA. Model and transistors both settled at code 3
 at 0.75 mA, with 57.72% from the model and 56.29% from the transistors, so agree_pts is 1.43.
 gain_0m3_pts is -10.41. The whole bench took 725 CPU s.
+
+## Results at fast
+
+One run at fast (ff, VIN 3.6 V, 85 C, low resistors and low MIM density), commit 4a99fa5. The fit
+gave R_SSL 27.8 ohm, duty 0.729, an rms misfit of 1.9%, I_Q_VIN 35.8 uA and I_CTRL 10.5 uA. Both
+settled at code 2 at 0.75 mA, with 50.29% from the model and 49.86% from the transistors, so
+agree_pts is 0.43. gain_0m3_pts is -7.85. The whole bench took 733 CPU s.
