@@ -53,7 +53,7 @@ def figures(text):
 
 def load_ma(tag):
     """Load in mA from a figure's tag, with m for the decimal point (0m75 is 0.75 mA)."""
-    if not re.fullmatch(r"\d+(m\d+)?", tag):
+    if not re.fullmatch(r"\d+(m\d*)?", tag):
         raise ValueError(f"not a load tag: {tag}")
     return float(tag.replace("m", "."))
 

@@ -18,6 +18,7 @@ agree_pts = 1.2
 def test_load_tags_read_m_as_the_decimal_point():
     assert datasheet.load_ma("0m75") == 0.75
     assert datasheet.load_ma("3") == 3.0
+    assert datasheet.load_ma("1m") == 1.0
     with pytest.raises(ValueError):
         datasheet.load_ma("0.75")
 
