@@ -105,6 +105,19 @@ high. A narrow code fires more often for the same load, and each fire pays the b
 charge and the gate charge of its switches. The model carries those as per-fire terms
 (`doc/model.md`).
 
+## Model
+
+The real-number model (`model/golds_model.sv`, equations in `doc/model.md`) steps the stage and
+both comparators once per decision, with one term per loss: the output impedance of each code
+from its SSL and FSL parts, the bottom-plate charge and the gate charge of each fire, the
+quiescent current from VIN and the controller's current from VOUT. At every corner the model
+bench fits those terms from short transistor runs of the blocks (`doc/model_fit.md`), runs the
+model from 0.05 to 3 mA with the controller's RTL choosing the code and with all six segments
+held on, and compares it with a whole-converter transistor run at 0.75 mA. The efficiency plot
+above shows its curves. CI runs no efficiency bench at 0.05 mA. There the staircase record
+gives 25.9% on transistors at tt, and the model bench's tt run on the working copy of the fit
+gave 25.3%.
+
 ## Controller
 
 The segment and mode controller is synthesisable SystemVerilog on sky130_fd_sc_hd cells,
