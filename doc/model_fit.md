@@ -101,3 +101,26 @@ One run at fast (ff, VIN 3.6 V, 85 C, low resistors and low MIM density), commit
 gave R_SSL 27.8 ohm, duty 0.729, an rms misfit of 1.9%, I_Q_VIN 35.8 uA and I_CTRL 10.5 uA. Both
 settled at code 2 at 0.75 mA, with 50.29% from the model and 49.86% from the transistors, so
 agree_pts is 0.43. gain_0m3_pts is -7.85. The whole bench took 733 CPU s.
+
+## Circuit fault
+
+The fault `phase_eval_width` (`tests/faults/phase_eval_width.patch`) draws the long pull-down
+XD4 of golds_phase's EVAL width delay at l=4 in place of l=20, so the EVAL pulse after a falling
+CLK edge is much shorter. No block run behind the model sees it: the stage runs take their phase
+timing from their own sources, and the quiescent run keeps every phase off. It must fail
+model_agreement. We tried five slips on a scratch copy, each with
+`signoff sim signoff/golds.toml model --corner tt` on the cells of this branch:
+
+| Slip in golds_phase | Transistor run at 0.75 mA | agree_pts |
+|---|---|---|
+| phase-2 request decoded from tog in place of togb | VOUT never rises (-0.55 V under the load) | none, the bench stops |
+| XD2 at l=0.5 and XD4 at l=2, both EVAL pulses short | VOUT -0.59 V | none, the bench stops |
+| XD4 at l=2 | VOUT held at 1.00 V | none, the bench stops |
+| XD4 at l=8 | 54.47% at code 2, model 54.07% | 0.40, not caught |
+| XD4 at l=4 | 60.02% at code 2, model 54.15% | 5.87, caught |
+
+The first three stop the bench, which fails the row but gives no figure, and they would fail
+every converter row as well. The l=4 slip leaves a converter that regulates at the right code
+and still moves efficiency by almost 6 points against the model, so it is the planted fault.
+Why the shorter pulse raises the measured efficiency was not studied. The model's own terms
+moved by less than 1 uA of I_Q_VIN.
