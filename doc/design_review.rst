@@ -34,8 +34,7 @@ the row says so.
      - Net rise per fire below 40 mV and skip drop below 30 mV where a row's load
        settles. Reset at code 2 and multi-step moves at a window end.
      - ``wake.wake_us``, ``step.recover_us`` and ``regulation.vout_mean_v`` at 3 mA, at
-       three corners. The packet table for each code is not written yet and is listed as
-       ``packet_table`` in ``signoff/pending``.
+       three corners. The packet table for each code is in ``doc/packets.md``.
    * - 3
      - A low force applied on the up-shifter latch releases itself or loses to the
        shifter's pull-down, so the segments arrive 35 to 45 ns late and the slow-corner
@@ -43,8 +42,8 @@ the row says so.
      - serious
      - The start-up and low forces act in ``golds_drv`` after the shifters (the FORCE
        input of every driver) and are released only on the unforced shifted code.
-     - ``step.undershoot_mv`` at slow. The ``golds_upls`` bench at the crossings is not
-       built yet and is listed in ``signoff/pending``.
+     - ``step.undershoot_mv`` at slow, and the ``golds_upls`` bench at the crossings
+       (``doc/crossings.md``).
    * - 4
      - One UP and DOWN pair across the capacity ladder either cycles between two codes or
        never enters PSM at 0.1 mA at slow.
@@ -55,7 +54,10 @@ the row says so.
        code both ways. At slow the psm run first stayed at code 1, because the
        controller's clock was a 1 ns pulse there (``doc/failures/dclk_pulse.md``); with the
        clock taken from EVAL it reported PSM from 4.30 us (``signoff sim signoff/golds.toml
-       psm --corner slow``). The logic bench around the model comes later.
+       psm --corner slow``). The controller bench around the model
+       (``tests/rtl/golds_ctrl_model_tb.sv``, ``logic.failures``) holds a load at each band
+       edge and checks that the code changes at most once, and checks PSM entry below
+       0.25 mA.
    * - 5
      - The kept-on segment gave 7 to 15 pC per fire, so the bottom plate took most of the
        input at 0.1 mA at slow.
@@ -85,7 +87,9 @@ the row says so.
        may fail.
      - moderate
      - No change. The model reports the gain whatever its sign.
-     - ``model.gain_0m3_pts`` (stretch), once the model exists.
+     - ``model.gain_0m3_pts`` (stretch) at three corners. It reads about -10 points, as
+       this case foresaw, and ``make segmentation`` records -9.0 points on transistors at
+       tt (``doc/segmentation.md``). Listed as ``segmentation_gain`` in ``signoff/pending``.
    * - 9
      - A low decision that a controller still in reset misses leaves all six segments
        forced, and PSM later runs with six segments.
