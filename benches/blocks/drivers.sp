@@ -1,5 +1,6 @@
 GOLDS switch drivers inside golds_stage, segment 5 and the kept-on segment
 .include $ROOT/cells/golds_stage.sp
+.param t_stop=250n
 
 * SUPPLIES
 VVIN vin 0 {vdd}
@@ -28,7 +29,7 @@ XSTAGE vin 0 ct cb vout p1 p2 ena 0 0 0 0 seg5 force golds_stage
 XCFLY ct cb sky130_fd_pr__cap_mim_m3_1 w=500 l=500
 
 .options klu
-.tran 0.05n 250n 0 0.2n
+.tran 0.05n {t_stop} 0 0.2n
 .control
 set num_threads=1
 save v(vin) v(p1) v(p2) v(xstage.g1_5) v(xstage.g3_5) v(xstage.g1_0) v(xstage.g3_0)

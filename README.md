@@ -44,7 +44,7 @@ GND ──┴──────────────────────�
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone with an empty HOME at commit
-e3f763b (`signoff run` on `signoff/golds.toml`, all corners). The whole-converter rows simulate
+9440db1 (`signoff run` on `signoff/golds.toml`, all corners). The whole-converter rows simulate
 the capacitance-only extraction of the drawn `golds_stage` and the schematic of every other
 block. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -20 C, high resistors, low MIM) and
 fast (ff, 3.6 V, 85 C, low resistors, low MIM).
@@ -68,6 +68,12 @@ fast (ff, 3.6 V, 85 C, low resistors, low MIM).
 | Low trip below regulation trip, 30 samples | 3 to 5% | 3.54 to 4.58% | 3.54 to 4.63% | 3.38 to 4.71% |
 | Proof run: step down, PSM, six segments again | 1 (tt) | 1: step down at 7.33 us, PSM at 8.93 us, six segments at 13.28 us | | |
 | Icarus reset test, unknown outputs | 0 | 0 | | |
+| Model against transistors, efficiency at 0.75 mA | at most 3 points | 0.08 (model 53.84%, transistors 53.76%) | 1.43 (57.72%, 56.29%) | 0.43 (50.29%, 49.86%) |
+| Segmented minus all six on at 0.3 mA, model | at least 5 points (stretch) | -9.98 (d) | -10.41 (d) | -7.85 (d) |
+| Controller bench around the model, failed checks | 0 | 0 of 843 | | |
+| Stock OpenROAD flow, routed: DRC, antenna and unrouted nets | 0 | 0 | | |
+| Worst slack at ss_n40C_1v28, 5% derate | at least 0 ns | 0.546 ns (hold; setup 0.699 ns) | | |
+| Worst slack at ff_n40C_1v56, 5% derate | at least 0 ns | 0.263 ns (hold; setup 4.113 ns) | | |
 | Lowest CB, step bench, whole run and once settled | above -0.3 V (design review 18) | -0.80 V, -0.28 V (c) | -0.85 V, -0.20 V (c) | -0.72 V, -0.49 V (c) |
 | Code-5 switch resistance, `golds_stage` alone | at most 39 ohm | 20.9 to 23.0 ohm over the three corners, extracted (`signoff/golds_stage.toml`) | | |
 
@@ -76,11 +82,20 @@ fast (ff, 3.6 V, 85 C, low resistors, low MIM).
 margin is thin. Listed as `step_recovery_margin` in `signoff/pending`.
 (c) No locked row. Listed as `bottom_plate` in `signoff/pending`; `doc/failures/bottom_plate.md`
 records three sizings that were tried.
+(d) Not met. A stretch row, printed and not gating, and listed as `segmentation_gain` in
+`signoff/pending`. Segmentation costs efficiency under pulse skipping, because a narrow code
+fires more often and every fire pays its fixed charges; `doc/segmentation.md` has the transistor
+comparison at tt.
 
 The same run gave `SIGNOFF PASS` for `signoff/golds_stage.toml` (zero DRC errors in the KLayout
 deck and Magic, an LVS match, the resistance row and the layout fault caught) and for
-`signoff/blocks.toml`, and `SIGNOFF OPEN` for the converter, whose open items are the model, the
-logic bench and the flow rows that are not built yet.
+`signoff/blocks.toml`. For the converter it caught the three faults: the divider ratio
+(low threshold), the controller's 63-decision window (logic bench) and the short EVAL pulse of
+golds_phase (model agreement, 5.87 points at tt and 7.70 at slow; at fast it moved the
+agreement to 2.20 points only). The whole run took 4,695 s of wall time (`doc/cpu.md`). The model rows come from the
+model bench (`doc/model_fit.md`), whose block runs use the extracted stage and the schematics,
+and whose transistor run at 0.75 mA is the whole converter. The flow figures come from the
+routed controller (`doc/flow.md`).
 
 The efficiency at 1.8 mA is taken at 3.3 V at every corner, as the row asks, between phase-1
 fires at equal VOUT after the code has settled (code 4 at every corner). The PSM figures are
@@ -90,8 +105,9 @@ average from 4 to 6 us. The rows that are not met, and the parts not built yet, 
 
 ![Proof run at tt](doc/proof_tt.png)
 
-The proof run at tt from the clean-clone run of commit 6e5b2e5 (schematic, before the stage was drawn), drawn by
-`python3 -m golds.plot` from its raw file.
+The proof run at tt from the clean-clone run of commit 9440db1 (extracted stage), drawn by
+`make datasheet` from its raw file. The datasheet, `doc/datasheet.md`, has the efficiency
+against load from the model and the transistors, the load step and the layout.
 
 ## Running it
 

@@ -153,6 +153,18 @@ eight-core build machine:
 | c9208d4 | records of the run above, and a renamed variable in the step post | 1,377 s | SIGNOFF OPEN, with the same figures |
 | e3f763b | drawn and extracted stage, block configuration beside the converter, cuts in quiescent current | 1,809 s | SIGNOFF PASS for the stage and the blocks, SIGNOFF OPEN for the converter |
 | 53760ed | records of the run above (docs and the project's rows of `signoff/pending`) | 1,732 s | the same verdicts and figures, without `make crossings` running beside it |
+| f4dabf3 | packet deck at the default reltol, docs | 1,644 s | the same verdicts and figures |
+| 9440db1 | model bench, controller bench, stock flow, driver bench, fault of the EVAL width | 4,695 s | SIGNOFF PASS for the stage, the blocks and the converter |
+
+The run at 9440db1 added the model bench at three corners (1,055, 1,173 and 1,077 CPU s at tt,
+slow and fast, as the bench prints its own `cpu_s`, most of it the whole-converter run at
+0.75 mA) and the model fault, which reruns that bench at every corner (920, 999 and 1,017 CPU s).
+signoff runs the faults after the rows, so the three fault runs of the model bench took most of
+the 1,952 s of the fault group, with five of the eight cores idle. The flow bench took 135 s of
+wall time on two cores. The ngspice runs that `python3 -m golds.cpu` reads (the model bench's
+own decks are not among them) summed to 15,385 CPU s in the converter's configuration. What the
+model fault buys is the only check that the model bench sees a circuit slip outside its block
+runs; it was caught at tt (5.87 points) and slow (7.70 points), not at fast (2.20 points).
 
 ## Clock edges through d_cosim
 
