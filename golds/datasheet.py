@@ -185,12 +185,12 @@ def replace_section(text, section):
 def efficiency_plot(out, doc):
     figure, axis = plt.subplots(figsize=(6.5, 4.2))
     for corner in CORNERS:
-        log = out / "spec" / "model" / corner / "command.log"
-        loads, segmented, all_on = model_curves(figures(log.read_text()))
+        values = figures((out / "spec" / "model" / corner / "command.log").read_text())
+        loads, segmented, all_on = model_curves(values)
         axis.plot(loads, segmented, color=COLOURS[corner], label=f"model, segmented, {corner}")
         axis.plot(loads, all_on, color=COLOURS[corner], ls="--", lw=0.8,
                   label=f"model, six on, {corner}")
-        transistors = figures(log.read_text()).get("eff_0m75_pct")
+        transistors = values.get("eff_0m75_pct")
         if transistors is not None:
             axis.plot([0.75], [transistors], "o", color=COLOURS[corner], mfc="none")
     # the 1.8 mA row is taken at 3.3 V at every corner, the model and the other points at the corner's VIN

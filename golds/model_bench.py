@@ -54,13 +54,10 @@ def core_values(text):
 
 
 def spice_number(text):
-    found = re.fullmatch(r"([0-9.eE+-]+)([a-zA-Z]*)", text)
-    if not found:
-        raise BenchError(f"not a number: {text!r}")
-    suffix = found.group(2).lower()
-    if suffix and suffix not in post.SUFFIX:
-        raise BenchError(f"unknown suffix in {text!r}")
-    return float(found.group(1)) * post.SUFFIX.get(suffix, 1.0)
+    try:
+        return post.spice_number(text)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
 
 
 # DECK RUNS

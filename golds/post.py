@@ -20,17 +20,28 @@ CLOCK_PERIOD = 50e-9
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
+def spice_number(text):
+    """A plain SPICE number with an optional scale suffix (2.5u, 3m, 10meg)."""
+    found = re.fullmatch(r"([0-9.eE+-]+)([a-zA-Z]*)", text)
+    if not found:
+        raise ValueError(f"not a number: {text!r}")
+    suffix = found.group(2).lower()
+    if suffix and suffix not in SUFFIX:
+        raise ValueError(f"unknown suffix in {text!r}")
+    return float(found.group(1)) * SUFFIX.get(suffix, 1.0)
+
+
 def spice_params(text, where):
     """Plain numeric .param values of a deck's text; where names the deck in errors."""
     values = {}
     for line in text.splitlines():
         if not line.lower().startswith(".param"):
             continue
-        for name, number, suffix in re.findall(r"(\w+)\s*=\s*([0-9.eE+-]+)([a-zA-Z]*)", line[6:]):
-            scale = SUFFIX.get(suffix.lower(), None) if suffix else 1.0
-            if scale is None:
-                raise ValueError(f"{where}: unknown suffix in {name}={number}{suffix}")
-            values[name] = float(number) * scale
+        for name, number in re.findall(r"(\w+)\s*=\s*([0-9.eE+-]+[a-zA-Z]*)", line[6:]):
+            try:
+                values[name] = spice_number(number)
+            except ValueError as error:
+                raise ValueError(f"{where}: {name}={number}: {error}") from None
     return values
 
 
@@ -39,10 +50,10 @@ def deck_params(bench):
     return spice_params((ROOT / "benches" / f"{bench}.sp").read_text(), f"benches/{bench}.sp")
 
 
-def converter_code(raw):
+def converter_code(raw, prefix="xdut."):
     """0 in PSM, else the PWM code 1 to 5, from the controller's outputs on VOUT."""
-    bits = m.decode_bus([raw[f"v(xdut.code{k})"] for k in range(3)], VREF / 2)
-    psm = m.digital(raw.time, raw["v(xdut.psm)"], VREF / 2)
+    bits = m.decode_bus([raw[f"v({prefix}code{k})"] for k in range(3)], VREF / 2)
+    psm = m.digital(raw.time, raw[f"v({prefix}psm)"], VREF / 2)
     return np.where(psm == 1, 0, bits)
 
 

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from golds import measure as m
-from golds.post import ROOT, SUFFIX, VREF, deck_params
+from golds.post import ROOT, VREF, converter_code, deck_params, spice_number
 
 SETTLED = 1.2e-6           # least time at one code before a load's figures are taken
 CODE_NAMES = {0: "PSM", 1: "1", 2: "2", 3: "3", 4: "4", 5: "5"}
@@ -27,13 +27,7 @@ def number(token, params):
         parts = token[1:-1].split("+")
         return sum(number(part, params) if not part.strip().isidentifier() else params[part.strip()]
                    for part in parts)
-    match = re.fullmatch(r"([0-9.eE+-]+)([a-zA-Z]*)", token)
-    if not match:
-        raise ValueError(f"not a number: {token!r}")
-    suffix = match.group(2).lower()
-    if suffix and suffix not in SUFFIX:
-        raise ValueError(f"unknown suffix in {token!r}")
-    return float(match.group(1)) * (SUFFIX[suffix] if suffix else 1.0)
+    return spice_number(token)
 
 
 def load_points(text, params, source="ILOAD"):
@@ -70,12 +64,6 @@ def plateaus(points, t_stop, least=100e-9):
 
 
 # FIGURES OF ONE LOAD
-
-def converter_code(raw, prefix):
-    bits = m.decode_bus([raw[f"v({prefix}code{k})"] for k in range(3)], VREF / 2)
-    psm = m.digital(raw.time, raw[f"v({prefix}psm)"], VREF / 2)
-    return np.where(psm == 1, 0, bits)
-
 
 def settled_from(t, code, t0, t1):
     """Start of the last stretch of one code inside [t0, t1]."""

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from golds import staircase  # noqa: E402
+from golds import post, staircase  # noqa: E402
 from rawwriter import write_raw  # noqa: E402
 from golds.measure import read_raw  # noqa: E402
 
@@ -57,7 +57,7 @@ def step_raw(path, vin=3.3, load=1e-3, input_share=0.6):
 
 def test_efficiency_and_settling_on_a_known_waveform(tmp_path):
     raw = step_raw(tmp_path / "a.raw")
-    code = staircase.converter_code(raw, "")
+    code = post.converter_code(raw, "")
     figures = staircase.load_figures(raw, 3.3, "", 0.2e-6, 4e-6, code)
     assert figures["eff_pct"] == pytest.approx(60.0, rel=0.02)
     assert figures["code"] == 2
@@ -68,6 +68,6 @@ def test_efficiency_and_settling_on_a_known_waveform(tmp_path):
 
 def test_a_late_code_change_is_flagged_not_settled(tmp_path):
     raw = step_raw(tmp_path / "a.raw")
-    code = staircase.converter_code(raw, "")
+    code = post.converter_code(raw, "")
     figures = staircase.load_figures(raw, 3.3, "", 0.2e-6, 1.5e-6, code)
     assert not figures["settled"]
