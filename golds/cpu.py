@@ -3,19 +3,20 @@
 Usage: python3 -m golds.cpu build/signoff/golds
 Each run folder holds the deck (run.sp) and the log (run.log) of one ngspice run. Its analysis
 CPU time and time points come from the `rusage tranpoints trantime` lines that each deck prints
-after its transient, and its simulated time from the deck's t_stop parameter or, for the trip
-bench, the printed sim_us.
+after its transient, and its simulated time from the deck's t_stop parameter (else its plain .tran
+stop time) or, for the trip bench, the printed sim_us.
 """
 import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-from golds.post import spice_params
+from golds.post import spice_number, spice_params
 
 POINTS = re.compile(r"^Transient timepoints = (\d+)\s*$", re.MULTILINE)
 SECONDS = re.compile(r"^Transient analysis time = ([0-9.eE+-]+)\s*$", re.MULTILINE)
 PRINTED = re.compile(r"^sim_us = ([0-9.eE+-]+)\s*$", re.MULTILINE)
+TRAN = re.compile(r"^\.tran\s+\S+\s+([0-9.eE+-]+[a-zA-Z]*)\s", re.MULTILINE | re.IGNORECASE)
 
 
 def run_cost(folder):
@@ -30,9 +31,13 @@ def run_cost(folder):
         simulated = float(printed[-1])
     else:
         deck = folder / "run.sp"
-        stop = spice_params(deck.read_text(errors="replace"), deck).get("t_stop")
+        text = deck.read_text(errors="replace")
+        stop = spice_params(text, deck).get("t_stop")
         if stop is None:
-            raise ValueError(f"{folder}: run.sp has no t_stop parameter")
+            tran = TRAN.search(text)
+            if not tran:
+                raise ValueError(f"{folder}: run.sp has no t_stop parameter and no plain .tran stop")
+            stop = spice_number(tran.group(1))
         simulated = stop * 1e6
     return simulated, sum(seconds), sum(points)
 

@@ -63,3 +63,12 @@ def test_samples_and_faults_are_grouped(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "| trip / tt | 2 | 6.75 | 12 | 0.9 | 600 |" in out
     assert "| faults / vdiv / trip / tt | 2 | 6.75 | 10 | 0.7 | 600 |" in out
+
+
+def test_a_plain_tran_stop_stands_in_for_t_stop(tmp_path):
+    folder = run_folder(tmp_path / "spec" / "drivers" / "tt", [800], [4.0])
+    (folder / "run.sp").write_text("* run\n.tran 0.05n 250n 0 0.2n\n")
+    assert cpu.run_cost(folder) == pytest.approx((0.25, 4.0, 800))
+    (folder / "run.sp").write_text("* run\n.tran 0.05n {t_end} 0 0.2n\n")
+    with pytest.raises(ValueError, match="no t_stop"):
+        cpu.run_cost(folder)

@@ -6,82 +6,90 @@ figure below comes from the schematic, with one ngspice thread for each run.
 
 ## Cost of each run in CI
 
-The tables come from one run of `.ci/run` on a clean clone with an empty HOME at commit e3f763b,
+The tables come from one run of `.ci/run` on a clean clone with an empty HOME at commit 9440db1,
 on a machine with 8 cores, and are printed by `python3 -m golds.cpu build/signoff/golds` and
 `python3 -m golds.cpu build/signoff/blocks`. CPU is ngspice's own transient analysis time
 (`rusage trantime`), without the load of the kit's models and the post script. The trip rows hold
 30 mismatch samples each, and the fault rows rerun the low-threshold row with the divider fault
 at every corner. The whole-converter decks simulate the extracted `golds_stage`. The block
-configuration ran beside the converter's, so both shared the eight cores, and a `make crossings`
-of about 130 CPU s ran on the same machine during the first minutes.
+configuration ran beside the converter's, so both shared the eight cores. The model bench's own
+decks do not print their cost in this form and are not in the first table; the bench prints its
+CPU time as `cpu_s` (1,055, 1,173 and 1,077 s at tt, slow and fast, and 920, 999 and 1,017 s
+under the model fault). The flow bench took 135 s of wall time on two cores.
 
 | Runs | Count | Simulated per run (us) | CPU (s) | CPU per simulated us (s) | Time points per run |
 |---|---|---|---|---|---|
-| noload / tt | 1 | 17.50 | 1359 | 77.6 | 35233 |
-| proof / tt | 1 | 19.00 | 1115 | 58.7 | 94676 |
-| psm / slow | 1 | 7.00 | 1078 | 154.0 | 16910 |
-| psm / tt | 1 | 7.00 | 960 | 137.1 | 15589 |
-| psm / fast | 1 | 7.00 | 954 | 136.3 | 15373 |
-| eff_1m8 / slow_vdd_3.3 | 1 | 6.00 | 817 | 136.2 | 16402 |
-| eff_1m8 / tt_vdd_3.3 | 1 | 6.00 | 809 | 134.9 | 16604 |
-| eff_1m8 / fast_vdd_3.3 | 1 | 6.00 | 789 | 131.5 | 16458 |
-| trip / fast | 30 | 6.75 | 389 | 1.9 | 12142 |
-| wake / slow | 1 | 9.50 | 384 | 40.4 | 49912 |
-| faults / vdiv_ratio / trip / fast | 30 | 6.75 | 372 | 1.8 | 12165 |
-| wake / tt | 1 | 9.50 | 366 | 38.6 | 46031 |
-| step / slow | 1 | 9.45 | 366 | 38.8 | 48389 |
-| step / tt | 1 | 9.45 | 364 | 38.5 | 45422 |
-| wake / fast | 1 | 9.50 | 351 | 37.0 | 44499 |
-| faults / vdiv_ratio / trip / tt | 30 | 6.75 | 351 | 1.7 | 11728 |
-| step / fast | 1 | 9.45 | 349 | 36.9 | 45560 |
-| trip / tt | 30 | 6.75 | 336 | 1.7 | 11310 |
-| faults / vdiv_ratio / trip / slow | 30 | 6.75 | 322 | 1.6 | 10938 |
-| trip / slow | 30 | 6.75 | 316 | 1.6 | 10744 |
-| regulation / slow_iload_0.003 | 1 | 6.00 | 257 | 42.8 | 35582 |
-| regulation / tt_iload_0.003 | 1 | 6.00 | 235 | 39.1 | 30953 |
-| regulation / fast_iload_0.003 | 1 | 6.00 | 225 | 37.5 | 30823 |
-| regulation / slow_iload_5e-05 | 1 | 6.00 | 214 | 35.7 | 28171 |
-| regulation / tt_iload_5e-05 | 1 | 6.00 | 200 | 33.4 | 26329 |
-| regulation / fast_iload_5e-05 | 1 | 6.00 | 194 | 32.4 | 26561 |
-| bias / fast | 1 | 39.50 | 51 | 1.3 | 53949 |
-| bias / tt | 1 | 39.50 | 49 | 1.3 | 51156 |
-| bias / slow | 1 | 39.50 | 45 | 1.1 | 50177 |
-| powerdown / tt_temp_85 | 1 | 2.00 | 35 | 17.3 | 1605 |
-| powerdown / slow_temp_85 | 1 | 2.00 | 32 | 15.9 | 1605 |
-| powerdown / fast_temp_85 | 1 | 2.00 | 32 | 15.8 | 1605 |
-| all | 206 | | 13716 | | |
+| noload / tt | 1 | 17.50 | 1456 | 83.2 | 35233 |
+| psm / slow | 1 | 7.00 | 1104 | 157.7 | 16910 |
+| proof / tt | 1 | 19.00 | 1092 | 57.5 | 94676 |
+| psm / fast | 1 | 7.00 | 1025 | 146.4 | 15373 |
+| psm / tt | 1 | 7.00 | 980 | 140.1 | 15589 |
+| eff_1m8 / tt_vdd_3.3 | 1 | 6.00 | 844 | 140.7 | 16604 |
+| eff_1m8 / slow_vdd_3.3 | 1 | 6.00 | 827 | 137.9 | 16402 |
+| eff_1m8 / fast_vdd_3.3 | 1 | 6.00 | 809 | 134.9 | 16458 |
+| step / slow | 1 | 9.45 | 475 | 50.3 | 48389 |
+| faults / vdiv_ratio / trip / tt | 30 | 6.75 | 468 | 2.3 | 11728 |
+| step / fast | 1 | 9.45 | 441 | 46.7 | 45560 |
+| trip / fast | 30 | 6.75 | 439 | 2.2 | 12142 |
+| trip / tt | 30 | 6.75 | 435 | 2.1 | 11310 |
+| faults / vdiv_ratio / trip / fast | 30 | 6.75 | 435 | 2.1 | 12165 |
+| step / tt | 1 | 9.45 | 396 | 41.9 | 45422 |
+| regulation / slow_iload_0.003 | 1 | 6.00 | 396 | 66.0 | 35582 |
+| trip / slow | 30 | 6.75 | 386 | 1.9 | 10744 |
+| faults / vdiv_ratio / trip / slow | 30 | 6.75 | 385 | 1.9 | 10938 |
+| wake / slow | 1 | 9.50 | 380 | 40.0 | 49912 |
+| wake / tt | 1 | 9.50 | 361 | 38.0 | 46031 |
+| regulation / tt_iload_0.003 | 1 | 6.00 | 347 | 57.9 | 30953 |
+| wake / fast | 1 | 9.50 | 345 | 36.3 | 44499 |
+| regulation / fast_iload_0.003 | 1 | 6.00 | 335 | 55.9 | 30823 |
+| regulation / slow_iload_5e-05 | 1 | 6.00 | 334 | 55.7 | 28171 |
+| regulation / fast_iload_5e-05 | 1 | 6.00 | 330 | 55.0 | 26561 |
+| regulation / tt_iload_5e-05 | 1 | 6.00 | 241 | 40.2 | 26329 |
+| bias / fast | 1 | 39.50 | 61 | 1.5 | 53949 |
+| bias / tt | 1 | 39.50 | 59 | 1.5 | 51156 |
+| bias / slow | 1 | 39.50 | 54 | 1.4 | 50177 |
+| powerdown / tt_temp_85 | 1 | 2.00 | 53 | 26.5 | 1605 |
+| powerdown / fast_temp_85 | 1 | 2.00 | 48 | 24.0 | 1605 |
+| powerdown / slow_temp_85 | 1 | 2.00 | 42 | 21.2 | 1605 |
+| all | 206 | | 15385 | | |
 
 The block benches of `signoff/blocks.toml`, whose 31 runs per block are the nominal tt run and
 30 mismatch samples:
 
 | Runs | Count | Simulated per run (us) | CPU (s) | CPU per simulated us (s) | Time points per run |
 |---|---|---|---|---|---|
-| start / tt | 31 | 2.80 | 2471 | 28.5 | 5087 |
-| upls / tt | 31 | 0.36 | 639 | 57.2 | 1849 |
-| phase / tt | 31 | 0.45 | 633 | 45.4 | 2835 |
-| start / fast | 1 | 2.80 | 77 | 27.4 | 5172 |
-| bias / tt | 1 | 39.50 | 76 | 1.9 | 51156 |
-| start / slow | 1 | 2.80 | 74 | 26.3 | 4656 |
-| trip / tt | 1 | 6.75 | 29 | 4.3 | 11210 |
-| upls / slow | 1 | 0.36 | 22 | 60.4 | 1842 |
-| phase / slow | 1 | 0.45 | 20 | 43.6 | 2800 |
-| phase / fast | 1 | 0.45 | 18 | 39.7 | 2845 |
-| upls / fast | 1 | 0.36 | 17 | 47.0 | 1852 |
-| dnls / tt | 31 | 0.70 | 10 | 0.4 | 3540 |
-| dnls / slow | 1 | 0.70 | 0 | 0.4 | 3540 |
+| start / tt | 31 | 2.80 | 2337 | 26.9 | 5087 |
+| upls / tt | 31 | 0.36 | 640 | 57.4 | 1849 |
+| phase / tt | 31 | 0.45 | 609 | 43.6 | 2835 |
+| bias / tt | 1 | 39.50 | 77 | 2.0 | 51156 |
+| start / fast | 1 | 2.80 | 64 | 22.9 | 5172 |
+| start / slow | 1 | 2.80 | 58 | 20.8 | 4656 |
+| phase / fast | 1 | 0.45 | 23 | 51.4 | 2845 |
+| trip / tt | 1 | 6.75 | 23 | 3.4 | 11210 |
+| upls / slow | 1 | 0.36 | 22 | 60.5 | 1842 |
+| phase / slow | 1 | 0.45 | 21 | 46.0 | 2800 |
+| upls / fast | 1 | 0.36 | 16 | 43.5 | 1852 |
+| dnls / tt | 31 | 0.70 | 10 | 0.5 | 3540 |
+| drivers / slow | 1 | 0.25 | 7 | 27.5 | 1544 |
+| drivers / tt | 1 | 0.25 | 7 | 26.6 | 1533 |
+| drivers / fast | 1 | 0.25 | 6 | 25.4 | 1528 |
+| dnls / slow | 1 | 0.70 | 0 | 0.5 | 3540 |
 | dnls / fast | 1 | 0.70 | 0 | 0.4 | 3540 |
-| all | 134 | | 4084 | | |
+| all | 137 | | 3920 | | |
 
 The stage's own configuration (`signoff/golds_stage.toml`: DRC, extraction, LVS, its DC
 resistance bench at three corners and the layout fault) took about 30 s and prints no transient
 cost.
 
-The whole run took 1,809 s of wall time (12:40:43 to 13:10:52), against a goal of 20 minutes,
-and the converter's spec group 1,647 s of it. The converter's runs report 13,716 s of analysis
-time and the blocks' 4,084 s. Their sum, 17,800 s, is more than eight cores can give in 1,809 s,
-so under this load ngspice's reported analysis time is not the CPU time of the process alone; we
-have not found out why, and the figures of this table are upper bounds. On two cores the work
-would need more than the 110 minutes allowed if those figures held; this was not run on a two-core machine. Against the run of 6e5b2e5, the netlist decks cost about
+The whole run took 4,695 s of wall time (17:27:51 to 18:46:06), against a goal of 20 minutes.
+The converter's spec group took 2,723 s of it and its fault group 1,952 s, most of that the model
+fault's three reruns of the model bench, which signoff starts after the rows. The converter's
+ngspice runs report 15,385 s of analysis time, the model bench 6,241 s in all and the blocks
+3,920 s, together well within what eight cores give in that wall time. At commit e3f763b the
+reported analysis time had summed to more than eight cores could give in 1,809 s (13,716 s and
+4,084 s), so those figures are upper bounds; we have not found out why. On two cores the
+25,546 s reported in this run would take about 213 minutes, far more than the 110 allowed; this
+was not run on a two-core machine. Against the run of 6e5b2e5, the netlist decks cost about
 70% more per simulated us (eff_1m8 135 against 78, psm 136 to 154 against 93 to 113). Part of that
 is the extracted stage (392 transistors against 324, and 4.8 pF of wiring in many small
 capacitors), and part is the load of the block configuration on the same cores; the two were not
