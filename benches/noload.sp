@@ -6,7 +6,13 @@ GOLDS input current with no load
 * With no load a fire comes about every 5 us at tt, and the post needs two fires of the same
 * phase, two fire intervals apart. A pulse of about 100 pC, some 23 mV on Cout, once PSM has
 * been entered at 4.2 us makes the stage fire at once with its smallest packets.
-.param t_en=0.1u t_load=1.2u t_drain=2u t_pulse=4.4u t_meas=4.4u t_stop=17.5u
+.param t_en=0.1u t_load=1.2u t_drain=2u t_pulse=4.4u t_meas=4.4u
+.param t_check=9u t_every=0.4u t_stop=17.5u
+.csparam t_meas={t_meas}
+.csparam t_check={t_check}
+.csparam t_every={t_every}
+.csparam t_stop={t_stop}
+.csparam phase_level={vdd/2}
 
 * SOURCES
 VVIN vin 0 {vdd}
@@ -35,7 +41,37 @@ ILOAD vl 0 pwl(0 0 {t_load} 0 {t_load+10n} 1m {t_drain} 1m {t_drain+10n} 0 {t_pu
 .control
 set num_threads=1
 save v(vout) i(vvin) i(vload) v(xdut.xcore.p1) v(xdut.xcore.p2) v(xdut.xcore.low) v(xdut.psm) v(xdut.code0) v(xdut.code1) v(xdut.code2)
+
+* RUN UNTIL ONE PHASE HAS FIRED TWICE
+* The run pauses at t_check and then every t_every, and ends at the first pause after either
+* phase has risen twice since t_meas, which is all the post needs.
+stop when time > $&t_check
 run
+let fired = 0
+while fired = 0
+  delete all
+  let n = length(time)
+  let after = time[1,n-1] ge t_meas
+  foreach node xdut.xcore.p1 xdut.xcore.p2
+    let rises = (v($node)[1,n-1] gt phase_level) * (v($node)[0,n-2] le phase_level) * after
+    if mean(rises) * (n - 1) ge 2
+      let fired = 1
+    end
+  end
+  if fired = 0
+    let t_check = t_check + t_every
+    if t_check lt t_stop
+      stop when time > $&t_check
+      resume
+    else
+      resume
+      let fired = 2
+    end
+  end
+end
+let n = length(time)
+let sim_us = 1e6 * time[n-1]
+print sim_us
 rusage tranpoints trantime
 write noload.raw
 .endc

@@ -9,6 +9,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -96,7 +97,15 @@ def prepare(deck, folder, env):
     (folder / deck).write_text(text)
 
 
+def deck_folder(folder, deck):
+    """Each deck runs in a folder of its own, because the decks run side by side."""
+    path = folder / Path(deck).stem
+    path.mkdir(exist_ok=True)
+    return path
+
+
 def run_deck(deck, names, folder, env):
+    folder = deck_folder(folder, deck)
     prepare(deck, folder, env)
     log = folder / (Path(deck).stem + ".log")
     with open(log, "w") as out:
@@ -272,30 +281,31 @@ class DeckRun(post.Run):
 
 def transistor_efficiency(folder, env, vdd):
     run_deck("eff_0m75.sp", [], folder, env)
-    run = DeckRun(folder / "eff_0m75.raw", DECKS / "eff_0m75.sp", vdd)
-    vout = m.mean(run.t, run.vout, run.p["t_meas"], run.p["t_stop"])
+    run = DeckRun(deck_folder(folder, "eff_0m75.sp") / "eff_0m75.raw", DECKS / "eff_0m75.sp", vdd)
+    vout = m.mean(run.t, run.vout, run.p["t_meas"], run.end)
     if not post.BAND[0] <= vout <= post.BAND[1]:
         raise BenchError(f"the transistor run holds VOUT at {vout:.4g} V after "
                          f"{run.p['t_meas'] * 1e6:g} us, outside the band")
-    start, code = post.settled_span(run, run.p["t_meas"], 1.2e-6)
-    a, b, mismatch = run.phase_cycles(start, run.p["t_stop"])
+    start, code = post.settled_span(run, run.p["t_meas"], run.p["t_hold"])
+    a, b, mismatch = run.phase_cycles(start, run.end)
     return {"eff_pct": run.efficiency(a, b), "code": code, "settled_from_us": 1e6 * start,
             "vout_v": m.mean(run.t, run.vout, a, b),
             "cycle_us": 1e6 * (b - a), "cycle_mismatch_mv": 1e3 * mismatch,
-            "low_count": run.low_count(start, run.p["t_stop"])}
+            "low_count": run.low_count(start, run.end)}
 
 
 # MAIN
 
+# longest first, since they run side by side
 BLOCK_RUNS = {
-    "mim.sp": ["cfly_f", "cout_f"],
-    "stage_res.sp": [f"loop{k}_ohm_code{c}" for c in range(6) for k in (1, 2)],
-    "bottom_plate.sp": ["c_bp_f"],
+    "ctrl.sp": ["i_ctrl_a"],
+    "quiescent.sp": ["i_q_vin_a", "i_q_vout_a", "p1_max_v", "p2_max_v", "eval_max_v"],
     "stage_fire.sp": [f"{name}_code{c}" for c in range(6)
                       for name in ("qout_fire", "qin_fire", "vout", "qphase_fire")],
     "drivers.sp": [f"qgate_fire_code{c}" for c in range(6)],
-    "quiescent.sp": ["i_q_vin_a", "i_q_vout_a", "p1_max_v", "p2_max_v", "eval_max_v"],
-    "ctrl.sp": ["i_ctrl_a"],
+    "stage_res.sp": [f"loop{k}_ohm_code{c}" for c in range(6) for k in (1, 2)],
+    "bottom_plate.sp": ["c_bp_f"],
+    "mim.sp": ["cfly_f", "cout_f"],
 }
 
 
@@ -329,12 +339,18 @@ def main():
         raise BenchError(f"the model is fitted at VREF = {VOUT} V, the corner sets {vref} V")
 
     core = core_values((ROOT / "cells" / "golds_core.sp").read_text())
-    (folder / "model_core.sp").write_text(
-        "".join(f".param {name}={value:.9g}\n" for name, value in core.items()))
+    core_params = "".join(f".param {name}={value:.9g}\n" for name, value in core.items())
+    for deck in BLOCK_RUNS:
+        (deck_folder(folder, deck) / "model_core.sp").write_text(core_params)
 
-    blocks = {}
-    for deck, names in BLOCK_RUNS.items():
-        blocks[Path(deck).stem] = run_deck(deck, names, folder, env)
+    # the transistor run is the longest, so it starts first
+    workers = min(1 + len(BLOCK_RUNS), len(os.sched_getaffinity(0)))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        whole = pool.submit(transistor_efficiency, folder, env, vin)
+        runs = {Path(deck).stem: pool.submit(run_deck, deck, names, folder, env)
+                for deck, names in BLOCK_RUNS.items()}
+        blocks = {name: run.result() for name, run in runs.items()}
+        transistors = whole.result()
     quiet = blocks["quiescent"]
     if quiet["p1_max_v"] > vin / 2 or quiet["p2_max_v"] > vin / 2:
         raise BenchError("the stage fired in the quiescent run")
@@ -352,7 +368,6 @@ def main():
     m.report("model_code_0m75", rows[(750, "segmented")]["code"])
     gain = rows[(300, "segmented")]["eff_pct"] - rows[(300, "allon")]["eff_pct"]
 
-    transistors = transistor_efficiency(folder, env, vin)
     m.report("eff_0m75_pct", transistors["eff_pct"])
     m.report("code_0m75", transistors["code"])
     m.report("vout_0m75_v", transistors["vout_v"])

@@ -75,6 +75,11 @@ class Run:
     def __getitem__(self, name):
         return self.raw[name]
 
+    @property
+    def end(self):
+        """Last time point; a deck that stops once its figure is taken ends before t_stop."""
+        return float(self.t[-1])
+
     def iin(self):
         return m.supply_current(self.raw["i(vvin)"])
 
@@ -118,13 +123,13 @@ def settled_span(run, t0, least):
 
 def eff_1m8(run):
     # between phase-1 fires at equal VOUT, so that the charge held on Cout is the same at both ends
-    start, code = settled_span(run, run.p["t_meas"], 1.2e-6)
-    a, b, mismatch = run.phase_cycles(start, run.p["t_stop"])
+    start, code = settled_span(run, run.p["t_meas"], run.p["t_hold"])
+    a, b, mismatch = run.phase_cycles(start, run.end)
     m.report("eff_pct", run.efficiency(a, b))
     m.report("iin_ma", 1e3 * m.average_current(run.t, run.iin(), a, b))
     m.report("iclk_ua", 1e6 * m.average_current(run.t, m.supply_current(run["i(vclk)"]), a, b))
     m.report("iref_ua", 1e6 * m.average_current(run.t, m.supply_current(run["i(vrefs)"]), a, b))
-    m.report("low_count", run.low_count(start, run.p["t_stop"]))
+    m.report("low_count", run.low_count(start, run.end))
     m.report("code_end", code)
     m.report("settled_from_us", 1e6 * start)
     m.report("cycle_mismatch_mv", 1e3 * mismatch)
@@ -196,7 +201,7 @@ def bottom_plate(run, settled):
 def noload(run):
     # with no load a fire comes every few us, so a span between fires of either phase is taken
     markers = [run["v(xdut.xcore.p1)"], run["v(xdut.xcore.p2)"]]
-    a, b, mismatch = m.same_phase_cycles(run.t, markers, run.p["t_meas"], run.p["t_stop"], run.vout)
+    a, b, mismatch = m.same_phase_cycles(run.t, markers, run.p["t_meas"], run.end, run.vout)
     m.report("iin_ua", 1e6 * m.average_current(run.t, run.iin(), a, b))
     m.report("cycle_us", 1e6 * (b - a))
     m.report("cycle_mismatch_mv", 1e3 * mismatch)
