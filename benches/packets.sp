@@ -51,6 +51,7 @@ CDLOW dlow 0 5f
 .control
 set num_threads=1
 save v(vout) i(vvin) i(vload) v(xcore.p1) v(xcore.p2) v(xcore.low) v(xcore.force) v(xcore.segh1) v(xcore.segh5) v(xcore.lowq) v(seg1) v(seg5) v(xcore.cb)
+save v(xcore.xstart.lf) v(xcore.xstart.lfb) v(xcore.xstart.lset) v(xcore.xstart.lrst)
 run
 rusage tranpoints trantime
 write packets.raw

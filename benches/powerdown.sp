@@ -27,6 +27,7 @@ RLOAD vl 0 1.2k
 .control
 set num_threads=1
 save v(vout) i(vvin)
+save v(xdut.xcore.xstart.lf) v(xdut.xcore.xstart.lfb) v(xdut.xcore.xstart.lset) v(xdut.xcore.xstart.lrst)
 run
 rusage tranpoints trantime
 write powerdown.raw

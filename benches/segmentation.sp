@@ -44,6 +44,7 @@ ILOAD vl 0 pwl(0 0 {t_load} 0 {t_load+10n} {iload})
 .control
 set num_threads=1
 save v(vout) i(vvin) i(vload) v(xcore.p1) v(xcore.p2) v(xcore.low) v(psm) v(code0) v(code1) v(code2) v(seg1) v(seg5)
+save v(xcore.xstart.lf) v(xcore.xstart.lfb) v(xcore.xstart.lset) v(xcore.xstart.lrst)
 run
 rusage tranpoints trantime
 write segmentation.raw

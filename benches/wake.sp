@@ -32,6 +32,7 @@ RLOAD vl 0 1.2k
 .control
 set num_threads=1
 save v(vout) i(vvin) i(vload) v(xdut.xcore.cb) v(xdut.xcore.p1) v(xdut.xcore.low) v(xdut.psm) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(en)
+save v(xdut.xcore.xstart.lf) v(xdut.xcore.xstart.lfb) v(xdut.xcore.xstart.lset) v(xdut.xcore.xstart.lrst)
 run
 rusage tranpoints trantime
 write wake.raw

@@ -9,11 +9,15 @@ __all__ = [
     "supply_current", "mean", "ripple", "whole_periods", "whole_cycles",
     "average_current", "efficiency_pct", "undershoot", "recovery_time",
     "settle_time", "crossing_time", "wake_time", "digital", "decode_bus",
-    "count_rising", "sample_at", "charge_per_fire",
+    "count_rising", "sample_at", "charge_per_fire", "LatchFlipError", "latch_changes",
 ]
 
 MIN_WINDOW_POINTS = 3     # samples inside a window, ends included
 EDGE_TOLERANCE = 1e-9     # of the data span, for windows that end on the last sample
+
+# A set takes two NOR delays, 0.43 to 0.52 ns from lset to lf over the three corners, so an
+# input edge causes any change within 5 ns, a tenth of the clock period.
+LATCH_WINDOW = 5e-9
 
 
 class TooFewEdgesError(ValueError):
@@ -334,3 +338,60 @@ def sample_at(t, y, times, hold=False):
         index = np.clip(np.searchsorted(t, times, side="right") - 1, 0, t.size - 1)
         return y[index]
     return np.interp(times, t, y)
+
+
+# LATCHES
+
+class LatchFlipError(ValueError):
+    """A latch output crosses mid-supply while neither input has moved."""
+
+
+def _crossings(t, y, level):
+    """(time, +1 or -1, index of the first sample past it) for every crossing of level."""
+    above = y > level
+    k = np.nonzero(above[:-1] != above[1:])[0]
+    times = t[k] + (level - y[k]) * (t[k + 1] - t[k]) / (y[k + 1] - y[k])
+    return [(float(time), 1 if above[j + 1] else -1, int(j + 1)) for time, j in zip(times, k)]
+
+
+def _moved(t, y, t0, stop, low, high):
+    """True unless y stays below low or above high from t0 through sample stop."""
+    values = np.concatenate(([np.interp(t0, t, y)], y[(t > t0) & (np.arange(t.size) <= stop)]))
+    return not (np.all(values < low) or np.all(values > high))
+
+
+def latch_changes(t, q, qb, set_in, reset_in, supply, window=LATCH_WINDOW):
+    """Changes of a cross-coupled NOR latch, as (time, "set" or "clear", causes).
+
+    A change is q crossing half the supply with qb crossing the other way within window.
+    Every crossing of q or qb must follow a move of set_in or reset_in out of its quarter of
+    the supply over the window before it, or inside the time step that holds the crossing;
+    otherwise LatchFlipError names the time. causes lists the inputs that moved.
+    """
+    if not supply > 0:
+        raise ValueError(f"supply {supply} is not positive")
+    t, (q, qb, set_in, reset_in) = _series(t, q, qb, set_in, reset_in)
+    half, low, high = supply / 2, supply / 4, 3 * supply / 4
+    inputs = {"set": set_in, "reset": reset_in}
+
+    causes = {}
+    for name, y in (("q", q), ("qb", qb)):
+        for time, _, after in _crossings(t, y, half):
+            if time - window < t[0]:
+                raise LatchFlipError(f"{name} crosses at {time * 1e6:.4f} us, less than "
+                                     f"{window * 1e9:g} ns into the data, so its inputs cannot be judged")
+            moved = [k for k, x in inputs.items() if _moved(t, x, time - window, after, low, high)]
+            if not moved:
+                raise LatchFlipError(f"latch flipped at {time * 1e6:.4f} us ({name} crossed "
+                                     f"{half:.3g} V) with set and reset steady over the "
+                                     f"{window * 1e9:g} ns before it")
+            causes[(name, time)] = moved
+
+    changes = []
+    partners = _crossings(t, qb, half)
+    for time, direction, _ in _crossings(t, q, half):
+        match = [p for p in partners if p[1] == -direction and abs(p[0] - time) <= window]
+        if match:
+            partners.remove(match[0])
+            changes.append((time, "set" if direction > 0 else "clear", causes[("q", time)]))
+    return changes

@@ -273,6 +273,7 @@ class DeckRun(post.Run):
 def transistor_efficiency(folder, env, vdd):
     run_deck("eff_0m75.sp", [], folder, env)
     run = DeckRun(folder / "eff_0m75.raw", DECKS / "eff_0m75.sp", vdd)
+    post.low_force_latch(run.raw, vdd)
     vout = m.mean(run.t, run.vout, run.p["t_meas"], run.p["t_stop"])
     if not post.BAND[0] <= vout <= post.BAND[1]:
         raise BenchError(f"the transistor run holds VOUT at {vout:.4g} V after "

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from golds import measure as m
-from golds.post import deck_params
+from golds.post import deck_params, low_force_latch
 
 HALF_PERIOD = 25e-9
 LEAD = 2e-9                  # a fire's window opens this far before the phase edge
@@ -30,7 +30,11 @@ def window_charge(t, i, starts):
 
 
 def main(path):
+    vin = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not np.isfinite(vin):
+        raise RuntimeError("SIGNOFF_VDD is not set")
     raw = m.read_raw(path)
+    low_force_latch(raw, vin, "xcore.xstart.")
     p = deck_params("packets")
     t, vout = raw.time, raw["v(vout)"]
     iin = m.supply_current(raw["i(vvin)"])

@@ -271,14 +271,30 @@ def bias(run):
                                 - p["t_en"]))
 
 
+# HELD LOW FORCE LATCH
+
+def low_force_latch(raw, vin, prefix="xdut.xcore.xstart."):
+    """Every change of golds_start's held low force latch; a flip with steady inputs raises."""
+    nodes = [raw[f"v({prefix}{name})"] for name in ("lf", "lfb", "lset", "lrst")]
+    changes = m.latch_changes(raw.time, *nodes, vin)
+    names = {"set": "lset", "reset": "lrst"}
+    for time, kind, causes in changes:
+        print(f"low force latch {kind} at {time * 1e6:.4f} us by {', '.join(names[c] for c in causes)}")
+    m.report("latch_changes", len(changes))
+
+
 BENCHES = {f.__name__: f for f in (regulation, eff_1m8, psm, wake, step, noload, powerdown, proof, bias)}
+WHOLE_CONVERTER = {"regulation", "eff_1m8", "psm", "wake", "step", "noload", "powerdown", "proof"}
 
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: python3 -m golds.post {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
-    BENCHES[argv[1]](Run(argv[1]))
+    run = Run(argv[1])
+    if argv[1] in WHOLE_CONVERTER:
+        low_force_latch(run.raw, run.vdd)
+    BENCHES[argv[1]](run)
     return 0
 
 

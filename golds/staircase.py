@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from golds import measure as m
-from golds.post import ROOT, VREF, converter_code, deck_params, spice_number
+from golds.post import ROOT, VREF, converter_code, deck_params, low_force_latch, spice_number
 
 SETTLED = 1.2e-6           # least time at one code before a load's figures are taken
 CODE_NAMES = {0: "PSM", 1: "1", 2: "2", 3: "3", 4: "4", 5: "5"}
@@ -143,6 +143,7 @@ def segmentation(raw, vdd):
 
 
 BENCHES = {"staircase": staircase, "segmentation": segmentation}
+LATCH_PREFIX = {"staircase": "xdut.xcore.xstart.", "segmentation": "xcore.xstart."}
 
 
 def main(argv):
@@ -160,7 +161,9 @@ def main(argv):
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not np.isfinite(vdd):
         raise RuntimeError("SIGNOFF_VDD is not set")
-    BENCHES[bench](m.read_raw(path), vdd)
+    raw = m.read_raw(path)
+    low_force_latch(raw, vdd, LATCH_PREFIX[bench])
+    BENCHES[bench](raw, vdd)
     return 0
 
 

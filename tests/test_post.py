@@ -25,6 +25,13 @@ def run_post(bench, folder, monkeypatch, capsys):
     return figures(capsys.readouterr().out)
 
 
+def quiet_latch(t, flip_at=None):
+    """Names and waveforms of the held low force latch, cleared, with lset and lrst low."""
+    names = [f"v(xdut.xcore.xstart.{node})" for node in ("lf", "lfb", "lset", "lrst")]
+    lf = np.zeros(t.shape) if flip_at is None else np.where(t < flip_at, 0.0, VIN)
+    return names, [lf, VIN - lf, np.zeros(t.shape), np.zeros(t.shape)]
+
+
 def code_levels(t, code, psm):
     """Controller outputs on VOUT for a code waveform (0 to 5) and a PSM flag."""
     bits = [np.where((code >> k) & 1, 1.2, 0.0) for k in range(3)]
@@ -55,7 +62,8 @@ def eff_raw(folder, load=1.8e-3, fire_period=150e-9, charge=180e-12, code_until=
              "v(xdut.code0)", "v(xdut.code1)", "v(xdut.code2)", "v(xdut.psm)", "i(vclk)", "i(vrefs)"]
     columns = [t, vout, -iin, np.full(t.shape, load), p1, np.zeros(t.shape),
                *code_levels(t, code, psm), np.full(t.shape, -1e-6), np.full(t.shape, -1e-9)]
-    write_raw(folder / "eff_1m8.raw", names, columns)
+    latch_names, latch_waves = quiet_latch(t)
+    write_raw(folder / "eff_1m8.raw", names + latch_names, columns + latch_waves)
     return t, vout, iin
 
 
@@ -91,7 +99,7 @@ def test_eff_1m8_waits_for_the_last_code(tmp_path, monkeypatch, capsys):
 
 # LOAD STEP
 
-def step_raw(folder, code_before, psm_from=np.inf):
+def step_raw(folder, code_before, psm_from=np.inf, flip_at=None):
     """VOUT dips 80 mV after the deck's step and is back inside 3% 0.5 us later."""
     timing = post.deck_params("step")
     t_step = timing["t_step"]
@@ -109,7 +117,8 @@ def step_raw(folder, code_before, psm_from=np.inf):
     names = ["time", "v(vout)", "v(xdut.xcore.low)", "v(xdut.code0)", "v(xdut.code1)",
              "v(xdut.code2)", "v(xdut.psm)", "v(xdut.wend)", "v(xdut.xcore.cb)"]
     columns = [t, vout, np.zeros(t.shape), *code_levels(t, np.where(psm, 1, code), psm), wend, cb]
-    write_raw(folder / "step.raw", names, columns)
+    latch_names, latch_waves = quiet_latch(t, flip_at)
+    write_raw(folder / "step.raw", names + latch_names, columns + latch_waves)
 
 
 def test_step_from_psm(tmp_path, monkeypatch, capsys):
@@ -122,6 +131,14 @@ def test_step_from_psm(tmp_path, monkeypatch, capsys):
     assert result["code_before"] == 0
     assert result["cb_min_v"] == pytest.approx(-0.8)
     assert result["cb_min_settled_v"] == pytest.approx(-0.25)
+    assert result["latch_changes"] == 0
+
+
+def test_step_fails_on_a_latch_flip(tmp_path, monkeypatch, capsys):
+    # the flip lies between the points at 4.8295 and 4.83 us
+    step_raw(tmp_path, 0, flip_at=4.83e-6)
+    with pytest.raises(measure.LatchFlipError, match=r"latch flipped at 4\.8298 us"):
+        run_post("step", tmp_path, monkeypatch, capsys)
 
 
 @pytest.mark.parametrize("code_before", [1, 2])
