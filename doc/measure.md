@@ -54,6 +54,7 @@ number still splits into the right count of tokens.
 | `digital(t, y, threshold)`, `decode_bus(bits, threshold)` | 0/1 array, integer code with bit 0 first |
 | `count_rising(t, y, threshold, t0, t1)` | number of rising crossings in [t0, t1] |
 | `sample_at(t, y, times, hold=False)` | interpolated values, or with hold the last sample at or before each time |
+| `latch_changes(t, q, qb, set_in, reset_in, supply)` | every set and clear of a NOR latch, with the inputs that caused it |
 
 Integrals are trapezoidal over the simulator's own, uneven time steps, with the waveform
 interpolated at both ends of the window. A window must lie inside the data and hold at least three
@@ -80,6 +81,12 @@ because a run that aborts still writes a shorter but well-formed file.
   is left, so a figure never mixes two codes.
 - The step post fails unless PSM holds over the microsecond before the step, which is also the
   reference span of the undershoot.
+- `latch_changes` counts a change when q crosses half the supply and qb crosses the other way
+  within 5 ns. Any crossing of q or qb must follow a move of set or reset out of the bottom or
+  top quarter of the supply within the 5 ns before it (or inside the time step that holds the
+  crossing), else it raises `LatchFlipError` with the time. The 0.43 to 0.52 ns that a set takes
+  from the set input to q comes from a transient run of the `golds_start` NOR pair alone, with the
+  gates it drives and 5 fF on each node, at the process, supply and temperature of each corner.
 - `report` prints `name = value` with six significant digits, and raises on NaN or infinity.
 
 ## Tests
@@ -97,3 +104,9 @@ about 4% high and the span between phase-1 fires at equal VOUT gives the known a
 change inside the run moves the span or fails the post. The step cases fail when the controller
 is not in PSM at the step or over the microsecond before it. `tests/test_cpu.py` checks the cost
 table of `golds/cpu.py` on made-up run logs.
+
+`tests/test_latch.py` checks `latch_changes` and the post's latch check. A set and a clear
+through the inputs pass with their times, a flip with steady inputs fails and names its time
+(also the one-step flip of `doc/failures/latch_step.md`), a flip is found before and after a
+legal change, and a change 8 ns after an input edge fails while one 3 ns after it passes. A
+missing node, NaN, unequal lengths, a truncated file and a garbled header all fail.

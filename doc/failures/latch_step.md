@@ -10,6 +10,42 @@ The raw file shows the flip between two time points 0.81 ns apart: `lf` went fro
 latch low for the whole run. So the solver, with the looser tolerance, accepted a step whose
 Newton solution sat on the other side of the bistable pair. It is not a fault of the circuit.
 
-Fix: the packet deck runs at the default reltol. The whole-converter decks still use
-`reltol=2e-3` (doc/cpu.md). They do not save the latch, so whether the same step happens there
-was not checked, and `low_force_latch` stays in `signoff/pending` until it is.
+Fix: the packet deck runs at the default reltol. The other whole-converter decks keep
+`reltol=2e-3` (doc/cpu.md), so we now watch the latch in every whole-converter run.
+
+## Watching the latch
+
+The latch is a cross-coupled NOR pair. It is set by `lset` high (a low decision after start-up)
+and cleared by `lrst` high (EN low, or all six segments with no low decision), and both inputs
+rest low. Every whole-converter deck saves `lf`, `lfb`, `lset` and `lrst` of `xstart`:
+
+- regulation, wake, step and proof (`reltol=2e-3`, RTL controller through d_cosim)
+- eff_1m8, psm, noload and powerdown (default reltol, transistor controller)
+- the transistor run of the model bench (`benches/model/eff_0m75.sp`)
+- the records staircase, segmentation and packets
+
+Their posts (`golds.post`, `golds.model_bench`, `golds.staircase` and `golds.packets`) pass the four
+nodes to `golds.measure.latch_changes` before any other figure is taken. A crossing of `lf` or
+`lfb` through VIN/2 while both inputs stayed steady fails the post and names the time. The window
+and the levels are given in doc/measure.md. Each post prints one line for every set and clear
+with the input that caused it, and the count as `latch_changes`. A raw file without the four
+nodes fails the post, so a record written before this change cannot be posted again.
+
+## Step bench at tt
+
+We ran `signoff sim signoff/golds.toml step --corner tt` at commit 701cabf (extracted stage,
+`reltol=2e-3`, 724 s of transient analysis). The post passed.
+
+| Change | Time | Caused by |
+| --- | --- | --- |
+| set | 5.7533 us | `lset`, which rose 0.4 ns before |
+| clear | 5.7807 us | `lrst`, which rose 0.2 ns before (`lset` had fallen 2.1 ns before) |
+
+So `latch_changes = 2`, and no output crossed with steady inputs. The latch set on the low
+decision 250 ns after the 1.8 mA step and cleared 27 ns later, once the code read all six
+segments. The other figures are the recorded ones (undershoot 61.7 mV, recovery 1.87 us, code
+settled after 1.95 us, lowest CB -0.80 V and -0.28 V once settled).
+
+The other benches and the slow and fast corners have not run with the check yet. They are
+checked on their next run, and `low_force_latch` stays in `signoff/pending` until a whole
+`signoff run` passes with it.
