@@ -2,7 +2,7 @@
 
 Usage: python3 -m golds.packets [RAW]
 Prints a Markdown table and the figures as "name = number"; without RAW, the run's own
-$SIGNOFF_DIR/packets.raw is read, as the bench's post.
+$SIGNOFF_DIR/packets.raw is read, as the bench's post. VIN is taken from $SIGNOFF_VDD.
 """
 import os
 import sys
