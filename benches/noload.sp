@@ -7,8 +7,8 @@ GOLDS input current with no load
 * phase, two fire intervals apart. A pulse of about 100 pC, some 23 mV on Cout, once PSM has
 * been entered at 4.2 us makes the stage fire at once with its smallest packets.
 .param t_en=0.1u t_load=1.2u t_drain=2u t_pulse=4.4u t_meas=4.4u
-.param t_check=9u t_every=0.4u t_stop=17.5u
-.csparam t_meas={t_meas}
+.param t_quiet=5.4u t_check=9u t_every=0.4u t_stop=17.5u
+.csparam t_quiet={t_quiet}
 .csparam t_check={t_check}
 .csparam t_every={t_every}
 .csparam t_stop={t_stop}
@@ -43,21 +43,25 @@ set num_threads=1
 save v(vout) i(vvin) i(vload) v(xdut.xcore.p1) v(xdut.xcore.p2) v(xdut.xcore.low) v(xdut.psm) v(xdut.code0) v(xdut.code1) v(xdut.code2)
 save v(xdut.xcore.xstart.lf) v(xdut.xcore.xstart.lfb) v(xdut.xcore.xstart.lset) v(xdut.xcore.xstart.lrst)
 
-* RUN UNTIL ONE PHASE HAS FIRED TWICE
-* The run pauses at t_check and then every t_every, and ends at the first pause after either
-* phase has risen twice since t_meas, which is all the post needs.
+* RUN UNTIL TWO FIRES AFTER THE BURST
+* The pulse makes both phases fire within 0.1 us, and the fires after t_quiet come at the
+* no-load rate. The second of those has the phase of the burst's last fire, a whole cycle
+* after it, which is the span the post takes. The run pauses at t_check and then every
+* t_every, and ends at the first pause after that fire.
 stop when time > $&t_check
 run
 let fired = 0
 while fired = 0
   delete all
   let n = length(time)
-  let after = time[1,n-1] ge t_meas
+  let after = time[1,n-1] ge t_quiet
+  let fires = 0
   foreach node xdut.xcore.p1 xdut.xcore.p2
     let rises = (v($node)[1,n-1] gt phase_level) * (v($node)[0,n-2] le phase_level) * after
-    if mean(rises) * (n - 1) ge 2
-      let fired = 1
-    end
+    let fires = fires + mean(rises) * (n - 1)
+  end
+  if fires ge 2
+    let fired = 1
   end
   if fired = 0
     let t_check = t_check + t_every

@@ -7,13 +7,17 @@ GOLDS start-up, hold, forces and rst_n
 .include $ROOT/cells/golds_stage.sp
 .include $ROOT/cells/golds_upls.sp
 .include $ROOT/cells/golds_dnls.sp
-.param t_en=50n t_stop=2.8u
+.param t_en=50n t_top=1u t_dip=1.35u t_six=1.7u t_stop=2.1u
+.csparam t_dip={t_dip}
+.csparam t_six={t_six}
+.csparam t_stop={t_stop}
 
 * SUPPLIES AND REFERENCE
-* VOUT rises as under the forced stage, crosses the low trip near 1.45 us, and dips
-* 50 mV below it at 2.05 us for a low decision after start-up.
+* VOUT rises at about the rate of the forced stage at 1 mA, crosses the low trip near
+* 0.97 us, and dips 50 mV below it at 1.35 us for a low decision after start-up.
 VVIN vin 0 {vdd}
-VVOUT vout 0 pwl(0 0 0.2u 0 1.5u {vref} 2.05u {vref} 2.06u {vref-0.1} 2.15u {vref-0.1} 2.16u {vref})
+VVOUT vout 0 pwl(0 0 0.2u 0 {t_top} {vref} {t_dip} {vref} {t_dip+10n} {vref-0.1} {t_dip+0.1u} {vref-0.1}
++ {t_dip+0.11u} {vref})
 VREFS refs 0 {vref}
 RREF refs vref 1k
 
@@ -28,11 +32,11 @@ VEVALB evalbs 0 pulse({vdd} 0 1n 1n 1n 3.5n 25n)
 REVALB evalbs evalb 1k
 
 * SHIFTED CODE FROM golds_upls
-* code 2 after enable, all six segments from 2.4 us
+* code 2 after enable, all six segments from t_six
 VSEGA segas 0 pwl(0 0 0.1u 0 0.101u {vdd})
 RSEG1 segas seg1 1k
 RSEG2 segas seg2 1k
-VSEGB segbs 0 pwl(0 0 2.4u 0 2.401u {vdd})
+VSEGB segbs 0 pwl(0 0 {t_six} 0 {t_six+1n} {vdd})
 RSEG3 segbs seg3 1k
 RSEG4 segbs seg4 1k
 RSEG5 segbs seg5 1k
@@ -150,16 +154,16 @@ if trst < tdecide or trst - tdecide > decision or trelease - trst > decision
 end
 
 * HELD LOW FORCE
-* set by the dip at 2.05 us, released only after all six segments from 2.4 us
+* set by the dip at t_dip, released only after all six segments from t_six
 let tlow = -1
 let tlowq = -1
 let tforce2 = -1
 let trelease2 = -1
 meas tran tlow when v(vout)=$&trip fall=1
-meas tran tlowq when v(lowq)=$&half rise=1 from=2u
-meas tran tforce2 when v(force)=$&half rise=1 from=2u
-meas tran trelease2 when v(force)=$&half fall=1 from=2u
-meas tran rstn_low min v(rstn) from=2u to=2.8u
+meas tran tlowq when v(lowq)=$&half rise=1 from=$&t_dip
+meas tran tforce2 when v(force)=$&half rise=1 from=$&t_dip
+meas tran trelease2 when v(force)=$&half fall=1 from=$&t_dip
+meas tran rstn_low min v(rstn) from=$&t_dip to=$&t_stop
 if tlow < 0
   echo "Error: VOUT did not dip below the low trip"
   set failed = 1
@@ -170,7 +174,7 @@ if tlowq < 0 or tforce2 < 0 or trelease2 < 0
   let tforce2 = 1
   let trelease2 = 0
 end
-if tforce2 - tlow > 2*decision or trelease2 < 2.4u or trelease2 - 2.4u > 2*decision or rstn_low < vsup - margin
+if tforce2 - tlow > 2*decision or trelease2 < t_six or trelease2 - t_six > 2*decision or rstn_low < vsup - margin
   set okall = 0
 end
 
@@ -182,7 +186,7 @@ let rstn_after_low_ns = 1e9*(trst - tdecide)
 let vlo_at_rstn_v = vlo_rst
 let release_after_rstn_ns = 1e9*(trelease - trst)
 let low_force_ns = 1e9*(tforce2 - tlow)
-let low_release_ns = 1e9*(trelease2 - 2.4u)
+let low_release_ns = 1e9*(trelease2 - t_six)
 if $failed = 0
   print rdy_us hold_after_rdy_ns force_on_ns rstn_after_low_ns rstn_after_trip_ns vlo_at_rstn_v release_after_rstn_ns low_force_ns low_release_ns
   echo "sequence_ok = $okall"

@@ -5,13 +5,7 @@ GOLDS model, transistor efficiency at 0.75 mA
 .include $ROOT/cells/golds_core.sp
 .include $ROOT/cells/golds_phase.sp
 .include $ROOT/cells/golds_start.sp
-.param t_en=0.1u t_load=0.6u t_meas=3.5u t_hold=1.2u t_check=4.8u t_every=0.3u t_stop=6u
-.csparam t_meas={t_meas}
-.csparam t_hold={t_hold}
-.csparam t_check={t_check}
-.csparam t_every={t_every}
-.csparam t_stop={t_stop}
-.csparam code_level={vref/2}
+.param t_en=0.1u t_load=0.6u t_meas=3.5u t_hold=1.2u t_stop=6u
 
 * SOURCES
 VVIN vin 0 {vdd}
@@ -35,7 +29,7 @@ ILOAD vl 0 pwl(0 0 {t_load} 0 {t_load+10n} 0.75m)
 set num_threads=1
 save v(vout) i(vvin) i(vload) v(xdut.xcore.p1) v(xdut.xcore.low) v(xdut.psm) v(xdut.code0) v(xdut.code1) v(xdut.code2)
 save v(xdut.xcore.xstart.lf) v(xdut.xcore.xstart.lfb) v(xdut.xcore.xstart.lset) v(xdut.xcore.xstart.lrst)
-.include $ROOT/benches/held_code.spi
+run
 rusage trantime
 write eff_0m75.raw
 .endc
