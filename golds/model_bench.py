@@ -297,6 +297,8 @@ def transistor_efficiency(folder, env, vdd):
 
 # MAIN
 
+WORKERS = 4
+
 # longest first, since they run side by side
 BLOCK_RUNS = {
     "ctrl.sp": ["i_ctrl_a"],
@@ -344,8 +346,10 @@ def main():
     for deck in BLOCK_RUNS:
         (deck_folder(folder, deck) / "model_core.sp").write_text(core_params)
 
-    # the transistor run is the longest, so it starts first
-    workers = min(1 + len(BLOCK_RUNS), len(os.sched_getaffinity(0)))
+    # The transistor run is the longest, so it starts first. Four decks at a time keep three
+    # corners of this bench within memory beside the other netlist runs, at about 1.5 GB each
+    # for the decks that carry the controller's netlist.
+    workers = min(WORKERS, len(os.sched_getaffinity(0)))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         whole = pool.submit(transistor_efficiency, folder, env, vin)
         runs = {Path(deck).stem: pool.submit(run_deck, deck, names, folder, env)

@@ -40,11 +40,11 @@ def code_levels(t, code, psm):
 
 # EFFICIENCY AT 1.8 MA
 
-def eff_raw(folder, load=1.8e-3, fire_period=150e-9, charge=180e-12, code_until=0.0):
+def eff_raw(folder, load=1.8e-3, fire_period=150e-9, charge=180e-12, code_until=0.0, end=6e-6):
     """A fire every 150 ns, the phases alternating, and a sawtooth VOUT equal at every phase-1
     fire. The controller holds code 3 until code_until and code 4 after it."""
     # sample counts, so that every fire starts exactly on a sample
-    n = np.arange(round(6e-6 / STEP) + 1)
+    n = np.arange(round(end / STEP) + 1)
     t = n * STEP
     first, spacing = round(20e-9 / STEP), round(fire_period / STEP)
     started = n >= first
@@ -94,6 +94,20 @@ def test_eff_1m8_waits_for_the_last_code(tmp_path, monkeypatch, capsys):
     # code 4 from 5 us leaves less than 1.2 us to measure
     eff_raw(tmp_path, code_until=5e-6)
     with pytest.raises(RuntimeError, match="code 4 holds only from 5.00 us"):
+        run_post("eff_1m8", tmp_path, monkeypatch, capsys)
+
+
+def test_eff_1m8_ends_with_a_run_stopped_early(tmp_path, monkeypatch, capsys):
+    # the deck stops at its first check once the code has held, before t_stop
+    load, fire_period, charge = 1.8e-3, 150e-9, 180e-12
+    eff_raw(tmp_path, load, fire_period, charge, end=4.8e-6)
+    result = run_post("eff_1m8", tmp_path, monkeypatch, capsys)
+    assert result["eff_pct"] == pytest.approx(100 * 1.2 * load * fire_period / (VIN * charge), abs=0.02)
+    cycles = result["cycle_us"] / 0.3
+    assert cycles == pytest.approx(round(cycles), abs=1e-3) and result["cycle_us"] <= 1.3
+    # code 4 from 4 us has held only 0.8 us at 4.8 us
+    eff_raw(tmp_path, code_until=4e-6, end=4.8e-6)
+    with pytest.raises(RuntimeError, match="code 4 holds only from 4.00 us"):
         run_post("eff_1m8", tmp_path, monkeypatch, capsys)
 
 
