@@ -154,13 +154,14 @@ def _rising_edges(t, y, threshold):
     return t[k] + (threshold - y[k]) * (t[k + 1] - t[k]) / (y[k + 1] - y[k])
 
 
-def whole_cycles(t, marker, t0, t1, v=None, max_shift=3):
+def whole_cycles(t, marker, t0, t1, v=None, max_shift=3, ends_after=None):
     """Span between rising edges of a digital marker inside [t0, t1].
 
     Without v, the span runs from the first to the last edge and (a, b) is returned. With v,
     each end may move inward by up to max_shift edges, and the pair whose v values are
     closest wins, the longer span on a tie. (a, b, mismatch) is returned, mismatch being
-    v(b) - v(a). The threshold is half the marker's swing inside the window.
+    v(b) - v(a). The threshold is half the marker's swing inside the window. With ends_after,
+    only spans that end at or after that time count.
     """
     if v is None:
         t, (marker,) = _series(t, marker)
@@ -184,18 +185,22 @@ def whole_cycles(t, marker, t0, t1, v=None, max_shift=3):
     best = None
     for start in range(min(max_shift, last) + 1):
         for stop in range(last, max(last - max_shift, start + 1) - 1, -1):
+            if ends_after is not None and edges[stop] < ends_after:
+                continue
             mismatch = at_edges[stop] - at_edges[start]
             rank = (abs(mismatch), -(stop - start))
             if best is None or rank < best[0]:
                 best = (rank, start, stop, mismatch)
+    if best is None:
+        raise TooFewEdgesError(f"marker has no span ending after {ends_after:.6g}")
     _, start, stop, mismatch = best
     return float(edges[start]), float(edges[stop]), float(mismatch)
 
 
-def same_phase_cycles(t, markers, t0, t1, v):
+def same_phase_cycles(t, markers, t0, t1, v, ends_after=None):
     """whole_cycles with v on each marker that rises twice in [t0, t1].
 
-    The span whose ends are closest in v wins, the longer one on a tie.
+    The span whose ends are closest in v wins, the longer one on a tie. ends_after is passed on.
 
     The markers are the two phases: a span between fires of one phase holds whole two-fire
     cycles whichever phase it is, and taking either shortens the wait at a low fire rate.
@@ -203,7 +208,7 @@ def same_phase_cycles(t, markers, t0, t1, v):
     spans = []
     for marker in markers:
         try:
-            spans.append(whole_cycles(t, marker, t0, t1, v=v))
+            spans.append(whole_cycles(t, marker, t0, t1, v=v, ends_after=ends_after))
         except TooFewEdgesError:
             pass
     if not spans:

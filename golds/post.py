@@ -201,7 +201,9 @@ def bottom_plate(run, settled):
 def noload(run):
     # with no load a fire comes every few us, so a span between fires of either phase is taken
     markers = [run["v(xdut.xcore.p1)"], run["v(xdut.xcore.p2)"]]
-    a, b, mismatch = m.same_phase_cycles(run.t, markers, run.p["t_meas"], run.end, run.vout)
+    # the span must reach past the burst into the fires at the no-load rate
+    a, b, mismatch = m.same_phase_cycles(run.t, markers, run.p["t_meas"], run.end, run.vout,
+                                         ends_after=run.p["t_quiet"])
     m.report("iin_ua", 1e6 * m.average_current(run.t, run.iin(), a, b))
     m.report("cycle_us", 1e6 * (b - a))
     m.report("cycle_mismatch_mv", 1e3 * mismatch)

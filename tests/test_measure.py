@@ -295,6 +295,22 @@ def test_same_phase_cycles_takes_the_phase_that_fires_twice():
         assert (a, b, mismatch) == pytest.approx((3.0, 12.0, 0.0), abs=1e-6)
 
 
+
+def test_same_phase_cycles_reaches_past_a_burst():
+    t = uneven_time(20.0, 16000)
+    # a burst of both phases from 3 to 5, then fires at the quiet rate at 9 and 14
+    p1 = pulse_train(t, [3.0, 4.0, 5.0, 14.0], 0.05)
+    p2 = pulse_train(t, [3.5, 4.5, 9.0], 0.05)
+    # v matched inside the burst, 1 mV apart across the quiet cycle
+    v = held_levels(t, [3.0, 3.5, 4.0, 4.5, 5.0, 9.0, 14.0], [1.2, 1.21, 1.2, 1.21, 1.2, 1.2, 1.201])
+    assert measure.same_phase_cycles(t, [p1, p2], 2.0, 15.0, v) == pytest.approx((3.0, 5.0, 0.0), abs=1e-6)
+    for markers in ([p1, p2], [p2, p1]):
+        a, b, mismatch = measure.same_phase_cycles(t, markers, 2.0, 15.0, v, ends_after=6.0)
+        assert (a, b, mismatch) == pytest.approx((3.0, 14.0, 0.001), abs=1e-6)
+    with pytest.raises(ValueError, match="no marker rises twice"):
+        measure.same_phase_cycles(t, [p1, p2], 2.0, 15.0, v, ends_after=14.5)
+
+
 # SIGNS AND EFFICIENCY
 
 def test_supply_current_sign():

@@ -47,8 +47,9 @@ A level counts as reached within 10% of its rail. The other rules are the block'
 A switch counts as off only within 10% of VIN of its off rail and as on once its gate has moved
 10% of VIN away from it, which is harsher than the switch thresholds. The start bench uses the
 kit-level golds_bias, golds_vdiv and both golds_cmp, so RDY and LOW come from the real blocks.
-Its VOUT is a source that ramps through the low trip at 1.45 us and dips 50 mV below it at
-2.05 us.
+Its VOUT is a source that ramps through the low trip at 0.97 us and dips 50 mV below it at
+1.35 us. The crossings above ran on an earlier, slower timeline (through the trip at 1.45 us and
+the dip at 2.05 us), which was shortened to save CI time.
 
 ## Drivers inside golds_stage
 

@@ -35,3 +35,8 @@ after 2.2 us, so the post found no span. Fix: the burst now comes at 4.4 us, aft
 the stage refills Cout with its smallest packets, and the run is 17.5 us, long enough for two
 fires of one phase after it. The clean-clone run of `.ci/run` at 6e5b2e5 read 41.0 uA over a span
 of 8.95 us with VOUT 1.4 mV apart at the ends.
+
+To save CI time the deck now pauses every 0.4 us from 9 us and ends once two fires have come
+after 5.4 us, the end of the burst. The second of them has the phase of the burst's last fire,
+and the span between the two is the one that the 17.5 us run had chosen. The 17.5 us stop
+remains as the limit if the fires do not come.
