@@ -17,25 +17,41 @@ CTRL_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd_
 CTRL_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CTRL_MODELS = $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 
-.PHONY: ctrl rtl-test ctrl-spice
+ROUTED = build/flow/results/sky130hd/golds_ctrl/base
+FLOW_SOURCES = rtl/golds_cgate.sv rtl/golds_ctrl.sv flow/run_flow.sh $(wildcard flow/orfs/*)
+CTRL_NETLIST ?= $(BUILD)/golds_ctrl.sp
 
+.PHONY: ctrl ctrl-synth rtl-test ctrl-spice
+
+# The converter benches read the routed netlist. It is written outside build/flow, because
+# the flow bench of signoff clears that folder while the other benches run.
 ctrl: $(BUILD)/golds_ctrl.sp
+
+ctrl-synth: $(BUILD)/golds_ctrl_synth.sp
 
 rtl-test:
 	$(PYTHON) -m pytest -q tests/test_ctrl.py
 
+$(ROUTED)/6_final.spef: $(FLOW_SOURCES)
+	PDK_ROOT=$(PDK_ROOT) flow/run_flow.sh || { rm -f $@; exit 1; }
+
+$(BUILD)/golds_ctrl.sp: $(ROUTED)/6_final.spef flow/write_routed.py flow/write_spice.py $(CTRL_CELLS)
+	$(PYTHON) flow/write_routed.py $(ROUTED)/6_final.def $< $(CTRL_CELLS) $@
+
+# Yosys netlist on the tt library, without placement; kept to compare run times
 $(BUILD)/golds_ctrl.json: rtl/golds_cgate.sv rtl/golds_ctrl.sv flow/golds_ctrl.tcl $(CTRL_LIBERTY)
 	mkdir -p $(BUILD)
 	TMPDIR=/tmp BUILD=$(BUILD) PDK_ROOT=$(PDK_ROOT) yosys -q -l $(BUILD)/golds_ctrl.yosys.log -c flow/golds_ctrl.tcl
 	cat $(BUILD)/golds_ctrl.stat
 
-$(BUILD)/golds_ctrl.sp: $(BUILD)/golds_ctrl.json flow/write_spice.py $(CTRL_CELLS)
+$(BUILD)/golds_ctrl_synth.sp: $(BUILD)/golds_ctrl.json flow/write_spice.py $(CTRL_CELLS)
 	$(PYTHON) flow/write_spice.py $< $(CTRL_CELLS) $@
 
-# Transistor-level run of the netlist alone; prints the codes it reads and
-# the CPU seconds per simulated microsecond.
-ctrl-spice: $(BUILD)/golds_ctrl.sp
+# Transistor-level run of one controller netlist alone (the routed one unless CTRL_NETLIST
+# names another); prints the codes it reads and the CPU seconds per simulated microsecond.
+ctrl-spice: $(CTRL_NETLIST)
 	echo ".lib $(CTRL_MODELS) tt" > $(BUILD)/ctrl_models.spice
+	echo ".include $(abspath $(CTRL_NETLIST))" > $(BUILD)/ctrl_netlist.spice
 	echo "set num_threads=1" > $(BUILD)/.spiceinit
 	cd $(BUILD) && ngspice -b $(CURDIR)/tests/rtl/golds_ctrl_netlist.sp > ctrl_spice.log 2>&1
 	grep -E "^ctrl_|^sim_us|^Transient analysis time" $(BUILD)/ctrl_spice.log

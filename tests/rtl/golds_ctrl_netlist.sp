@@ -1,8 +1,8 @@
-golds_ctrl synthesised netlist at 1.2 V and 40 MHz
+golds_ctrl netlist at 1.2 V and 40 MHz
 
 .option scale=1e-6
 .include ctrl_models.spice
-.include golds_ctrl.sp
+.include ctrl_netlist.spice
 
 * SUPPLY
 Vdd vdd 0 1.2

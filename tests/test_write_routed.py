@@ -1,0 +1,133 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "flow"))
+
+import write_routed  # noqa: E402
+
+DEF = CASES / "routed_ctrl.def"
+SPEF = CASES / "routed_ctrl.spef"
+KIT = CASES / "routed_kit.spice"
+
+
+def written(tmp_path, def_text=None, spef_text=None):
+    def_file, spef_file = DEF, SPEF
+    if def_text is not None:
+        def_file = tmp_path / "case.def"
+        def_file.write_text(def_text)
+    if spef_text is not None:
+        spef_file = tmp_path / "case.spef"
+        spef_file.write_text(spef_text)
+    output = tmp_path / "golds_ctrl.sp"
+    result = write_routed.write(def_file, spef_file, KIT, output)
+    return result, output.read_text().splitlines()
+
+
+def subckt(lines):
+    start = lines.index(next(line for line in lines if line.startswith(".subckt golds_ctrl")))
+    return lines[start:lines.index(".ends golds_ctrl") + 1]
+
+
+# NETLIST
+
+def test_ports_in_top_level_order(tmp_path):
+    _, lines = written(tmp_path)
+    assert subckt(lines)[0].split()[2:] == [
+        "VDD", "VSS", "CLK", "RST_N", "FIRE", "LOW", "SEG1", "SEG2", "SEG3", "SEG4", "SEG5",
+        "PSM", "CODE0", "CODE1", "CODE2", "WEND"]
+
+
+def test_cells_and_pins(tmp_path):
+    (counts, empty, cells, nets, total), lines = written(tmp_path)
+    body = subckt(lines)
+    instances = [line.split() for line in body if line.startswith("X")]
+    assert cells == len(instances) == 6
+    assert ["CLK", "VSS", "VSS", "VDD", "VDD", "SEG1", "sky130_fd_sc_hd__inv_1"] in \
+        [words[1:] for words in instances]
+    # escaped DEF names join the right pins
+    assert ["LOW", "VSS", "VSS", "VDD", "VDD", "w_mid_3_", "sky130_fd_sc_hd__inv_1"] in \
+        [words[1:] for words in instances]
+    assert ["w_mid_3_", "VSS", "VSS", "VDD", "VDD", "SEG3", "sky130_fd_sc_hd__inv_1"] in \
+        [words[1:] for words in instances]
+    tie = next(words for words in instances if words[-1].endswith("conb_1"))
+    assert tie[5] == "SEG4" and tie[6].startswith("open")
+    assert counts == {"logic": 4, "tie": 1, "decap": 1, "tap": 1, "fill": 1}
+    assert empty == {"tap", "fill"}
+    assert not any("tapvpwrvgnd" in line or "fill_2" in line for line in body)
+    assert ".subckt sky130_fd_sc_hd__decap_3 VGND VNB VPB VPWR" in lines
+
+
+def test_wire_loads(tmp_path):
+    (_, _, _, nets, total), lines = written(tmp_path)
+    loads = [line.split() for line in subckt(lines) if line.startswith("CW")]
+    assert nets == len(loads) == 8
+    assert all(words[2] == "VSS" for words in loads)
+    values = {words[1]: words[3] for words in loads}
+    assert values["CLK"] == "4.2000f"
+    assert values["w_mid_3_"] == "0.3000f"
+    assert values["SEG1"] == "2.0000f"
+    assert total == pytest.approx(10.9e-15, rel=1e-9)
+
+
+def test_femtofarad_unit(tmp_path):
+    text = SPEF.read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    text = text.replace("*D_NET *1 0.0042", "*D_NET *1 4.2")
+    _, lines = written(tmp_path, spef_text=text)
+    assert "CW0 CLK VSS 4.2000f" in lines
+    assert "CW1 FIRE VSS 0.0011f" in lines
+
+
+# GARBLED OR MISSING INPUT
+
+def test_net_without_capacitance_fails(tmp_path):
+    text = SPEF.read_text().replace("*D_NET *6 0.0003\n*END\n", "")
+    with pytest.raises(SystemExit, match="no capacitance"):
+        written(tmp_path, spef_text=text)
+
+
+def test_unknown_capacitance_unit_fails(tmp_path):
+    text = SPEF.read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 XF")
+    with pytest.raises(SystemExit, match="C_UNIT"):
+        written(tmp_path, spef_text=text)
+
+
+def test_truncated_def_fails(tmp_path):
+    text = DEF.read_text()
+    with pytest.raises(SystemExit, match="NETS"):
+        written(tmp_path, def_text=text[:text.index("END NETS")])
+
+
+def test_short_component_list_fails(tmp_path):
+    text = DEF.read_text().replace("COMPONENTS 8 ;", "COMPONENTS 9 ;")
+    with pytest.raises(SystemExit, match="COMPONENTS declares 9"):
+        written(tmp_path, def_text=text)
+
+
+def test_garbled_connection_fails(tmp_path):
+    text = DEF.read_text().replace("( lowinv A )", "( lowinv A")
+    with pytest.raises(SystemExit, match="unparsed"):
+        written(tmp_path, def_text=text)
+
+
+def test_unconnected_input_fails(tmp_path):
+    text = DEF.read_text().replace("    - low ( PIN low ) ( lowinv A ) + USE SIGNAL ;\n",
+                                   "    - low ( PIN low ) + USE SIGNAL ;\n")
+    with pytest.raises(SystemExit, match="pin A of lowinv"):
+        written(tmp_path, def_text=text)
+
+
+def test_missing_port_fails(tmp_path):
+    text = DEF.read_text().replace("PINS 16 ;", "PINS 15 ;")
+    text = text.replace("    - wend + NET wend + DIRECTION OUTPUT + USE SIGNAL ;\n", "")
+    with pytest.raises(SystemExit, match="WEND"):
+        written(tmp_path, def_text=text)
+
+
+def test_cell_outside_kit_fails(tmp_path):
+    text = DEF.read_text().replace("outinv sky130_fd_sc_hd__inv_1", "outinv sky130_fd_sc_hd__inv_8")
+    with pytest.raises(SystemExit, match="not in the kit"):
+        written(tmp_path, def_text=text)
