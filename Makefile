@@ -36,7 +36,8 @@ $(ROUTED)/6_final.spef: $(FLOW_SOURCES)
 	PDK_ROOT=$(PDK_ROOT) flow/run_flow.sh || { rm -f $@; exit 1; }
 
 $(BUILD)/golds_ctrl.sp: $(ROUTED)/6_final.spef flow/write_routed.py flow/write_spice.py $(CTRL_CELLS)
-	$(PYTHON) flow/write_routed.py $(ROUTED)/6_final.def $< $(CTRL_CELLS) $@
+	$(PYTHON) flow/write_routed.py $(ROUTED)/6_final.def $< $(CTRL_CELLS) $@ \
+	  --inputs $(BUILD)/golds_ctrl_inputs.sp
 
 # Yosys netlist on the tt library, without placement; kept to compare run times
 $(BUILD)/golds_ctrl.json: rtl/golds_cgate.sv rtl/golds_ctrl.sv flow/golds_ctrl.tcl $(CTRL_LIBERTY)
@@ -131,12 +132,15 @@ $(BUILD)/model/golds_sweep.vvp: model/golds_model.sv model/golds_sweep.sv rtl/go
 
 # One block bench at one corner, as in make block-upls-slow. The mc target runs the block's
 # mismatch row at tt. A new block needs its [[bench]] and rows in signoff/blocks.toml and its
-# name in BLOCKS.
-BLOCKS = upls dnls drivers phase start
+# name in BLOCKS. The decisions bench loads the shifters with the routed controller's input
+# cells, which make ctrl writes.
+BLOCKS = upls dnls decisions drivers phase start
 SAMPLES ?= 30
 BLOCK_SIM = signoff sim signoff/blocks.toml
 
 .PHONY: blocks crossings
+
+block-decisions-tt block-decisions-slow block-decisions-fast: ctrl
 
 block-%-tt:
 	$(BLOCK_SIM) $* --corner tt --samples 0
@@ -150,13 +154,13 @@ block-%-fast:
 block-%-mc:
 	$(BLOCK_SIM) $* --corner tt --samples $(SAMPLES) -j 2
 
-blocks:
+blocks: ctrl
 	$(BLOCK_SIM) $(BLOCKS) --corner tt,slow,fast --samples 0 -j 2
 
 # Every block once at the crossings, outside CI. The ss crossing is at 3.6 V and -20 C with low
 # resistors and capacitors, the ff one at 3.0 V and 85 C with high ones. The trip bench covers
 # golds_cmp and golds_vdiv.
-crossings:
+crossings: ctrl
 	$(BLOCK_SIM) $(BLOCKS) trip bias --corner cross_ss,cross_ff --samples 0 -j 2
 
 # ---- PACKET TABLE ----

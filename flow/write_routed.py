@@ -14,6 +14,7 @@ DEVICES = "XxMmDdRrCcQq"
 
 # A kit pin that no routed net reaches is left open only if the cell drives it.
 OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "GCLK", "HI", "LO", "COUT", "SUM"}
+INPUT_PORTS = ["CLK", "RST_N", "FIRE", "LOW"]
 
 KINDS = [
     ("clock gate", ("dlclkp", "sdlclkp")),
@@ -128,7 +129,7 @@ def node_name(net):
     return "w_" + re.sub(r"[^A-Za-z0-9_]", "_", net)
 
 
-def write(def_path, spef_path, kit_path, output):
+def write(def_path, spef_path, kit_path, output, inputs=None):
     components, ports, nets = read_def(def_path)
     caps = read_spef(spef_path)
     kit = read_kit(kit_path)
@@ -162,7 +163,6 @@ def write(def_path, spef_path, kit_path, output):
 
     # INSTANCES
     instances = []
-    used = set()
     counts = Counter()
     empty = set()
     for index, (name, cell) in enumerate(sorted(components.items())):
@@ -173,34 +173,52 @@ def write(def_path, spef_path, kit_path, output):
                    if line.split() and not line.startswith("*")):
             empty.add(kind_of(cell))
             continue
-        used.add(cell)
-        words = []
+        pins = []
         for pin in kit[cell]["ports"]:
             if pin in SUPPLY:
-                words.append(SUPPLY[pin])
+                pins.append((pin, SUPPLY[pin]))
             elif (name, pin) in connection:
-                words.append(node[connection[(name, pin)]])
+                pins.append((pin, node[connection[(name, pin)]]))
             elif pin in OUTPUT_PINS:
-                words.append(f"open{index}_{pin}")
+                pins.append((pin, f"open{index}_{pin}"))
             else:
                 raise SystemExit(f"pin {pin} of {name} ({cell}) is unconnected")
-        label = re.sub(r"[^A-Za-z0-9_]", "_", cell.replace("sky130_fd_sc_hd__", ""))
-        instances.append(f"X{index}_{label} {' '.join(words)} {cell}")
+        instances.append((index, cell, pins))
 
     # WIRE LOADS
     unknown = sorted(set(caps) - set(nets))
     if unknown:
         raise SystemExit(f"the SPEF has nets that the DEF does not: {unknown[:5]}")
     loads = []
-    total = 0.0
     for index, net in enumerate(sorted(nets)):
         if net not in caps:
             raise SystemExit(f"net {net} has no capacitance in the SPEF")
-        total += caps[net]
-        loads.append(f"CW{index} {node[net]} VSS {caps[net] * 1e15:.4f}f")
+        loads.append((index, node[net], caps[net]))
 
-    # KIT CELLS
-    pending = sorted(used)
+    write_subckt(output, kit, "golds_ctrl", PORTS, instances, loads,
+                 "golds_ctrl as routed by the stock flow, with its extracted wire loads")
+
+    # INPUT LOADS
+    # Only the cells on the input ports and their wires; any other input pin of those cells
+    # is tied low, and their outputs are left open.
+    if inputs is not None:
+        port_cells = []
+        for index, cell, pins in instances:
+            if any(net in INPUT_PORTS for _, net in pins):
+                port_cells.append((index, cell, [
+                    (pin, net if pin in SUPPLY or net in INPUT_PORTS or pin in OUTPUT_PINS
+                     else "VSS") for pin, net in pins]))
+        port_loads = [load for load in loads if load[1] in INPUT_PORTS]
+        write_subckt(inputs, kit, "golds_ctrl_inputs", ["VDD", "VSS"] + INPUT_PORTS,
+                     port_cells, port_loads, "input pins of the routed golds_ctrl and their wires")
+
+    total = sum(cap for _, _, cap in loads)
+    return counts, empty, len(instances), len(loads), total
+
+
+def write_subckt(output, kit, name, ports, instances, loads, title):
+    """One subcircuit of kit cell instances and wire capacitors, with the kit cells it uses."""
+    pending = sorted({cell for _, cell, _ in instances})
     copied = []
     while pending:
         cell = pending.pop(0)
@@ -209,18 +227,20 @@ def write(def_path, spef_path, kit_path, output):
         copied.append(cell)
         pending.extend(sorted(referenced(kit[cell]["text"], kit) - set(copied)))
 
-    out = ["* golds_ctrl as routed by the stock flow, with its extracted wire loads", ""]
+    out = [f"* {title}", ""]
     for cell in sorted(copied):
         out.extend(kit[cell]["text"])
         out.append("")
-    out.append(".subckt golds_ctrl " + " ".join(PORTS))
-    out.extend(instances)
+    out.append(f".subckt {name} " + " ".join(ports))
+    for index, cell, pins in instances:
+        label = re.sub(r"[^A-Za-z0-9_]", "_", cell.replace("sky130_fd_sc_hd__", ""))
+        out.append(f"X{index}_{label} {' '.join(net for _, net in pins)} {cell}")
     out.append("")
     out.append("* WIRE LOADS")
-    out.extend(loads)
-    out.append(".ends golds_ctrl")
+    for index, net, cap in loads:
+        out.append(f"CW{index} {net} VSS {cap * 1e15:.4f}f")
+    out.append(f".ends {name}")
     Path(output).write_text("\n".join(out) + "\n")
-    return counts, empty, len(instances), len(loads), total
 
 
 def main():
@@ -229,9 +249,11 @@ def main():
     parser.add_argument("spef", help="6_final.spef of the routed design")
     parser.add_argument("kit", help="sky130_fd_sc_hd.spice of the PDK")
     parser.add_argument("output", help="SPICE file to write")
+    parser.add_argument("--inputs", help="SPICE file for the cells and wires on the input ports")
     args = parser.parse_args()
 
-    counts, empty, written, wired, total = write(args.def_file, args.spef, args.kit, args.output)
+    counts, empty, written, wired, total = write(args.def_file, args.spef, args.kit, args.output,
+                                                 args.inputs)
     print(f"{args.output}: {written} cells with devices")
     for kind, count in sorted(counts.items(), key=lambda item: (-item[1], item[0])):
         note = "  no devices, left out" if kind in empty else ""

@@ -131,3 +131,16 @@ def test_cell_outside_kit_fails(tmp_path):
     text = DEF.read_text().replace("outinv sky130_fd_sc_hd__inv_1", "outinv sky130_fd_sc_hd__inv_8")
     with pytest.raises(SystemExit, match="not in the kit"):
         written(tmp_path, def_text=text)
+
+
+def test_input_loads(tmp_path):
+    inputs = tmp_path / "inputs.sp"
+    write_routed.write(DEF, SPEF, KIT, tmp_path / "golds_ctrl.sp", inputs)
+    lines = inputs.read_text().splitlines()
+    body = lines[lines.index(".subckt golds_ctrl_inputs VDD VSS CLK RST_N FIRE LOW"):]
+    cells = [line.split()[1] for line in body if line.startswith("X")]
+    loads = [line.split()[1:] for line in body if line.startswith("CW")]
+    assert sorted(cells) == ["CLK", "FIRE", "LOW"]
+    assert sorted(loads) == [["CLK", "VSS", "4.2000f"], ["FIRE", "VSS", "1.1000f"],
+                             ["LOW", "VSS", "1.3000f"]]
+    assert body[-1] == ".ends golds_ctrl_inputs"

@@ -13,15 +13,16 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # INPUTS
-# fire and low leave the comparators' SR latches once the StrongARMs have
-# resolved after the same EVAL rise that makes clk, and take the same shifter,
-# so they never move earlier than 0.5 ns after clk. The 10 ns is the decision
-# budget of the converter. golds_start releases rst_n from a decision, so it
-# shares their window.
+# fire and low leave the comparators' SR latches once the StrongARMs have resolved after the
+# same EVAL rise that makes clk, and take shifters beside clk's. The decisions bench of
+# signoff/blocks.toml simulates that path and finds their earliest change 0.994 ns after clk
+# at the ports, at tt; the 0.9 ns here is that figure rounded down, and that bench's row
+# holds it. The 10 ns is the decision budget of the converter. golds_start releases rst_n on
+# the fall of EVAL, later than any decision, so it shares their window.
 set decision_inputs [get_ports {fire low rst_n}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [all_inputs]
 set_input_delay -clock clk -max 10.0 $decision_inputs
-set_input_delay -clock clk -min 0.5 $decision_inputs
+set_input_delay -clock clk -min 0.9 $decision_inputs
 
 # OUTPUTS
 # The shifted code must be steady 10 ns ahead of the next edge, so that the
