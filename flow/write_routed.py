@@ -19,7 +19,8 @@ INPUT_PORTS = ["CLK", "RST_N", "FIRE", "LOW"]
 KINDS = [
     ("clock gate", ("dlclkp", "sdlclkp")),
     ("delay cell", ("dlygate", "dlymetal", "clkdlybuf")),
-    ("flop", ("df", "edf", "sdf", "dl")),
+    ("flop", ("df", "edf", "sdf")),
+    ("latch", ("dl",)),
     ("clock buffer", ("clkbuf", "clkinv")),
     ("buffer", ("buf",)),
     ("tie", ("conb",)),

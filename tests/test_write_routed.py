@@ -144,3 +144,14 @@ def test_input_loads(tmp_path):
     assert sorted(loads) == [["CLK", "VSS", "4.2000f"], ["FIRE", "VSS", "1.1000f"],
                              ["LOW", "VSS", "1.3000f"]]
     assert body[-1] == ".ends golds_ctrl_inputs"
+
+
+def test_kinds():
+    kinds = {cell: write_routed.kind_of("sky130_fd_sc_hd__" + cell) for cell in [
+        "dlclkp_1", "dlygate4sd3_1", "clkdlybuf4s50_1", "dfrtp_1", "dlxtp_1", "clkbuf_16",
+        "buf_4", "conb_1", "decap_3", "diode_2", "tapvpwrvgnd_1", "fill_8", "nand2_1", "or2b_4"]}
+    assert kinds == {
+        "dlclkp_1": "clock gate", "dlygate4sd3_1": "delay cell", "clkdlybuf4s50_1": "delay cell",
+        "dfrtp_1": "flop", "dlxtp_1": "latch", "clkbuf_16": "clock buffer", "buf_4": "buffer",
+        "conb_1": "tie", "decap_3": "decap", "diode_2": "antenna diode", "tapvpwrvgnd_1": "tap",
+        "fill_8": "fill", "nand2_1": "logic", "or2b_4": "logic"}
