@@ -18,11 +18,12 @@ Rrst rst_src rst_n 500
 * DECISIONS
 * Levels change on falling edges (multiples of 25 ns). The synchroniser
 * releases after edge 5, so the first window is decisions 6 to 69.
-*   window 1, decisions 6-69: 64 fires at code 2, step up to 3
-*   window 2, 70-133: 5 fires at code 3, jump down to PSM
-*   window 3, 134-197: 48 fires in PSM, leave for code 1
-*   window 4, 198-261: 64 fires at code 1, step up to 2
-*   low at 270 with fires to 273, quiet 274, window 275-338 with 12 fires at code 5, jump down to 3
+*   window 1, decisions 6-69: 64 fires at code 2, up to 4
+*   window 2, 70-133: 5 fires at code 4, down to PSM
+*   window 3, 134-197: 48 fires in PSM, leave for code 2
+*   window 4, 198-261: 64 fires at code 2, up to 4
+*   low at 270 with fires to 273, quiet 274, window 275-338 with 12 fires at code 5, down to 3
+* The RTL reaches the same codes on this stimulus in tests/rtl/golds_ctrl_netlist_tb.sv.
 Vfire fire_src 0 PWL(0 0
 + 150n 0 150.2n 1.2 1875n 1.2 1875.2n 0
 + 3350n 0 3350.2n 1.2 4550n 1.2 4550.2n 0
@@ -64,10 +65,10 @@ meas tran idd_ua avg i(Vdd) from=1762.5n to=3312.5n
 
 let expected = vector(7)
 let expected[0] = 2
-let expected[1] = 3
+let expected[1] = 4
 let expected[2] = 0
-let expected[3] = 1
-let expected[4] = 2
+let expected[3] = 2
+let expected[4] = 4
 let expected[5] = 5
 let expected[6] = 3
 let found = vector(7)
