@@ -3,7 +3,9 @@
 `golds_ctrl` is placed and routed by the stock OpenROAD-flow-scripts in `$FLOW_HOME` on the
 sky130hd platform. `make flow` runs `flow/run_flow.sh`, which clears `build/flow/`, runs the flow
 there on two cores with the design configuration in `flow/orfs/`, and then times the routed design
-one Liberty corner at a time. The flow itself writes nothing outside `build/flow/`.
+one Liberty corner at a time. The flow itself writes nothing outside `build/flow/`. `make ctrl`
+runs the flow when its results are missing or older than its sources, and writes the routed
+netlist that the converter benches simulate.
 
 ## Synthesis
 
@@ -13,7 +15,7 @@ Each `golds_cgate` instance is replaced by `sky130_fd_sc_hd__dlclkp_1` before ma
 and it carries its own setup and hold arcs from GATE to CLK, so the enable is timed as a gating
 check and the tree builder sees a clock-gate cell. Mapping uses the ss_n40C_1v28 Liberty and the
 flow's speed script, without the half-adder map. The lpflow cells and every `_0` size are
-excluded, as in `make ctrl`.
+excluded, as in `make ctrl-synth`.
 
 ## Constraints
 
@@ -24,22 +26,61 @@ The constraints are in `flow/orfs/constraint.sdc`.
 | clk | 25 ns, high for 5 ns | one decision per period; clk is EVAL shifted by `golds_dnls`, so it rises as each evaluation starts |
 | uncertainty | 0.2 ns setup, 0.05 ns hold | |
 | derate | 0.95 early, 1.05 late, cells and nets | |
-| fire, low, rst_n | input delay 0.5 ns min, 10 ns max | the decision latches change just after each edge |
+| fire, low, rst_n | input delay 0.9 ns min, 10 ns max | simulated earliest change of the decisions after clk, rounded down |
 | every output | output delay 0 min, 10 ns max, 20 fF | the shifted code must settle before the next phase |
 | input drive | `sky130_fd_sc_hd__inv_1` | about the output inverter of `golds_dnls` |
 
 fire and low come from the comparators' SR latches, which move only once the StrongARMs have
 resolved after the same EVAL rise that clocks the controller. Both take a `golds_dnls` like clk
-does, so we take 0.5 ns after clk as their earliest change. The controller therefore samples each
-decision a whole period after it was made, away from its edge. The 10 ns maximum is the
-converter's decision budget. rst_n is released by `golds_start` from a decision, so it shares
-that window.
+does. Their earliest change after clk is simulated (see below), and the 0.9 ns minimum is that
+figure rounded down. The controller therefore samples each decision a whole period after it was
+made, away from its edge. The 10 ns maximum is the converter's decision budget. rst_n is released
+by the start-up flop of `golds_start`, which is clocked on the fall of EVAL, so it moves later
+than any decision and shares their window.
 
 Input and output delays count from clk at the port, not from the mean arrival at the registers.
 The decisions and clk leave neighbouring shifters, so the tree's insertion delay inside the
 controller is a real delay against them. This is why the flow puts hold delay cells on fire, low
-and rst_n (about 4 ns of tree at slow against a 0.5 ns earliest change). The SDC is therefore not
+and rst_n (about 4 ns of tree at slow against a 0.9 ns earliest change). The SDC is therefore not
 sourced again after clock tree synthesis, and the stock post-tree repair is kept.
+
+## Earliest decision change
+
+The min input delay of fire, low and rst_n comes from the decisions bench
+(`benches/blocks/decisions.sp`), a schematic bench of the path that makes clk and the decisions
+in `golds_core`:
+
+- `golds_phase` makes EVAL from a 20 MHz clock with real edges, and `golds_bias` biases the two
+  `golds_cmp`, which take EVAL as in the core.
+- The comparators' trip inputs step across VOUT by 0.1, 0.2, 0.3 and 0.4 V in both directions,
+  5 ns after a clock edge and four decisions apart. A decision resolves faster the further the
+  preamp has swung, but not monotonically across corners, so the bench takes the smallest figure
+  over all eight steps. 0.4 V saturates the preamp. An earlier form of the bench with 0.2 V steps
+  alone gave 1.15 ns at tt and fast and 1.27 ns at slow.
+- Four `golds_dnls` shift EVAL, fire, low and rst_n to VOUT (1.2 V) and drive the routed
+  controller's own input cells with their extracted wires (`build/golds_ctrl_inputs.sp`, see
+  below).
+- The DLOW shifter is fed from the low comparator itself. In the core it is fed from the held low
+  force of `golds_start`, three gates later and through a weaker inverter, so the bench's DLOW
+  changes earlier than the converter's can.
+
+The figure is the time from a DCLK rise to the next change of DFIRE or DLOW, both taken at half
+VOUT at the controller's ports. Every step must move each output exactly once within two
+decisions and leave it steady until the next step, and neither may move before the first step,
+or the bench prints no figure. The row `decision_earliest` of `signoff/blocks.toml` holds the
+figure at or above the SDC's 0.9 ns at every corner.
+
+| Corner | DFIRE | DLOW | Earliest |
+|---|---|---|---|
+| tt | 1.000 ns | 0.994 ns | 0.994 ns |
+| slow | 1.019 ns | 1.012 ns | 1.012 ns |
+| fast | 1.125 ns | 1.108 ns | 1.108 ns |
+
+These come from `signoff sim signoff/blocks.toml decisions --corner tt` (and slow and fast) at
+commit 51a53f3, schematics of the blocks with the routed input cells and their extracted wire
+capacitance. The smallest, 0.994 ns at tt, rounded down to 0.9 ns replaced the earlier estimate
+of 0.5 ns. A fall of DFIRE or DLOW comes later, 1.8 to 3.2 ns after DCLK. Each corner costs about
+50 CPU s. rst_n was not simulated here, because its release follows the fall of EVAL.
 
 ## Flow settings
 
@@ -57,12 +98,12 @@ met3, and the grid is the platform's, with met1 rails and met4 and met5 straps.
 
 ## Results
 
-One run of `make -s flow` through `signoff sim signoff/golds.toml flow --corner tt`, on the
-working copy of commit 208e53a on branch flow. Every figure comes from the stock flow's routed
-design (6_final.odb). Parasitics are the flow's own OpenRCX extraction of the routed design with
-the platform's `rcx_patterns.rules` (6_final.spef), one nominal set used at both Liberty
-corners. Each corner is timed in an OpenROAD session of its own with only that Liberty loaded,
-the SDC above, propagated clocks and the 5% derate.
+One run of `make -s flow` through `signoff sim signoff/golds.toml flow --corner tt`, at commit
+51a53f3 on branch routed, with the 0.9 ns min input delay. Every figure comes from the stock
+flow's routed design (6_final.odb). Parasitics are the flow's own OpenRCX extraction of the routed
+design with the platform's `rcx_patterns.rules` (6_final.spef), one nominal set used at both
+Liberty corners. Each corner is timed in an OpenROAD session of its own with only that Liberty
+loaded, the SDC above, propagated clocks and the 5% derate.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -71,11 +112,16 @@ the SDC above, propagated clocks and the 5% derate.
 | unrouted nets | 0 | |
 | violations | 0 | at most 0 |
 | setup slack, ss_n40C_1v28 | 0.699 ns (seg[1] to code[0]) | |
-| hold slack, ss_n40C_1v28 | 0.546 ns (fire to fires[1]) | |
-| slack_slow_ns | 0.546 ns | at least 0 |
+| hold slack, ss_n40C_1v28 | 0.946 ns (fire to fires[1]) | |
+| slack_slow_ns | 0.699 ns | at least 0 |
 | setup slack, ff_n40C_1v56 | 4.113 ns (low to wend) | |
-| hold slack, ff_n40C_1v56 | 0.263 ns (fire to fires[1]) | |
+| hold slack, ff_n40C_1v56 | 0.263 ns (reset_meta to reset_n) | |
 | slack_fast_ns | 0.263 ns | at least 0 |
+
+Against a run of `make flow` with the 0.5 ns estimate (commit 412efdc), the routed design is the
+same, cell for cell, net for net and in every extracted wire capacitance. Only the hold slack from
+the inputs moved, by the 0.4 ns of the constraint, so the worst slack at slow is now the setup
+path.
 
 | Design figure | Value |
 |---|---|
@@ -85,10 +131,73 @@ the SDC above, propagated clocks and the 5% derate.
 | clock buffers, timing repair buffers | 18, 57 |
 | utilization, at floorplan and after routing | 42.5%, 61% |
 | clock insertion delay at the registers | 3.9 ns slow, 0.8 ns fast |
-| flow wall time | 112 s, of which 57 s detailed routing |
-| whole bench | 114 s wall, 144 s CPU (134 s user, 10 s system) |
+| flow wall time | 138 s |
 
 The flow's own final report, with both corners in one session, gave a worst setup slack of
 0.699 ns and a worst hold slack of 0.259 ns. The post-route DRC here is the detailed router's.
-KLayout DRC, LVS and a transistor-level run of this netlist were not run, and the converter's
-benches still simulate the netlist of `make ctrl`, not this one.
+KLayout DRC and LVS of the routed design were not run.
+
+## Routed netlist
+
+The converter benches that carry the controller as transistors (eff_1m8, psm, noload, the model
+bench's controller run and its transistor run at 0.75 mA) simulate `build/golds_ctrl.sp`, the
+routed design. `make ctrl` writes it with `flow/write_routed.py`, which reads two files of the
+flow's results:
+
+- `6_final.def`, for every placed cell and its connections. Each cell becomes an instance of its
+  subcircuit in the kit's `sky130_fd_sc_hd.spice`, with VPWR and VPB on VDD and VGND and VNB on
+  VSS. A pin that no net reaches is left open if the cell drives it, and stops the writer
+  otherwise.
+- `6_final.spef`, for the total capacitance of every routed net. OpenRCX writes it without pin
+  capacitance, and each net gets it as one capacitor to VSS. A net missing from either file stops
+  the writer.
+
+The subcircuit keeps the port order of the `golds_top` instance (VDD, VSS, CLK, RST_N, FIRE, LOW,
+SEG1 to SEG5, PSM, CODE0 to CODE2, WEND). It is written to `build/`, outside `build/flow/`,
+because the flow bench clears that folder while the other benches of the same signoff run read the
+netlist. `make test` and every target that runs a converter bench build it first, so a clean
+`make test` runs the flow twice, once before signoff and once as the flow bench (about 140 s of
+wall time on two cores each). The writer also writes `build/golds_ctrl_inputs.sp`, the cells and
+wires on clk, rst_n, fire and low alone, which load the shifters of the decisions bench. The Yosys netlist on the tt library is still written by
+`make ctrl-synth`, for comparison.
+
+| Kind | Cells | Kit cells | Simulated |
+|---|---|---|---|
+| logic | 196 | gates, muxes, majority and XOR cells | yes |
+| buffer | 40 | buf_4, buf_6 | yes |
+| flop | 20 | dfrtp_1, dfstp_1 | yes |
+| clock buffer | 18 | clkbuf_16, clkbuf_1 | yes |
+| delay cell | 17 | clkdlybuf4s15_1, clkdlybuf4s50_1, dlygate4sd3_1, dlymetal6s4s_1 | yes |
+| clock gate | 2 | dlclkp_1 | yes |
+| tie | 1 | conb_1 | yes |
+| tap | 52 | tapvpwrvgnd_1 | no, its subcircuit holds no device |
+| fill | 366 | fill_1 to fill_8 | no, its subcircuit holds no device |
+
+The routed design has no decap cell and no antenna diode. The 294 simulated cells carry
+943.1 fF of wiring capacitance on 296 nets, from the extraction of the flow run above (the clk
+port net alone is 7.2 fF). The cells themselves are the kit's schematics, without their internal
+parasitics.
+
+`make ctrl-spice` runs the netlist alone on transistors at tt (`tests/rtl/golds_ctrl_netlist.sp`,
+8.6 us at 40 MHz decisions through five windows, PSM and a low decision), and
+`make ctrl-spice CTRL_NETLIST=build/golds_ctrl_synth.sp` runs the Yosys netlist in the same deck.
+The deck's expected codes are those that the RTL reaches on the same stimulus in Icarus
+(`tests/rtl/golds_ctrl_netlist_tb.sv`, checked by pytest). Until commit e8a943a it expected the
+single steps of an older controller.
+
+| Netlist | Cells | Transistors | ctrl_failures | cpu_s_per_us |
+|---|---|---|---|---|
+| Yosys, tt library (`make ctrl-synth`) | 169 | 1,607 | 0 against the RTL's codes (3 against the old expectations) | 494 |
+| routed, with extracted wires (`make ctrl`) | 294 | 3,264 | not known, the run has not finished | about 1,300, from its progress |
+
+The Yosys run used the deck of commit 412efdc and printed the codes 2, 4, 0, 2, 4, 5 and 3, which
+are the RTL's. It took 4,247 s of analysis time for 8.6 us. The routed run was started on the
+routed netlist of commit 51a53f3 with the same deck, beside the Yosys run, and had simulated
+1.9 us after 2,730 s of CPU time. Between 0.6 and 1.9 us it advanced at 1,190 to 1,440 CPU s
+per simulated us, against 517 for the Yosys run between 5.4 and 6.5 us on the same machine.
+Both ran one ngspice thread each on a machine shared with other simulations, so both can read
+high against an idle machine, but their ratio of about 2.6 stands. The routed netlist has twice
+the transistors, and its clock tree alone (16 `clkbuf_16` of 40 devices each) holds 640 of them
+and switches on every edge. The converter's netlist decks (eff_1m8, psm, noload and the model
+bench) will cost more than the 135 to 158 CPU s per simulated us that they took with the Yosys
+netlist, and have not been run with the routed one.
