@@ -192,8 +192,8 @@ single steps of an older controller.
 
 The Yosys run used the deck of commit 412efdc and printed the codes 2, 4, 0, 2, 4, 5 and 3, which
 are the RTL's. It took 4,247 s of analysis time for 8.6 us. The routed run was started on the
-routed netlist of commit 51a53f3 with the same deck, beside the Yosys run, and had simulated
-1.9 us after 2,730 s of CPU time. Between 0.6 and 1.9 us it advanced at 1,190 to 1,440 CPU s
+routed netlist of commit 51a53f3 with the same stimulus and expectations, beside the Yosys run,
+and had simulated 1.9 us after 2,730 s of CPU time. Between 0.6 and 1.9 us it advanced at 1,190 to 1,440 CPU s
 per simulated us, against 517 for the Yosys run between 5.4 and 6.5 us on the same machine.
 Both ran one ngspice thread each on a machine shared with other simulations, so both can read
 high against an idle machine, but their ratio of about 2.6 stands. The routed netlist has twice
