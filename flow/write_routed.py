@@ -174,6 +174,11 @@ def write(def_path, spef_path, kit_path, output, inputs=None):
                    if line.split() and not line.startswith("*")):
             empty.add(kind_of(cell))
             continue
+        # The kit's diode_2 gives area and perim in units that the decks' scale=1e-6 reads as
+        # square metres and metres (about 450 F of junction), so a diode stops the writer.
+        if any(line.split()[0][0] in "Dd" or "__diode_" in line
+               for line in kit[cell]["text"][1:-1] if line.split() and not line.startswith("*")):
+            raise SystemExit(f"cell {name} ({cell}) holds a diode, whose kit geometry is unusable")
         pins = []
         for pin in kit[cell]["ports"]:
             if pin in SUPPLY:

@@ -155,3 +155,12 @@ def test_kinds():
         "dfrtp_1": "flop", "dlxtp_1": "latch", "clkbuf_16": "clock buffer", "buf_4": "buffer",
         "conb_1": "tie", "decap_3": "decap", "diode_2": "antenna diode", "tapvpwrvgnd_1": "tap",
         "fill_8": "fill", "nand2_1": "logic", "or2b_4": "logic"}
+
+
+def test_antenna_diode_stops(tmp_path):
+    text = DEF.read_text().replace("COMPONENTS 8 ;", "COMPONENTS 9 ;")
+    text = text.replace("END COMPONENTS", "    - ANTENNA_1 sky130_fd_sc_hd__diode_2 + PLACED ( 13000 1000 ) N ;\nEND COMPONENTS")
+    text = text.replace("    - low ( PIN low ) ( lowinv A ) + USE SIGNAL ;",
+                        "    - low ( PIN low ) ( lowinv A ) ( ANTENNA_1 DIODE ) + USE SIGNAL ;")
+    with pytest.raises(SystemExit, match="diode"):
+        written(tmp_path, def_text=text)

@@ -173,7 +173,10 @@ wires on clk, rst_n, fire and low alone, which load the shifters of the decision
 | tap | 52 | tapvpwrvgnd_1 | no, its subcircuit holds no device |
 | fill | 366 | fill_1 to fill_8 | no, its subcircuit holds no device |
 
-The routed design has no decap cell and no antenna diode. The 294 simulated cells carry
+The routed design has no decap cell and no antenna diode. A decap would be written like any
+other cell. An antenna diode stops the writer, because the kit's `diode_2` gives its area and
+perimeter in units that the decks' scale of 1e-6 turns into about 450 F of junction (one ngspice
+run of the kit cell alone at tt, ramped to 1.2 V). The 294 simulated cells carry
 943.1 fF of wiring capacitance on 296 nets, from the extraction of the flow run above (the clk
 port net alone is 7.2 fF). The cells themselves are the kit's schematics, without their internal
 parasitics.
