@@ -17,25 +17,42 @@ CTRL_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd_
 CTRL_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CTRL_MODELS = $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 
-.PHONY: ctrl rtl-test ctrl-spice
+ROUTED = build/flow/results/sky130hd/golds_ctrl/base
+FLOW_SOURCES = rtl/golds_cgate.sv rtl/golds_ctrl.sv flow/run_flow.sh $(wildcard flow/orfs/*)
+CTRL_NETLIST ?= $(BUILD)/golds_ctrl.sp
 
+.PHONY: ctrl ctrl-synth rtl-test ctrl-spice
+
+# The converter benches read the routed netlist. It is written outside build/flow, because
+# the flow bench of signoff clears that folder while the other benches run.
 ctrl: $(BUILD)/golds_ctrl.sp
+
+ctrl-synth: $(BUILD)/golds_ctrl_synth.sp
 
 rtl-test:
 	$(PYTHON) -m pytest -q tests/test_ctrl.py
 
+$(ROUTED)/6_final.spef: $(FLOW_SOURCES)
+	PDK_ROOT=$(PDK_ROOT) flow/run_flow.sh || { rm -f $@; exit 1; }
+
+$(BUILD)/golds_ctrl.sp: $(ROUTED)/6_final.spef flow/write_routed.py flow/write_spice.py $(CTRL_CELLS)
+	$(PYTHON) flow/write_routed.py $(ROUTED)/6_final.def $< $(CTRL_CELLS) $@ \
+	  --inputs $(BUILD)/golds_ctrl_inputs.sp
+
+# Yosys netlist on the tt library, without placement; kept to compare run times
 $(BUILD)/golds_ctrl.json: rtl/golds_cgate.sv rtl/golds_ctrl.sv flow/golds_ctrl.tcl $(CTRL_LIBERTY)
 	mkdir -p $(BUILD)
 	TMPDIR=/tmp BUILD=$(BUILD) PDK_ROOT=$(PDK_ROOT) yosys -q -l $(BUILD)/golds_ctrl.yosys.log -c flow/golds_ctrl.tcl
 	cat $(BUILD)/golds_ctrl.stat
 
-$(BUILD)/golds_ctrl.sp: $(BUILD)/golds_ctrl.json flow/write_spice.py $(CTRL_CELLS)
+$(BUILD)/golds_ctrl_synth.sp: $(BUILD)/golds_ctrl.json flow/write_spice.py $(CTRL_CELLS)
 	$(PYTHON) flow/write_spice.py $< $(CTRL_CELLS) $@
 
-# Transistor-level run of the netlist alone; prints the codes it reads and
-# the CPU seconds per simulated microsecond.
-ctrl-spice: $(BUILD)/golds_ctrl.sp
+# Transistor-level run of one controller netlist alone (the routed one unless CTRL_NETLIST
+# names another); prints the codes it reads and the CPU seconds per simulated microsecond.
+ctrl-spice: $(CTRL_NETLIST)
 	echo ".lib $(CTRL_MODELS) tt" > $(BUILD)/ctrl_models.spice
+	echo ".include $(abspath $(CTRL_NETLIST))" > $(BUILD)/ctrl_netlist.spice
 	echo "set num_threads=1" > $(BUILD)/.spiceinit
 	cd $(BUILD) && ngspice -b $(CURDIR)/tests/rtl/golds_ctrl_netlist.sp > ctrl_spice.log 2>&1
 	grep -E "^ctrl_|^sim_us|^Transient analysis time" $(BUILD)/ctrl_spice.log
@@ -115,12 +132,15 @@ $(BUILD)/model/golds_sweep.vvp: model/golds_model.sv model/golds_sweep.sv rtl/go
 
 # One block bench at one corner, as in make block-upls-slow. The mc target runs the block's
 # mismatch row at tt. A new block needs its [[bench]] and rows in signoff/blocks.toml and its
-# name in BLOCKS.
-BLOCKS = upls dnls drivers phase start
+# name in BLOCKS. The decisions bench loads the shifters with the routed controller's input
+# cells, which make ctrl writes.
+BLOCKS = upls dnls decisions drivers phase start
 SAMPLES ?= 30
 BLOCK_SIM = signoff sim signoff/blocks.toml
 
 .PHONY: blocks crossings
+
+block-decisions-tt block-decisions-slow block-decisions-fast: ctrl
 
 block-%-tt:
 	$(BLOCK_SIM) $* --corner tt --samples 0
@@ -134,13 +154,13 @@ block-%-fast:
 block-%-mc:
 	$(BLOCK_SIM) $* --corner tt --samples $(SAMPLES) -j 2
 
-blocks:
+blocks: ctrl
 	$(BLOCK_SIM) $(BLOCKS) --corner tt,slow,fast --samples 0 -j 2
 
 # Every block once at the crossings, outside CI. The ss crossing is at 3.6 V and -20 C with low
 # resistors and capacitors, the ff one at 3.0 V and 85 C with high ones. The trip bench covers
 # golds_cmp and golds_vdiv.
-crossings:
+crossings: ctrl
 	$(BLOCK_SIM) $(BLOCKS) trip bias --corner cross_ss,cross_ff --samples 0 -j 2
 
 # ---- PACKET TABLE ----
