@@ -21,13 +21,15 @@ ROUTED = build/flow/results/sky130hd/golds_ctrl/base
 FLOW_SOURCES = rtl/golds_cgate.sv rtl/golds_ctrl.sv flow/run_flow.sh $(wildcard flow/orfs/*)
 CTRL_NETLIST ?= $(BUILD)/golds_ctrl.sp
 
-.PHONY: ctrl ctrl-synth rtl-test ctrl-spice
+.PHONY: ctrl ctrl-routed rtl-test ctrl-spice
 
-# The converter benches read the routed netlist. It is written outside build/flow, because
-# the flow bench of signoff clears that folder while the other benches run.
+# The converter benches read the Yosys netlist. The routed one costs 2.4 times as much CPU per
+# simulated us in a converter deck (doc/cpu.md), so it serves the decisions bench and ctrl-spice
+# until its cost comes down. It is written outside build/flow, because the flow bench of
+# signoff clears that folder while the other benches run.
 ctrl: $(BUILD)/golds_ctrl.sp
 
-ctrl-synth: $(BUILD)/golds_ctrl_synth.sp
+ctrl-routed: $(BUILD)/golds_ctrl_routed.sp
 
 rtl-test:
 	$(PYTHON) -m pytest -q tests/test_ctrl.py
@@ -35,21 +37,21 @@ rtl-test:
 $(ROUTED)/6_final.spef: $(FLOW_SOURCES)
 	PDK_ROOT=$(PDK_ROOT) flow/run_flow.sh || { rm -f $@; exit 1; }
 
-$(BUILD)/golds_ctrl.sp: $(ROUTED)/6_final.spef flow/write_routed.py flow/write_spice.py $(CTRL_CELLS)
+$(BUILD)/golds_ctrl_routed.sp: $(ROUTED)/6_final.spef flow/write_routed.py flow/write_spice.py $(CTRL_CELLS)
 	$(PYTHON) flow/write_routed.py $(ROUTED)/6_final.def $< $(CTRL_CELLS) $@ \
 	  --inputs $(BUILD)/golds_ctrl_inputs.sp
 
-# Yosys netlist on the tt library, without placement; kept to compare run times
+# Yosys netlist on the tt library, without placement
 $(BUILD)/golds_ctrl.json: rtl/golds_cgate.sv rtl/golds_ctrl.sv flow/golds_ctrl.tcl $(CTRL_LIBERTY)
 	mkdir -p $(BUILD)
 	TMPDIR=/tmp BUILD=$(BUILD) PDK_ROOT=$(PDK_ROOT) yosys -q -l $(BUILD)/golds_ctrl.yosys.log -c flow/golds_ctrl.tcl
 	cat $(BUILD)/golds_ctrl.stat
 
-$(BUILD)/golds_ctrl_synth.sp: $(BUILD)/golds_ctrl.json flow/write_spice.py $(CTRL_CELLS)
+$(BUILD)/golds_ctrl.sp: $(BUILD)/golds_ctrl.json flow/write_spice.py $(CTRL_CELLS)
 	$(PYTHON) flow/write_spice.py $< $(CTRL_CELLS) $@
 
-# Transistor-level run of one controller netlist alone (the routed one unless CTRL_NETLIST
-# names another); prints the codes it reads and the CPU seconds per simulated microsecond.
+# Transistor-level run of one controller netlist alone (the Yosys one unless CTRL_NETLIST
+# names another, as in CTRL_NETLIST=build/golds_ctrl_routed.sp); prints the codes it reads and the CPU seconds per simulated microsecond.
 ctrl-spice: $(CTRL_NETLIST)
 	echo ".lib $(CTRL_MODELS) tt" > $(BUILD)/ctrl_models.spice
 	echo ".include $(abspath $(CTRL_NETLIST))" > $(BUILD)/ctrl_netlist.spice
@@ -72,7 +74,7 @@ $(BUILD)/golds_ctrl.vvp: benches/golds_ctrl_cosim.sv rtl/golds_cgate.sv rtl/gold
 	iverilog -g2012 -o $@ $^
 
 # The block configuration runs beside the whole converter, whose last runs leave cores idle.
-test: packages ctrl cosim stage
+test: packages ctrl ctrl-routed cosim stage
 	$(PYTHON) -m pytest -q
 	signoff run signoff/golds_stage.toml
 	signoff run signoff/golds.toml > $(BUILD)/golds_signoff.log 2>&1 & golds=$$!; \
@@ -133,14 +135,14 @@ $(BUILD)/model/golds_sweep.vvp: model/golds_model.sv model/golds_sweep.sv rtl/go
 # One block bench at one corner, as in make block-upls-slow. The mc target runs the block's
 # mismatch row at tt. A new block needs its [[bench]] and rows in signoff/blocks.toml and its
 # name in BLOCKS. The decisions bench loads the shifters with the routed controller's input
-# cells, which make ctrl writes.
+# cells, which make ctrl-routed writes.
 BLOCKS = upls dnls decisions drivers phase start
 SAMPLES ?= 30
 BLOCK_SIM = signoff sim signoff/blocks.toml
 
 .PHONY: blocks crossings
 
-block-decisions-tt block-decisions-slow block-decisions-fast: ctrl
+block-decisions-tt block-decisions-slow block-decisions-fast: ctrl-routed
 
 block-%-tt:
 	$(BLOCK_SIM) $* --corner tt --samples 0
@@ -154,13 +156,13 @@ block-%-fast:
 block-%-mc:
 	$(BLOCK_SIM) $* --corner tt --samples $(SAMPLES) -j 2
 
-blocks: ctrl
+blocks: ctrl-routed
 	$(BLOCK_SIM) $(BLOCKS) --corner tt,slow,fast --samples 0 -j 2
 
 # Every block once at the crossings, outside CI. The ss crossing is at 3.6 V and -20 C with low
 # resistors and capacitors, the ff one at 3.0 V and 85 C with high ones. The trip bench covers
 # golds_cmp and golds_vdiv.
-crossings: ctrl
+crossings: ctrl-routed
 	$(BLOCK_SIM) $(BLOCKS) trip bias --corner cross_ss,cross_ff --samples 0 -j 2
 
 # ---- PACKET TABLE ----

@@ -7,7 +7,7 @@ import sys
 from collections import Counter
 from pathlib import Path
 
-from write_spice import PORTS, SUPPLY, read_kit, referenced
+from write_spice import PORTS, SUPPLY, check_ports, read_kit, referenced
 
 TOP = "golds_ctrl"
 DEVICES = "XxMmDdRrCcQq"
@@ -142,10 +142,7 @@ def write(def_path, spef_path, kit_path, output, inputs=None):
         if net in node:
             raise SystemExit(f"ports {node[net]} and {label} share one net")
         node[net] = label
-    missing = sorted(set(PORTS) - set(node.values()) - {"VDD", "VSS"})
-    extra = sorted(set(node.values()) - set(PORTS))
-    if missing or extra:
-        raise SystemExit(f"port mismatch: missing {missing}, unexpected {extra}")
+    check_ports(node.values())
 
     for net in nets:
         if net not in node:

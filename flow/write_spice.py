@@ -21,6 +21,14 @@ def spice_port(name, index, width, offset):
     return f"{base}{index + offset}"
 
 
+def check_ports(labels):
+    """Every port of golds_top's instance but the supplies, and no other."""
+    missing = sorted(set(PORTS) - set(labels) - {"VDD", "VSS"})
+    extra = sorted(set(labels) - set(PORTS))
+    if missing or extra:
+        raise SystemExit(f"port mismatch: missing {missing}, unexpected {extra}")
+
+
 def read_kit(path):
     """Every subcircuit of the kit file, as its port list and its text."""
     lines = []
@@ -87,10 +95,7 @@ def main():
                 raise SystemExit(f"ports {nets[bit]} and {label} share one net")
             nets[bit] = label
 
-    missing = sorted(set(PORTS) - set(nets.values()) - {"VDD", "VSS"})
-    extra = sorted(set(nets.values()) - set(PORTS))
-    if missing or extra:
-        raise SystemExit(f"port mismatch: missing {missing}, unexpected {extra}")
+    check_ports(nets.values())
 
     def net(bit):
         if not isinstance(bit, int):

@@ -3,9 +3,9 @@
 `golds_ctrl` is placed and routed by the stock OpenROAD-flow-scripts in `$FLOW_HOME` on the
 sky130hd platform. `make flow` runs `flow/run_flow.sh`, which clears `build/flow/`, runs the flow
 there on two cores with the design configuration in `flow/orfs/`, and then times the routed design
-one Liberty corner at a time. The flow itself writes nothing outside `build/flow/`. `make ctrl`
+one Liberty corner at a time. The flow itself writes nothing outside `build/flow/`. `make ctrl-routed`
 runs the flow when its results are missing or older than its sources, and writes the routed
-netlist that the converter benches simulate.
+netlist.
 
 ## Synthesis
 
@@ -15,7 +15,7 @@ Each `golds_cgate` instance is replaced by `sky130_fd_sc_hd__dlclkp_1` before ma
 and it carries its own setup and hold arcs from GATE to CLK, so the enable is timed as a gating
 check and the tree builder sees a clock-gate cell. Mapping uses the ss_n40C_1v28 Liberty and the
 flow's speed script, without the half-adder map. The lpflow cells and every `_0` size are
-excluded, as in `make ctrl-synth`.
+excluded, as in `make ctrl`.
 
 ## Constraints
 
@@ -139,10 +139,8 @@ KLayout DRC and LVS of the routed design were not run.
 
 ## Routed netlist
 
-The converter benches that carry the controller as transistors (eff_1m8, psm, noload, the model
-bench's controller run and its transistor run at 0.75 mA) simulate `build/golds_ctrl.sp`, the
-routed design. `make ctrl` writes it with `flow/write_routed.py`, which reads two files of the
-flow's results:
+`make ctrl-routed` writes the routed design as `build/golds_ctrl_routed.sp` with
+`flow/write_routed.py`, which reads two files of the flow's results:
 
 - `6_final.def`, for every placed cell and its connections. Each cell becomes an instance of its
   subcircuit in the kit's `sky130_fd_sc_hd.spice`, with VPWR and VPB on VDD and VGND and VNB on
@@ -155,11 +153,18 @@ flow's results:
 The subcircuit keeps the port order of the `golds_top` instance (VDD, VSS, CLK, RST_N, FIRE, LOW,
 SEG1 to SEG5, PSM, CODE0 to CODE2, WEND). It is written to `build/`, outside `build/flow/`,
 because the flow bench clears that folder while the other benches of the same signoff run read the
-netlist. `make test` and every target that runs a converter bench build it first, so a clean
-`make test` runs the flow twice, once before signoff and once as the flow bench (about 140 s of
-wall time on two cores each). The writer also writes `build/golds_ctrl_inputs.sp`, the cells and
-wires on clk, rst_n, fire and low alone, which load the shifters of the decisions bench. The Yosys netlist on the tt library is still written by
-`make ctrl-synth`, for comparison.
+netlist. `make test` builds it first, so a clean `make test` runs the flow twice, once before
+signoff and once as the flow bench (about 140 s of wall time on two cores each). The writer also
+writes `build/golds_ctrl_inputs.sp`, the cells and wires on clk, rst_n, fire and low alone,
+which load the shifters of the decisions bench.
+
+The converter benches that carry the controller as transistors (eff_1m8, psm, noload, and the
+model bench's controller run and its transistor run at 0.75 mA) still simulate the Yosys netlist
+on the tt library, `build/golds_ctrl.sp` from `make ctrl`. A 1.5 us piece of the eff_1m8 deck at
+tt, each run alone on an idle machine, took 314 s of analysis time with the routed netlist
+against 130 s with the Yosys one (4,502 against 3,956 time points). At 2.4 times the cost, the
+four netlist benches would take most of CI's two hours, so the routed netlist waits for a
+cheaper clock tree or merged transistor fingers, and `flow_netlist` stays in `signoff/pending`.
 
 | Kind | Cells | Kit cells | Simulated |
 |---|---|---|---|
@@ -183,24 +188,22 @@ parasitics.
 
 `make ctrl-spice` runs the netlist alone on transistors at tt (`tests/rtl/golds_ctrl_netlist.sp`,
 8.6 us at 40 MHz decisions through five windows, PSM and a low decision), and
-`make ctrl-spice CTRL_NETLIST=build/golds_ctrl_synth.sp` runs the Yosys netlist in the same deck.
+`make ctrl-spice CTRL_NETLIST=build/golds_ctrl_routed.sp` runs the routed netlist in the same deck.
 The deck's expected codes are those that the RTL reaches on the same stimulus in Icarus
 (`tests/rtl/golds_ctrl_netlist_tb.sv`, checked by pytest). Until commit e8a943a it expected the
 single steps of an older controller.
 
 | Netlist | Cells | Transistors | ctrl_failures | cpu_s_per_us |
 |---|---|---|---|---|
-| Yosys, tt library (`make ctrl-synth`) | 169 | 1,607 | 0 against the RTL's codes (3 against the old expectations) | 494 |
-| routed, with extracted wires (`make ctrl`) | 294 | 3,264 | not known, the run has not finished | about 1,300, from its progress |
+| Yosys, tt library (`make ctrl`) | 169 | 1,607 | 0 against the RTL's codes (3 against the old expectations) | 494 |
+| routed, with extracted wires (`make ctrl-routed`) | 294 | 3,264 | not known, the run was stopped unfinished | about 1,300, from its progress |
 
 The Yosys run used the deck of commit 412efdc and printed the codes 2, 4, 0, 2, 4, 5 and 3, which
 are the RTL's. It took 4,247 s of analysis time for 8.6 us. The routed run was started on the
 routed netlist of commit 51a53f3 with the same stimulus and expectations, beside the Yosys run,
-and had simulated 1.9 us after 2,730 s of CPU time. Between 0.6 and 1.9 us it advanced at 1,190 to 1,440 CPU s
+and had simulated 1.9 us after 2,730 s of CPU time when it was stopped to free the machine. Between 0.6 and 1.9 us it advanced at 1,190 to 1,440 CPU s
 per simulated us, against 517 for the Yosys run between 5.4 and 6.5 us on the same machine.
 Both ran one ngspice thread each on a machine shared with other simulations, so both can read
 high against an idle machine, but their ratio of about 2.6 stands. The routed netlist has twice
 the transistors, and its clock tree alone (16 `clkbuf_16` of 40 devices each) holds 640 of them
-and switches on every edge. The converter's netlist decks (eff_1m8, psm, noload and the model
-bench) will cost more than the 135 to 158 CPU s per simulated us that they took with the Yosys
-netlist, and have not been run with the routed one.
+and switches on every edge. In a converter deck the ratio was 2.4 (above).
