@@ -2,9 +2,10 @@
 
 Usage: python3 -m golds.cpu build/signoff/golds
 Each run folder holds the deck (run.sp) and the log (run.log) of one ngspice run. Its analysis
-CPU time and time points come from the `rusage tranpoints trantime` lines that each deck prints
+time and time points come from the `rusage tranpoints trantime` lines that each deck prints
 after its transient, and its simulated time from the deck's t_stop parameter (else its plain .tran
-stop time) or, for the trip bench, the printed sim_us.
+stop time) or the printed sim_us of the trip bench and of a deck that stops once its figure is
+taken.
 """
 import re
 import sys
@@ -20,7 +21,7 @@ TRAN = re.compile(r"^\.tran\s+\S+\s+([0-9.eE+-]+[a-zA-Z]*)\s", re.MULTILINE | re
 
 
 def run_cost(folder):
-    """(simulated us, CPU s, time points) of one run folder."""
+    """(simulated us, analysis s, time points) of one run folder."""
     log = (folder / "run.log").read_text(errors="replace")
     points = [int(n) for n in POINTS.findall(log)]
     seconds = [float(x) for x in SECONDS.findall(log)]
@@ -63,7 +64,8 @@ def main(argv):
     for log in logs:
         groups[group_of(log.parent, top)].append(run_cost(log.parent))
 
-    print("| Runs | Count | Simulated per run (us) | CPU (s) | CPU per simulated us (s) | Time points per run |")
+    # ngspice's analysis time runs with the clock, so it reads high when runs share a core
+    print("| Runs | Count | Simulated per run (us) | Analysis (s) | Per simulated us (s) | Time points per run |")
     print("|---|---|---|---|---|---|")
     total = 0.0
     for label, costs in sorted(groups.items(), key=lambda item: -sum(c[1] for c in item[1])):

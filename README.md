@@ -44,7 +44,7 @@ GND ──┴──────────────────────�
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone with an empty HOME at commit
-9440db1 (`signoff run` on `signoff/golds.toml`, all corners). The whole-converter rows simulate
+f08f79e (`signoff run` on `signoff/golds.toml`, all corners). The whole-converter rows simulate
 the capacitance-only extraction of the drawn `golds_stage` and the schematic of every other
 block. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -20 C, high resistors, low MIM) and
 fast (ff, 3.6 V, 85 C, low resistors, low MIM).
@@ -53,7 +53,7 @@ fast (ff, 3.6 V, 85 C, low resistors, low MIM).
 |---|---|---|---|---|
 | Mean VOUT at 0.05 mA | 1.164 to 1.236 V | 1.203 V | 1.204 V | 1.205 V |
 | Mean VOUT at 3 mA | 1.164 to 1.236 V | 1.202 V | 1.192 V | 1.199 V |
-| Efficiency at 1.8 mA, VIN 3.3 V | at least 52% | 60.1% | 60.8% | 58.1% |
+| Efficiency at 1.8 mA, VIN 3.3 V | at least 52% | 60.1% | 60.5% | 58.2% |
 | PSM efficiency at 0.1 mA | at least 30% | 34.4% | 33.6% | 30.0% (a) |
 | PSM ripple at 0.1 mA | at most 50 mV | 10.6 mV | 7.5 mV | 14.0 mV |
 | Wake-up to 3% at 1 mA, worse of two enables | at most 4 us | 0.90 us | 0.95 us | 0.69 us |
@@ -68,11 +68,11 @@ fast (ff, 3.6 V, 85 C, low resistors, low MIM).
 | Low trip below regulation trip, 30 samples | 3 to 5% | 3.54 to 4.58% | 3.54 to 4.63% | 3.38 to 4.71% |
 | Proof run: step down, PSM, six segments again | 1 (tt) | 1: step down at 7.33 us, PSM at 8.93 us, six segments at 13.28 us | | |
 | Icarus reset test, unknown outputs | 0 | 0 | | |
-| Model against transistors, efficiency at 0.75 mA | at most 3 points | 0.08 (model 53.84%, transistors 53.76%) | 1.43 (57.72%, 56.29%) | 0.43 (50.29%, 49.86%) |
-| Segmented minus all six on at 0.3 mA, model | at least 5 points (stretch) | -9.98 (d) | -10.41 (d) | -7.85 (d) |
+| Model against transistors, efficiency at 0.75 mA | at most 3 points | 0.09 (model 53.85%, transistors 53.76%) | 1.44 (57.73%, 56.29%) | 0.46 (50.32%, 49.86%) |
+| Segmented minus all six on at 0.3 mA, model | at least 5 points (stretch) | -9.96 (d) | -10.42 (d) | -8.20 (d) |
 | Controller bench around the model, failed checks | 0 | 0 of 843 | | |
 | Stock OpenROAD flow, routed: DRC, antenna and unrouted nets | 0 | 0 | | |
-| Worst slack at ss_n40C_1v28, 5% derate | at least 0 ns | 0.546 ns (hold; setup 0.699 ns) | | |
+| Worst slack at ss_n40C_1v28, 5% derate | at least 0 ns | 0.699 ns (setup; hold 0.946 ns) | | |
 | Worst slack at ff_n40C_1v56, 5% derate | at least 0 ns | 0.263 ns (hold; setup 4.113 ns) | | |
 | Lowest CB, step bench, whole run and once settled | above -0.3 V (design review 18) | -0.80 V, -0.28 V (c) | -0.85 V, -0.20 V (c) | -0.72 V, -0.49 V (c) |
 | Code-5 switch resistance, `golds_stage` alone | at most 39 ohm | 20.9 to 23.0 ohm over the three corners, extracted (`signoff/golds_stage.toml`) | | |
@@ -89,10 +89,14 @@ comparison at tt.
 
 The same run gave `SIGNOFF PASS` for `signoff/golds_stage.toml` (zero DRC errors in the KLayout
 deck and Magic, an LVS match, the resistance row and the layout fault caught) and for
-`signoff/blocks.toml`. For the converter it caught the three faults: the divider ratio
-(low threshold), the controller's 63-decision window (logic bench) and the short EVAL pulse of
-golds_phase (model agreement, 5.87 points at tt and 7.70 at slow; at fast it moved the
-agreement to 2.20 points only). The whole run took 4,695 s of wall time (`doc/cpu.md`). The model rows come from the
+`signoff/blocks.toml`, whose divider fault (the top unit of golds_vdiv drawn twice as long) was
+caught by the nominal low-threshold row. For the converter it caught the controller's
+63-decision window (logic bench) and the short EVAL pulse of golds_phase (model agreement, 5.87
+points at tt and 7.69 at slow; at fast it moved the agreement to 2.18 points only). The whole
+run took 3,303 s of wall time on eight cores, against the specification's aim of 30 minutes
+(`doc/cpu.md`, and `ci_time` in `signoff/pending`). Every whole-converter post also checks the
+held low-force latch of golds_start, and no run showed a change that its inputs did not cause
+(`doc/failures/latch_step.md`). The model rows come from the
 model bench (`doc/model_fit.md`), whose block runs use the extracted stage and the schematics,
 and whose transistor run at 0.75 mA is the whole converter. The flow figures come from the
 routed controller (`doc/flow.md`).
@@ -105,7 +109,7 @@ average from 4 to 6 us. The rows that are not met, and the parts not built yet, 
 
 ![Proof run at tt](doc/proof_tt.png)
 
-The proof run at tt from the clean-clone run of commit 9440db1 (extracted stage), drawn by
+The proof run at tt from the clean-clone run of commit f08f79e (extracted stage), drawn by
 `make datasheet` from its raw file. The datasheet, `doc/datasheet.md`, has the efficiency
 against load from the model and the transistors, the load step and the layout.
 
@@ -124,7 +128,7 @@ The main job, the proof run at tt with a plot of VOUT, the load and the code in
 
 The tests: the measurement tests and the Icarus test in pytest, the stage layout, then
 `signoff run`, whole, at every corner, on the stage's own configuration, on the block benches
-and on the converter (`doc/cpu.md` gives the time on eight cores):
+and on the converter (55 minutes on eight cores at commit f08f79e, `doc/cpu.md`):
 
     make test
 
@@ -163,7 +167,10 @@ spicelib 1.6.4 reads a file with extra bytes or a wrong variable count without c
 (`doc/measure.md`).
 
 The controller netlist in `build/golds_ctrl.sp` is generated by `flow/write_spice.py` from the
-Yosys netlist and is not committed. The dynamics benches (wake, step, regulation, proof) run the
+Yosys netlist and is not committed. `make ctrl-routed` writes the netlist that the stock flow
+routed, with its extracted wiring, as `build/golds_ctrl_routed.sp` (`flow/write_routed.py`). The
+decisions bench loads the shifters with its input cells, but the converter benches do not carry it
+yet, because it costs 2.4 times as much per simulated us (`doc/flow.md`). The dynamics benches (wake, step, regulation, proof) run the
 controller's RTL through ngspice's d_cosim with Icarus, because the whole converter with the
 controller as transistors costs 90 to 120 CPU seconds per simulated microsecond against about
 35 with the RTL (`doc/cpu.md`). The RTL's inputs pass one bridge threshold at 0.6 V, and each of

@@ -6,94 +6,107 @@ figure below comes from the schematic, with one ngspice thread for each run.
 
 ## Cost of each run in CI
 
-The tables come from one run of `.ci/run` on a clean clone with an empty HOME at commit 9440db1,
+The tables come from one run of `.ci/run` on a clean clone with an empty HOME at commit f08f79e,
 on a machine with 8 cores, and are printed by `python3 -m golds.cpu build/signoff/golds` and
-`python3 -m golds.cpu build/signoff/blocks`. CPU is ngspice's own transient analysis time
-(`rusage trantime`), without the load of the kit's models and the post script. The trip rows hold
-30 mismatch samples each, and the fault rows rerun the low-threshold row with the divider fault
-at every corner. The whole-converter decks simulate the extracted `golds_stage`. The block
-configuration ran beside the converter's, so both shared the eight cores. The model bench's own
-decks do not print their cost in this form and are not in the first table; the bench prints its
-CPU time as `cpu_s` (1,055, 1,173 and 1,077 s at tt, slow and fast, and 920, 999 and 1,017 s
-under the model fault). The flow bench took 135 s of wall time on two cores.
+`python3 -m golds.cpu build/signoff/blocks`. The time is ngspice's own transient analysis time
+(`rusage trantime`), without the load of the kit's models and the post script. It runs with the
+clock, so with the block configuration beside the converter's, and the model bench's decks side
+by side, it reads up to twice what the same run takes alone (below). The trip rows hold 30
+mismatch samples each. The whole-converter decks simulate the extracted `golds_stage`. The
+eff_1m8 and no-load decks stop once their figure is taken, so their simulated time is where they
+ended. The model bench's own decks do not print their cost in this form and are not in the first
+table; the bench prints its CPU time as `cpu_s` (1,029, 1,090 and 1,051 s at tt, slow and fast,
+and 903, 861 and 840 s under the model fault). The flow took 139 s of wall time on two cores
+before signoff, and 122 s again as the flow bench.
 
-| Runs | Count | Simulated per run (us) | CPU (s) | CPU per simulated us (s) | Time points per run |
+| Runs | Count | Simulated per run (us) | Analysis (s) | Per simulated us (s) | Time points per run |
 |---|---|---|---|---|---|
-| noload / tt | 1 | 17.50 | 1456 | 83.2 | 35233 |
-| psm / slow | 1 | 7.00 | 1104 | 157.7 | 16910 |
-| proof / tt | 1 | 19.00 | 1092 | 57.5 | 94676 |
-| psm / fast | 1 | 7.00 | 1025 | 146.4 | 15373 |
-| psm / tt | 1 | 7.00 | 980 | 140.1 | 15589 |
-| eff_1m8 / tt_vdd_3.3 | 1 | 6.00 | 844 | 140.7 | 16604 |
-| eff_1m8 / slow_vdd_3.3 | 1 | 6.00 | 827 | 137.9 | 16402 |
-| eff_1m8 / fast_vdd_3.3 | 1 | 6.00 | 809 | 134.9 | 16458 |
-| step / slow | 1 | 9.45 | 475 | 50.3 | 48389 |
-| faults / vdiv_ratio / trip / tt | 30 | 6.75 | 468 | 2.3 | 11728 |
-| step / fast | 1 | 9.45 | 441 | 46.7 | 45560 |
-| trip / fast | 30 | 6.75 | 439 | 2.2 | 12142 |
-| trip / tt | 30 | 6.75 | 435 | 2.1 | 11310 |
-| faults / vdiv_ratio / trip / fast | 30 | 6.75 | 435 | 2.1 | 12165 |
-| step / tt | 1 | 9.45 | 396 | 41.9 | 45422 |
-| regulation / slow_iload_0.003 | 1 | 6.00 | 396 | 66.0 | 35582 |
-| trip / slow | 30 | 6.75 | 386 | 1.9 | 10744 |
-| faults / vdiv_ratio / trip / slow | 30 | 6.75 | 385 | 1.9 | 10938 |
-| wake / slow | 1 | 9.50 | 380 | 40.0 | 49912 |
-| wake / tt | 1 | 9.50 | 361 | 38.0 | 46031 |
-| regulation / tt_iload_0.003 | 1 | 6.00 | 347 | 57.9 | 30953 |
-| wake / fast | 1 | 9.50 | 345 | 36.3 | 44499 |
-| regulation / fast_iload_0.003 | 1 | 6.00 | 335 | 55.9 | 30823 |
-| regulation / slow_iload_5e-05 | 1 | 6.00 | 334 | 55.7 | 28171 |
-| regulation / fast_iload_5e-05 | 1 | 6.00 | 330 | 55.0 | 26561 |
-| regulation / tt_iload_5e-05 | 1 | 6.00 | 241 | 40.2 | 26329 |
-| bias / fast | 1 | 39.50 | 61 | 1.5 | 53949 |
-| bias / tt | 1 | 39.50 | 59 | 1.5 | 51156 |
-| bias / slow | 1 | 39.50 | 54 | 1.4 | 50177 |
-| powerdown / tt_temp_85 | 1 | 2.00 | 53 | 26.5 | 1605 |
-| powerdown / fast_temp_85 | 1 | 2.00 | 48 | 24.0 | 1605 |
-| powerdown / slow_temp_85 | 1 | 2.00 | 42 | 21.2 | 1605 |
-| all | 206 | | 15385 | | |
+| proof / tt | 1 | 19.00 | 1344 | 70.8 | 94676 |
+| psm / slow | 1 | 7.00 | 1302 | 186.0 | 16910 |
+| noload / tt | 1 | 12.20 | 1291 | 105.8 | 24934 |
+| psm / fast | 1 | 7.00 | 1176 | 168.0 | 15373 |
+| psm / tt | 1 | 7.00 | 1157 | 165.2 | 15589 |
+| eff_1m8 / fast_vdd_3.3 | 1 | 5.40 | 854 | 158.1 | 14782 |
+| trip / tt | 30 | 6.75 | 814 | 4.0 | 11310 |
+| eff_1m8 / slow_vdd_3.3 | 1 | 4.80 | 812 | 169.2 | 13210 |
+| eff_1m8 / tt_vdd_3.3 | 1 | 4.80 | 811 | 168.9 | 13393 |
+| step / fast | 1 | 9.45 | 749 | 79.3 | 45560 |
+| step / slow | 1 | 9.45 | 570 | 60.3 | 48389 |
+| regulation / fast_iload_0.003 | 1 | 6.00 | 547 | 91.2 | 30823 |
+| wake / slow | 1 | 9.50 | 543 | 57.1 | 49912 |
+| step / tt | 1 | 9.45 | 522 | 55.3 | 45422 |
+| wake / tt | 1 | 9.50 | 521 | 54.8 | 46031 |
+| wake / fast | 1 | 9.50 | 500 | 52.6 | 44499 |
+| regulation / slow_iload_0.003 | 1 | 6.00 | 415 | 69.1 | 35582 |
+| trip / fast | 30 | 6.75 | 408 | 2.0 | 12142 |
+| trip / slow | 30 | 6.75 | 348 | 1.7 | 10744 |
+| regulation / tt_iload_0.003 | 1 | 6.00 | 337 | 56.2 | 30953 |
+| regulation / fast_iload_5e-05 | 1 | 6.00 | 324 | 54.0 | 26561 |
+| regulation / slow_iload_5e-05 | 1 | 6.00 | 323 | 53.8 | 28171 |
+| regulation / tt_iload_5e-05 | 1 | 6.00 | 283 | 47.2 | 26329 |
+| powerdown / fast_temp_85 | 1 | 2.00 | 85 | 42.5 | 1605 |
+| powerdown / slow_temp_85 | 1 | 2.00 | 75 | 37.7 | 1605 |
+| bias / fast | 1 | 39.50 | 66 | 1.7 | 53949 |
+| powerdown / tt_temp_85 | 1 | 2.00 | 61 | 30.5 | 1605 |
+| bias / tt | 1 | 39.50 | 60 | 1.5 | 51156 |
+| bias / slow | 1 | 39.50 | 56 | 1.4 | 50177 |
+| all | 116 | | 16356 | | |
 
 The block benches of `signoff/blocks.toml`, whose 31 runs per block are the nominal tt run and
 30 mismatch samples:
 
-| Runs | Count | Simulated per run (us) | CPU (s) | CPU per simulated us (s) | Time points per run |
+| Runs | Count | Simulated per run (us) | Analysis (s) | Per simulated us (s) | Time points per run |
 |---|---|---|---|---|---|
-| start / tt | 31 | 2.80 | 2337 | 26.9 | 5087 |
-| upls / tt | 31 | 0.36 | 640 | 57.4 | 1849 |
-| phase / tt | 31 | 0.45 | 609 | 43.6 | 2835 |
-| bias / tt | 1 | 39.50 | 77 | 2.0 | 51156 |
-| start / fast | 1 | 2.80 | 64 | 22.9 | 5172 |
-| start / slow | 1 | 2.80 | 58 | 20.8 | 4656 |
-| phase / fast | 1 | 0.45 | 23 | 51.4 | 2845 |
-| trip / tt | 1 | 6.75 | 23 | 3.4 | 11210 |
-| upls / slow | 1 | 0.36 | 22 | 60.5 | 1842 |
-| phase / slow | 1 | 0.45 | 21 | 46.0 | 2800 |
-| upls / fast | 1 | 0.36 | 16 | 43.5 | 1852 |
+| start / tt | 31 | 2.10 | 2134 | 32.8 | 3819 |
+| upls / tt | 31 | 0.36 | 828 | 74.2 | 1849 |
+| phase / tt | 31 | 0.45 | 744 | 53.3 | 2835 |
+| decisions / slow | 1 | 1.65 | 137 | 82.9 | 17050 |
+| decisions / fast | 1 | 1.65 | 113 | 68.7 | 17099 |
+| decisions / tt | 1 | 1.65 | 108 | 65.3 | 17105 |
+| bias / tt | 1 | 39.50 | 74 | 1.9 | 51156 |
+| start / fast | 1 | 2.10 | 61 | 28.8 | 3907 |
+| start / slow | 1 | 2.10 | 53 | 25.5 | 3503 |
+| phase / fast | 1 | 0.45 | 28 | 62.6 | 2845 |
+| phase / slow | 1 | 0.45 | 23 | 50.3 | 2800 |
+| trip / tt | 1 | 6.75 | 22 | 3.2 | 11210 |
+| upls / slow | 1 | 0.36 | 19 | 51.7 | 1842 |
+| upls / fast | 1 | 0.36 | 16 | 45.3 | 1852 |
+| faults / vdiv_ratio / trip / tt | 1 | 6.75 | 13 | 2.0 | 11691 |
 | dnls / tt | 31 | 0.70 | 10 | 0.5 | 3540 |
-| drivers / slow | 1 | 0.25 | 7 | 27.5 | 1544 |
-| drivers / tt | 1 | 0.25 | 7 | 26.6 | 1533 |
-| drivers / fast | 1 | 0.25 | 6 | 25.4 | 1528 |
+| drivers / tt | 1 | 0.25 | 7 | 29.8 | 1533 |
+| drivers / fast | 1 | 0.25 | 7 | 27.2 | 1528 |
+| drivers / slow | 1 | 0.25 | 7 | 26.3 | 1544 |
+| dnls / fast | 1 | 0.70 | 0 | 0.5 | 3540 |
 | dnls / slow | 1 | 0.70 | 0 | 0.5 | 3540 |
-| dnls / fast | 1 | 0.70 | 0 | 0.4 | 3540 |
-| all | 137 | | 3920 | | |
+| all | 141 | | 4405 | | |
 
 The stage's own configuration (`signoff/golds_stage.toml`: DRC, extraction, LVS, its DC
-resistance bench at three corners and the layout fault) took about 30 s and prints no transient
+resistance bench at three corners and the layout fault) took about 20 s and prints no transient
 cost.
 
-The whole run took 4,695 s of wall time (17:27:51 to 18:46:06), against a goal of 20 minutes.
-The converter's spec group took 2,723 s of it and its fault group 1,952 s, most of that the model
-fault's three reruns of the model bench, which signoff starts after the rows. The converter's
-ngspice runs report 15,385 s of analysis time, the model bench 6,241 s in all and the blocks
-3,920 s, together well within what eight cores give in that wall time. At commit e3f763b the
-reported analysis time had summed to more than eight cores could give in 1,809 s (13,716 s and
-4,084 s), so those figures are upper bounds; we have not found out why. On two cores the
-25,546 s reported in this run would take about 213 minutes, far more than the 110 allowed; this
-was not run on a two-core machine. Against the run of 6e5b2e5, the netlist decks cost about
-70% more per simulated us (eff_1m8 135 against 78, psm 136 to 154 against 93 to 113). Part of that
-is the extracted stage (392 transistors against 324, and 4.8 pF of wiring in many small
-capacitors), and part is the load of the block configuration on the same cores; the two were not
-separated.
+The whole run took 3,303 s of wall time (00:26:59 to 01:22:02), against 4,695 s at commit 9440db1
+and a goal of 20 minutes. The converter's spec group took 2,560 s and its fault group 597 s,
+against 2,723 s and 1,952 s. The block configuration took 631 s for its rows and 16 s for the
+divider fault, beside the converter's rows. The most memory in use, read every 30 s, was 14.0 GB
+of 24. What changed since 9440db1:
+
+- The model bench runs its eight decks four at a time, in folders of their own, with the
+  transistor run first, so each corner takes about as long as that run. The model fault's three
+  reruns took 597 s of wall time in place of 1,952 s.
+- The divider fault is aimed at the nominal trip run of the block configuration (one run of 13 s)
+  instead of the 90 mismatch runs of the converter's row (1,288 s at 9440db1).
+- The eff_1m8 deck ends at 4.8 to 5.4 us in place of 6 us and the no-load deck at 12.2 us in
+  place of 17.5 us, each once its figure is taken (below).
+- The start block's bench is 2.1 us in place of 2.8 us, with VOUT rising at about the forced
+  stage's rate, and the model's controller deck 1.7 us in place of 3.3 us.
+- The decisions bench is new (3 runs, 358 s), and `make test` runs the flow once more, before
+  signoff, for the routed input cells that it reads.
+
+Each deck took longer per simulated us than at 9440db1 (psm 165 to 186 s against 140 to 158 s,
+trip 1.7 to 4.0 s against 1.9 to 2.2 s), because more runs shared the cores at once. The
+analysis times of the two tables and the model bench's `cpu_s` add up to about 26,500 s, which is
+more than the 26,400 core-seconds that eight cores give in this wall time, so they are upper
+bounds on the work.
 
 The benches that run the controller's RTL through d_cosim (regulation, wake, step and proof) cost
 about 35 CPU s per simulated us. The benches that measure input current (eff_1m8, psm, noload and
@@ -141,9 +154,68 @@ What we took from these runs:
   against 1.7 mV per us before (5 against 8 uA on 4.5 nF), so the design keeps it.
 - A larger largest step in the trip deck saved little and moved the trip points.
 
-The eff_1m8 run is 6 us and starts its load at 0.6 us, so that at tt and fast the code holds from
-about 2.5 us (doc/failures/eff_limit_cycle.md). The no-load run is 17.5 us, because a fire comes
-only about every 5 us with no load and the figure needs two fires of the same phase.
+### Stopping once the figure is taken, and looser tolerances
+
+A second set of runs was made at commit 412efdc and on the changes that followed it, with the
+Yosys netlist, by `signoff sim` at one corner and by hand on the decks it generated. Most of them
+shared the eight cores with eight to sixteen other runs. ngspice's analysis time runs with the
+clock, not with the process's CPU time, so it reads high when runs share a core, and memory
+traffic slows each run too: a 1.5 us piece of the eff_1m8 deck took 205 s of user time beside
+nine other runs and 135 s alone (130 s of analysis time). Times in the same table are comparable
+with each other only.
+
+Pieces of 1.5 us of the eff_1m8 deck at tt, each beside nine other runs:
+
+| Setting | User time | Time points | Newton iterations |
+|---|---|---|---|
+| KLU and bypass (the deck's setting) | 205 s | 3,956 | 21,712 |
+| without bypass | 267 s | 3,936 | 21,527 |
+| reltol 2e-3 | 158 s | 2,681 | 16,932 |
+| trtol 14 | 161 s | 2,697 | 17,320 |
+| reltol 2e-3 and trtol 14 | 110 s | 1,739 | 12,127 |
+| method=gear | 315 s | 6,692 | 33,452 |
+
+Whole decks, against the deck's own run at the same corner (analysis time beside other runs):
+
+| Deck | Setting | Run | Figure | Reference |
+|---|---|---|---|---|
+| eff_1m8, tt | as committed before, 6 us | 935 s | 60.128% | |
+| eff_1m8, tt | reltol 2e-3 and trtol 14 | 530 s | 55.12%, code 2 | 60.128% at code 4 |
+| eff_1m8, tt | reltol 2e-3 | 732 s | none, the code changed at 5.91 us | 60.128% |
+| eff_1m8, tt | trtol 14 | 721 s | 60.039% | 60.128% |
+| eff_1m8, tt | stop once the code has held 1.2 us | ends at 4.80 us | 60.126% | 60.128% |
+| eff_1m8, slow | the same stop | ends at 4.80 us | 60.543% | 60.822% |
+| eff_1m8, fast | the same stop | ends at 5.40 us | 58.175% | 58.060% |
+| eff_1m8, tt, slow, fast | the same stop and trtol 14 | ends at 4.80, 4.80, 5.40 us | 59.61, 61.66, 57.93% | as above |
+| noload, tt | as committed before, 17.5 us | 1,951 s | 31.735 uA over 7.45 us | |
+| noload, tt | stop after two fires past the burst | ends at 12.2 us, 1,508 s | 31.735 uA over the same span | 31.735 uA |
+| noload, tt | the same stop and trtol 14 | ends at 11.4 us | 32.12 uA over 6.12 us | 31.735 uA |
+| model, transistor run at 0.75 mA, tt | stop once the code has held 1.2 us | ends at 4.80 us | 53.27% | 53.76% at 9440db1 |
+| model, transistor run at 0.75 mA, tt | trtol 14 | 6 us | 53.47% | 53.76% |
+| model, controller deck, tt | first window after reset in place of the second | 1.7 us in place of 3.3 us | 9.258 uA | 9.179 uA |
+
+What we took from these runs:
+
+- reltol 2e-3 changed the controller's path in the netlist decks (the code went to 2, or changed
+  late in the run), so those decks keep the default reltol.
+- trtol 14 moved the eff_1m8 figure by up to 0.84 points against a tenth of its margin of 0.88
+  at slow, the model's transistor figure by 0.29 points against 0.29 at tt, and the no-load
+  current by 0.39 uA against 0.83 uA. No deck uses it.
+- The eff_1m8 deck and the no-load deck stop once their figure is taken. The eff_1m8 figure moved
+  by 0.002, 0.28 and 0.12 points at tt, slow and fast, within a tenth of its margins (0.81, 0.88
+  and 0.61 points), and the run ends at 4.8 to 5.4 us in place of 6 us. The no-load deck took the
+  same span as before and ends at 12.2 us in place of 17.5 us. Both still run to their old stop
+  when the condition is not met (`benches/held_code.spi`, `benches/noload.sp`).
+- The model's transistor run over 1.2 us of settled code moved its figure by 0.49 points, more
+  than a tenth of the agreement's margin at tt (0.29 points), so it keeps its whole span to 6 us.
+  The fire pattern at 0.75 mA repeats over more than a microsecond.
+- The model's controller deck takes the first window after reset, 0.9% above the second.
+- The psm deck is unchanged, because its figure at fast (30.04% against 30%) leaves no margin to
+  measure a change against.
+
+The eff_1m8 run starts its load at 0.6 us, so that at tt and fast the code holds from about
+2.5 us (doc/failures/eff_limit_cycle.md). With no load a fire comes only about every 5 us and
+the no-load figure needs two fires of the same phase, so that deck runs to at least 12 us.
 
 ## CI wall time
 
@@ -163,6 +235,7 @@ eight-core build machine:
 | 53760ed | records of the run above (docs and the project's rows of `signoff/pending`) | 1,732 s | the same verdicts and figures, without `make crossings` running beside it |
 | f4dabf3 | packet deck at the default reltol, docs | 1,644 s | the same verdicts and figures |
 | 9440db1 | model bench, controller bench, stock flow, driver bench, fault of the EVAL width | 4,695 s | SIGNOFF PASS for the stage, the blocks and the converter |
+| f08f79e | model decks side by side, divider fault on the nominal trip run, eff_1m8 and no-load decks stopped once their figure is taken, shorter start bench, decisions bench, latch watch | 3,303 s | SIGNOFF PASS for the stage, the blocks and the converter |
 
 The run at 9440db1 added the model bench at three corners (1,055, 1,173 and 1,077 CPU s at tt,
 slow and fast, as the bench prints its own `cpu_s`, most of it the whole-converter run at
@@ -172,7 +245,8 @@ the 1,952 s of the fault group, with five of the eight cores idle. The flow benc
 wall time on two cores. The ngspice runs that `python3 -m golds.cpu` reads (the model bench's
 own decks are not among them) summed to 15,385 CPU s in the converter's configuration. What the
 model fault buys is the only check that the model bench sees a circuit slip outside its block
-runs; it was caught at tt (5.87 points) and slow (7.70 points), not at fast (2.20 points).
+runs; it was caught at tt (5.87 points) and slow (7.70 points), not at fast (2.20 points). At
+f08f79e it read 5.87, 7.69 and 2.18 points, and took 597 s of wall time.
 
 ## Clock edges through d_cosim
 

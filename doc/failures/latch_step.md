@@ -46,6 +46,13 @@ decision 250 ns after the 1.8 mA step and cleared 27 ns later, once the code rea
 segments. The other figures are the recorded ones (undershoot 61.7 mV, recovery 1.87 us, code
 settled after 1.95 us, lowest CB -0.80 V and -0.28 V once settled).
 
-The other benches and the slow and fast corners have not run with the check yet. They are
-checked on their next run, and `low_force_latch` stays in `signoff/pending` until a whole
-`signoff run` passes with it.
+## Whole signoff run
+
+The clean-clone run of `.ci/run` at commit f08f79e ran the check in every whole-converter run:
+regulation, wake, step, proof and the model bench's transistor run at `reltol=2e-3` or the
+default, and eff_1m8, psm, noload and powerdown, at every corner they run at, and again in the
+model fault's reruns. Every post passed. The step runs, the 3 mA regulation runs, the proof run
+and the eff_1m8 run at fast each showed two changes, a set and a clear caused by their inputs,
+and the others none. The latch never changed with steady inputs there, so `low_force_latch` left
+`signoff/pending`. The packet, staircase and segmentation records outside CI have not been run
+with the check.
