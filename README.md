@@ -126,8 +126,9 @@ The main job, the proof run at tt with a plot of VOUT, the load and the code in
 
     make proof
 
-The tests: the measurement tests and the Icarus test in pytest, the stage layout, then
-`signoff run`, whole, at every corner, on the stage's own configuration, on the block benches
+The tests: the measurement tests and the Icarus test in pytest, the stage layout, the stock
+flow for the routed controller's input cells that the decisions bench reads, then `signoff run`,
+whole, at every corner, on the stage's own configuration, on the block benches
 and on the converter (55 minutes on eight cores at commit f08f79e, `doc/cpu.md`):
 
     make test
