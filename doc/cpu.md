@@ -248,6 +248,19 @@ model fault buys is the only check that the model bench sees a circuit slip outs
 runs; it was caught at tt (5.87 points) and slow (7.70 points), not at fast (2.20 points). At
 f08f79e it read 5.87, 7.69 and 2.18 points, and took 597 s of wall time.
 
+## Two cores
+
+The same commit, f08f79e, was run by `.ci/run` on a clean clone with an empty HOME under
+`taskset -c 0,1`, so that signoff saw two cores. It was stopped after 6,600 s (110 minutes)
+without a verdict. By then the stage's configuration had passed, the block configuration had
+passed (its rows took 2,186 s), and the converter's configuration had finished 25 of its runs:
+noload, psm, eff_1m8, proof, wake, step, regulation and powerdown at every corner they run at.
+Still to come were the model bench at three corners, the 90 trip runs, bias, flow and logic,
+and the fault group. From their costs in the eight-core run we estimate the whole run at about
+three hours on two cores, which is not a measurement. Each run took about twice as long as its
+CPU time, because the two configurations ran two jobs each on the two cores (the no-load run read
+1,965 s of analysis time there against 1,291 s in the eight-core run).
+
 ## Clock edges through d_cosim
 
 The RTL controller closed its windows after 58 to 63 decisions while the bridge into d_cosim had
