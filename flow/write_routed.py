@@ -7,7 +7,7 @@ import sys
 from collections import Counter
 from pathlib import Path
 
-from write_spice import PORTS, SUPPLY, check_ports, read_kit, referenced
+from write_spice import PORTS, SUPPLY, check_ports, kit_closure, read_kit
 
 TOP = "golds_ctrl"
 DEVICES = "XxMmDdRrCcQq"
@@ -221,14 +221,7 @@ def write(def_path, spef_path, kit_path, output, inputs=None):
 
 def write_subckt(output, kit, name, ports, instances, loads, title):
     """One subcircuit of kit cell instances and wire capacitors, with the kit cells it uses."""
-    pending = sorted({cell for _, cell, _ in instances})
-    copied = []
-    while pending:
-        cell = pending.pop(0)
-        if cell in copied:
-            continue
-        copied.append(cell)
-        pending.extend(sorted(referenced(kit[cell]["text"], kit) - set(copied)))
+    copied = kit_closure({cell for _, cell, _ in instances}, kit)
 
     out = [f"* {title}", ""]
     for cell in sorted(copied):

@@ -29,6 +29,19 @@ def check_ports(labels):
         raise SystemExit(f"port mismatch: missing {missing}, unexpected {extra}")
 
 
+def kit_closure(cells, kit):
+    """The kit cells named and every kit cell that their subcircuits instantiate."""
+    pending = sorted(cells)
+    copied = []
+    while pending:
+        cell = pending.pop(0)
+        if cell in copied:
+            continue
+        copied.append(cell)
+        pending.extend(sorted(referenced(kit[cell]["text"], kit) - set(copied)))
+    return copied
+
+
 def read_kit(path):
     """Every subcircuit of the kit file, as its port list and its text."""
     lines = []
@@ -129,14 +142,7 @@ def main():
         instances.append(f"X{index}_{label} {' '.join(words)} {kind}")
 
     # KIT CELLS
-    pending = sorted(used)
-    copied = []
-    while pending:
-        kind = pending.pop(0)
-        if kind in copied:
-            continue
-        copied.append(kind)
-        pending.extend(sorted(referenced(kit[kind]["text"], kit) - set(copied)))
+    copied = kit_closure(used, kit)
 
     out = ["* golds_ctrl synthesised onto sky130_fd_sc_hd", ""]
     for kind in sorted(copied):
