@@ -39,7 +39,7 @@ $(ROUTED)/6_final.spef: $(FLOW_SOURCES)
 
 $(BUILD)/golds_ctrl_routed.sp: $(ROUTED)/6_final.spef flow/write_routed.py flow/write_spice.py $(CTRL_CELLS)
 	$(PYTHON) flow/write_routed.py $(ROUTED)/6_final.def $< $(CTRL_CELLS) $@ \
-	  --inputs $(BUILD)/golds_ctrl_inputs.sp
+	  --inputs $(BUILD)/golds_ctrl_inputs.sp --body $(BUILD)/golds_ctrl_body.spi
 
 # Yosys netlist on the tt library, without placement
 $(BUILD)/golds_ctrl.json: rtl/golds_cgate.sv rtl/golds_ctrl.sv flow/golds_ctrl.tcl $(CTRL_LIBERTY)
@@ -180,14 +180,14 @@ packets:
 
 # The 50 us load staircase at tt with the controller's transistor netlist; about two hours.
 # Its table is recorded in doc/staircase.md with the commit that made it.
-staircase: ctrl cosim stage
+staircase: ctrl-routed cosim stage
 	signoff sim signoff/golds.toml staircase --corner tt
 	cat $(BUILD)/signoff/golds.sim.staircase/spec/staircase/tt/post.log
 
 # Segmented against all six held on at 0.3, 0.75 and 1.8 mA at tt; six runs of about ten minutes.
 SEGMENTATION_RUNS = $(BUILD)/signoff/golds.sim.segmentation/spec/segmentation
 
-segmentation: ctrl cosim stage
+segmentation: ctrl-routed cosim stage
 	signoff sim signoff/golds.toml segmentation --corner tt --at iload=3e-4,7.5e-4,1.8e-3 \
 	  --at allon=0,1 -j 3
 	for run in $(SEGMENTATION_RUNS)/*/; do echo "$$run"; cat "$$run/post.log"; done
@@ -210,7 +210,7 @@ datasheet:
 .PHONY: proof
 
 # The 19 us whole-converter run at tt, with its plot; about an hour.
-proof: packages ctrl cosim
+proof: packages ctrl-routed cosim stage
 	signoff sim signoff/golds.toml proof --corner tt
 	$(PYTHON) -m golds.plot $(BUILD)/signoff/golds.sim.proof/spec/proof/tt/proof.raw $(BUILD)/proof_tt.png
 

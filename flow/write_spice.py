@@ -42,6 +42,37 @@ def kit_closure(cells, kit):
     return copied
 
 
+def merge_parallel(text):
+    """A kit cell's lines with its parallel fingers merged: devices that share the same gate,
+    body, model and sizes and join the same two nets become one instance with m= their count.
+    The decks run one thread per run and the controller's cells have no mismatch draw, so m=N is
+    the same circuit as N copies (a clkbuf_16 drops from 40 devices to 4)."""
+    devices = {}
+    order = []
+    for line in text:
+        words = line.split()
+        if (words and words[0][0] in "Xx" and len(words) > 5
+                and words[5].startswith("sky130_fd_pr__") and "fet" in words[5]
+                and not any(w.lower().startswith("m=") for w in words[6:])):
+            drain, gate, source, body = words[1:5]
+            key = (frozenset((drain, source)), gate, body, words[5], tuple(words[6:]))
+            if key in devices:
+                devices[key][1] += 1
+                continue
+            devices[key] = [words, 1]
+            order.append(key)
+        else:
+            order.append(line)
+    out = []
+    for item in order:
+        if isinstance(item, str):
+            out.append(item)
+        else:
+            words, count = devices[item]
+            out.append(" ".join(words) + (f" m={count}" if count > 1 else ""))
+    return out
+
+
 def read_kit(path):
     """Every subcircuit of the kit file, as its port list and its text."""
     lines = []
@@ -146,7 +177,7 @@ def main():
 
     out = ["* golds_ctrl synthesised onto sky130_fd_sc_hd", ""]
     for kind in sorted(copied):
-        out.extend(kit[kind]["text"])
+        out.extend(merge_parallel(kit[kind]["text"]))
         out.append("")
     out.append(".subckt golds_ctrl " + " ".join(PORTS))
     out.extend(instances)

@@ -164,3 +164,46 @@ def test_antenna_diode_stops(tmp_path):
                         "    - low ( PIN low ) ( lowinv A ) ( ANTENNA_1 DIODE ) + USE SIGNAL ;")
     with pytest.raises(SystemExit, match="diode"):
         written(tmp_path, def_text=text)
+
+
+# PARALLEL FINGERS AND BODY NETWORK
+
+def test_parallel_fingers_merge():
+    import write_spice
+    cell = [
+        ".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X",
+        "X0 X n VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u",
+        "X1 VGND n X VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u",
+        "X2 X n VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u",
+        "X3 VPWR n X VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u m=2",
+        "X4 VPWR n X VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u m=2",
+        "X5 n A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u",
+        "R0 VGND n sky130_fd_pr__res_generic_po w=480000u l=45000u",
+        ".ends",
+    ]
+    merged = write_spice.merge_parallel(cell)
+    assert merged[0] == cell[0] and merged[-1] == ".ends"
+    # the drain and source of a finger may be written either way round
+    assert merged[1] == cell[1] + " m=2"
+    assert cell[2] not in merged
+    # another width, another gate, or an m= already given: not merged
+    assert cell[3] in merged and cell[6] in merged
+    assert cell[4] in merged and cell[5] in merged
+    assert cell[7] in merged
+    assert len(merged) == len(cell) - 1
+
+
+def test_body_lines(tmp_path):
+    body = tmp_path / "body.spi"
+    write_routed.write(DEF, SPEF, KIT, tmp_path / "golds_ctrl.sp", body=body)
+    lines = body.read_text().splitlines()
+    alters = [line for line in lines if not line.startswith("*")]
+    netlist = (tmp_path / "golds_ctrl.sp").read_text().splitlines()
+    cells = [line.split() for line in subckt(netlist) if line.startswith("X")]
+    fets = {"sky130_fd_sc_hd__inv_1": 2, "sky130_fd_sc_hd__decap_3": 2,
+            "sky130_fd_sc_hd__conb_1": 0}
+    assert len(alters) == sum(fets[words[-1]] for words in cells)
+    inverter = next(words[0] for words in cells if words[-1].endswith("inv_1")).lower()
+    assert f"alter @m.xdut.xctrl.{inverter}.x0.msky130_fd_pr__nfet_01v8[rbodymod]=0" in alters
+    assert f"alter @m.xdut.xctrl.{inverter}.x1.msky130_fd_pr__pfet_01v8_hvt[rbodymod]=0" in alters
+    assert not any(".r0." in line or ".r1." in line for line in alters)

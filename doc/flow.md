@@ -158,13 +158,41 @@ signoff and once as the flow bench (about 140 s of wall time on two cores each).
 writes `build/golds_ctrl_inputs.sp`, the cells and wires on clk, rst_n, fire and low alone,
 which load the shifters of the decisions bench.
 
-The converter benches that carry the controller as transistors (eff_1m8, psm, noload, and the
-model bench's controller run and its transistor run at 0.75 mA) still simulate the Yosys netlist
-on the tt library, `build/golds_ctrl.sp` from `make ctrl`. A 1.5 us piece of the eff_1m8 deck at
-tt, each run alone on an idle machine, took 314 s of analysis time with the routed netlist
-against 130 s with the Yosys one (4,502 against 3,956 time points). At 2.4 times the cost, the
-four netlist benches would take most of CI's two hours, so the routed netlist waits for a
-cheaper clock tree or merged transistor fingers, and `flow_netlist` stays in `signoff/pending`.
+The converter benches that carry the controller as transistors (eff_1m8, psm, noload, powerdown,
+and the model bench's controller run and its transistor run at 0.75 mA) simulate this routed
+netlist: `signoff/golds.toml` names `build/golds_ctrl_routed.sp` as the controller's schematic.
+Until commit e16014c they simulated the Yosys netlist of `make ctrl`, because the routed netlist
+as first written cost 2.4 times as much per simulated us. Two changes brought that down:
+
+- Parallel fingers are merged. Both writers copy each kit cell with the devices that share gate,
+  body, model and sizes and join the same two nets written once with `m=` their count
+  (`merge_parallel` in `flow/write_spice.py`). A `clkbuf_16` drops from 40 devices to 4, a
+  `buf_4` from 10 to 4, and the routed netlist from 3,264 devices to 2,322. ngspice scales every
+  element of the instance by `m`, so the circuit is the same; copies made with `m` share one
+  mismatch draw, which the controller's cells never take. An inverter of three parallel fingers
+  against one device with `m=3`, at tt, switched at the same instant to the picosecond.
+- `make ctrl-routed` also writes `build/golds_ctrl_body.spi`, one `alter` line for each of the
+  2,322 transistors under `xdut.xctrl`, which sets BSIM4's `rbodymod` to 0. The kit's models give
+  every MOSFET a body resistor network (three internal nodes and five resistors). The kit's cell
+  netlists give their devices no junction area or perimeter, so in the controller that network
+  carries only the small substrate currents. The eff_1m8, psm, noload and model transistor decks
+  include the file in their `.control` section before the run; a misnamed device is an ngspice
+  error, which voids the run. The powerdown deck and the model bench's controller deck keep the
+  network. The runs with and without it are compared in `doc/cpu.md`.
+
+Pieces of 1.5 us of the eff_1m8 deck at tt, each run by hand beside one other:
+
+| Controller netlist | Devices | Equations | Time points | Analysis (s) |
+|---|---|---|---|---|
+| Yosys (`make ctrl`) | 1,605 | 13,279 | 7,910 | 251 |
+| Yosys, body network off | 1,605 | 8,464 | 7,876 | 226 |
+| routed, fingers merged | 2,322 | 17,232 | 8,998 | 439 |
+| routed, fingers merged, body network off (the benches' setting) | 2,322 | 10,266 | 9,030 | 357 |
+
+The routed netlist costs 1.42 times the Yosys one in this piece. Over the piece, the merged
+routed netlist and the Yosys one drew the same charge from VIN within 0.8% (0.7 to 1.5 us), and
+VOUT differed by up to 34 mV where their decisions fell on different edges; with the body network
+on and off, VOUT differed by at most 0.55 mV and the charge by less than 0.1%.
 
 | Kind | Cells | Kit cells | Simulated |
 |---|---|---|---|
@@ -196,7 +224,7 @@ single steps of an older controller.
 | Netlist | Cells | Transistors | ctrl_failures | cpu_s_per_us |
 |---|---|---|---|---|
 | Yosys, tt library (`make ctrl`) | 169 | 1,607 | 0 against the RTL's codes (3 against the old expectations) | 494 |
-| routed, with extracted wires (`make ctrl-routed`) | 294 | 3,264 | not known, the run was stopped unfinished | about 1,300, from its progress |
+| routed, with extracted wires (`make ctrl-routed` at commit 51a53f3, fingers not merged) | 294 | 3,264 | not known, the run was stopped unfinished | about 1,300, from its progress |
 
 The Yosys run used the deck of commit 412efdc and printed the codes 2, 4, 0, 2, 4, 5 and 3, which
 are the RTL's. It took 4,247 s of analysis time for 8.6 us. The routed run was started on the
@@ -206,4 +234,5 @@ per simulated us, against 517 for the Yosys run between 5.4 and 6.5 us on the sa
 Both ran one ngspice thread each on a machine shared with other simulations, so both can read
 high against an idle machine, but their ratio of about 2.6 stands. The routed netlist has twice
 the transistors, and its clock tree alone (16 `clkbuf_16` of 40 devices each) holds 640 of them
-and switches on every edge. In a converter deck the ratio was 2.4 (above).
+and switches on every edge. In a converter deck the ratio was 2.4 before the fingers were merged
+(above). The merged routed netlist has not been run in this deck.
