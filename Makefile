@@ -39,7 +39,7 @@ $(ROUTED)/6_final.spef: $(FLOW_SOURCES)
 
 $(BUILD)/golds_ctrl_routed.sp: $(ROUTED)/6_final.spef flow/write_routed.py flow/write_spice.py $(CTRL_CELLS)
 	$(PYTHON) flow/write_routed.py $(ROUTED)/6_final.def $< $(CTRL_CELLS) $@ \
-	  --inputs $(BUILD)/golds_ctrl_inputs.sp --body $(BUILD)/golds_ctrl_body.spi
+	  --inputs $(BUILD)/golds_ctrl_inputs.sp
 
 # Yosys netlist on the tt library, without placement
 $(BUILD)/golds_ctrl.json: rtl/golds_cgate.sv rtl/golds_ctrl.sv flow/golds_ctrl.tcl $(CTRL_LIBERTY)
@@ -209,7 +209,7 @@ datasheet:
 
 .PHONY: proof
 
-# The 19 us whole-converter run at tt, with its plot; about an hour.
+# The 19 us whole-converter run at tt, with its plot; about half an hour on a clean clone.
 proof: packages ctrl-routed cosim stage
 	signoff sim signoff/golds.toml proof --corner tt
 	$(PYTHON) -m golds.plot $(BUILD)/signoff/golds.sim.proof/spec/proof/tt/proof.raw $(BUILD)/proof_tt.png

@@ -34,9 +34,6 @@ ILOAD vl 0 pwl(0 0 {t_load} 0 {t_load+10n} 1.8m)
 .tran 1n {t_stop} 0 2n
 .control
 set num_threads=1
-* the controller's transistors without the kit model's body resistor network, since its cells
-* have no junction area (written by make ctrl-routed; doc/cpu.md)
-.include $ROOT/build/golds_ctrl_body.spi
 save v(vout) i(vvin) i(vload) v(xdut.xcore.p1) v(xdut.xcore.low) v(xdut.psm) v(xdut.code0) v(xdut.code1) v(xdut.code2) i(vclk) i(vrefs)
 save v(xdut.xcore.xstart.lf) v(xdut.xcore.xstart.lfb) v(xdut.xcore.xstart.lset) v(xdut.xcore.xstart.lrst)
 .include $ROOT/benches/held_code.spi

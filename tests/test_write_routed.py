@@ -166,7 +166,7 @@ def test_antenna_diode_stops(tmp_path):
         written(tmp_path, def_text=text)
 
 
-# PARALLEL FINGERS AND BODY NETWORK
+# PARALLEL FINGERS
 
 def test_parallel_fingers_merge():
     import write_spice
@@ -191,19 +191,3 @@ def test_parallel_fingers_merge():
     assert cell[4] in merged and cell[5] in merged
     assert cell[7] in merged
     assert len(merged) == len(cell) - 1
-
-
-def test_body_lines(tmp_path):
-    body = tmp_path / "body.spi"
-    write_routed.write(DEF, SPEF, KIT, tmp_path / "golds_ctrl.sp", body=body)
-    lines = body.read_text().splitlines()
-    alters = [line for line in lines if not line.startswith("*")]
-    netlist = (tmp_path / "golds_ctrl.sp").read_text().splitlines()
-    cells = [line.split() for line in subckt(netlist) if line.startswith("X")]
-    fets = {"sky130_fd_sc_hd__inv_1": 2, "sky130_fd_sc_hd__decap_3": 2,
-            "sky130_fd_sc_hd__conb_1": 0}
-    assert len(alters) == sum(fets[words[-1]] for words in cells)
-    inverter = next(words[0] for words in cells if words[-1].endswith("inv_1")).lower()
-    assert f"alter @m.xdut.xctrl.{inverter}.x0.msky130_fd_pr__nfet_01v8[rbodymod]=0" in alters
-    assert f"alter @m.xdut.xctrl.{inverter}.x1.msky130_fd_pr__pfet_01v8_hvt[rbodymod]=0" in alters
-    assert not any(".r0." in line or ".r1." in line for line in alters)

@@ -122,7 +122,9 @@ the sky130A PDK under `PDK_ROOT`. Only a last line of
 the list in `signoff/pending`.
 
 The main job, the proof run at tt with a plot of VOUT, the load and the code in
-`build/proof_tt.png` (about 12 minutes):
+`build/proof_tt.png`. On a clean clone with an empty HOME it also builds the packages, the
+stage's layout and the routed controller that the configuration reads (the stock flow took
+162 s); the whole command took 1,720 s on two cores at commit 851e8da, beside six other runs:
 
     make proof
 

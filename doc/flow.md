@@ -91,7 +91,16 @@ of 0.5 ns. A fall of DFIRE or DLOW comes later, 1.8 to 3.2 ns after DCLK. Each c
 | CORE_UTILIZATION, aspect ratio | 40%, 1 |
 | CORE_MARGIN | 4 um |
 | PLACE_DENSITY | 0.60 |
+| CTS_BUF_LIST | sky130_fd_sc_hd__clkbuf_2 |
 | NUM_CORES | 2 |
+
+Left to itself, the tree builder took `clkbuf_16` for every clock buffer: 16 of them, and two
+`clkbuf_1`, for 20 flops and two clock gates. Their charge comes from VOUT on every decision. In
+the no-load run at tt with that routed netlist (`signoff sim signoff/golds.toml noload --corner tt`
+at commit 851e8da, with the controller's body network off) the input current read 47.7 uA
+against 31.7 uA with the unplaced Yosys netlist, and the fires came every 2.9 us instead of about
+every 5 us. With `clkbuf_2` the same run read 36.7 uA, and 38.8 uA with the body network on. The largest clock net has 8 sinks in a block 77 um across, so `CTS_BUF_LIST` now names
+`clkbuf_2` alone.
 
 The die is 77.2 um square with a core of 4,504 um2. Pins are placed by the flow on met2 and
 met3, and the grid is the platform's, with met1 rails and met4 and met5 straps.
@@ -171,14 +180,14 @@ as first written cost 2.4 times as much per simulated us. Two changes brought th
   element of the instance by `m`, so the circuit is the same; copies made with `m` share one
   mismatch draw, which the controller's cells never take. An inverter of three parallel fingers
   against one device with `m=3`, at tt, switched at the same instant to the picosecond.
-- `make ctrl-routed` also writes `build/golds_ctrl_body.spi`, one `alter` line for each of the
-  2,322 transistors under `xdut.xctrl`, which sets BSIM4's `rbodymod` to 0. The kit's models give
-  every MOSFET a body resistor network (three internal nodes and five resistors). The kit's cell
-  netlists give their devices no junction area or perimeter, so in the controller that network
-  carries only the small substrate currents. The eff_1m8, psm, noload and model transistor decks
-  include the file in their `.control` section before the run; a misnamed device is an ngspice
-  error, which voids the run. The powerdown deck and the model bench's controller deck keep the
-  network. The runs with and without it are compared in `doc/cpu.md`.
+- The clock tree is built of `clkbuf_2` (Flow settings, above) in place of `clkbuf_16`.
+
+The kit's models also give every MOSFET a body resistor network (`rbodymod` = 1: three internal
+nodes and five resistors), which the kit's cell netlists, without junction area or perimeter,
+hardly use. Setting `rbodymod` to 0 on the controller's transistors (one `alter` line each, in the
+`.control` section) saved a fifth of the analysis time, but it moved the no-load current by
+2.15 uA and the PSM efficiency at tt by 0.19 points, more than a tenth of their margins, so no
+deck uses it (`doc/cpu.md`).
 
 Pieces of 1.5 us of the eff_1m8 deck at tt, each run by hand beside one other:
 
@@ -186,10 +195,10 @@ Pieces of 1.5 us of the eff_1m8 deck at tt, each run by hand beside one other:
 |---|---|---|---|---|
 | Yosys (`make ctrl`) | 1,605 | 13,279 | 7,910 | 251 |
 | Yosys, body network off | 1,605 | 8,464 | 7,876 | 226 |
-| routed, fingers merged | 2,322 | 17,232 | 8,998 | 439 |
-| routed, fingers merged, body network off (the benches' setting) | 2,322 | 10,266 | 9,030 | 357 |
+| routed, fingers merged (the benches' netlist, with the clkbuf_16 tree) | 2,322 | 17,232 | 8,998 | 439 |
+| routed, fingers merged, body network off | 2,322 | 10,266 | 9,030 | 357 |
 
-The routed netlist costs 1.42 times the Yosys one in this piece. Over the piece, the merged
+The routed netlist costs 1.75 times the Yosys one in this piece. Over the piece, the merged
 routed netlist and the Yosys one drew the same charge from VIN within 0.8% (0.7 to 1.5 us), and
 VOUT differed by up to 34 mV where their decisions fell on different edges; with the body network
 on and off, VOUT differed by at most 0.55 mV and the charge by less than 0.1%.
