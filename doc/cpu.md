@@ -217,6 +217,45 @@ The eff_1m8 run starts its load at 0.6 us, so that at tt and fast the code holds
 2.5 us (doc/failures/eff_limit_cycle.md). With no load a fire comes only about every 5 us and
 the no-load figure needs two fires of the same phase, so that deck runs to at least 12 us.
 
+## The routed controller in the netlist decks
+
+From commit 87d8c51 the netlist decks (eff_1m8, psm, noload, powerdown and the model bench's
+controller and transistor runs) carry the controller that the stock flow routed, in place of the
+Yosys netlist (`doc/flow.md`). Pieces of 1.5 us of the eff_1m8 deck at tt, run by hand two at a
+time, gave the cost of each form (analysis time, and user time with the load of the deck):
+
+| Controller netlist | Devices | Equations | Time points | Analysis (s) | User (s) |
+|---|---|---|---|---|---|
+| Yosys | 1,605 | 13,279 | 7,910 | 251 | 363 |
+| Yosys, body network off | 1,605 | 8,464 | 7,876 | 226 | 348 |
+| routed, clkbuf_16 tree, fingers merged | 2,322 | 17,232 | 8,998 | 439 | 634 |
+| routed, clkbuf_16 tree, fingers merged, body network off | 2,322 | 10,266 | 9,030 | 357 | 550 |
+
+Before its fingers were merged the routed netlist had 3,264 devices and cost 2.4 times the Yosys
+one; merged, 1.75 times. These hand runs had no `.spiceinit`, so their load took 110 to 190 s.
+signoff runs every deck with `SPICE_USERINIT_DIR` pointing at a `.spiceinit` of its own that sets
+`ngbehavior=hsa`, under which ngspice keeps only the model bin that each instance uses. The same
+routed piece with that setting loaded in 14 s, where without it the load grows with the square of
+the device count (800 kit devices in 7.7 s, 3,200 in 195 s, one inverter chain each). A generated
+deck rerun by hand should therefore be run with that `.spiceinit` (`SPICE_USERINIT_DIR` set to
+the run's `spice/` folder), or its load time read apart from its analysis time.
+
+The body network (`rbodymod` = 0 on each controller transistor, by one `alter` line each before
+the run) was compared on whole decks at tt, on the routed netlist with the clkbuf_2 tree, each
+pair run side by side by `signoff sim` on the sources of commit 87d8c51, the second with the
+`alter` lines added:
+
+| Deck | Body network on (the kit's model) | Body network off | Margin | Moved by |
+|---|---|---|---|---|
+| noload, tt | 38.81 uA, fires 2.63 us apart, 1,714 s | 36.66 uA, fires 3.15 us apart, 1,424 s | 1.19 uA | 2.15 uA |
+| psm, tt | 31.59%, 1,900 s | 31.78%, 1,704 s | 1.59 points | 0.19 points |
+
+Both moves are more than a tenth of the margin, so no deck sets it, and the comparisons at slow
+and fast, and of eff_1m8 and the model bench, were stopped. The no-load figure averages the input
+current over a whole fire cycle, and the cycle's length depends on where in the clock period each
+fire falls, so part of the move may be that and not the body network itself; it was not told
+apart.
+
 ## CI wall time
 
 CI has 7,200 s for the whole of `.ci/run`. Runs of it on a clean clone with an empty HOME, on the

@@ -56,7 +56,8 @@ below is judged at all three unless its corner list says otherwise.
 Whole-converter figures come from ngspice runs of the complete converter, with the
 capacitance-only extraction of the drawn switch stage and the schematic of every other block.
 The wake, step, regulation and proof benches run the controller's RTL through d_cosim; the
-efficiency, PSM and no-load benches use its transistor netlist. The model rows compare the
+efficiency, PSM, no-load and power-down benches use its transistor netlist as the stock flow
+routed it, with the extracted capacitance of its wires. The model rows compare the
 real-number model with a transistor run at the same corner.
 
 <!-- characteristics: written by python3 -m golds.datasheet, do not edit -->

@@ -72,14 +72,16 @@ figure at or above the SDC's 0.9 ns at every corner.
 
 | Corner | DFIRE | DLOW | Earliest |
 |---|---|---|---|
-| tt | 1.000 ns | 0.994 ns | 0.994 ns |
-| slow | 1.019 ns | 1.012 ns | 1.012 ns |
-| fast | 1.125 ns | 1.108 ns | 1.108 ns |
+| tt | 1.119 ns | 1.107 ns | 1.107 ns |
+| slow | 1.213 ns | 1.189 ns | 1.189 ns |
+| fast | 1.211 ns | 1.187 ns | 1.187 ns |
 
-These come from `signoff sim signoff/blocks.toml decisions --corner tt` (and slow and fast) at
-commit 51a53f3, schematics of the blocks with the routed input cells and their extracted wire
-capacitance. The smallest, 0.994 ns at tt, rounded down to 0.9 ns replaced the earlier estimate
-of 0.5 ns. A fall of DFIRE or DLOW comes later, 1.8 to 3.2 ns after DCLK. Each corner costs about
+These come from the blocks configuration in the clean-clone run of `.ci/run` at commit 87d8c51,
+schematics of the blocks with the routed input cells (clock tree of `clkbuf_2`) and their
+extracted wire capacitance. At commit 51a53f3, with the `clkbuf_16` tree, the same bench gave
+0.994, 1.012 and 1.108 ns; the smallest of those, rounded down to 0.9 ns, replaced the earlier
+estimate of 0.5 ns, and the constraint keeps it. A fall of DFIRE or DLOW comes later, 1.8 to
+3.2 ns after DCLK (commit 51a53f3). Each corner costs about
 50 CPU s. rst_n was not simulated here, because its release follows the fall of EVAL.
 
 ## Flow settings
