@@ -6,107 +6,96 @@ figure below comes from the schematic, with one ngspice thread for each run.
 
 ## Cost of each run in CI
 
-The tables come from one run of `.ci/run` on a clean clone with an empty HOME at commit f08f79e,
+The tables come from one run of `.ci/run` on a clean clone with an empty HOME at commit 16d4c50,
 on a machine with 8 cores, and are printed by `python3 -m golds.cpu build/signoff/golds` and
 `python3 -m golds.cpu build/signoff/blocks`. The time is ngspice's own transient analysis time
 (`rusage trantime`), without the load of the kit's models and the post script. It runs with the
 clock, so with the block configuration beside the converter's, and the model bench's decks side
-by side, it reads up to twice what the same run takes alone (below). The trip rows hold 30
-mismatch samples each. The whole-converter decks simulate the extracted `golds_stage`. The
-eff_1m8 and no-load decks stop once their figure is taken, so their simulated time is where they
-ended. The model bench's own decks do not print their cost in this form and are not in the first
-table; the bench prints its CPU time as `cpu_s` (1,029, 1,090 and 1,051 s at tt, slow and fast,
-and 903, 861 and 840 s under the model fault). The flow took 139 s of wall time on two cores
-before signoff, and 122 s again as the flow bench.
+by side, it reads up to twice what the same run takes alone. The trip rows hold 30 mismatch
+samples each. The whole-converter decks simulate the extracted `golds_stage`; eff_1m8, psm,
+noload and powerdown carry the routed controller. The eff_1m8 and no-load decks stop once their
+figure is taken, so their simulated time is where they ended. The model bench's own decks do not
+print their cost in this form and are not in the first table; the bench prints its CPU time as
+`cpu_s` (1,346, 1,495 and 1,326 s at tt, slow and fast, and 1,153, 1,317 and 1,100 s under the model fault).
 
 | Runs | Count | Simulated per run (us) | Analysis (s) | Per simulated us (s) | Time points per run |
 |---|---|---|---|---|---|
-| proof / tt | 1 | 19.00 | 1344 | 70.8 | 94676 |
-| psm / slow | 1 | 7.00 | 1302 | 186.0 | 16910 |
-| noload / tt | 1 | 12.20 | 1291 | 105.8 | 24934 |
-| psm / fast | 1 | 7.00 | 1176 | 168.0 | 15373 |
-| psm / tt | 1 | 7.00 | 1157 | 165.2 | 15589 |
-| eff_1m8 / fast_vdd_3.3 | 1 | 5.40 | 854 | 158.1 | 14782 |
-| trip / tt | 30 | 6.75 | 814 | 4.0 | 11310 |
-| eff_1m8 / slow_vdd_3.3 | 1 | 4.80 | 812 | 169.2 | 13210 |
-| eff_1m8 / tt_vdd_3.3 | 1 | 4.80 | 811 | 168.9 | 13393 |
-| step / fast | 1 | 9.45 | 749 | 79.3 | 45560 |
-| step / slow | 1 | 9.45 | 570 | 60.3 | 48389 |
-| regulation / fast_iload_0.003 | 1 | 6.00 | 547 | 91.2 | 30823 |
-| wake / slow | 1 | 9.50 | 543 | 57.1 | 49912 |
-| step / tt | 1 | 9.45 | 522 | 55.3 | 45422 |
-| wake / tt | 1 | 9.50 | 521 | 54.8 | 46031 |
-| wake / fast | 1 | 9.50 | 500 | 52.6 | 44499 |
-| regulation / slow_iload_0.003 | 1 | 6.00 | 415 | 69.1 | 35582 |
-| trip / fast | 30 | 6.75 | 408 | 2.0 | 12142 |
-| trip / slow | 30 | 6.75 | 348 | 1.7 | 10744 |
-| regulation / tt_iload_0.003 | 1 | 6.00 | 337 | 56.2 | 30953 |
-| regulation / fast_iload_5e-05 | 1 | 6.00 | 324 | 54.0 | 26561 |
-| regulation / slow_iload_5e-05 | 1 | 6.00 | 323 | 53.8 | 28171 |
-| regulation / tt_iload_5e-05 | 1 | 6.00 | 283 | 47.2 | 26329 |
-| powerdown / fast_temp_85 | 1 | 2.00 | 85 | 42.5 | 1605 |
-| powerdown / slow_temp_85 | 1 | 2.00 | 75 | 37.7 | 1605 |
-| bias / fast | 1 | 39.50 | 66 | 1.7 | 53949 |
-| powerdown / tt_temp_85 | 1 | 2.00 | 61 | 30.5 | 1605 |
-| bias / tt | 1 | 39.50 | 60 | 1.5 | 51156 |
-| bias / slow | 1 | 39.50 | 56 | 1.4 | 50177 |
-| all | 116 | | 16356 | | |
+| psm / slow | 1 | 7.00 | 2060 | 294.3 | 20839 |
+| psm / tt | 1 | 7.00 | 1759 | 251.3 | 19046 |
+| psm / fast | 1 | 7.00 | 1713 | 244.7 | 18998 |
+| noload / tt | 1 | 9.00 | 1600 | 177.8 | 23339 |
+| proof / tt | 1 | 19.00 | 1444 | 76.0 | 94676 |
+| eff_1m8 / slow_vdd_3.3 | 1 | 4.80 | 1275 | 265.6 | 16167 |
+| eff_1m8 / fast_vdd_3.3 | 1 | 5.10 | 1170 | 229.5 | 16205 |
+| eff_1m8 / tt_vdd_3.3 | 1 | 4.80 | 1160 | 241.6 | 15195 |
+| trip / tt | 30 | 6.75 | 843 | 4.2 | 11310 |
+| regulation / fast_iload_0.003 | 1 | 6.00 | 528 | 88.1 | 30823 |
+| wake / slow | 1 | 9.50 | 507 | 53.3 | 49912 |
+| trip / slow | 30 | 6.75 | 498 | 2.5 | 10744 |
+| step / slow | 1 | 9.45 | 466 | 49.3 | 48389 |
+| wake / fast | 1 | 9.50 | 462 | 48.6 | 44499 |
+| wake / tt | 1 | 9.50 | 460 | 48.4 | 46031 |
+| step / fast | 1 | 9.45 | 443 | 46.8 | 45560 |
+| step / tt | 1 | 9.45 | 423 | 44.7 | 45422 |
+| trip / fast | 30 | 6.75 | 412 | 2.0 | 12142 |
+| regulation / slow_iload_0.003 | 1 | 6.00 | 333 | 55.6 | 35582 |
+| regulation / tt_iload_0.003 | 1 | 6.00 | 314 | 52.4 | 30953 |
+| regulation / fast_iload_5e-05 | 1 | 6.00 | 296 | 49.3 | 26561 |
+| regulation / tt_iload_5e-05 | 1 | 6.00 | 248 | 41.4 | 26329 |
+| regulation / slow_iload_5e-05 | 1 | 6.00 | 248 | 41.3 | 28171 |
+| powerdown / fast_temp_85 | 1 | 2.00 | 131 | 65.3 | 1605 |
+| powerdown / slow_temp_85 | 1 | 2.00 | 97 | 48.6 | 1605 |
+| powerdown / tt_temp_85 | 1 | 2.00 | 59 | 29.5 | 1605 |
+| bias / fast | 1 | 39.50 | 55 | 1.4 | 53949 |
+| bias / tt | 1 | 39.50 | 52 | 1.3 | 51156 |
+| bias / slow | 1 | 39.50 | 48 | 1.2 | 50177 |
+| all | 116 | | 19104 | | |
 
 The block benches of `signoff/blocks.toml`, whose 31 runs per block are the nominal tt run and
 30 mismatch samples:
 
 | Runs | Count | Simulated per run (us) | Analysis (s) | Per simulated us (s) | Time points per run |
 |---|---|---|---|---|---|
-| start / tt | 31 | 2.10 | 2134 | 32.8 | 3819 |
-| upls / tt | 31 | 0.36 | 828 | 74.2 | 1849 |
-| phase / tt | 31 | 0.45 | 744 | 53.3 | 2835 |
-| decisions / slow | 1 | 1.65 | 137 | 82.9 | 17050 |
-| decisions / fast | 1 | 1.65 | 113 | 68.7 | 17099 |
-| decisions / tt | 1 | 1.65 | 108 | 65.3 | 17105 |
-| bias / tt | 1 | 39.50 | 74 | 1.9 | 51156 |
-| start / fast | 1 | 2.10 | 61 | 28.8 | 3907 |
-| start / slow | 1 | 2.10 | 53 | 25.5 | 3503 |
-| phase / fast | 1 | 0.45 | 28 | 62.6 | 2845 |
-| phase / slow | 1 | 0.45 | 23 | 50.3 | 2800 |
-| trip / tt | 1 | 6.75 | 22 | 3.2 | 11210 |
-| upls / slow | 1 | 0.36 | 19 | 51.7 | 1842 |
-| upls / fast | 1 | 0.36 | 16 | 45.3 | 1852 |
-| faults / vdiv_ratio / trip / tt | 1 | 6.75 | 13 | 2.0 | 11691 |
-| dnls / tt | 31 | 0.70 | 10 | 0.5 | 3540 |
-| drivers / tt | 1 | 0.25 | 7 | 29.8 | 1533 |
-| drivers / fast | 1 | 0.25 | 7 | 27.2 | 1528 |
-| drivers / slow | 1 | 0.25 | 7 | 26.3 | 1544 |
-| dnls / fast | 1 | 0.70 | 0 | 0.5 | 3540 |
-| dnls / slow | 1 | 0.70 | 0 | 0.5 | 3540 |
-| all | 141 | | 4405 | | |
+| start / tt | 31 | 2.10 | 2219 | 34.1 | 3819 |
+| upls / tt | 31 | 0.36 | 866 | 77.6 | 1849 |
+| phase / tt | 31 | 0.45 | 784 | 56.2 | 2835 |
+| decisions / fast | 1 | 1.65 | 107 | 64.7 | 17099 |
+| decisions / slow | 1 | 1.65 | 96 | 58.3 | 17050 |
+| decisions / tt | 1 | 1.65 | 95 | 57.5 | 17104 |
+| bias / tt | 1 | 39.50 | 81 | 2.0 | 51156 |
+| start / fast | 1 | 2.10 | 76 | 36.1 | 3907 |
+| start / slow | 1 | 2.10 | 58 | 27.5 | 3503 |
+| upls / fast | 1 | 0.36 | 34 | 93.5 | 1852 |
+| upls / slow | 1 | 0.36 | 28 | 76.5 | 1842 |
+| trip / tt | 1 | 6.75 | 27 | 4.0 | 11210 |
+| phase / slow | 1 | 0.45 | 26 | 58.5 | 2800 |
+| phase / fast | 1 | 0.45 | 24 | 53.8 | 2845 |
+| faults / vdiv_ratio / trip / tt | 1 | 6.75 | 14 | 2.1 | 11691 |
+| dnls / tt | 31 | 0.70 | 12 | 0.5 | 3540 |
+| drivers / fast | 1 | 0.25 | 9 | 34.0 | 1528 |
+| drivers / slow | 1 | 0.25 | 7 | 27.9 | 1544 |
+| drivers / tt | 1 | 0.25 | 6 | 25.3 | 1533 |
+| dnls / slow | 1 | 0.70 | 0 | 0.7 | 3540 |
+| dnls / fast | 1 | 0.70 | 0 | 0.6 | 3540 |
+| all | 141 | | 4568 | | |
 
-The stage's own configuration (`signoff/golds_stage.toml`: DRC, extraction, LVS, its DC
-resistance bench at three corners and the layout fault) took about 20 s and prints no transient
-cost.
+The stage's own configuration (`signoff/golds_stage.toml`) took about 20 s and prints no
+transient cost.
 
-The whole run took 3,303 s of wall time (00:26:59 to 01:22:02), against 4,695 s at commit 9440db1
-and a goal of 20 minutes. The converter's spec group took 2,560 s and its fault group 597 s,
-against 2,723 s and 1,952 s. The block configuration took 631 s for its rows and 16 s for the
-divider fault, beside the converter's rows. The most memory in use, read every 30 s, was 14.0 GB
-of 24. What changed since 9440db1:
+The whole run took 4,329 s of wall time, against 3,303 s at commit f08f79e with the Yosys netlist
+and a goal of 20 minutes. The converter's spec group took 3,240 s and its fault group
+931 s. The block configuration took 661 s for its rows, beside the converter's.
+The most memory in use, read every 30 s, was 18.3 GB of 24. `/usr/bin/time` around the whole of
+`.ci/run` counted 26,374 s of user and 170 s of system CPU time over all its processes, which
+is the work that two cores would have to share. What changed since f08f79e:
 
-- The model bench runs its eight decks four at a time, in folders of their own, with the
-  transistor run first, so each corner takes about as long as that run. The model fault's three
-  reruns took 597 s of wall time in place of 1,952 s.
-- The divider fault is aimed at the nominal trip run of the block configuration (one run of 13 s)
-  instead of the 90 mismatch runs of the converter's row (1,288 s at 9440db1).
-- The eff_1m8 deck ends at 4.8 to 5.4 us in place of 6 us and the no-load deck at 12.2 us in
-  place of 17.5 us, each once its figure is taken (below).
-- The start block's bench is 2.1 us in place of 2.8 us, with VOUT rising at about the forced
-  stage's rate, and the model's controller deck 1.7 us in place of 3.3 us.
-- The decisions bench is new (3 runs, 358 s), and `make test` runs the flow once more, before
-  signoff, for the routed input cells that it reads.
-
-Each deck took longer per simulated us than at 9440db1 (psm 165 to 186 s against 140 to 158 s,
-trip 1.7 to 4.0 s against 1.9 to 2.2 s), because more runs shared the cores at once. The
-analysis times of the two tables and the model bench's `cpu_s` add up to about 26,500 s, which is
-more than the 26,400 core-seconds that eight cores give in this wall time, so they are upper
-bounds on the work.
+- The netlist decks carry the routed controller (2,322 devices with its fingers merged and 875 fF
+  of wiring) in place of the Yosys netlist (1,605 devices). Their analysis time rose by about
+  half: psm 1,713 to 2,060 s against 1,157 to 1,302 s, eff_1m8 1,160 to 1,275 s against 811 to
+  854 s, and the
+  model bench's `cpu_s` rose from about 1,050 s to 1,326 to 1,495 s at each corner.
+- The no-load deck ends at 9.0 us in place of 12.2 us, because the routed controller draws more
+  from VOUT and the fires come 2.6 us apart in place of about 5 us.
 
 The benches that run the controller's RTL through d_cosim (regulation, wake, step and proof) cost
 about 35 CPU s per simulated us. The benches that measure input current (eff_1m8, psm, noload and
@@ -275,6 +264,8 @@ eight-core build machine:
 | f4dabf3 | packet deck at the default reltol, docs | 1,644 s | the same verdicts and figures |
 | 9440db1 | model bench, controller bench, stock flow, driver bench, fault of the EVAL width | 4,695 s | SIGNOFF PASS for the stage, the blocks and the converter |
 | f08f79e | model decks side by side, divider fault on the nominal trip run, eff_1m8 and no-load decks stopped once their figure is taken, shorter start bench, decisions bench, latch watch | 3,303 s | SIGNOFF PASS for the stage, the blocks and the converter |
+| 87d8c51 | routed controller in the netlist decks, fingers merged, clock tree of clkbuf_2 | stopped after its spec group (about 4,400 s) | psm_efficiency failed at fast (28.73%); stopped to list it |
+| 16d4c50 | psm_efficiency listed in `signoff/pending` | 4,329 s | SIGNOFF PASS for the stage and the blocks; SIGNOFF FAIL for the converter, whose only failed row, psm_efficiency, was listed under the key `psm_efficiency` in place of `golds:spec:psm_efficiency`, so signoff did not match it |
 
 The run at 9440db1 added the model bench at three corners (1,055, 1,173 and 1,077 CPU s at tt,
 slow and fast, as the bench prints its own `cpu_s`, most of it the whole-converter run at
@@ -285,20 +276,23 @@ wall time on two cores. The ngspice runs that `python3 -m golds.cpu` reads (the 
 own decks are not among them) summed to 15,385 CPU s in the converter's configuration. What the
 model fault buys is the only check that the model bench sees a circuit slip outside its block
 runs; it was caught at tt (5.87 points) and slow (7.70 points), not at fast (2.20 points). At
-f08f79e it read 5.87, 7.69 and 2.18 points, and took 597 s of wall time.
+f08f79e it read 5.87, 7.69 and 2.18 points, and took 597 s of wall time. At 16d4c50, with the
+routed controller, it read 6.05, 4.28 and 3.34 points, caught at every corner, and the fault group
+took 931 s.
 
 ## Two cores
 
-The same commit, f08f79e, was run by `.ci/run` on a clean clone with an empty HOME under
-`taskset -c 0,1`, so that signoff saw two cores. It was stopped after 6,600 s (110 minutes)
-without a verdict. By then the stage's configuration had passed, the block configuration had
-passed (its rows took 2,186 s), and the converter's configuration had finished 25 of its runs:
-noload, psm, eff_1m8, proof, wake, step, regulation and powerdown at every corner they run at.
-Still to come were the model bench at three corners, the 90 trip runs, bias, flow and logic,
-and the fault group. From their costs in the eight-core run we estimate the whole run at about
-three hours on two cores, which is not a measurement. Each run took about twice as long as its
-CPU time, because the two configurations ran two jobs each on the two cores (the no-load run read
-1,965 s of analysis time there against 1,291 s in the eight-core run).
+No two-core run was made of the routed controller's commits. `/usr/bin/time` around the
+clean-clone `.ci/run` at commit 16d4c50 on eight cores counted 26,374 s of user and 170 s of
+system CPU time over all its processes. Two cores would have to share that work, so such a run
+would last at least 13,272 s (221 minutes), twice the 110-minute budget, even with both cores busy
+throughout. The same measure was not taken at f08f79e.
+
+At f08f79e (Yosys netlist), a run under `taskset -c 0,1` was stopped after 6,600 s (110 minutes)
+without a verdict. By then the stage's configuration and the block configuration had passed, and
+the converter's configuration had finished 25 of its runs: noload, psm, eff_1m8, proof, wake,
+step, regulation and powerdown at every corner they run at. Still to come were the model bench at
+three corners, the 90 trip runs, bias, flow and logic, and the fault group.
 
 ## Clock edges through d_cosim
 

@@ -109,12 +109,12 @@ met3, and the grid is the platform's, with met1 rails and met4 and met5 straps.
 
 ## Results
 
-One run of `make -s flow` through `signoff sim signoff/golds.toml flow --corner tt`, at commit
-51a53f3 on branch routed, with the 0.9 ns min input delay. Every figure comes from the stock
-flow's routed design (6_final.odb). Parasitics are the flow's own OpenRCX extraction of the routed
-design with the platform's `rcx_patterns.rules` (6_final.spef), one nominal set used at both
-Liberty corners. Each corner is timed in an OpenROAD session of its own with only that Liberty
-loaded, the SDC above, propagated clocks and the 5% derate.
+The flow bench of the clean-clone run of `.ci/run` at commit 16d4c50, with the 0.9 ns min input
+delay and the clock tree of `clkbuf_2`. Every figure comes from the stock flow's routed design
+(6_final.odb). Parasitics are the flow's own OpenRCX extraction of the routed design with the
+platform's `rcx_patterns.rules` (6_final.spef), one nominal set used at both Liberty corners.
+Each corner is timed in an OpenROAD session of its own with only that Liberty loaded, the SDC
+above, propagated clocks and the 5% derate.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -122,30 +122,28 @@ loaded, the SDC above, propagated clocks and the 5% derate.
 | antenna violations (check_antennas) | 0 | |
 | unrouted nets | 0 | |
 | violations | 0 | at most 0 |
-| setup slack, ss_n40C_1v28 | 0.699 ns (seg[1] to code[0]) | |
-| hold slack, ss_n40C_1v28 | 0.946 ns (fire to fires[1]) | |
-| slack_slow_ns | 0.699 ns | at least 0 |
-| setup slack, ff_n40C_1v56 | 4.113 ns (low to wend) | |
-| hold slack, ff_n40C_1v56 | 0.263 ns (reset_meta to reset_n) | |
-| slack_fast_ns | 0.263 ns | at least 0 |
+| setup slack, ss_n40C_1v28 | 0.185 ns (fire to seg[1]) | |
+| hold slack, ss_n40C_1v28 | 1.612 ns (fire to fires[1]) | |
+| slack_slow_ns | 0.185 ns | at least 0 |
+| setup slack, ff_n40C_1v56 | 4.253 ns (low to wend) | |
+| hold slack, ff_n40C_1v56 | 0.270 ns (reset_meta to reset_n) | |
+| slack_fast_ns | 0.270 ns | at least 0 |
 
-Against a run of `make flow` with the 0.5 ns estimate (commit 412efdc), the routed design is the
-same, cell for cell, net for net and in every extracted wire capacitance. Only the hold slack from
-the inputs moved, by the 0.4 ns of the constraint, so the worst slack at slow is now the setup
-path.
+With the flow's own `clkbuf_16` tree (commit 51a53f3) the worst slow slack was 0.699 ns of setup,
+from seg[1] to code[0], and the fast hold slack 0.263 ns. With the `clkbuf_2` tree an input path
+from fire sets the slow slack; the cause of the shift was not traced.
 
 | Design figure | Value |
 |---|---|
 | cells after synthesis | 238, 1,914 um2 |
-| cells after routing, without taps and fillers | 294 |
+| cells after routing, without taps and fillers | 293 (294 with the clkbuf_16 tree) |
 | registers, clock gates | 20, 2 |
-| clock buffers, timing repair buffers | 18, 57 |
-| utilization, at floorplan and after routing | 42.5%, 61% |
-| clock insertion delay at the registers | 3.9 ns slow, 0.8 ns fast |
-| flow wall time | 138 s |
+| clock buffers | 18 clkbuf_2 (16 clkbuf_16 and 2 clkbuf_1 before) |
+| utilization, at floorplan and after routing | 42.5%, 61% (commit 51a53f3) |
+| flow wall time | 107 s in the flow bench of the run above |
 
-The flow's own final report, with both corners in one session, gave a worst setup slack of
-0.699 ns and a worst hold slack of 0.259 ns. The post-route DRC here is the detailed router's.
+At commit 51a53f3 the flow's own final report, with both corners in one session, gave a worst
+setup slack of 0.699 ns and a worst hold slack of 0.259 ns. The post-route DRC here is the detailed router's.
 KLayout DRC and LVS of the routed design were not run.
 
 ## Routed netlist
