@@ -7,7 +7,7 @@ import sys
 from collections import Counter
 from pathlib import Path
 
-from write_spice import PORTS, SUPPLY, check_ports, kit_closure, merge_parallel, read_kit
+from write_spice import PORTS, SUPPLY, check_ports, kit_closure, kit_section, read_kit
 
 TOP = "golds_ctrl"
 DEVICES = "XxMmDdRrCcQq"
@@ -223,10 +223,7 @@ def write_subckt(output, kit, name, ports, instances, loads, title):
     """One subcircuit of kit cell instances and wire capacitors, with the kit cells it uses."""
     copied = kit_closure({cell for _, cell, _ in instances}, kit)
 
-    out = [f"* {title}", ""]
-    for cell in sorted(copied):
-        out.extend(merge_parallel(kit[cell]["text"]))
-        out.append("")
+    out = [f"* {title}", ""] + kit_section(copied, kit)
     out.append(f".subckt {name} " + " ".join(ports))
     for index, cell, pins in instances:
         label = re.sub(r"[^A-Za-z0-9_]", "_", cell.replace("sky130_fd_sc_hd__", ""))

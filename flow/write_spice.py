@@ -2,6 +2,7 @@
 """Write the synthesised golds_ctrl as a SPICE subcircuit with its kit cells."""
 
 import argparse
+from collections import Counter
 import json
 import re
 import sys
@@ -43,33 +44,36 @@ def kit_closure(cells, kit):
 
 
 def merge_parallel(text):
-    """A kit cell's lines with its parallel fingers merged: devices that share the same gate,
-    body, model and sizes and join the same two nets become one instance with m= their count.
-    The decks run one thread per run and the controller's cells have no mismatch draw, so m=N is
-    the same circuit as N copies (a clkbuf_16 drops from 40 devices to 4)."""
-    devices = {}
-    order = []
+    """A kit cell's lines with its parallel fingers merged: devices that share gate, body, model
+    and sizes and join the same two nets become the first of them with m= their count. ngspice
+    scales the instance by m, so this is the same circuit; only a mismatch draw, which the
+    controller's cells never take, would be shared (a clkbuf_16 drops from 40 devices to 4)."""
+    out = []
+    first = {}
+    count = Counter()
     for line in text:
         words = line.split()
-        if (words and words[0][0] in "Xx" and len(words) > 5
-                and words[5].startswith("sky130_fd_pr__") and "fet" in words[5]
-                and not any(w.lower().startswith("m=") for w in words[6:])):
-            drain, gate, source, body = words[1:5]
-            key = (frozenset((drain, source)), gate, body, words[5], tuple(words[6:]))
-            if key in devices:
-                devices[key][1] += 1
+        if (len(words) > 5 and words[0][0] in "Xx" and words[5].startswith("sky130_fd_pr__")
+                and "fet" in words[5] and not any(w.lower().startswith("m=") for w in words[6:])):
+            key = (frozenset((words[1], words[3])), words[2], words[4], words[5], tuple(words[6:]))
+            count[key] += 1
+            if key in first:
                 continue
-            devices[key] = [words, 1]
-            order.append(key)
-        else:
-            order.append(line)
+            first[key] = len(out)
+        out.append(line)
+    for key, index in first.items():
+        if count[key] > 1:
+            out[index] += f" m={count[key]}"
+    return out
+
+
+def kit_section(copied, kit):
+    """The subcircuits of the kit cells of a closure (kit_closure), in name order, fingers
+    merged, each followed by a blank line."""
     out = []
-    for item in order:
-        if isinstance(item, str):
-            out.append(item)
-        else:
-            words, count = devices[item]
-            out.append(" ".join(words) + (f" m={count}" if count > 1 else ""))
+    for cell in sorted(copied):
+        out.extend(merge_parallel(kit[cell]["text"]))
+        out.append("")
     return out
 
 
@@ -175,10 +179,7 @@ def main():
     # KIT CELLS
     copied = kit_closure(used, kit)
 
-    out = ["* golds_ctrl synthesised onto sky130_fd_sc_hd", ""]
-    for kind in sorted(copied):
-        out.extend(merge_parallel(kit[kind]["text"]))
-        out.append("")
+    out = ["* golds_ctrl synthesised onto sky130_fd_sc_hd", ""] + kit_section(copied, kit)
     out.append(".subckt golds_ctrl " + " ".join(PORTS))
     out.extend(instances)
     out.append(".ends golds_ctrl")
