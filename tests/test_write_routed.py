@@ -10,18 +10,85 @@ sys.path.insert(0, str(ROOT / "flow"))
 import write_routed  # noqa: E402
 
 DEF = CASES / "routed_ctrl.def"
-SPEF = CASES / "routed_ctrl.spef"
+# A written SPEF case for the nets of routed_ctrl.def, in the form the flow's extraction takes:
+# total capacitance per net, one net with its connection and capacitance sections, one escaped
+# name. Each test writes it to its own folder.
+SPEF_TEXT = """\
+*SPEF "ieee 1481-1999"
+*DESIGN "golds_ctrl"
+*DESIGN_FLOW "NAME_SCOPE LOCAL" "PIN_CAP NONE"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*NAME_MAP
+*1 clk
+*2 fire
+*3 low
+*4 seg[1]
+*5 seg[2]
+*6 mid\\[3\\]
+*7 seg[3]
+*8 seg[4]
+
+*PORTS
+clk I
+fire I
+low I
+seg[1] O
+seg[2] O
+seg[3] O
+seg[4] O
+
+*D_NET *1 0.0042
+*CONN
+*P clk I
+*I clkinv:A I *L 0.0017
+*CAP
+1 *1 0.0042
+*RES
+*END
+
+*D_NET *2 0.0011
+*END
+
+*D_NET *3 0.0013
+*END
+
+*D_NET *4 0.0020
+*END
+
+*D_NET *5 0.0006
+*END
+
+*D_NET *6 0.0003
+*END
+
+*D_NET *7 0.0009
+*END
+
+*D_NET *8 0.0005
+*END
+"""
 KIT = CASES / "routed_kit.spice"
 
 
+def spef_case(tmp_path, text=SPEF_TEXT):
+    path = tmp_path / "case.spef"
+    path.write_text(text)
+    return path
+
+
 def written(tmp_path, def_text=None, spef_text=None):
-    def_file, spef_file = DEF, SPEF
+    def_file = DEF
     if def_text is not None:
         def_file = tmp_path / "case.def"
         def_file.write_text(def_text)
-    if spef_text is not None:
-        spef_file = tmp_path / "case.spef"
-        spef_file.write_text(spef_text)
+    spef_file = spef_case(tmp_path, SPEF_TEXT if spef_text is None else spef_text)
     output = tmp_path / "golds_ctrl.sp"
     result = write_routed.write(def_file, spef_file, KIT, output)
     return result, output.read_text().splitlines()
@@ -74,7 +141,7 @@ def test_wire_loads(tmp_path):
 
 
 def test_femtofarad_unit(tmp_path):
-    text = SPEF.read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    text = SPEF_TEXT.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
     text = text.replace("*D_NET *1 0.0042", "*D_NET *1 4.2")
     _, lines = written(tmp_path, spef_text=text)
     assert "CW0 CLK VSS 4.2000f" in lines
@@ -84,13 +151,13 @@ def test_femtofarad_unit(tmp_path):
 # GARBLED OR MISSING INPUT
 
 def test_net_without_capacitance_fails(tmp_path):
-    text = SPEF.read_text().replace("*D_NET *6 0.0003\n*END\n", "")
+    text = SPEF_TEXT.replace("*D_NET *6 0.0003\n*END\n", "")
     with pytest.raises(SystemExit, match="no capacitance"):
         written(tmp_path, spef_text=text)
 
 
 def test_unknown_capacitance_unit_fails(tmp_path):
-    text = SPEF.read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 XF")
+    text = SPEF_TEXT.replace("*C_UNIT 1 PF", "*C_UNIT 1 XF")
     with pytest.raises(SystemExit, match="C_UNIT"):
         written(tmp_path, spef_text=text)
 
@@ -135,7 +202,7 @@ def test_cell_outside_kit_fails(tmp_path):
 
 def test_input_loads(tmp_path):
     inputs = tmp_path / "inputs.sp"
-    write_routed.write(DEF, SPEF, KIT, tmp_path / "golds_ctrl.sp", inputs)
+    write_routed.write(DEF, spef_case(tmp_path), KIT, tmp_path / "golds_ctrl.sp", inputs)
     lines = inputs.read_text().splitlines()
     body = lines[lines.index(".subckt golds_ctrl_inputs VDD VSS CLK RST_N FIRE LOW"):]
     cells = [line.split()[1] for line in body if line.startswith("X")]
