@@ -43,6 +43,6 @@ export NUM_CORES = 2
 # CLOCK TREE
 # The tree's buffers switch on every decision and draw their charge from VOUT. With the
 # flow's own choice, 16 clkbuf_16 for 20 flops, the no-load input current at tt read 47.7 uA
-# against 31.7 uA with the unplaced netlist (doc/flow.md); the largest clock net has 8 sinks
-# in a block 70 um across, which a clkbuf_2 drives.
+# against 36.7 uA with clkbuf_2, in the same deck (doc/failures/clock_tree_power.md); the
+# largest clock net has 8 sinks in a block 77 um across, which a clkbuf_2 drives.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
