@@ -124,3 +124,16 @@ every converter row as well. The l=4 slip leaves a converter that regulates at t
 and still moves efficiency by almost 6 points against the model, so it is the planted fault.
 Why the shorter pulse raises the measured efficiency was not studied. The model's own terms
 moved by less than 1 uA of I_Q_VIN.
+
+In the clean-clone run of `.ci/run` at commit 16d4c50, with the routed controller, the slip
+moved agree_pts to 6.05, 4.28 and 3.34 points at tt, slow and fast, so model_agreement caught it
+at every corner. That rerun of the model bench at three corners came after every other run and
+took 931 s of wall time on mostly idle cores. The same slip also fails the phase bench of
+`signoff/blocks.toml`, whose FIRE stays high over consecutive edges. `signoff sim
+signoff/blocks.toml phase` on a patched copy read EVAL pulses of 1.57 and 0.86 ns at tt in place
+of 3.88 and 4.18 ns, dead times of -1.93 and -4.40 ns at tt and -1.82 and -4.08 ns at fast, and
+phase_sequence 0 at tt, slow and fast; `signoff run signoff/blocks.toml --only faults` then
+passed both faults of that file, with 12 to 24 s of analysis for each phase run. So the fault is now aimed at phase_sequence there, the shortest
+row it moves, and CI no longer reruns the model bench under it. No other fault is aimed at
+model_agreement; the row still fails when the bench cannot take its figure, as the first three
+slips above show.
