@@ -130,6 +130,19 @@ $(BUILD)/model/golds_sweep.vvp: model/golds_model.sv model/golds_sweep.sv rtl/go
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
+# Band-edge search on the plant that the model bench fitted at each corner of a signoff run,
+# written to doc/band_edges.md (about 4 minutes): make model-edges RUN='...'
+.PHONY: model-edges
+MODEL_RUN = $(BUILD)/signoff/golds/spec/model
+
+model-edges: $(BUILD)/model/golds_edges.vvp
+	test -n "$(RUN)" || { echo "name the run: make model-edges RUN='...'" >&2; exit 1; }
+	$(PYTHON) -m golds.edges $(MODEL_RUN) doc/band_edges.md "$(RUN)"
+
+$(BUILD)/model/golds_edges.vvp: rtl/golds_cgate.sv rtl/golds_ctrl.sv model/golds_model.sv model/golds_edges.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
 # ---- BLOCK BENCHES ----
 
 # One block bench at one corner, as in make block-upls-slow. The mc target runs the block's

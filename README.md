@@ -99,9 +99,11 @@ caught by the nominal low-threshold row. For the converter it caught the control
 4.28 and 3.34 points at tt, slow and fast). For the converter itself that run ended in
 `SIGNOFF FAIL`: its one failed row, PSM efficiency at fast, stood in `signoff/pending` under a key
 that signoff does not match (`psm_efficiency` in place of `golds:spec:psm_efficiency`). The key
-is corrected in the commit after it, which has not been run through `.ci/run`. The whole run took
-4,329 s of wall time on eight cores, against the specification's aim of 30 minutes (`doc/cpu.md`,
-and `ci_time` in `signoff/pending`). Every whole-converter post also checks the
+is corrected in the commit after it. The whole run took 4,329 s of wall time on eight cores,
+against the specification's aim of 30 minutes. A clean-clone run of `.ci/run` at commit 7a03bea
+on two cores (`taskset -c 0,1`, empty HOME) ended with rc 0 and SIGNOFF OPEN for the converter,
+with the same figures, and took 11,376 s against 110 minutes (`doc/cpu.md`, and `ci_time` in
+`signoff/pending`). Every whole-converter post also checks the
 held low-force latch of golds_start, and no run showed a change that its inputs did not cause
 (`doc/failures/latch_step.md`). The model rows come from the
 model bench (`doc/model_fit.md`), whose block runs use the extracted stage and the schematics,
@@ -139,7 +141,7 @@ The tests: the measurement tests and the Icarus test in pytest, the stage layout
 flow for the routed controller's input cells that the decisions bench reads, then `signoff run`,
 whole, at every corner, on the stage's own configuration, on the block benches
 and on the converter (72 minutes for the whole of `.ci/run` on a clean clone with an empty HOME on
-eight cores at commit 16d4c50, `doc/cpu.md`):
+eight cores at commit 16d4c50, and 190 minutes on two cores at commit 7a03bea, `doc/cpu.md`):
 
     make test
 

@@ -266,6 +266,7 @@ eight-core build machine:
 | f08f79e | model decks side by side, divider fault on the nominal trip run, eff_1m8 and no-load decks stopped once their figure is taken, shorter start bench, decisions bench, latch watch | 3,303 s | SIGNOFF PASS for the stage, the blocks and the converter |
 | 87d8c51 | routed controller in the netlist decks, fingers merged, clock tree of clkbuf_2 | stopped after its spec group (about 4,400 s) | psm_efficiency failed at fast (28.73%); stopped to list it |
 | 16d4c50 | psm_efficiency listed in `signoff/pending` | 4,329 s | SIGNOFF PASS for the stage and the blocks; SIGNOFF FAIL for the converter, whose only failed row, psm_efficiency, was listed under the key `psm_efficiency` in place of `golds:spec:psm_efficiency`, so signoff did not match it |
+| 7a03bea | EVAL width fault aimed at the phase bench in place of the model bench, key of the pending row corrected | 11,376 s on two cores (`taskset -c 0,1`); no eight-core run | SIGNOFF PASS for the stage and the blocks, SIGNOFF OPEN for the converter |
 
 The run at 9440db1 added the model bench at three corners (1,055, 1,173 and 1,077 CPU s at tt,
 slow and fast, as the bench prints its own `cpu_s`, most of it the whole-converter run at
@@ -282,7 +283,22 @@ took 931 s.
 
 ## Two cores
 
-No two-core run was made of the routed controller's commits. `/usr/bin/time` around the
+A clean-clone run of `.ci/run` at commit 7a03bea, with an empty HOME, under `taskset -c 0,1` on
+the eight-core machine, took 11,376 s (3 h 9 min) of wall time against the 110-minute budget,
+and ended with rc 0: SIGNOFF PASS for the stage and the blocks, and SIGNOFF OPEN for the
+converter, whose only failed row is psm_efficiency (31.59/30.33/28.73%, the same figures as at
+16d4c50). `/usr/bin/time` counted 22,446 s of user and 136 s of system CPU time; the converter's
+spec group took 11,231 s and its fault group 2 s, and the block configuration's rows took
+2,426 s beside it. The most memory in use, read every 30 s, was 7.8 GB. signoff and the model
+bench each ran two runs at a time, as the affinity mask allows. While it ran, the other six
+cores ran two searches of the real-number model (one Icarus process of about 4 minutes each) and
+pytest, and nothing else. That commit moved the EVAL width fault from the model bench
+to the phase bench of the block configuration (doc/model_fit.md), so no fault reruns the model
+bench any more. The run used 3,928 s less user CPU time than the eight-core run at 16d4c50,
+which also counts the three fault reruns of the model bench and the slower progress of runs that
+share the memory system with seven others.
+
+Before that run, no two-core run was made of the routed controller's commits. `/usr/bin/time` around the
 clean-clone `.ci/run` at commit 16d4c50 on eight cores counted 26,374 s of user and 170 s of
 system CPU time over all its processes. Two cores would have to share that work, so such a run
 would last at least 13,272 s (221 minutes), twice the 110-minute budget, even with both cores busy

@@ -137,3 +137,23 @@ passed both faults of that file, with 12 to 24 s of analysis for each phase run.
 row it moves, and CI no longer reruns the model bench under it. No other fault is aimed at
 model_agreement; the row still fails when the bench cannot take its figure, as the first three
 slips above show.
+
+## Band edges on the fitted plant
+
+`make model-edges RUN='...'` (`model/golds_edges.sv`, driven by `golds/edges.py`) runs the RTL
+controller on the real-number model with the plant that the model bench fitted at each corner of a
+signoff run, at every load from 50 to 3,000 uA in steps of 10 uA. Each load is reached three ways:
+from reset, after 8 windows at 3 mA and after 8 windows at 0.05 mA. After 24 windows to settle, it
+records the code at each of the next 32 window ends. `doc/band_edges.md` is its output for the
+fits of the clean-clone run at commit 7a03bea (two cores); the fits of the run at 16d4c50 gave the
+same table. It takes about 4 minutes in one Icarus process, and CI does not run it.
+
+No load holds two codes by its history, as hysteresis would: at every band edge of every corner a
+stretch of 10 to 130 uA alternates between two codes window after window, in every history. The
+widest are codes 3 and 4 at 1,450 to 1,550 uA (tt), 840 to 900 uA (slow) and 1,950 to 2,080 uA
+(fast), and codes 4 and 5 at 2,150 to 2,270 uA (tt), 1,260 to 1,310 uA (slow) and 2,880 to
+3,000 uA (fast), the top of the load range, where the mean of a window reaches 1.239 V at most. The
+thresholds are set from the controller's own CAP table at tt (`rtl/golds_ctrl.sv`), not from the
+capacities that each corner's plant has; setting them from the fitted plant, and putting the worst
+boundary loads into the controller's bench, is open (`review_10_hysteresis_plant` in
+`signoff/pending`). The search is a model result; no load of it has been run on transistors.
