@@ -16,13 +16,14 @@ import sys
 import tomllib
 from pathlib import Path
 
+from golds.model_bench import PLUSARGS, VOUT, plusargs
+
 ROOT = Path(__file__).resolve().parent.parent
 VVP = ROOT / "build" / "model" / "golds_edges.vvp"
 CORNERS = ("tt", "slow", "fast")
 SEGMENTS = range(1, 7)
-VREF = 1.2
 
-# printed figure, plusarg, scale to SI
+# figure as the model bench prints it, parameter of the model, scale to SI
 FIGURES = ([("r_ssl_ohm", "r_ssl", 1.0)]
            + [(f"r_fsl{n}_ohm", f"r_fsl{n}", 1.0) for n in SEGMENTS]
            + [("c_bp_pf", "c_bp", 1e-12)]
@@ -54,9 +55,11 @@ def fitted_plant(log, vin):
     missing = [name for name, _, _ in FIGURES if name not in figures]
     if missing:
         raise EdgeError(f"{log}: no {', '.join(missing)}")
-    args = [f"+vin={vin:g}", f"+vref={VREF:g}"]
-    args += [f"+{arg}={figures[name] * scale:.9g}" for name, arg, scale in FIGURES]
-    return args
+    p = {"vin": vin, "vref": VOUT}
+    p.update({arg: figures[name] * scale for name, arg, scale in FIGURES})
+    if set(p) != set(PLUSARGS):
+        raise EdgeError(f"the plant's parameters differ from the model's: {sorted(set(p) ^ set(PLUSARGS))}")
+    return plusargs(p)
 
 
 def parse(text, grid):
@@ -166,6 +169,6 @@ def main(argv):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (EdgeError, OSError, subprocess.CalledProcessError) as error:
+    except (EdgeError, OSError) as error:
         print(f"golds.edges: {error}", file=sys.stderr)
         sys.exit(1)

@@ -13,7 +13,6 @@
 module golds_edges;
 
   localparam real PERIOD = 25.0;         // decision strobe in ns
-  localparam int  WINDOW = 64;           // decisions per controller window
   localparam int  BEFORE = 8;            // windows at the load that comes first
   localparam int  SETTLE = 24;           // windows after the step before recording
   localparam int  TAIL   = 32;           // windows recorded
