@@ -67,12 +67,43 @@ def merge_parallel(text):
     return out
 
 
+# JUNCTIONS
+# The kit's cell netlists give w and l alone, so ngspice would take zero drain and source
+# junctions. Each diffusion gets the contacted extension of the project's own cells, 0.29 um
+# beyond the gate: ad = as = 0.29 w and pd = ps = 2 (w + 0.29), in um with the models' scale
+# of 1e-6. A diffusion shared between stacked or folded gates is drawn shorter than that, so
+# the rule errs towards more junction charge.
+DIFFUSION = 0.29
+SIZE = re.compile(r"^([wl])=([0-9.eE+-]+)(u?)$", re.I)
+
+
+def with_junctions(line):
+    """A kit transistor line with ad, as, pd and ps from its width; other lines unchanged."""
+    words = line.split()
+    if (len(words) < 6 or words[0][0] not in "Xx" or not words[5].startswith("sky130_fd_pr__")
+            or "fet" not in words[5]):
+        return line
+    if any(w.lower().startswith(("ad=", "as=", "pd=", "ps=")) for w in words[6:]):
+        raise SystemExit(f"kit device already carries junctions: {line}")
+    sizes = {}
+    for word in words[6:]:
+        found = SIZE.match(word)
+        if found:
+            sizes[found.group(1).lower()] = float(found.group(2)) * (1e-6 if found.group(3) else 1.0)
+    if "w" not in sizes:
+        raise SystemExit(f"kit device without a width: {line}")
+    w = sizes["w"]
+    area = DIFFUSION * w
+    perimeter = 2 * (w + DIFFUSION)
+    return (f"{line} ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}")
+
+
 def kit_section(copied, kit):
     """The subcircuits of the kit cells of a closure (kit_closure), in name order, fingers
-    merged, each followed by a blank line."""
+    merged and junctions added, each followed by a blank line."""
     out = []
     for cell in sorted(copied):
-        out.extend(merge_parallel(kit[cell]["text"]))
+        out.extend(with_junctions(line) for line in merge_parallel(kit[cell]["text"]))
         out.append("")
     return out
 

@@ -8,6 +8,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "flow"))
 
 import write_routed  # noqa: E402
+import write_spice  # noqa: E402
 
 DEF = CASES / "routed_ctrl.def"
 # A written SPEF case for the nets of routed_ctrl.def, in the form the flow's extraction takes:
@@ -236,7 +237,6 @@ def test_antenna_diode_stops(tmp_path):
 # PARALLEL FINGERS
 
 def test_parallel_fingers_merge():
-    import write_spice
     cell = [
         ".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X",
         "X0 X n VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u",
@@ -258,3 +258,20 @@ def test_parallel_fingers_merge():
     assert cell[4] in merged and cell[5] in merged
     assert cell[7] in merged
     assert len(merged) == len(cell) - 1
+
+
+def test_kit_devices_get_junctions_from_their_width():
+    # 0.65 um: ad = 0.29 x 0.65 um2, pd = 2 (0.65 + 0.29) um; a resistor is left alone
+    line = "X2 X n VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u m=3"
+    assert write_spice.with_junctions(line) == line + " ad=0.1885 as=0.1885 pd=1.88 ps=1.88"
+    wide = write_spice.with_junctions("X3 VPWR n X VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u")
+    assert wide.endswith(" ad=0.29 as=0.29 pd=2.58 ps=2.58")
+    resistor = "R0 VGND n sky130_fd_pr__res_generic_po w=480000u l=45000u"
+    assert write_spice.with_junctions(resistor) == resistor
+
+
+def test_kit_device_without_width_or_with_junctions_stops():
+    with pytest.raises(SystemExit):
+        write_spice.with_junctions("X0 a b c d sky130_fd_pr__nfet_01v8 l=150000u")
+    with pytest.raises(SystemExit):
+        write_spice.with_junctions("X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.1")
