@@ -301,8 +301,9 @@ def main():
     plan = {key: fingers_for(device["w"], finger_max[key[0]]) for key, device in switches.items()}
     band_finger = {sw: max(plan[(sw, seg)][1] for seg in segments) for sw in range(1, 5)}
 
+    # on the 5 nm grid, since a band's widest finger may be an odd number of grid steps
     def half_height(sw):
-        return band_finger[sw] // 2 + BAR_GAP + BAR + 400
+        return snap(band_finger[sw] / 2) + BAR_GAP + BAR + 400
 
     # VERTICAL BUDGET, BOTTOM UP
     channel = (len(globals_) - 2) * TRACK_PITCH + 2 * (POWER_TRACK + 280) + len(local_order) * TRACK_PITCH
