@@ -23,10 +23,10 @@ CTRL_NETLIST ?= $(BUILD)/golds_ctrl.sp
 
 .PHONY: ctrl ctrl-routed rtl-test ctrl-spice
 
-# The converter benches read the Yosys netlist. The routed one costs 2.4 times as much CPU per
-# simulated us in a converter deck (doc/cpu.md), so it serves the decisions bench and ctrl-spice
-# until its cost comes down. It is written outside build/flow, because the flow bench of
-# signoff clears that folder while the other benches run.
+# The converter benches that carry the controller as transistors, the decisions bench and the
+# model bench read the routed netlist; the Yosys netlist serves ctrl-spice alone. The routed
+# one is written outside build/flow, because the flow bench of signoff clears that folder while
+# the other benches run.
 ctrl: $(BUILD)/golds_ctrl.sp
 
 ctrl-routed: $(BUILD)/golds_ctrl_routed.sp

@@ -1,7 +1,7 @@
 GOLDS model, controller current from VOUT
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.param t_meas=0.1u t_stop=1.7u
+.param t_stop=1.8u
 
 * SUPPLIES
 * the up-shifters take their VOUT side from a source of their own, so VVOUT feeds the controller alone
@@ -36,14 +36,16 @@ CSEGH3 segh3 0 20f
 CSEGH4 segh4 0 20f
 CSEGH5 segh5 0 20f
 
-* the first whole 64-decision window after reset, so that the window-end update is counted
-* once; the second window drew 0.9% less in a 3.3 us run at tt
+* WINDOW
+* Reset ends on the edge at 150 ns, so the first window counts the edges from 175 ns and its
+* closing edge, which loads the new code, is at 1,750 ns. The span holds those 64 edges and no
+* other, so the window-end update is counted once.
 .options klu bypass=1
 .tran 0.5n {t_stop} 0 1n
 .control
 set num_threads=1
 run
-meas tran qctrl integ i(vvout) from=0.1u to=1.7u
+meas tran qctrl integ i(vvout) from=0.16u to=1.76u
 let i_ctrl = -qctrl / 1.6u
 echo "i_ctrl_a = $&i_ctrl"
 .endc
