@@ -63,7 +63,8 @@ the row says so.
        input at 0.1 mA at slow.
      - serious
      - The kept-on segment is sized for at least 10 pC per phase at slow and at most
-       60 pC at fast, with a bottom-plate load of 1% of Cfly.
+       60 pC at fast, with a bottom-plate load of 1% of Cfly. It later grew from 32 to 44 um
+       of S1, which raised the PSM packet at tt from 24 to 34 pC (``doc/packets.md``).
      - ``psm.eff_pct`` at three corners. Fast missed 30% until the comparators and the
        clock path were cut down; ``doc/psm_efficiency.md`` splits the input current by block
        and records the attempts.
@@ -80,8 +81,8 @@ the row says so.
      - moderate
      - The fire counter keeps counting in PSM, and a window of at least UP_0 leaves PSM
        for code 1.
-     - The Icarus test in ``tests/rtl`` counts through PSM windows of 19 fires, which
-       hold PSM, and 20 fires, which leave for code 1.
+     - The Icarus test in ``tests/rtl`` counts through PSM windows of 14 fires, which
+       hold PSM, and 15 fires, which leave for code 1.
    * - 8
      - Under pulse skipping a narrow code needs more fires, so the stretch gain at 0.3 mA
        may fail.
@@ -223,3 +224,58 @@ the row says so.
        counting 31 fires at slow and 34 at tt.
      - ``eff_1m8`` at three corners, whose post fails unless one code holds for the last
        1.2 us of the run.
+
+Review of the routed controller
+-------------------------------
+
+A later review read the changes that put the routed controller into the converter benches
+(the netlist writer, the decks that stop once their figure is taken, the planted faults, the
+band-edge search and the pending list). Its cases are numbered as that review numbered them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - PSM efficiency was met with the unplaced controller netlist (34.4, 33.6 and 30.04%
+       at tt, slow and fast) and read 31.59, 30.33 and 28.73% with the routed one, and the
+       row had been moved to the pending list, so CI passed on a missed row that had been
+       met.
+     - serious
+     - The row is off the pending list and fails CI when missed. PSM_FIX_TEXT
+     - ``psm.eff_pct`` at three corners.
+   * - 15
+     - The kit's cell netlists give w and l alone, so every transistor of the routed
+       controller had no drain or source junction and its charge from VOUT read low.
+     - serious
+     - Each kit-cell transistor gets ad, as, pd and ps from a per-diffusion rule in
+       ``flow/write_spice.py`` (0.29 um beyond the gate, as in the project's own cells),
+       tested in ``tests/test_write_routed.py``.
+     - ``make ctrl-spice CTRL_NETLIST=build/golds_ctrl_routed.sp`` against the RTL's codes;
+       ``noload``, ``psm``, ``eff_1m8`` and ``model`` at three corners.
+   * - 16
+     - The eff_1m8 and model decks stopped once the code had held 1.2 us, less than one
+       64-decision window (1.6 us), so a figure could be taken on a code that the next
+       window end reverses. The 3 mA regulation span of 2 us covered 1.25 windows.
+     - moderate
+     - WINDOW_FIX_TEXT
+     - ``eff_1m8`` and ``regulation`` posts at three corners.
+   * - 17
+     - Both planted circuit faults were aimed at block benches, so no circuit fault moved a
+       figure of the model.
+     - moderate
+     - FAULT_FIX_TEXT
+     - FAULT_TEST_TEXT
+   * - 18
+     - The model's band-edge search found no hysteresis at any band edge of any corner:
+       codes 4 and 5 alternate from 2,880 to 3,000 uA at fast, the top of the load range.
+     - serious
+     - Not built. Thresholds and hysteresis from each corner's fitted plant, and the search
+       as a row that allows no alternating run.
+     - ``make model-edges`` (``doc/band_edges.md``), outside CI; listed as
+       ``review_10_hysteresis_plant`` in ``signoff/pending``.

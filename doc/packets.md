@@ -15,17 +15,22 @@ file and takes the last microsecond of each code.
 
 ## Results at tt
 
-From one run of `make packets` at tt on the working copy of commit 53760ed (schematic, with
-`golds_stage` as its schematic, so without the stage's wiring, at the default reltol), 201 CPU s.
+From one run of `make packets` at tt on the cells of commit 1a61530 (schematic, with
+`golds_stage` as its schematic, so without the stage's wiring, at the default reltol), about
+200 CPU s. The kept-on segment there is 44 um of S1 and segment 1 is 4 um.
 
 | Code | Load | Fires per us | Charge from VIN per phase-1 fire | Net VOUT rise per fire, mean | max |
 |---|---|---|---|---|---|
-| 5 | 2.5 mA | 13.0 | 190 pC | 26.3 mV | 27.8 mV |
-| 4 | 1.75 mA | 20.0 | 95 pC | 9.8 mV | 11.6 mV |
-| 3 | 1.25 mA | 20.0 | 69 pC | 7.0 mV | 8.5 mV |
-| 2 | 0.75 mA | 16.0 | 51 pC | 6.0 mV | 7.4 mV |
-| 1 | 0.4 mA | 13.0 | 37 pC | 4.7 mV | 6.0 mV |
-| PSM | 0.1 mA | 6.0 | 24 pC | 3.8 mV | 5.0 mV |
+| 5 | 2.5 mA | 13.0 | 189 pC | 26.2 mV | 27.7 mV |
+| 4 | 1.75 mA | 19.0 | 96 pC | 10.0 mV | 11.4 mV |
+| 3 | 1.25 mA | 20.0 | 70 pC | 7.3 mV | 8.7 mV |
+| 2 | 0.75 mA | 16.0 | 52 pC | 6.1 mV | 7.4 mV |
+| 1 | 0.4 mA | 14.0 | 36 pC | 4.6 mV | 5.8 mV |
+| PSM | 0.1 mA | 4.0 | 34 pC | 5.7 mV | 6.8 mV |
+
+The same run on the cells before (kept-on segment 32 um, segment 1 16 um, commit e012bb6) gave
+190, 95, 69, 51, 37 and 24 pC, so codes 1 to 5 kept their packets within 3% and the PSM packet
+grew by 39%. CAP_PSM in `rtl/golds_ctrl.sv` grew by the same ratio, from 810 to 1130 uA.
 
 Every code keeps its net rise below 40 mV. Code 5 moves about twice the charge of code 4, because
 segment 5 holds half of the bank's width. At 1.8 mA its packet of about 190 pC gives about 32 mV
@@ -34,6 +39,6 @@ window closes (`step_recovery_margin` in `signoff/pending`). The fire counts are
 microsecond, so they carry a count of one either way.
 
 An earlier run on the cells of commit 20e57f6 gave 197, 97, 73, 53, 37 and 27 pC. A run on the
-present cells at `reltol=2e-3` gave no table, because the held low force latch of `golds_start`
+cells of commit 53760ed at `reltol=2e-3` gave no table, because the held low force latch of `golds_start`
 flipped in one time step and forced six segments at every lower code
 (`doc/failures/latch_step.md`). The deck now runs at the default reltol.
