@@ -45,4 +45,10 @@ export NUM_CORES = 2
 # flow's own choice, 16 clkbuf_16 for 20 flops, the no-load input current at tt read 47.7 uA
 # against 36.7 uA with clkbuf_2, in the same deck (doc/failures/clock_tree_power.md); the
 # largest clock net has 8 sinks in a block 77 um across, which a clkbuf_2 drives.
+# The clock gates are not treated as sinks with an insertion delay of their own and no dummy
+# load balances the gated trees. Otherwise the builder splits the ungated flops into a tree of
+# their own behind three delay buffers, and the controller drew 26.7 uA from VOUT in place of
+# 23.6 uA (doc/flow.md).
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list $(CTS_BUF_LIST) \
+  -no_insertion_delay -dont_use_dummy_load

@@ -41,7 +41,7 @@ than any decision and shares their window.
 Input and output delays count from clk at the port, not from the mean arrival at the registers.
 The decisions and clk leave neighbouring shifters, so the tree's insertion delay inside the
 controller is a real delay against them. This is why the flow puts hold delay cells on fire, low
-and rst_n (about 4 ns of tree at slow against a 0.9 ns earliest change). The SDC is therefore not
+and rst_n (about 3.4 ns of tree to the code flops at slow against a 0.9 ns earliest change). The SDC is therefore not
 sourced again after clock tree synthesis, and the stock post-tree repair is kept.
 
 ## Earliest decision change
@@ -72,13 +72,15 @@ figure at or above the SDC's 0.9 ns at every corner.
 
 | Corner | DFIRE | DLOW | Earliest |
 |---|---|---|---|
-| tt | 1.119 ns | 1.107 ns | 1.107 ns |
-| slow | 1.213 ns | 1.189 ns | 1.189 ns |
-| fast | 1.211 ns | 1.187 ns | 1.187 ns |
+| tt | 1.157 ns | 1.144 ns | 1.144 ns |
+| slow | 1.276 ns | 1.252 ns | 1.252 ns |
+| fast | 1.235 ns | 1.211 ns | 1.211 ns |
 
-These come from the blocks configuration in the clean-clone run of `.ci/run` at commit 87d8c51,
-schematics of the blocks with the routed input cells (clock tree of `clkbuf_2`) and their
-extracted wire capacitance. At commit 51a53f3, with the `clkbuf_16` tree, the same bench gave
+These come from `make block-decisions-tt block-decisions-slow block-decisions-fast` after commit
+e012bb6 with the flow settings below, schematics of the blocks with the routed input cells
+(clock tree of 9 `clkbuf_2`) and their extracted wire capacitance. With the tree of 18
+`clkbuf_2`, the clean-clone run of `.ci/run` at commit 87d8c51 gave 1.107, 1.189 and 1.187 ns.
+At commit 51a53f3, with the `clkbuf_16` tree, the same bench gave
 0.994, 1.012 and 1.108 ns; the smallest of those, rounded down to 0.9 ns, replaced the earlier
 estimate of 0.5 ns, and the constraint keeps it. A fall of DFIRE or DLOW comes later, 1.8 to
 3.2 ns after DCLK (commit 51a53f3). Each corner costs about
@@ -94,6 +96,7 @@ estimate of 0.5 ns, and the constraint keeps it. A fall of DFIRE or DLOW comes l
 | CORE_MARGIN | 4 um |
 | PLACE_DENSITY | 0.60 |
 | CTS_BUF_LIST | sky130_fd_sc_hd__clkbuf_2 |
+| CTS_ARGS | the stock flags with the buffer list, `-no_insertion_delay` and `-dont_use_dummy_load` |
 | NUM_CORES | 2 |
 
 Left to itself, the tree builder took `clkbuf_16` for every clock buffer: 16 of them, and two
@@ -104,13 +107,23 @@ against 31.7 uA with the unplaced Yosys netlist, and the fires came every 2.9 us
 every 5 us. With `clkbuf_2` the same run read 36.7 uA, and 38.8 uA with the body network on. The largest clock net has 8 sinks in a block 77 um across, so `CTS_BUF_LIST` now names
 `clkbuf_2` alone.
 
+With the stock flags the builder still made 18 `clkbuf_2`. It treats the two clock gates as
+sinks with an insertion delay of their own, so it split clk into a net for the gates and a net
+for the 8 ungated flops, gave each of those and each gated net a root and two leaf buffers, put
+three delay buffers in front of the ungated tree to balance it against the gates, and hung a
+dummy load on each gated tree. Ten of those buffers switched on every decision. With
+`-no_insertion_delay` and `-dont_use_dummy_load` the gates and the ungated flops share one
+net of a root and two leaves, and the tree holds 9 `clkbuf_2`, of which 3 switch on every
+decision and 3 more on every counted fire. `CTS_ARGS` replaces the stock flags, so the
+configuration repeats them.
+
 The die is 77.2 um square with a core of 4,504 um2. Pins are placed by the flow on met2 and
 met3, and the grid is the platform's, with met1 rails and met4 and met5 straps.
 
 ## Results
 
-The flow bench of the clean-clone run of `.ci/run` at commit 16d4c50, with the 0.9 ns min input
-delay and the clock tree of `clkbuf_2`. Every figure comes from the stock flow's routed design
+`make flow` with the settings above (the 0.9 ns min input delay and the clock tree of 9
+`clkbuf_2`), run after commit e012bb6. Every figure comes from the stock flow's routed design
 (6_final.odb). Parasitics are the flow's own OpenRCX extraction of the routed design with the
 platform's `rcx_patterns.rules` (6_final.spef), one nominal set used at both Liberty corners.
 Each corner is timed in an OpenROAD session of its own with only that Liberty loaded, the SDC
@@ -122,25 +135,27 @@ above, propagated clocks and the 5% derate.
 | antenna violations (check_antennas) | 0 | |
 | unrouted nets | 0 | |
 | violations | 0 | at most 0 |
-| setup slack, ss_n40C_1v28 | 0.185 ns (fire to seg[1]) | |
-| hold slack, ss_n40C_1v28 | 1.612 ns (fire to fires[1]) | |
-| slack_slow_ns | 0.185 ns | at least 0 |
-| setup slack, ff_n40C_1v56 | 4.253 ns (low to wend) | |
-| hold slack, ff_n40C_1v56 | 0.270 ns (reset_meta to reset_n) | |
-| slack_fast_ns | 0.270 ns | at least 0 |
+| setup slack, ss_n40C_1v28 | 0.396 ns (fire to seg[1]) | |
+| hold slack, ss_n40C_1v28 | 0.966 ns (reset_n to fires[1], removal) | |
+| slack_slow_ns | 0.396 ns | at least 0 |
+| setup slack, ff_n40C_1v56 | 4.271 ns (low to wend) | |
+| hold slack, ff_n40C_1v56 | 0.279 ns (reset_n to fires[1], removal) | |
+| slack_fast_ns | 0.279 ns | at least 0 |
 
-With the flow's own `clkbuf_16` tree (commit 51a53f3) the worst slow slack was 0.699 ns of setup,
-from seg[1] to code[0], and the fast hold slack 0.263 ns. With the `clkbuf_2` tree an input path
-from fire sets the slow slack; the cause of the shift was not traced.
+With the tree of 18 `clkbuf_2` and the stock flags (the flow bench of the clean-clone run at
+commit 16d4c50) the slow slack was 0.185 ns, also from fire to seg[1], and the fast slack
+0.270 ns. With the flow's own `clkbuf_16` tree (commit 51a53f3) the worst slow slack was
+0.699 ns of setup, from seg[1] to code[0], and the fast hold slack 0.263 ns.
 
 | Design figure | Value |
 |---|---|
 | cells after synthesis | 238, 1,914 um2 |
-| cells after routing, without taps and fillers | 293 (294 with the clkbuf_16 tree) |
+| cells after routing, without taps and fillers | 283 (293 with the stock tree flags, 294 with the clkbuf_16 tree) |
 | registers, clock gates | 20, 2 |
-| clock buffers | 18 clkbuf_2 (16 clkbuf_16 and 2 clkbuf_1 before) |
+| clock buffers | 9 clkbuf_2 (18 clkbuf_2 with the stock tree flags, 16 clkbuf_16 and 2 clkbuf_1 before that) |
+| hold and port delay cells | 15 (16 with the stock tree flags) |
 | utilization, at floorplan and after routing | 42.5%, 61% (commit 51a53f3) |
-| flow wall time | 107 s in the flow bench of the run above |
+| flow wall time | 150 s in the run above |
 
 At commit 51a53f3 the flow's own final report, with both corners in one session, gave a worst
 setup slack of 0.699 ns and a worst hold slack of 0.259 ns. The post-route DRC here is the detailed router's.
@@ -206,21 +221,21 @@ on and off, VOUT differed by at most 0.55 mV and the charge by less than 0.1%.
 | Kind | Cells | Kit cells | Simulated |
 |---|---|---|---|
 | logic | 196 | gates, muxes, majority and XOR cells | yes |
-| buffer | 40 | buf_4, buf_6 | yes |
+| buffer | 40 | buf_2, buf_4, buf_6 | yes |
 | flop | 20 | dfrtp_1, dfstp_1 | yes |
-| clock buffer | 18 | clkbuf_16, clkbuf_1 | yes |
-| delay cell | 17 | clkdlybuf4s15_1, clkdlybuf4s50_1, dlygate4sd3_1, dlymetal6s4s_1 | yes |
+| clock buffer | 9 | clkbuf_2 | yes |
+| delay cell | 15 | clkdlybuf4s15_1, clkdlybuf4s50_1, dlygate4sd3_1 | yes |
 | clock gate | 2 | dlclkp_1 | yes |
 | tie | 1 | conb_1 | yes |
 | tap | 52 | tapvpwrvgnd_1 | no, its subcircuit holds no device |
-| fill | 366 | fill_1 to fill_8 | no, its subcircuit holds no device |
+| fill | 424 | fill_1 to fill_8 | no, its subcircuit holds no device |
 
 The routed design has no decap cell and no antenna diode. A decap would be written like any
 other cell. An antenna diode stops the writer, because the kit's `diode_2` gives its area and
 perimeter in units that the decks' scale of 1e-6 turns into about 450 F of junction (one ngspice
-run of the kit cell alone at tt, ramped to 1.2 V). The 294 simulated cells carry
-943.1 fF of wiring capacitance on 296 nets, from the extraction of the flow run above (the clk
-port net alone is 7.2 fF). The cells themselves are the kit's schematics, without their internal
+run of the kit cell alone at tt, ramped to 1.2 V). The 283 simulated cells carry
+873.3 fF of wiring capacitance on 287 nets, from the extraction of the flow run above (the clk
+port net alone is 6.1 fF). The cells themselves are the kit's schematics, without their internal
 parasitics.
 
 `make ctrl-spice` runs the netlist alone on transistors at tt (`tests/rtl/golds_ctrl_netlist.sp`,
@@ -245,3 +260,28 @@ high against an idle machine, but their ratio of about 2.6 stands. The routed ne
 the transistors, and its clock tree alone (16 `clkbuf_16` of 40 devices each) holds 640 of them
 and switches on every edge. In a converter deck the ratio was 2.4 before the fingers were merged
 (above). The merged routed netlist has not been run in this deck.
+
+## Current from VOUT
+
+The controller's draw from VOUT is measured with the model's controller deck
+(`benches/model/ctrl.sp`: 1.2 V, a clock on every decision at 40 MHz, a fire on every second
+decision, up-shifters as loads, 1.6 us from the end of reset). For the split by kind, each
+cell's VPWR and VPB were put on a 0 V source of their own in a scratch copy of the deck at tt,
+so that a cell is charged for its output wire and the inputs it drives. Both netlists carry
+junction areas on every transistor. Schematic cells with extracted wires, tt, 27 C.
+
+| Kind | Stock tree flags: cells | uA | With `-no_insertion_delay`: cells | uA |
+|---|---|---|---|---|
+| clock buffer | 18 | 6.81 | 9 | 3.69 |
+| logic | 196 | 6.32 | 196 | 6.36 |
+| buffer | 40 | 6.20 | 40 | 6.24 |
+| flop | 20 | 5.75 | 20 | 5.71 |
+| clock gate | 2 | 0.86 | 2 | 0.84 |
+| delay cell | 16 | 0.76 | 15 | 0.78 |
+| total, i_ctrl | 293 | 26.70 | 283 | 23.61 |
+
+The stock-flag netlist is the one of commit e012bb6. The model bench's 23.1 uA for it predates
+the junction areas. The tree now takes a sixth of the draw. Most of the rest is the fire cone:
+the count and band logic, and the 38 `buf_4` that timing-driven placement inserts to meet the
+fire to code path at ss_n40C_1v28. The three largest single cells are two of those buffers and
+the root clock buffer (1.0 to 1.1 uA each).

@@ -19,3 +19,9 @@ Still open: with the routed controller the PSM efficiency at fast reads 28.73% a
 (31.59% and 30.33% at tt and slow), against 30.04% with the Yosys netlist. It is listed in
 `signoff/pending`. The rest of the routed controller's draw (its port and repair buffers, 875 fF
 of wiring, the 18 clock buffers) was not taken apart block by block.
+
+Later: the tree of 18 `clkbuf_2` still held ten buffers that switched on every decision, because
+the builder balanced the ungated flops against the two clock gates with a tree and three delay
+buffers of their own. The flags `-no_insertion_delay` and `-dont_use_dummy_load` bring it to 9
+buffers, and the controller's draw in the model's controller deck at tt from 26.7 to 23.6 uA
+(doc/flow.md, Current from VOUT).
