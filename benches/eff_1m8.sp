@@ -3,9 +3,9 @@ GOLDS efficiency at 1.8 mA
 .include $ROOT/cells/golds_core.sp
 .include $ROOT/cells/golds_phase.sp
 .include $ROOT/cells/golds_start.sp
-.param t_en=0.1u t_load=0.6u t_meas=3.5u t_hold=1.2u t_check=4.8u t_every=0.3u t_stop=6u
+.param t_en=0.1u t_load=0.6u t_meas=3.5u t_after=0.4u t_check=4.8u t_every=0.3u t_stop=9u
 .csparam t_meas={t_meas}
-.csparam t_hold={t_hold}
+.csparam t_after={t_after}
 .csparam t_check={t_check}
 .csparam t_every={t_every}
 .csparam t_stop={t_stop}
@@ -34,7 +34,7 @@ ILOAD vl 0 pwl(0 0 {t_load} 0 {t_load+10n} 1.8m)
 .tran 1n {t_stop} 0 2n
 .control
 set num_threads=1
-save v(vout) i(vvin) i(vload) v(xdut.xcore.p1) v(xdut.xcore.low) v(xdut.psm) v(xdut.code0) v(xdut.code1) v(xdut.code2) i(vclk) i(vrefs)
+save v(vout) i(vvin) i(vload) v(xdut.xcore.p1) v(xdut.xcore.low) v(xdut.psm) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.wend) i(vclk) i(vrefs)
 save v(xdut.xcore.xstart.lf) v(xdut.xcore.xstart.lfb) v(xdut.xcore.xstart.lset) v(xdut.xcore.xstart.lrst)
 .include $ROOT/benches/held_code.spi
 rusage tranpoints trantime

@@ -3,15 +3,18 @@ GOLDS input current with no load
 .include $ROOT/cells/golds_core.sp
 .include $ROOT/cells/golds_phase.sp
 .include $ROOT/cells/golds_start.sp
-* With no load a fire comes about every 5 us at tt, and the post needs two fires of the same
-* phase, two fire intervals apart. A pulse of about 100 pC, some 23 mV on Cout, once PSM has
-* been entered at 4.2 us makes the stage fire at once with its smallest packets.
+* A pulse of about 100 pC, some 23 mV on Cout, once PSM has been entered at 4.2 us makes the
+* stage fire at once with its smallest packets, and the fires after t_quiet come at the no-load
+* rate.
 .param t_en=0.1u t_load=1.2u t_drain=2u t_pulse=4.4u t_meas=4.4u
 .param t_quiet=5.4u t_check=9u t_every=0.4u t_stop=17.5u
+.param fires=4 fire_lead=10n fire_window=100n
 .csparam t_quiet={t_quiet}
 .csparam t_check={t_check}
 .csparam t_every={t_every}
 .csparam t_stop={t_stop}
+.csparam fires={fires}
+.csparam fire_window={fire_window}
 .csparam phase_level={vdd/2}
 
 * SOURCES
@@ -43,24 +46,24 @@ set num_threads=1
 save v(vout) i(vvin) i(vload) v(xdut.xcore.p1) v(xdut.xcore.p2) v(xdut.xcore.low) v(xdut.psm) v(xdut.code0) v(xdut.code1) v(xdut.code2)
 save v(xdut.xcore.xstart.lf) v(xdut.xcore.xstart.lfb) v(xdut.xcore.xstart.lset) v(xdut.xcore.xstart.lrst)
 
-* RUN UNTIL TWO FIRES AFTER THE BURST
-* The pulse makes both phases fire within 0.1 us, and the fires after t_quiet come at the
-* no-load rate. The second of those has the phase of the burst's last fire, a whole cycle
-* after it, which is the span the post takes. The run pauses at t_check and then every
-* t_every, and ends at the first pause after that fire.
+* RUN UNTIL FOUR FIRES AFTER THE BURST
+* The post takes its span between fires of one phase after t_quiet, and the VIN charge per unit
+* delivered from the fires after t_quiet, each over fire_window after the fire against the same
+* window before it. The run pauses at t_check and then every t_every, and ends at the first
+* pause with that many fires whose windows are complete.
 stop when time > $&t_check
 run
 let fired = 0
 while fired = 0
   delete all
   let n = length(time)
-  let after = time[1,n-1] ge t_quiet
-  let fires = 0
+  let after = (time[1,n-1] ge t_quiet) * (time[1,n-1] le (time[n-1] - fire_window))
+  let count = 0
   foreach node xdut.xcore.p1 xdut.xcore.p2
     let rises = (v($node)[1,n-1] gt phase_level) * (v($node)[0,n-2] le phase_level) * after
-    let fires = fires + mean(rises) * (n - 1)
+    let count = count + mean(rises) * (n - 1)
   end
-  if fires ge 2
+  if count ge fires
     let fired = 1
   end
   if fired = 0

@@ -3,7 +3,7 @@ GOLDS regulation, mean output at one load
 .include $ROOT/cells/golds_core.sp
 .include $ROOT/cells/golds_phase.sp
 .include $ROOT/cells/golds_start.sp
-.param t_en=0.1u t_load=1.2u t_drain=2.5u t_meas=4u t_stop=6u
+.param t_en=0.1u t_load=1.2u t_drain=2.5u t_meas=4u t_stop=7.5u
 
 * SOURCES
 VVIN vin 0 {vdd}
@@ -29,7 +29,7 @@ ILOAD vl 0 pwl(0 0 {t_load} 0 {t_load+10n} 1m {t_drain} 1m {t_drain+10n} {iload}
 .tran 1n {t_stop} 0 2n
 .control
 set num_threads=1
-save v(vout) i(vvin) i(vload) v(xdut.xcore.p1) v(xdut.xcore.low) v(xdut.psm) v(xdut.code0) v(xdut.code1) v(xdut.code2)
+save v(vout) i(vvin) i(vload) v(xdut.xcore.p1) v(xdut.xcore.low) v(xdut.psm) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.wend)
 save v(xdut.xcore.xstart.lf) v(xdut.xcore.xstart.lfb) v(xdut.xcore.xstart.lset) v(xdut.xcore.xstart.lrst)
 run
 rusage tranpoints trantime

@@ -10,6 +10,8 @@ __all__ = [
     "average_current", "efficiency_pct", "undershoot", "recovery_time",
     "settle_time", "crossing_time", "wake_time", "digital", "decode_bus",
     "count_rising", "sample_at", "charge_per_fire", "LatchFlipError", "latch_changes",
+    "rising_edges", "efficiency_sources_pct", "fire_packets", "cycle_ratios",
+    "held_charge_correction",
 ]
 
 MIN_WINDOW_POINTS = 3     # samples inside a window, ends included
@@ -134,6 +136,32 @@ def efficiency_pct(t, vout, iout, vin, iin, a, b):
     return 100.0 * energy_out / energy_in
 
 
+def efficiency_sources_pct(t, vout, iout, sources, a, b):
+    """efficiency_pct with the input energy summed over several sources, each a (v, i) pair.
+
+    Every current is the one drawn from its source, positive. A source that gives back energy
+    over the span means a flipped sign, and is an error.
+    """
+    if len(sources) == 0:
+        raise ValueError("no input source")
+    t, (vout, iout) = _series(t, vout, iout)
+    a, b = _bounds(t, a, b)
+    energy_in = 0.0
+    for k, (v, i) in enumerate(sources):
+        _, (v, i) = _series(t, v, i)
+        energy = _integral(t, v * i, a, b)
+        if energy < 0:
+            raise ValueError(f"source {k} gives back {-energy:.6g} J; pass the current drawn from it")
+        energy_in += energy
+    if energy_in <= 0:
+        raise ValueError("input energy is not positive")
+    energy_out = _integral(t, vout * iout, a, b)
+    if energy_out < 0:
+        raise ValueError(f"output energy {energy_out:.6g} J is negative; "
+                         "pass the current delivered to the load")
+    return 100.0 * energy_out / energy_in
+
+
 def whole_periods(t0, t1, period, phase0):
     """Largest span [a, b] inside [t0, t1] made of whole periods, starting on an edge."""
     if not period > 0:
@@ -154,14 +182,15 @@ def _rising_edges(t, y, threshold):
     return t[k] + (threshold - y[k]) * (t[k + 1] - t[k]) / (y[k + 1] - y[k])
 
 
-def whole_cycles(t, marker, t0, t1, v=None, max_shift=3, ends_after=None):
+def whole_cycles(t, marker, t0, t1, v=None, max_shift=3, ends_after=None, starts_before=None):
     """Span between rising edges of a digital marker inside [t0, t1].
 
     Without v, the span runs from the first to the last edge and (a, b) is returned. With v,
     each end may move inward by up to max_shift edges, and the pair whose v values are
     closest wins, the longer span on a tie. (a, b, mismatch) is returned, mismatch being
     v(b) - v(a). The threshold is half the marker's swing inside the window. With ends_after,
-    only spans that end at or after that time count.
+    only spans that end at or after that time count, and with starts_before only spans that
+    start at or before it.
     """
     if v is None:
         t, (marker,) = _series(t, marker)
@@ -187,12 +216,19 @@ def whole_cycles(t, marker, t0, t1, v=None, max_shift=3, ends_after=None):
         for stop in range(last, max(last - max_shift, start + 1) - 1, -1):
             if ends_after is not None and edges[stop] < ends_after:
                 continue
+            if starts_before is not None and edges[start] > starts_before:
+                continue
             mismatch = at_edges[stop] - at_edges[start]
             rank = (abs(mismatch), -(stop - start))
             if best is None or rank < best[0]:
                 best = (rank, start, stop, mismatch)
     if best is None:
-        raise TooFewEdgesError(f"marker has no span ending after {ends_after:.6g}")
+        limits = []
+        if starts_before is not None:
+            limits.append(f"starting by {starts_before:.6g}")
+        if ends_after is not None:
+            limits.append(f"ending after {ends_after:.6g}")
+        raise TooFewEdgesError(f"marker has no span {' and '.join(limits)}")
     _, start, stop, mismatch = best
     return float(edges[start]), float(edges[stop]), float(mismatch)
 
@@ -224,6 +260,78 @@ def charge_per_fire(t, i, edges):
         raise ValueError("edges must be at least two increasing times")
     _bounds(t, edges[0], edges[-1])
     return np.array([_integral(t, i, a, b) for a, b in zip(edges[:-1], edges[1:])])
+
+
+# FIRE PACKETS
+
+def rising_edges(t, y, threshold, t0, t1):
+    """Interpolated times in [t0, t1] at which y rises through threshold."""
+    t, (y,) = _series(t, y)
+    t0, t1 = _bounds(t, t0, t1)
+    edges = _rising_edges(t, y, threshold)
+    return edges[(edges >= t0) & (edges <= t1)]
+
+
+def fire_packets(t, iin, vout, fires, lead, window):
+    """VIN charge and VOUT rise of each fire, each less the same over the window just before it.
+
+    A fire's window starts lead before its edge and lasts window; take window as whole clock
+    periods, so that the draw of every decision cancels against the window before. Windows
+    of two fires must not overlap, nor a fire window the window before the next fire.
+    Returns (charge, rise) arrays.
+    """
+    t, (iin, vout) = _series(t, iin, vout)
+    fires = np.asarray(fires, dtype=float)
+    if fires.ndim != 1 or fires.size == 0:
+        raise ValueError("no fire")
+    if not window > 0 or lead < 0:
+        raise ValueError(f"window {window:.6g} or lead {lead:.6g} is not usable")
+    if np.any(np.diff(fires) < 2 * window):
+        raise ValueError(f"fires closer than twice the {window:.6g} s window")
+    charge, rise = [], []
+    for fire in fires:
+        start = fire - lead
+        _bounds(t, start - window, start + window)
+        charge.append(_integral(t, iin, start, start + window) - _integral(t, iin, start - window, start))
+        at = np.interp([start - window, start, start + window], t, vout)
+        rise.append((at[2] - at[1]) - (at[1] - at[0]))
+    return np.array(charge), np.array(rise)
+
+
+def cycle_ratios(charge, rise, cout):
+    """VIN charge per unit of charge into Cout over each pair of consecutive fires.
+
+    One fire of each phase makes a cycle of the 2:1 stage, and only phase 1 draws the packet
+    from VIN, so a single fire gives no ratio.
+    """
+    charge, rise = np.asarray(charge, dtype=float), np.asarray(rise, dtype=float)
+    if charge.shape != rise.shape or charge.ndim != 1 or charge.size < 2:
+        raise ValueError("a ratio needs the charge and rise of at least two fires")
+    if not cout > 0:
+        raise ValueError(f"Cout {cout:.6g} F is not positive")
+    delivered = cout * (rise[1:] + rise[:-1])
+    drawn = charge[1:] + charge[:-1]
+    if np.any(delivered <= 0) or np.any(drawn <= 0):
+        raise ValueError("a cycle of two fires delivers or draws no charge")
+    return drawn / delivered
+
+
+def held_charge_correction(mismatch, span, cout, ratios):
+    """Input current that the charge left on Cout at the span's ends adds, and a bound on it.
+
+    mismatch is VOUT at the end of the span minus VOUT at its start. The correction is taken at
+    the mean of the cycle ratios, and its bound is their full spread over the same charge.
+    Returns (correction, bound) in amperes; subtract the correction from the mean current.
+    """
+    ratios = np.asarray(ratios, dtype=float)
+    if ratios.ndim != 1 or ratios.size < 2:
+        raise ValueError("a bound needs at least two cycle ratios")
+    if not np.all(np.isfinite(ratios)) or np.any(ratios <= 0):
+        raise ValueError("a cycle ratio is not positive")
+    if not span > 0 or not cout > 0:
+        raise ValueError(f"span {span:.6g} s or Cout {cout:.6g} F is not positive")
+    held = cout * mismatch / span
+    return float(ratios.mean() * held), float((ratios.max() - ratios.min()) * abs(held))
 
 
 # STEPS AND TIMING

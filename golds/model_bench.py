@@ -287,8 +287,7 @@ def transistor_efficiency(folder, env, vdd):
     if not post.BAND[0] <= vout <= post.BAND[1]:
         raise BenchError(f"the transistor run holds VOUT at {vout:.4g} V after "
                          f"{run.p['t_meas'] * 1e6:g} us, outside the band")
-    start, code = post.settled_span(run, run.p["t_meas"], run.p["t_hold"])
-    a, b, mismatch = run.phase_cycles(start, run.end)
+    a, b, mismatch, start, code, _ = post.kept_span(run, run.p["t_meas"])
     return {"eff_pct": run.efficiency(a, b), "code": code, "settled_from_us": 1e6 * start,
             "vout_v": m.mean(run.t, run.vout, a, b),
             "cycle_us": 1e6 * (b - a), "cycle_mismatch_mv": 1e3 * mismatch,

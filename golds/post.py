@@ -17,6 +17,12 @@ ROOT = Path(__file__).resolve().parent.parent
 VREF = 1.2
 BAND = (0.97 * VREF, 1.03 * VREF)
 CLOCK_PERIOD = 50e-9
+MIM_DENSITY = 2e-15          # F/um2 of cap_mim_m3_1, as golds_core is sized
+NOLOAD_BOUND = 0.3e-6        # A, the no-load figure's allowance for charge left on Cout
+
+# The code moves on the decision after WEND rises, so a window end counts once a clock period
+# of data follows it.
+WINDOW_GUARD = CLOCK_PERIOD
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
@@ -89,9 +95,12 @@ class Run:
     def code(self):
         return converter_code(self.raw)
 
-    def phase_cycles(self, t0, t1):
+    def phase_cycles(self, t0, t1, **limits):
         """Whole two-fire cycles between phase-1 fires at equal VOUT."""
-        return m.whole_cycles(self.t, self.raw["v(xdut.xcore.p1)"], t0, t1, v=self.vout)
+        return m.whole_cycles(self.t, self.raw["v(xdut.xcore.p1)"], t0, t1, v=self.vout, **limits)
+
+    def window_ends(self, t0, t1):
+        return m.rising_edges(self.t, self.raw["v(xdut.wend)"], VREF / 2, t0, t1)
 
     def low_count(self, t0, t1):
         return m.count_rising(self.t, self.raw["v(xdut.xcore.low)"], self.vdd / 2, t0, t1)
@@ -101,11 +110,27 @@ class Run:
         return m.efficiency_pct(self.t, self.vout, self.iload(), vin, self.iin(), a, b)
 
 
+def output_capacitance():
+    """Cout of golds_core from its drawn size."""
+    from golds.model_bench import core_values
+
+    core = core_values((ROOT / "cells" / "golds_core.sp").read_text())
+    return MIM_DENSITY * core["cout_w"] * core["cout_l"]
+
+
 # BENCHES
 
 def regulation(run):
-    # A plain time average, because at 0.05 mA a 2 us window can hold a single phase-1 fire.
-    m.report("vout_mean_v", m.mean(run.t, run.vout, run.p["t_meas"], run.p["t_stop"]))
+    # A time average between window ends, because the code and the fire rate follow the
+    # window, and at 0.05 mA a window can hold a single phase-1 fire.
+    ends = run.window_ends(run.p["t_meas"], run.p["t_stop"])
+    if ends.size < 2:
+        raise RuntimeError(f"{ends.size} window ends from {run.p['t_meas'] * 1e6:g} us to "
+                           f"{run.p['t_stop'] * 1e6:g} us; a whole window needs two")
+    m.report("vout_mean_v", m.mean(run.t, run.vout, ends[0], ends[-1]))
+    m.report("windows", ends.size - 1)
+    m.report("mean_from_us", 1e6 * ends[0])
+    m.report("mean_to_us", 1e6 * ends[-1])
     m.report("low_count", run.low_count(run.p["t_meas"], run.p["t_stop"]))
     m.report("code_end", run.code()[-1])
 
@@ -121,10 +146,29 @@ def settled_span(run, t0, least):
     return start, int(code[-1])
 
 
-def eff_1m8(run):
+def kept_span(run, t0):
+    """Span of whole cycles after the code's last change that holds two window ends keeping it.
+
+    Returns (a, b, mismatch, start, code, kept): the span's ends and VOUT mismatch, the last
+    change (t0 if later), the code and the times of the first two window ends after the change.
+    """
+    code = run.code()
+    changed = np.nonzero((run.t[1:] >= t0) & (code[1:] != code[:-1]))[0]
+    start = max(run.t[changed[-1] + 1], t0) if changed.size else t0
+    ends = run.window_ends(start, run.end)
+    kept = ends[(ends > start) & (ends + WINDOW_GUARD <= run.end)]
+    if kept.size < 2:
+        raise RuntimeError(f"code {code[-1]} holds from {start * 1e6:.2f} us through "
+                           f"{kept.size} window ends, two are needed")
+    kept = kept[:2]
     # between phase-1 fires at equal VOUT, so that the charge held on Cout is the same at both ends
-    start, code = settled_span(run, run.p["t_meas"], run.p["t_hold"])
-    a, b, mismatch = run.phase_cycles(start, run.end)
+    a, b, mismatch = run.phase_cycles(start, run.end, starts_before=kept[0],
+                                      ends_after=kept[1] + WINDOW_GUARD)
+    return a, b, mismatch, start, int(code[-1]), kept
+
+
+def eff_1m8(run):
+    a, b, mismatch, start, code, kept = kept_span(run, run.p["t_meas"])
     m.report("eff_pct", run.efficiency(a, b))
     m.report("iin_ma", 1e3 * m.average_current(run.t, run.iin(), a, b))
     m.report("iclk_ua", 1e6 * m.average_current(run.t, m.supply_current(run["i(vclk)"]), a, b))
@@ -132,6 +176,8 @@ def eff_1m8(run):
     m.report("low_count", run.low_count(start, run.end))
     m.report("code_end", code)
     m.report("settled_from_us", 1e6 * start)
+    m.report("kept_end1_us", 1e6 * kept[0])
+    m.report("kept_end2_us", 1e6 * kept[1])
     m.report("cycle_mismatch_mv", 1e3 * mismatch)
     m.report("cycle_us", 1e6 * (b - a))
 
@@ -142,6 +188,18 @@ def psm(run):
         raise RuntimeError(f"the controller is not in PSM at the end (code {code})")
     a, b, mismatch = run.phase_cycles(start, run.p["t_stop"])
     m.report("eff_pct", run.efficiency(a, b))
+
+    # CLK and VREF pins
+    clock = (run["v(clks)"], m.supply_current(run["i(vclk)"]))
+    reference = (run["v(refs)"], m.supply_current(run["i(vrefs)"]))
+    for name, (v, i) in (("clk", clock), ("ref", reference)):
+        m.report(f"i{name}_ua", 1e6 * m.average_current(run.t, i, a, b))
+        m.report(f"p{name}_uw", 1e6 * m.mean(run.t, v * i, a, b))
+    m.report("pin_uw", 1e6 * m.mean(run.t, run.vdd * run.iin(), a, b))
+    vin = (np.full_like(run.t, run.vdd), run.iin())
+    m.report("eff_pins_pct", m.efficiency_sources_pct(run.t, run.vout, run.iload(),
+                                                      [vin, clock, reference], a, b))
+
     m.report("ripple_mv", 1e3 * m.ripple(run.t, run.vout, start, run.p["t_stop"]))
     m.report("vout_mean_v", m.mean(run.t, run.vout, a, b))
     m.report("cycle_mismatch_mv", 1e3 * mismatch)
@@ -198,15 +256,55 @@ def bottom_plate(run, settled):
     m.report("cb_min_settled_v", cb[inside].min())
 
 
+def quiet_fires(run):
+    """Edges of the fires of either phase after t_quiet whose windows lie in the data, in order.
+
+    The phases must alternate, since a pair of consecutive fires is taken as one cycle.
+    """
+    p = run.p
+    last = run.end - p["fire_window"] + p["fire_lead"]
+    edges = []
+    for phase in (1, 2):
+        times = m.rising_edges(run.t, run[f"v(xdut.xcore.p{phase})"], run.vdd / 2, p["t_quiet"], last)
+        edges += [(time, phase) for time in times]
+    edges.sort()
+    phases = [phase for _, phase in edges]
+    if any(x == y for x, y in zip(phases[:-1], phases[1:])):
+        raise RuntimeError("two fires of one phase in a row after t_quiet")
+    return np.array([time for time, _ in edges])
+
+
 def noload(run):
     # with no load a fire comes every few us, so a span between fires of either phase is taken
     markers = [run["v(xdut.xcore.p1)"], run["v(xdut.xcore.p2)"]]
     # the span must reach past the burst into the fires at the no-load rate
     a, b, mismatch = m.same_phase_cycles(run.t, markers, run.p["t_meas"], run.end, run.vout,
                                          ends_after=run.p["t_quiet"])
-    m.report("iin_ua", 1e6 * m.average_current(run.t, run.iin(), a, b))
+    measured = m.average_current(run.t, run.iin(), a, b)
+
+    # Charge left on Cout between the span's ends is counted at the VIN charge that the fires
+    # after the burst take per unit they deliver, each pair of fires giving one ratio.
+    cout = output_capacitance()
+    fires = quiet_fires(run)
+    charge, rise = m.fire_packets(run.t, run.iin(), run.vout, fires, run.p["fire_lead"],
+                                  run.p["fire_window"])
+    ratios = m.cycle_ratios(charge, rise, cout)
+    correction, bound = m.held_charge_correction(mismatch, b - a, cout, ratios)
+
+    m.report("iin_ua", 1e6 * (measured - correction))
+    m.report("iin_measured_ua", 1e6 * measured)
+    m.report("correction_ua", 1e6 * correction)
+    m.report("correction_bound_ua", 1e6 * bound)
+    m.report("charge_ratio", ratios.mean())
+    m.report("charge_ratio_min", ratios.min())
+    m.report("charge_ratio_max", ratios.max())
+    m.report("quiet_fires", fires.size)
+    m.report("cout_nf", 1e9 * cout)
     m.report("cycle_us", 1e6 * (b - a))
     m.report("cycle_mismatch_mv", 1e3 * mismatch)
+    if bound > NOLOAD_BOUND:
+        raise RuntimeError(f"the charge left on Cout moves the figure by up to {bound * 1e6:.3f} uA, "
+                           f"more than {NOLOAD_BOUND * 1e6:g} uA")
 
 
 def powerdown(run):

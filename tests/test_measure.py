@@ -448,3 +448,132 @@ def test_report(capsys):
     assert capsys.readouterr().out == "vout_mean_v = 1.19877\n"
     with pytest.raises(ValueError):
         measure.report("eff_pct", float("nan"))
+
+
+# SPAN LIMITS
+
+def test_whole_cycles_starts_before_and_ends_after():
+    t = uneven_time(10.0, 8000)
+    edges = [1.0, 2.5, 4.0, 6.5, 8.2]
+    marker = pulse_train(t, edges, 0.3)
+    # best pair 2.5 to 8.2, but the span must start by 2.0: 1.0 to 6.5 is the next
+    v = held_levels(t, edges, [1.20, 1.21, 1.23, 1.202, 1.21])
+    assert measure.whole_cycles(t, marker, 0.5, 9.5, v=v)[:2] == pytest.approx((2.5, 8.2), abs=1e-6)
+    a, b, mismatch = measure.whole_cycles(t, marker, 0.5, 9.5, v=v, starts_before=2.0)
+    assert (a, b, mismatch) == pytest.approx((1.0, 6.5, 0.002), abs=1e-6)
+    # and end after 7: only 1.0 to 8.2 is left
+    a, b, mismatch = measure.whole_cycles(t, marker, 0.5, 9.5, v=v, starts_before=2.0, ends_after=7.0)
+    assert (a, b, mismatch) == pytest.approx((1.0, 8.2, 0.01), abs=1e-6)
+    with pytest.raises(ValueError, match="starting by 0.9 and ending after 7"):
+        measure.whole_cycles(t, marker, 0.5, 9.5, v=v, starts_before=0.9, ends_after=7.0)
+
+
+def test_rising_edges():
+    t = uneven_time(10.0, 8000)
+    marker = pulse_train(t, [1.0, 2.5, 4.0], 0.3)
+    assert measure.rising_edges(t, marker, 0.9, 0.5, 9.5) == pytest.approx([1.0, 2.5, 4.0], abs=1e-6)
+    assert measure.rising_edges(t, marker, 0.9, 2.0, 3.0) == pytest.approx([2.5], abs=1e-6)
+    # falling edges are not counted
+    assert measure.rising_edges(t, 1.8 - marker, 0.9, 0.5, 9.5) == pytest.approx([1.3, 2.8, 4.3], abs=1e-6)
+    with pytest.raises(ValueError, match="outside the data"):
+        measure.rising_edges(t, marker, 0.9, 0.5, 11.0)
+
+
+# FIRE PACKETS AND HELD CHARGE
+
+def packet_run(fires, charges, rises, quiescent=30e-6, drain=2e-3, step=0.5e-9, end=None):
+    """VIN current and VOUT with each fire's charge and rise over the 10 ns from the fire,
+    on a quiescent current and a steady VOUT slope (V/s)."""
+    end = fires[-1] + 1e-6 if end is None else end
+    t = np.arange(0, end + step / 2, step)
+    iin = np.full(t.shape, quiescent)
+    vout = 1.2 - drain * t
+    for fire, charge, rise in zip(fires, charges, rises):
+        inside = (t >= fire) & (t < fire + 10e-9)
+        iin = iin + np.where(inside, charge / 10e-9, 0.0)
+        vout = vout + rise * np.clip((t - fire) / 10e-9, 0, 1)
+    return t, iin, vout
+
+
+def test_fire_packets_known_charges():
+    fires = [1e-6, 2.3e-6, 3.6e-6]
+    t, iin, vout = packet_run(fires, [24e-12, 3e-12, 30e-12], [4e-3, 3e-3, 5e-3])
+    charge, rise = measure.fire_packets(t, iin, vout, fires, 10e-9, 100e-9)
+    # the quiescent current and the drain cancel against the window before
+    assert charge == pytest.approx([24e-12, 3e-12, 30e-12], rel=1e-3)
+    assert rise == pytest.approx([4e-3, 3e-3, 5e-3], rel=1e-3)
+
+
+def test_fire_packets_errors():
+    fires = [1e-6, 2.3e-6]
+    t, iin, vout = packet_run(fires, [24e-12, 3e-12], [4e-3, 3e-3])
+    with pytest.raises(ValueError, match="closer than twice"):
+        measure.fire_packets(t, iin, vout, [1e-6, 1.15e-6], 10e-9, 100e-9)
+    with pytest.raises(ValueError, match="outside the data"):
+        measure.fire_packets(t, iin, vout, [1e-6, t[-1] - 50e-9], 10e-9, 100e-9)
+    with pytest.raises(ValueError, match="no fire"):
+        measure.fire_packets(t, iin, vout, [], 10e-9, 100e-9)
+    with pytest.raises(ValueError, match="NaN"):
+        measure.fire_packets(t, np.where(t > 2e-6, np.nan, iin), vout, fires, 10e-9, 100e-9)
+
+
+def test_cycle_ratios():
+    # 27 pC from VIN for 2 x 17 pC into 4.5 nF over each pair
+    cout = 4.5e-9
+    rise = 17e-12 / cout
+    ratios = measure.cycle_ratios([24e-12, 3e-12, 24e-12], [rise] * 3, cout)
+    assert ratios == pytest.approx([27 / 34, 27 / 34], rel=1e-9)
+    with pytest.raises(ValueError, match="at least two fires"):
+        measure.cycle_ratios([24e-12], [rise], cout)
+    with pytest.raises(ValueError, match="delivers or draws no charge"):
+        measure.cycle_ratios([24e-12, 3e-12], [rise, -2 * rise], cout)
+    with pytest.raises(ValueError, match="draws no charge"):
+        measure.cycle_ratios([-24e-12, 3e-12], [rise, rise], cout)
+    with pytest.raises(ValueError, match="not positive"):
+        measure.cycle_ratios([24e-12, 3e-12], [rise, rise], -cout)
+
+
+def test_held_charge_correction_sign_and_bound():
+    # 2 mV more at the end of 2.6 us on 4.5 nF is 3.46 uA into Cout, at 0.8 from VIN
+    correction, bound = measure.held_charge_correction(2e-3, 2.6e-6, 4.5e-9, [0.75, 0.85])
+    assert correction == pytest.approx(0.8 * 4.5e-9 * 2e-3 / 2.6e-6, rel=1e-9)
+    assert bound == pytest.approx(0.1 * 4.5e-9 * 2e-3 / 2.6e-6, rel=1e-9)
+    # VOUT lower at the end: the correction adds, the bound stays positive; either order
+    correction, bound_down = measure.held_charge_correction(-2e-3, 2.6e-6, 4.5e-9, [0.85, 0.75])
+    assert correction == pytest.approx(-0.8 * 4.5e-9 * 2e-3 / 2.6e-6, rel=1e-9)
+    assert bound_down == pytest.approx(bound, rel=1e-12)
+    with pytest.raises(ValueError, match="two cycle ratios"):
+        measure.held_charge_correction(2e-3, 2.6e-6, 4.5e-9, [0.8])
+    with pytest.raises(ValueError, match="not positive"):
+        measure.held_charge_correction(2e-3, 2.6e-6, 4.5e-9, [0.8, -0.8])
+    with pytest.raises(ValueError, match="not positive"):
+        measure.held_charge_correction(2e-3, 0.0, 4.5e-9, [0.8, 0.9])
+
+
+# SEVERAL SOURCES
+
+def test_efficiency_sources_known_ratio():
+    t = uneven_time(1e-6, 500)
+    vout, iout = np.full_like(t, 1.2), np.full_like(t, 1e-4)
+    vin, iin = np.full_like(t, 3.3), np.full_like(t, 100e-6)
+    # a square clock: 3.3 V and 20 uA for the high half, nothing in the low half
+    high = np.mod(t, 50e-9) < 25e-9
+    clock = (np.where(high, 3.3, 0.0), np.where(high, 20e-6, 0.0))
+    reference = (np.full_like(t, 1.2), np.full_like(t, 1e-6))
+    a, b = t[0], t[-1]
+    alone = measure.efficiency_sources_pct(t, vout, iout, [(vin, iin)], a, b)
+    assert alone == pytest.approx(measure.efficiency_pct(t, vout, iout, vin, iin, a, b), rel=1e-12)
+    assert alone == pytest.approx(100 * 120e-6 / 330e-6, rel=1e-9)
+    pins = measure.efficiency_sources_pct(t, vout, iout, [(vin, iin), clock, reference], a, b)
+    # the clock's mean power depends on the samples in each half, so take it from the data
+    clock_power = measure.mean(t, clock[0] * clock[1], a, b)
+    assert clock_power == pytest.approx(33e-6, rel=0.05)
+    assert pins == pytest.approx(100 * 120e-6 / (330e-6 + clock_power + 1.2e-6), rel=1e-9)
+    with pytest.raises(ValueError, match="source 1 gives back"):
+        measure.efficiency_sources_pct(t, vout, iout, [(vin, iin), (clock[0], -clock[1])], a, b)
+    with pytest.raises(ValueError, match="no input source"):
+        measure.efficiency_sources_pct(t, vout, iout, [], a, b)
+    with pytest.raises(ValueError, match="negative"):
+        measure.efficiency_sources_pct(t, vout, -iout, [(vin, iin)], a, b)
+    with pytest.raises(ValueError, match="shape"):
+        measure.efficiency_sources_pct(t, vout, iout, [(vin, iin[:-1])], a, b)

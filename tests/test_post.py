@@ -40,9 +40,12 @@ def code_levels(t, code, psm):
 
 # EFFICIENCY AT 1.8 MA
 
-def eff_raw(folder, load=1.8e-3, fire_period=150e-9, charge=180e-12, code_until=0.0, end=6e-6):
+def eff_raw(folder, load=1.8e-3, fire_period=150e-9, charge=180e-12, code_until=0.0, end=6.05e-6,
+            window_offset=1.1e-6):
+    # no window end at all with window_offset None
     """A fire every 150 ns, the phases alternating, and a sawtooth VOUT equal at every phase-1
-    fire. The controller holds code 3 until code_until and code 4 after it."""
+    fire. The controller holds code 3 until code_until and code 4 after it, and its windows end
+    every 1.6 us from window_offset."""
     # sample counts, so that every fire starts exactly on a sample
     n = np.arange(round(end / STEP) + 1)
     t = n * STEP
@@ -58,13 +61,20 @@ def eff_raw(folder, load=1.8e-3, fire_period=150e-9, charge=180e-12, code_until=
     vout = np.where(started, 1.19 + 0.02 * rising - 0.02 * falling, 1.19)
     p1 = np.where(started & (index % 2 == 0) & (age < 10e-9), VIN * np.clip(age / 0.5e-9, 0, 1), 0.0)
     code, psm = np.where(t < code_until, 3, 4), np.zeros(t.shape, dtype=bool)
+    wend = np.zeros(t.shape) if window_offset is None else window_ends(t, window_offset)
     names = ["time", "v(vout)", "i(vvin)", "i(vload)", "v(xdut.xcore.p1)", "v(xdut.xcore.low)",
-             "v(xdut.code0)", "v(xdut.code1)", "v(xdut.code2)", "v(xdut.psm)", "i(vclk)", "i(vrefs)"]
+             "v(xdut.code0)", "v(xdut.code1)", "v(xdut.code2)", "v(xdut.psm)", "v(xdut.wend)",
+             "i(vclk)", "i(vrefs)"]
     columns = [t, vout, -iin, np.full(t.shape, load), p1, np.zeros(t.shape),
-               *code_levels(t, code, psm), np.full(t.shape, -1e-6), np.full(t.shape, -1e-9)]
+               *code_levels(t, code, psm), wend, np.full(t.shape, -1e-6), np.full(t.shape, -1e-9)]
     latch_names, latch_waves = quiet_latch(t)
     write_raw(folder / "eff_1m8.raw", names + latch_names, columns + latch_waves)
     return t, vout, iin
+
+
+def window_ends(t, offset, period=1.6e-6):
+    """WEND high for one 25 ns decision every window, rising at offset + k x period."""
+    return np.where(np.mod(t - offset, period) < 25e-9, 1.2, 0.0)
 
 
 def test_eff_1m8_takes_the_equal_vout_span(tmp_path, monkeypatch, capsys):
@@ -77,7 +87,11 @@ def test_eff_1m8_takes_the_equal_vout_span(tmp_path, monkeypatch, capsys):
     assert result["code_end"] == 4
     # whole phase-1 cycles of 0.3 us; rounding in VOUT decides between equal spans
     cycles = result["cycle_us"] / 0.3
-    assert cycles == pytest.approx(round(cycles), abs=1e-3) and 5 <= round(cycles) <= 7
+    assert cycles == pytest.approx(round(cycles), abs=1e-3) and 5 <= round(cycles) <= 8
+    # the span holds the window ends at 4.3 and 5.9 us and the decision after the second
+    assert result["kept_end1_us"] == pytest.approx(4.3, abs=1e-3)
+    assert result["kept_end2_us"] == pytest.approx(5.9, abs=1e-3)
+    assert result["cycle_us"] >= 5.95 - 4.3
 
     # The run's 2.5 us of whole clock periods hold 16 fires for 16.7 fires' worth of load, so
     # that span reads about 4% high on the same waveforms.
@@ -91,24 +105,230 @@ def test_eff_1m8_waits_for_the_last_code(tmp_path, monkeypatch, capsys):
     result = run_post("eff_1m8", tmp_path, monkeypatch, capsys)
     assert result["settled_from_us"] == pytest.approx(4.2, abs=1e-3)
     assert result["cycle_us"] <= 1.8 + 1e-6
-    # code 4 from 5 us leaves less than 1.2 us to measure
+    # code 4 from 5 us keeps one window end before the run ends
     eff_raw(tmp_path, code_until=5e-6)
-    with pytest.raises(RuntimeError, match="code 4 holds only from 5.00 us"):
+    with pytest.raises(RuntimeError, match="code 4 holds from 5.00 us through 1 window ends"):
+        run_post("eff_1m8", tmp_path, monkeypatch, capsys)
+
+
+def test_eff_1m8_window_end_that_moves_the_code_does_not_count(tmp_path, monkeypatch, capsys):
+    # the code moves 25 ns after the window end at 4.3 us, so the ends at 5.9 and 7.5 us count
+    eff_raw(tmp_path, code_until=4.325e-6, end=7.9e-6)
+    result = run_post("eff_1m8", tmp_path, monkeypatch, capsys)
+    assert result["kept_end1_us"] == pytest.approx(5.9, abs=1e-3)
+    assert result["kept_end2_us"] == pytest.approx(7.5, abs=1e-3)
+    eff_raw(tmp_path, code_until=4.325e-6, end=7.5e-6)
+    with pytest.raises(RuntimeError, match="through 1 window ends"):
         run_post("eff_1m8", tmp_path, monkeypatch, capsys)
 
 
 def test_eff_1m8_ends_with_a_run_stopped_early(tmp_path, monkeypatch, capsys):
-    # the deck stops at its first check once the code has held, before t_stop
+    # the deck stops at its first check after the second window end, before t_stop
     load, fire_period, charge = 1.8e-3, 150e-9, 180e-12
-    eff_raw(tmp_path, load, fire_period, charge, end=4.8e-6)
+    eff_raw(tmp_path, load, fire_period, charge, end=6.05e-6)
+    assert post.deck_params("eff_1m8")["t_stop"] > 6.05e-6
     result = run_post("eff_1m8", tmp_path, monkeypatch, capsys)
     assert result["eff_pct"] == pytest.approx(100 * 1.2 * load * fire_period / (VIN * charge), abs=0.02)
     cycles = result["cycle_us"] / 0.3
-    assert cycles == pytest.approx(round(cycles), abs=1e-3) and result["cycle_us"] <= 1.3
-    # code 4 from 4 us has held only 0.8 us at 4.8 us
-    eff_raw(tmp_path, code_until=4e-6, end=4.8e-6)
-    with pytest.raises(RuntimeError, match="code 4 holds only from 4.00 us"):
+    assert cycles == pytest.approx(round(cycles), abs=1e-3)
+    # a window end 20 ns before the end of the data has no decision after it, so it does not count
+    eff_raw(tmp_path, code_until=4e-6, end=5.92e-6)
+    with pytest.raises(RuntimeError, match="code 4 holds from 4.00 us through 1 window ends"):
         run_post("eff_1m8", tmp_path, monkeypatch, capsys)
+
+
+def test_eff_1m8_without_window_ends_fails(tmp_path, monkeypatch, capsys):
+    eff_raw(tmp_path, window_offset=None)
+    with pytest.raises(RuntimeError, match="through 0 window ends"):
+        run_post("eff_1m8", tmp_path, monkeypatch, capsys)
+
+
+# REGULATION
+
+def regulation_raw(folder, window_offset=1.0e-6, period=1.6e-6, with_wend=True):
+    """VOUT a sawtooth from 1.19 to 1.21 V that restarts at every window end, so its mean over
+    whole windows is 1.2 V and over the deck's t_meas to t_stop it is not."""
+    timing = post.deck_params("regulation")
+    t = np.arange(0, timing["t_stop"] + STEP / 2, STEP)
+    vout = 1.19 + 0.02 * np.mod(t - window_offset, period) / period
+    code, psm = np.full(t.shape, 5), np.zeros(t.shape, dtype=bool)
+    names = ["time", "v(vout)", "v(xdut.xcore.low)", "v(xdut.code0)", "v(xdut.code1)",
+             "v(xdut.code2)", "v(xdut.psm)"]
+    columns = [t, vout, np.zeros(t.shape), *code_levels(t, code, psm)]
+    if with_wend:
+        names.append("v(xdut.wend)")
+        columns.append(window_ends(t, window_offset, period))
+    latch_names, latch_waves = quiet_latch(t)
+    write_raw(folder / "regulation.raw", names + latch_names, columns + latch_waves)
+    return t, vout
+
+
+def test_regulation_means_over_whole_windows(tmp_path, monkeypatch, capsys):
+    t, vout = regulation_raw(tmp_path)
+    result = run_post("regulation", tmp_path, monkeypatch, capsys)
+    assert result["vout_mean_v"] == pytest.approx(1.2, abs=2e-5)
+    assert result["windows"] == 2
+    assert (result["mean_from_us"], result["mean_to_us"]) == pytest.approx((4.2, 7.4), abs=1e-3)
+    # the plain mean over the deck's span is 0.23 mV off on the same waveform
+    timing = post.deck_params("regulation")
+    assert abs(measure.mean(t, vout, timing["t_meas"], timing["t_stop"]) - 1.2) > 2e-4
+
+
+def test_regulation_needs_a_whole_window(tmp_path, monkeypatch, capsys):
+    # window ends at 5.0 and 6.6 us only from an offset of 1.8 us: one window, still whole
+    regulation_raw(tmp_path, window_offset=1.8e-6)
+    assert run_post("regulation", tmp_path, monkeypatch, capsys)["windows"] == 1
+    # windows restarted by low decisions: 3 us long, ending at 5 us alone
+    regulation_raw(tmp_path, window_offset=5e-6, period=3e-6)
+    with pytest.raises(RuntimeError, match="1 window ends"):
+        run_post("regulation", tmp_path, monkeypatch, capsys)
+    regulation_raw(tmp_path, with_wend=False)
+    with pytest.raises(measure.RawFileError, match="wend"):
+        run_post("regulation", tmp_path, monkeypatch, capsys)
+
+
+# PULSE SKIPPING
+
+def psm_raw(folder, clock_sign=-1.0, with_pins=True):
+    """A phase-1 fire every 1 us drawing 60 pC, VOUT equal at each, a 0.1 mA load, and a
+    clock source that draws 20 uA while high."""
+    timing = post.deck_params("psm")
+    n = np.arange(round(timing["t_stop"] / STEP) + 1)
+    t = n * STEP
+    age = np.mod(n, round(1e-6 / STEP)) * STEP
+    iin = np.where(age < 10e-9, 60e-12 / 10e-9, 0.0)
+    vout = 1.2 + 0.01 * np.clip(age / 10e-9, 0, 1) - 0.01 * np.clip((age - 10e-9) / 0.99e-6, 0, 1)
+    p1 = np.where(age < 10e-9, VIN * np.clip(age / 0.5e-9, 0, 1), 0.0)
+    code, psm = np.zeros(t.shape, dtype=int), np.ones(t.shape, dtype=bool)
+    high = np.mod(n, 100) < 50
+    names = ["time", "v(vout)", "i(vvin)", "i(vload)", "v(xdut.xcore.p1)", "v(xdut.xcore.low)",
+             "v(xdut.code0)", "v(xdut.code1)", "v(xdut.code2)", "v(xdut.psm)"]
+    columns = [t, vout, -iin, np.full(t.shape, 1e-4), p1, np.zeros(t.shape), *code_levels(t, code, psm)]
+    if with_pins:
+        names += ["v(clks)", "i(vclk)", "v(refs)", "i(vrefs)"]
+        columns += [np.where(high, VIN, 0.0), clock_sign * np.where(high, 20e-6, 0.0),
+                    np.full(t.shape, 1.2), np.full(t.shape, -1e-6)]
+    latch_names, latch_waves = quiet_latch(t)
+    write_raw(folder / "psm.raw", names + latch_names, columns + latch_waves)
+
+
+def test_psm_prints_the_pin_power(tmp_path, monkeypatch, capsys):
+    psm_raw(tmp_path)
+    result = run_post("psm", tmp_path, monkeypatch, capsys)
+    vin_power = VIN * 60e-12 / 1e-6
+    # VOUT averages 1.205 V over a cycle
+    out_power = 1.205 * 1e-4
+    assert result["eff_pct"] == pytest.approx(100 * out_power / vin_power, abs=0.01)
+    assert result["pin_uw"] == pytest.approx(1e6 * vin_power, rel=1e-3)
+    assert result["iclk_ua"] == pytest.approx(10, rel=1e-3)
+    assert result["pclk_uw"] == pytest.approx(VIN * 10, rel=1e-3)
+    assert result["iref_ua"] == pytest.approx(1, rel=1e-6)
+    assert result["pref_uw"] == pytest.approx(1.2, rel=1e-6)
+    total = vin_power + VIN * 10e-6 + 1.2e-6
+    assert result["eff_pins_pct"] == pytest.approx(100 * out_power / total, abs=0.01)
+
+
+def test_psm_pin_power_fails_on_a_flipped_sign_or_a_missing_pin(tmp_path, monkeypatch, capsys):
+    psm_raw(tmp_path, clock_sign=1.0)
+    with pytest.raises(ValueError, match="gives back"):
+        run_post("psm", tmp_path, monkeypatch, capsys)
+    psm_raw(tmp_path, with_pins=False)
+    with pytest.raises(measure.RawFileError, match="clks"):
+        run_post("psm", tmp_path, monkeypatch, capsys)
+
+
+# NO LOAD
+
+def noload_raw(folder, charges, rises, drain=8e-6, quiescent=30e-6, end=11.2e-6, path=None):
+    """A burst of both phases at 4.45 us, then fires alternating from phase 1 at 5.6 us, one
+    every 1.3 us, with the given VIN charges and VOUT rises (V); the burst repeats the first
+    two. The output drains at `drain` from Cout and the input draws `quiescent` besides the
+    fires."""
+    timing = post.deck_params("noload")
+    cout = post.output_capacitance()
+    n = np.arange(round(end / STEP) + 1)
+    t = n * STEP
+    burst = [4.45e-6, 4.5e-6]
+    fires = [5.6e-6 + k * 1.3e-6 for k in range(len(charges))]
+    iin = np.full(t.shape, quiescent)
+    vout = 1.2 - drain / cout * (t - 4e-6)
+    markers = [np.zeros(t.shape), np.zeros(t.shape)]
+    packets = list(zip(charges, rises))
+    packets = [packets[0], packets[min(1, len(packets) - 1)]] + packets
+    for k, (fire, (charge, rise)) in enumerate(zip(burst + fires, packets)):
+        ramp = np.clip((t - fire) / 0.5e-9, 0, 1) - np.clip((t - fire - 25e-9) / 0.5e-9, 0, 1)
+        markers[k % 2] = markers[k % 2] + VIN * ramp
+        inside = (t >= fire + 1e-9) & (t < fire + 11e-9)
+        iin = iin + np.where(inside, charge / 10e-9, 0.0)
+        vout = vout + rise * np.clip((t - fire - 1e-9) / 10e-9, 0, 1)
+    assert timing["t_quiet"] < fires[0] and timing["t_meas"] < burst[0]
+    names = ["time", "v(vout)", "i(vvin)", "i(vload)", "v(xdut.xcore.p1)", "v(xdut.xcore.p2)",
+             "v(xdut.xcore.low)", "v(xdut.code0)", "v(xdut.code1)", "v(xdut.code2)", "v(xdut.psm)"]
+    code, psm = np.zeros(t.shape, dtype=int), np.ones(t.shape, dtype=bool)
+    columns = [t, vout, -iin, np.zeros(t.shape), *markers, np.zeros(t.shape), *code_levels(t, code, psm)]
+    latch_names, latch_waves = quiet_latch(t)
+    write_raw(path or folder / "noload.raw", names + latch_names, columns + latch_waves)
+    return cout
+
+
+def test_noload_takes_out_the_charge_left_on_cout(tmp_path, monkeypatch, capsys):
+    # 24 pC and 3 pC from VIN for 17 pC into Cout each: 2.9 mV more at every phase-1 fire
+    cout = noload_raw(tmp_path, [24e-12, 3e-12] * 2, [17e-12 / 4.5e-9] * 4)
+    assert cout == pytest.approx(4.5e-9, rel=1e-9)
+    result = run_post("noload", tmp_path, monkeypatch, capsys)
+    ratio = 27 / 34
+    # the current that holds VOUT: the quiescent draw and the drain at the fires' ratio
+    assert result["iin_ua"] == pytest.approx(30 + ratio * 8, abs=0.01)
+    assert result["iin_measured_ua"] == pytest.approx(30 + 27 / 2.6, abs=0.01)
+    assert result["charge_ratio"] == pytest.approx(ratio, rel=1e-3)
+    assert result["correction_bound_ua"] == pytest.approx(0, abs=1e-3)
+    assert result["cycle_mismatch_mv"] == pytest.approx((34e-12 - 8e-6 * 2.6e-6) / 4.5e-9 * 1e3, abs=0.01)
+    assert result["cycle_us"] == pytest.approx(2.6, abs=1e-3)
+    assert result["quiet_fires"] == 4
+    assert result["cout_nf"] == pytest.approx(4.5, rel=1e-9)
+
+
+def test_noload_fails_where_the_ratio_spreads(tmp_path, monkeypatch, capsys):
+    # phase-1 fires of 24 and 30 pC: ratios 27/34, 33/34 and 33/34 against 3.5 uA into Cout
+    noload_raw(tmp_path, [24e-12, 3e-12, 30e-12, 3e-12], [17e-12 / 4.5e-9] * 4)
+    with pytest.raises(RuntimeError, match="more than 0.3 uA"):
+        run_post("noload", tmp_path, monkeypatch, capsys)
+    # the same spread in the other order
+    noload_raw(tmp_path, [30e-12, 3e-12, 24e-12, 3e-12], [17e-12 / 4.5e-9] * 4)
+    with pytest.raises(RuntimeError, match="more than 0.3 uA"):
+        run_post("noload", tmp_path, monkeypatch, capsys)
+
+
+def test_noload_spread_passes_where_little_charge_is_left(tmp_path, monkeypatch, capsys):
+    # the drain matches the fires within 0.2 mV a cycle, so the same spread costs little
+    rise = 17e-12 / 4.5e-9
+    drain = (34e-12 - 0.2e-3 * 4.5e-9) / 2.6e-6
+    noload_raw(tmp_path, [24e-12, 3e-12, 30e-12, 3e-12], [rise] * 4, drain=drain)
+    result = run_post("noload", tmp_path, monkeypatch, capsys)
+    assert result["correction_bound_ua"] < 0.3
+    assert result["charge_ratio_min"] == pytest.approx(27 / 34, rel=1e-3)
+    assert result["charge_ratio_max"] == pytest.approx(33 / 34, rel=1e-3)
+    assert result["correction_ua"] == pytest.approx(
+        result["charge_ratio"] * 4.5e-9 * result["cycle_mismatch_mv"] * 1e-3 / 2.6e-6 * 1e6, rel=1e-3)
+
+
+def test_noload_needs_two_quiet_cycles(tmp_path, monkeypatch, capsys):
+    # one quiet fire gives no ratio
+    noload_raw(tmp_path, [24e-12], [17e-12 / 4.5e-9], end=6e-6)
+    with pytest.raises(ValueError):
+        run_post("noload", tmp_path, monkeypatch, capsys)
+    # two give a single ratio, and no bound
+    noload_raw(tmp_path, [24e-12, 3e-12], [17e-12 / 4.5e-9] * 2, end=7.2e-6)
+    with pytest.raises(ValueError, match="two cycle ratios"):
+        run_post("noload", tmp_path, monkeypatch, capsys)
+
+
+def test_noload_fails_on_a_truncated_file(tmp_path, monkeypatch, capsys):
+    noload_raw(tmp_path, [24e-12, 3e-12] * 2, [17e-12 / 4.5e-9] * 4)
+    path = tmp_path / "noload.raw"
+    path.write_bytes(path.read_bytes()[:-1000])
+    with pytest.raises(measure.RawFileError):
+        run_post("noload", tmp_path, monkeypatch, capsys)
 
 
 # LOAD STEP

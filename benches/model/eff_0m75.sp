@@ -5,7 +5,13 @@ GOLDS model, transistor efficiency at 0.75 mA
 .include $ROOT/cells/golds_core.sp
 .include $ROOT/cells/golds_phase.sp
 .include $ROOT/cells/golds_start.sp
-.param t_en=0.1u t_load=0.6u t_meas=3.5u t_hold=1.2u t_stop=6u
+.param t_en=0.1u t_load=0.6u t_meas=3.5u t_after=0.4u t_check=4.8u t_every=0.3u t_stop=9u
+.csparam t_meas={t_meas}
+.csparam t_after={t_after}
+.csparam t_check={t_check}
+.csparam t_every={t_every}
+.csparam t_stop={t_stop}
+.csparam code_level={vref/2}
 
 * SOURCES
 VVIN vin 0 {vdd}
@@ -27,9 +33,9 @@ ILOAD vl 0 pwl(0 0 {t_load} 0 {t_load+10n} 0.75m)
 .tran 1n {t_stop} 0 2n
 .control
 set num_threads=1
-save v(vout) i(vvin) i(vload) v(xdut.xcore.p1) v(xdut.xcore.low) v(xdut.psm) v(xdut.code0) v(xdut.code1) v(xdut.code2)
+save v(vout) i(vvin) i(vload) v(xdut.xcore.p1) v(xdut.xcore.low) v(xdut.psm) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.wend)
 save v(xdut.xcore.xstart.lf) v(xdut.xcore.xstart.lfb) v(xdut.xcore.xstart.lset) v(xdut.xcore.xstart.lrst)
-run
+.include $ROOT/benches/held_code.spi
 rusage trantime
 write eff_0m75.raw
 .endc
