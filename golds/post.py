@@ -23,6 +23,10 @@ NOLOAD_BOUND = 0.3e-6        # A, the no-load figure's allowance for charge left
 # The code moves on the decision after WEND rises, so a window end counts once a clock period
 # of data follows it.
 WINDOW_GUARD = CLOCK_PERIOD
+
+# WEND is high for one 25 ns decision. Shorter pulses are dropped, because the gate netlist can
+# glitch WEND while the decision count carries.
+WEND_WIDTH = 10e-9
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
@@ -100,7 +104,12 @@ class Run:
         return m.whole_cycles(self.t, self.raw["v(xdut.xcore.p1)"], t0, t1, v=self.vout, **limits)
 
     def window_ends(self, t0, t1):
-        return m.rising_edges(self.t, self.raw["v(xdut.wend)"], VREF / 2, t0, t1)
+        wend = self.raw["v(xdut.wend)"]
+        rises = m.rising_edges(self.t, wend, VREF / 2, t0, t1)
+        falls = m.rising_edges(self.t, VREF - wend, VREF / 2, t0, self.end)
+        after = np.searchsorted(falls, rises)
+        ends = np.where(after < falls.size, falls[np.minimum(after, falls.size - 1)], self.end)
+        return rises[ends - rises >= WEND_WIDTH]
 
     def low_count(self, t0, t1):
         return m.count_rising(self.t, self.raw["v(xdut.xcore.low)"], self.vdd / 2, t0, t1)

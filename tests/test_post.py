@@ -41,7 +41,7 @@ def code_levels(t, code, psm):
 # EFFICIENCY AT 1.8 MA
 
 def eff_raw(folder, load=1.8e-3, fire_period=150e-9, charge=180e-12, code_until=0.0, end=6.05e-6,
-            window_offset=1.1e-6):
+            window_offset=1.1e-6, glitch_at=None):
     # no window end at all with window_offset None
     """A fire every 150 ns, the phases alternating, and a sawtooth VOUT equal at every phase-1
     fire. The controller holds code 3 until code_until and code 4 after it, and its windows end
@@ -62,6 +62,8 @@ def eff_raw(folder, load=1.8e-3, fire_period=150e-9, charge=180e-12, code_until=
     p1 = np.where(started & (index % 2 == 0) & (age < 10e-9), VIN * np.clip(age / 0.5e-9, 0, 1), 0.0)
     code, psm = np.where(t < code_until, 3, 4), np.zeros(t.shape, dtype=bool)
     wend = np.zeros(t.shape) if window_offset is None else window_ends(t, window_offset)
+    if glitch_at is not None:
+        wend = np.where(np.abs(t - glitch_at) < 1e-9, 1.2, wend)
     names = ["time", "v(vout)", "i(vvin)", "i(vload)", "v(xdut.xcore.p1)", "v(xdut.xcore.low)",
              "v(xdut.code0)", "v(xdut.code1)", "v(xdut.code2)", "v(xdut.psm)", "v(xdut.wend)",
              "i(vclk)", "i(vrefs)"]
@@ -135,6 +137,14 @@ def test_eff_1m8_ends_with_a_run_stopped_early(tmp_path, monkeypatch, capsys):
     eff_raw(tmp_path, code_until=4e-6, end=5.92e-6)
     with pytest.raises(RuntimeError, match="code 4 holds from 4.00 us through 1 window ends"):
         run_post("eff_1m8", tmp_path, monkeypatch, capsys)
+
+
+def test_eff_1m8_drops_a_wend_glitch(tmp_path, monkeypatch, capsys):
+    # a 2 ns glitch at 5 us is no window end, so the second kept end is still 5.9 us
+    eff_raw(tmp_path, glitch_at=5e-6)
+    result = run_post("eff_1m8", tmp_path, monkeypatch, capsys)
+    assert result["kept_end1_us"] == pytest.approx(4.3, abs=1e-3)
+    assert result["kept_end2_us"] == pytest.approx(5.9, abs=1e-3)
 
 
 def test_eff_1m8_without_window_ends_fails(tmp_path, monkeypatch, capsys):

@@ -41,11 +41,16 @@ number still splits into the right count of tokens.
 | `mean(t, y, t0, t1)` | time-weighted mean over [t0, t1] |
 | `ripple(t, y, t0, t1)` | max minus min over [t0, t1] |
 | `whole_periods(t0, t1, period, phase0)` | largest span (a, b) of whole periods inside [t0, t1], starting on an edge |
-| `whole_cycles(t, marker, t0, t1, v=None, max_shift=3)` | span (a, b) between the first and last rising edge of a marker, or (a, b, mismatch) with v |
+| `whole_cycles(t, marker, t0, t1, v=None, max_shift=3, ends_after=None, starts_before=None)` | span (a, b) between the first and last rising edge of a marker, or (a, b, mismatch) with v |
+| `same_phase_cycles(t, markers, t0, t1, v, ends_after=None)` | the best `whole_cycles` span over several markers |
 | `average_current(t, i, a, b)` | mean current over [a, b] |
 | `efficiency_pct(t, vout, iout, vin, iin, a, b)` | output energy over input energy, in percent |
+| `efficiency_sources_pct(t, vout, iout, sources, a, b)` | the same with the input energy of several (v, i) sources |
 | `supply_current(i_branch)` | current drawn from a supply, positive |
 | `charge_per_fire(t, i, edges)` | charge between consecutive edges |
+| `fire_packets(t, iin, vout, fires, lead, window)` | VIN charge and VOUT rise of each fire, less the window before it |
+| `cycle_ratios(charge, rise, cout)` | VIN charge per unit into Cout over each pair of consecutive fires |
+| `held_charge_correction(mismatch, span, cout, ratios)` | current that the charge left on Cout adds to a span's mean, and its bound |
 | `undershoot(t, v, t_step, t_pre)` | mean over [t_step - t_pre, t_step] minus the minimum after t_step |
 | `recovery_time(t, v, t_step, lo, hi)` | time from t_step until v enters [lo, hi] for good |
 | `wake_time(t, v, t_en, lo, hi)` | the same from the enable edge |
@@ -53,6 +58,7 @@ number still splits into the right count of tokens.
 | `crossing_time(t, y, level, direction, after)` | first "rising" or "falling" crossing after a time |
 | `digital(t, y, threshold)`, `decode_bus(bits, threshold)` | 0/1 array, integer code with bit 0 first |
 | `count_rising(t, y, threshold, t0, t1)` | number of rising crossings in [t0, t1] |
+| `rising_edges(t, y, threshold, t0, t1)` | interpolated times of the rising crossings in [t0, t1] |
 | `sample_at(t, y, times, hold=False)` | interpolated values, or with hold the last sample at or before each time |
 | `latch_changes(t, q, qb, set_in, reset_in, supply)` | every set and clear of a NOR latch, with the inputs that caused it |
 
@@ -76,9 +82,19 @@ because a run that aborts still writes a shorter but well-formed file.
   capacitor out of the input current. The mismatch is returned as v(b) - v(a).
 - Use `sample_at(..., hold=True)` for codes and modes, which must not be interpolated across a
   transition.
-- The efficiency and PSM posts take their span only after the last change of code
-  (`settled_span` in `golds/post.py`), and fail when less than 1.2 us (efficiency) or 2 us (PSM)
-  is left, so a figure never mixes two codes.
+- The efficiency posts (eff_1m8, and the model bench's transistor run at 0.75 mA) take their
+  span only after the last change of code, and only when two window ends have kept that code
+  (`kept_span` in `golds/post.py`). A window end is a rise of the controller's WEND output, and
+  it counts only when a clock period of data follows it, because the code moves on the decision
+  after WEND. WEND pulses shorter than 10 ns are dropped, because the controller's gate netlist
+  can glitch WEND while the decision count carries. The span must start by the first of those window ends and end at least a clock
+  period after the second, or the post fails. The decks run until that can be met
+  (`benches/held_code.spi`, below).
+- The PSM post takes its span after the last change of code and fails when less than 2 us is
+  left or the controller is not in PSM at the end, so a figure never mixes two codes.
+- The regulation post averages VOUT between the first and the last window end from `t_meas` to
+  `t_stop`, so the mean covers whole windows, and fails when fewer than two window ends fall
+  there.
 - The step post fails unless PSM holds over the microsecond before the step, which is also the
   reference span of the undershoot.
 - `latch_changes` counts a change when q crosses half the supply and qb crosses the other way
@@ -89,6 +105,53 @@ because a run that aborts still writes a shorter but well-formed file.
   gates it drives and 5 fF on each node, at the process, supply and temperature of each corner.
 - `report` prints `name = value` with six significant digits, and raises on NaN or infinity.
 
+## Stop rules
+
+The eff_1m8 deck and the model bench's transistor run include `benches/held_code.spi` in their
+`.control` block. The run pauses at `t_check` and then every `t_every`. It ends at the first
+pause where two rises of WEND come after `t_meas` and after the last change of the code, the
+later one at least `t_after` (0.4 us) before the pause. That leaves room for the decision that
+could have moved the code and for the phase-1 fires that close the post's span. The hard
+`t_stop` is 9 us, and a run that reaches it without two kept window ends fails in the post. The
+deck's rule counts every rise of WEND, so a glitch can end the run early, and the post then
+fails rather than measure. At
+tt the code holds from about 2.5 us, so the run normally ends between 6 and 7 us.
+
+The no-load deck runs until four fires of either phase have come after `t_quiet`, each with its
+`fire_window` of data after it, and stops at `t_stop` (17.5 us) otherwise.
+
+## No-load current
+
+With no load the stage fires every microsecond or so, and the post takes its span between two
+fires of one phase, at the pair whose VOUT values are closest. The VOUT difference left between
+the span's ends is charge that Cout gained or lost in the span, and a 2 mV difference over a
+2.6 us span is 3.5 uA into 4.5 nF. The post therefore subtracts that charge, counted at the VIN
+charge that the fires take per unit they deliver:
+
+- Cout is the drawn area of `XCOUT` in `cells/golds_core.sp` (read by `core_values` of the model
+  bench) at 2 fF/um2.
+- Each fire after `t_quiet` gets the VIN charge and the VOUT rise over `fire_window` (100 ns, two
+  clock periods) from `fire_lead` (10 ns) before its edge, less the same over the window just
+  before, so the quiescent draw, the decisions and the output's own drain cancel.
+- Each pair of consecutive fires is one cycle of the 2:1 stage, and gives one ratio of VIN charge
+  to charge into Cout. The phases must alternate.
+- The correction is Cout x mismatch x mean ratio / span, and its bound is the same with the full
+  spread of the ratios in place of the mean. The post prints both beside `iin_ua`, with the
+  measured mean (`iin_measured_ua`) and the ratios.
+- The post fails when the bound exceeds 0.3 uA, or when fewer than two ratios are found.
+
+Note that Cout cancels in the correction itself, because the ratio is taken from the VOUT rise of
+the same fires. Cout matters only in the printed ratio, which is about 0.8 at tt (34 pC into
+Cout for each cycle, doc/packets.md).
+
+## PSM pin power
+
+The psm post also prints the mean current and power drawn from the CLK and VREF sources
+(`iclk_ua`, `pclk_uw`, `iref_ua`, `pref_uw`) over the same span, the VIN power (`pin_uw`) and
+`eff_pins_pct`, the efficiency with those two sources added to the input. Each source's power is
+its own voltage (`v(clks)`, `v(refs)`) times the current drawn from it, and a source that gives
+back energy over the span fails the post. The row still reads `eff_pct`.
+
 ## Tests
 
 `tests/test_measure.py` checks every function on synthetic waveforms with known answers and uneven
@@ -98,10 +161,19 @@ is also run on binary and ascii files from a real ngspice run of `tests/cases/rc
 answers are known (1 V final, 0.5 ns time constant, 1 mA drawn, 50 % efficiency), and on truncated
 copies of them. That test fails when ngspice is not installed. The file runs in about a second.
 
-`tests/test_post.py` runs the efficiency and step posts on synthetic raw files. The efficiency
-case is a sawtooth VOUT with one fire every 150 ns, where a span of whole clock periods reads
-about 4% high and the span between phase-1 fires at equal VOUT gives the known answer; a code
-change inside the run moves the span or fails the post. The step cases fail when the controller
+`tests/test_post.py` runs the efficiency, regulation, PSM, no-load and step posts on synthetic
+raw files. The efficiency case is a sawtooth VOUT with one fire every 150 ns and a window end
+every 1.6 us, where a span of whole clock periods reads about 4% high and the span between
+phase-1 fires at equal VOUT gives the known answer. A code change inside the run moves the span
+or fails the post, a window end that moves the code or has no decision after it does not count,
+and a run without window ends fails. The regulation case is a sawtooth that restarts at every
+window end, whose mean over whole windows is exactly 1.2 V. The PSM case checks the pin currents
+and powers against a clock that draws 20 uA while high, and fails on a flipped clock current or
+a missing pin. The no-load cases draw 24 and 3 pC from VIN for 17 pC into Cout at each fire on a
+30 uA quiescent current and an 8 uA drain, so the known answer is 30 + 8 x 27/34 uA, 4 uA below
+the uncorrected mean. Phase-1 fires of 24 and 30 pC in either order spread the ratios enough to
+fail the 0.3 uA bound, and pass when the drain leaves 0.2 mV on Cout per cycle. One or two quiet
+fires and a truncated file fail. The step cases fail when the controller
 is not in PSM at the step or over the microsecond before it. `tests/test_cpu.py` checks the cost
 table of `golds/cpu.py` on made-up run logs.
 
