@@ -10,7 +10,7 @@ __all__ = [
     "average_current", "efficiency_pct", "undershoot", "recovery_time",
     "settle_time", "crossing_time", "wake_time", "digital", "decode_bus",
     "count_rising", "sample_at", "charge_per_fire", "LatchFlipError", "latch_changes",
-    "rising_edges", "efficiency_sources_pct", "fire_packets", "cycle_ratios",
+    "rising_edges", "efficiency_sources_pct", "fire_packets", "cycle_groups", "cycle_ratios",
     "held_charge_correction",
 ]
 
@@ -272,47 +272,80 @@ def rising_edges(t, y, threshold, t0, t1):
     return edges[(edges >= t0) & (edges <= t1)]
 
 
-def fire_packets(t, iin, vout, fires, lead, window):
-    """VIN charge and VOUT rise of each fire, each less the same over the window just before it.
+def fire_packets(t, iin, vout, fires, lead, window, period):
+    """VIN charge and VOUT rise of each group of fires, each less the same over the span before.
 
-    A fire's window starts lead before its edge and lasts window; take window as whole clock
-    periods, so that the draw of every decision cancels against the window before. Windows
-    of two fires must not overlap, nor a fire window the window before the next fire.
-    Returns (charge, rise) arrays.
+    Fires less than two windows apart form one event, because at no load the stage often fires
+    on two decisions in a row. An event's span starts lead before its first fire and lasts
+    window plus whole periods over its fires; take window as whole clock periods, so that the
+    draw of every decision cancels against the span before. The span before an event must not
+    reach into the one of the event before it.
+    Returns (charge, rise, events), events holding the indices of the fires in each event.
     """
     t, (iin, vout) = _series(t, iin, vout)
     fires = np.asarray(fires, dtype=float)
     if fires.ndim != 1 or fires.size == 0:
         raise ValueError("no fire")
-    if not window > 0 or lead < 0:
-        raise ValueError(f"window {window:.6g} or lead {lead:.6g} is not usable")
-    if np.any(np.diff(fires) < 2 * window):
-        raise ValueError(f"fires closer than twice the {window:.6g} s window")
-    charge, rise = [], []
-    for fire in fires:
-        start = fire - lead
-        _bounds(t, start - window, start + window)
-        charge.append(_integral(t, iin, start, start + window) - _integral(t, iin, start - window, start))
-        at = np.interp([start - window, start, start + window], t, vout)
+    if not window > 0 or not period > 0 or lead < 0:
+        raise ValueError(f"window {window:.6g}, period {period:.6g} or lead {lead:.6g} is not usable")
+    if np.any(np.diff(fires) <= 0):
+        raise ValueError("fire times must increase")
+    events = [[0]]
+    for k in range(1, fires.size):
+        if fires[k] - fires[events[-1][-1]] < 2 * window:
+            events[-1].append(k)
+        else:
+            events.append([k])
+
+    charge, rise, previous_end = [], [], -np.inf
+    for event in events:
+        start = fires[event[0]] - lead
+        length = window + period * math.ceil((fires[event[-1]] - fires[event[0]]) / period - 1e-9)
+        if start - length < previous_end:
+            raise ValueError(f"the fires at {fires[event[0]]:.6g} s come too soon after the ones before")
+        previous_end = start + length
+        _bounds(t, start - length, start + length)
+        charge.append(_integral(t, iin, start, start + length) - _integral(t, iin, start - length, start))
+        at = np.interp([start - length, start, start + length], t, vout)
         rise.append((at[2] - at[1]) - (at[1] - at[0]))
-    return np.array(charge), np.array(rise)
+    return np.array(charge), np.array(rise), events
 
 
-def cycle_ratios(charge, rise, cout):
-    """VIN charge per unit of charge into Cout over each pair of consecutive fires.
+def cycle_groups(event_phases):
+    """Runs of consecutive events that hold whole cycles, as lists of event indices.
 
-    One fire of each phase makes a cycle of the 2:1 stage, and only phase 1 draws the packet
-    from VIN, so a single fire gives no ratio.
+    event_phases lists the phases (1 or 2) of the fires of each event, in order. A cycle of the
+    2:1 stage is a phase-1 fire and the phase-2 fire after it, and only phase 1 draws the packet
+    from VIN, so a run starts at an event that opens with phase 1 and closes when its phase-1
+    and phase-2 fires are equal in number. A run left open at the end is dropped.
     """
+    groups, current, balance = [], [], 0
+    for index, phases in enumerate(event_phases):
+        if any(phase not in (1, 2) for phase in phases) or len(phases) == 0:
+            raise ValueError(f"event {index} has phases {phases}")
+        if not current and phases[0] != 1:
+            continue
+        current.append(index)
+        balance += sum(1 if phase == 1 else -1 for phase in phases)
+        if balance == 0:
+            groups.append(current)
+            current = []
+    return groups
+
+
+def cycle_ratios(charge, rise, cout, groups):
+    """VIN charge per unit of charge into Cout over each group of events (see cycle_groups)."""
     charge, rise = np.asarray(charge, dtype=float), np.asarray(rise, dtype=float)
-    if charge.shape != rise.shape or charge.ndim != 1 or charge.size < 2:
-        raise ValueError("a ratio needs the charge and rise of at least two fires")
+    if charge.shape != rise.shape or charge.ndim != 1:
+        raise ValueError("charge and rise differ in shape")
     if not cout > 0:
         raise ValueError(f"Cout {cout:.6g} F is not positive")
-    delivered = cout * (rise[1:] + rise[:-1])
-    drawn = charge[1:] + charge[:-1]
+    if len(groups) == 0:
+        raise ValueError("no whole cycle of fires")
+    drawn = np.array([charge[group].sum() for group in groups])
+    delivered = np.array([cout * rise[group].sum() for group in groups])
     if np.any(delivered <= 0) or np.any(drawn <= 0):
-        raise ValueError("a cycle of two fires delivers or draws no charge")
+        raise ValueError("a cycle delivers or draws no charge")
     return drawn / delivered
 
 

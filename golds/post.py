@@ -266,12 +266,9 @@ def bottom_plate(run, settled):
 
 
 def quiet_fires(run):
-    """Edges of the fires of either phase after t_quiet whose windows lie in the data, in order.
-
-    The phases must alternate, since a pair of consecutive fires is taken as one cycle.
-    """
+    """Edges and phases of the fires after t_quiet whose spans lie in the data, in order."""
     p = run.p
-    last = run.end - p["fire_window"] + p["fire_lead"]
+    last = run.end - p["fire_window"] - CLOCK_PERIOD + p["fire_lead"]
     edges = []
     for phase in (1, 2):
         times = m.rising_edges(run.t, run[f"v(xdut.xcore.p{phase})"], run.vdd / 2, p["t_quiet"], last)
@@ -280,7 +277,7 @@ def quiet_fires(run):
     phases = [phase for _, phase in edges]
     if any(x == y for x, y in zip(phases[:-1], phases[1:])):
         raise RuntimeError("two fires of one phase in a row after t_quiet")
-    return np.array([time for time, _ in edges])
+    return np.array([time for time, _ in edges]), phases
 
 
 def noload(run):
@@ -292,12 +289,13 @@ def noload(run):
     measured = m.average_current(run.t, run.iin(), a, b)
 
     # Charge left on Cout between the span's ends is counted at the VIN charge that the fires
-    # after the burst take per unit they deliver, each pair of fires giving one ratio.
+    # after the burst take per unit they deliver, each whole cycle giving one ratio.
     cout = output_capacitance()
-    fires = quiet_fires(run)
-    charge, rise = m.fire_packets(run.t, run.iin(), run.vout, fires, run.p["fire_lead"],
-                                  run.p["fire_window"])
-    ratios = m.cycle_ratios(charge, rise, cout)
+    fires, phases = quiet_fires(run)
+    charge, rise, events = m.fire_packets(run.t, run.iin(), run.vout, fires, run.p["fire_lead"],
+                                          run.p["fire_window"], CLOCK_PERIOD)
+    groups = m.cycle_groups([[phases[k] for k in event] for event in events])
+    ratios = m.cycle_ratios(charge, rise, cout, groups)
     correction, bound = m.held_charge_correction(mismatch, b - a, cout, ratios)
 
     m.report("iin_ua", 1e6 * (measured - correction))
@@ -308,6 +306,7 @@ def noload(run):
     m.report("charge_ratio_min", ratios.min())
     m.report("charge_ratio_max", ratios.max())
     m.report("quiet_fires", fires.size)
+    m.report("quiet_cycles", len(groups))
     m.report("cout_nf", 1e9 * cout)
     m.report("cycle_us", 1e6 * (b - a))
     m.report("cycle_mismatch_mv", 1e3 * mismatch)

@@ -498,39 +498,68 @@ def packet_run(fires, charges, rises, quiescent=30e-6, drain=2e-3, step=0.5e-9, 
 def test_fire_packets_known_charges():
     fires = [1e-6, 2.3e-6, 3.6e-6]
     t, iin, vout = packet_run(fires, [24e-12, 3e-12, 30e-12], [4e-3, 3e-3, 5e-3])
-    charge, rise = measure.fire_packets(t, iin, vout, fires, 10e-9, 100e-9)
-    # the quiescent current and the drain cancel against the window before
+    charge, rise, events = measure.fire_packets(t, iin, vout, fires, 10e-9, 100e-9, 50e-9)
+    # the quiescent current and the drain cancel against the span before
     assert charge == pytest.approx([24e-12, 3e-12, 30e-12], rel=1e-3)
     assert rise == pytest.approx([4e-3, 3e-3, 5e-3], rel=1e-3)
+    assert events == [[0], [1], [2]]
+
+
+def test_fire_packets_joins_fires_on_consecutive_decisions():
+    # two pairs one decision apart, as the stage fires at no load
+    fires = [1e-6, 1.025e-6, 2.3e-6, 2.325e-6]
+    t, iin, vout = packet_run(fires, [24e-12, 3e-12, 30e-12, 3e-12], [4e-3, 3e-3, 5e-3, 3e-3])
+    charge, rise, events = measure.fire_packets(t, iin, vout, fires, 10e-9, 100e-9, 50e-9)
+    assert events == [[0, 1], [2, 3]]
+    assert charge == pytest.approx([27e-12, 33e-12], rel=1e-3)
+    assert rise == pytest.approx([7e-3, 8e-3], rel=1e-3)
 
 
 def test_fire_packets_errors():
     fires = [1e-6, 2.3e-6]
     t, iin, vout = packet_run(fires, [24e-12, 3e-12], [4e-3, 3e-3])
-    with pytest.raises(ValueError, match="closer than twice"):
-        measure.fire_packets(t, iin, vout, [1e-6, 1.15e-6], 10e-9, 100e-9)
+    # a pair takes 150 ns, so a fire 220 ns after it has no clean span before it
+    with pytest.raises(ValueError, match="too soon"):
+        measure.fire_packets(t, iin, vout, [1e-6, 1.025e-6, 1.245e-6], 10e-9, 100e-9, 50e-9)
     with pytest.raises(ValueError, match="outside the data"):
-        measure.fire_packets(t, iin, vout, [1e-6, t[-1] - 50e-9], 10e-9, 100e-9)
+        measure.fire_packets(t, iin, vout, [1e-6, t[-1] - 50e-9], 10e-9, 100e-9, 50e-9)
     with pytest.raises(ValueError, match="no fire"):
-        measure.fire_packets(t, iin, vout, [], 10e-9, 100e-9)
+        measure.fire_packets(t, iin, vout, [], 10e-9, 100e-9, 50e-9)
+    with pytest.raises(ValueError, match="must increase"):
+        measure.fire_packets(t, iin, vout, [2.3e-6, 1e-6], 10e-9, 100e-9, 50e-9)
     with pytest.raises(ValueError, match="NaN"):
-        measure.fire_packets(t, np.where(t > 2e-6, np.nan, iin), vout, fires, 10e-9, 100e-9)
+        measure.fire_packets(t, np.where(t > 2e-6, np.nan, iin), vout, fires, 10e-9, 100e-9, 50e-9)
+
+
+def test_cycle_groups():
+    # a lone phase-2 fire opens no cycle; a pair is a cycle of its own
+    assert measure.cycle_groups([[2], [1, 2], [1, 2]]) == [[1], [2]]
+    assert measure.cycle_groups([[1], [2], [1], [2]]) == [[0, 1], [2, 3]]
+    assert measure.cycle_groups([[1], [2, 1], [2]]) == [[0, 1, 2]]
+    # a cycle left open at the end is dropped
+    assert measure.cycle_groups([[1, 2], [1]]) == [[0]]
+    with pytest.raises(ValueError, match="phases"):
+        measure.cycle_groups([[1, 3]])
+    with pytest.raises(ValueError, match="phases"):
+        measure.cycle_groups([[1], []])
 
 
 def test_cycle_ratios():
-    # 27 pC from VIN for 2 x 17 pC into 4.5 nF over each pair
+    # 27 pC from VIN for 2 x 17 pC into 4.5 nF over each cycle
     cout = 4.5e-9
     rise = 17e-12 / cout
-    ratios = measure.cycle_ratios([24e-12, 3e-12, 24e-12], [rise] * 3, cout)
+    ratios = measure.cycle_ratios([24e-12, 3e-12, 27e-12], [rise, rise, 2 * rise], cout, [[0, 1], [2]])
     assert ratios == pytest.approx([27 / 34, 27 / 34], rel=1e-9)
-    with pytest.raises(ValueError, match="at least two fires"):
-        measure.cycle_ratios([24e-12], [rise], cout)
+    with pytest.raises(ValueError, match="no whole cycle"):
+        measure.cycle_ratios([24e-12], [rise], cout, [])
     with pytest.raises(ValueError, match="delivers or draws no charge"):
-        measure.cycle_ratios([24e-12, 3e-12], [rise, -2 * rise], cout)
+        measure.cycle_ratios([24e-12, 3e-12], [rise, -2 * rise], cout, [[0, 1]])
     with pytest.raises(ValueError, match="draws no charge"):
-        measure.cycle_ratios([-24e-12, 3e-12], [rise, rise], cout)
+        measure.cycle_ratios([-24e-12, 3e-12], [rise, rise], cout, [[0, 1]])
     with pytest.raises(ValueError, match="not positive"):
-        measure.cycle_ratios([24e-12, 3e-12], [rise, rise], -cout)
+        measure.cycle_ratios([24e-12, 3e-12], [rise, rise], -cout, [[0, 1]])
+    with pytest.raises(ValueError, match="shape"):
+        measure.cycle_ratios([24e-12, 3e-12], [rise], cout, [[0]])
 
 
 def test_held_charge_correction_sign_and_bound():

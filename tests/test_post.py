@@ -249,7 +249,8 @@ def test_psm_pin_power_fails_on_a_flipped_sign_or_a_missing_pin(tmp_path, monkey
 
 # NO LOAD
 
-def noload_raw(folder, charges, rises, drain=8e-6, quiescent=30e-6, end=11.2e-6, path=None):
+def noload_raw(folder, charges, rises, drain=8e-6, quiescent=30e-6, end=11.2e-6, path=None,
+               fires=None):
     """A burst of both phases at 4.45 us, then fires alternating from phase 1 at 5.6 us, one
     every 1.3 us, with the given VIN charges and VOUT rises (V); the burst repeats the first
     two. The output drains at `drain` from Cout and the input draws `quiescent` besides the
@@ -259,7 +260,8 @@ def noload_raw(folder, charges, rises, drain=8e-6, quiescent=30e-6, end=11.2e-6,
     n = np.arange(round(end / STEP) + 1)
     t = n * STEP
     burst = [4.45e-6, 4.5e-6]
-    fires = [5.6e-6 + k * 1.3e-6 for k in range(len(charges))]
+    if fires is None:
+        fires = [5.6e-6 + k * 1.3e-6 for k in range(len(charges))]
     iin = np.full(t.shape, quiescent)
     vout = 1.2 - drain / cout * (t - 4e-6)
     markers = [np.zeros(t.shape), np.zeros(t.shape)]
@@ -295,11 +297,22 @@ def test_noload_takes_out_the_charge_left_on_cout(tmp_path, monkeypatch, capsys)
     assert result["cycle_mismatch_mv"] == pytest.approx((34e-12 - 8e-6 * 2.6e-6) / 4.5e-9 * 1e3, abs=0.01)
     assert result["cycle_us"] == pytest.approx(2.6, abs=1e-3)
     assert result["quiet_fires"] == 4
+    assert result["quiet_cycles"] == 2
     assert result["cout_nf"] == pytest.approx(4.5, rel=1e-9)
 
 
+def test_noload_with_fires_in_pairs(tmp_path, monkeypatch, capsys):
+    # at no load the stage fires on two decisions in a row, one pair every 2.6 us
+    fires = [5.6e-6, 5.625e-6, 8.2e-6, 8.225e-6]
+    noload_raw(tmp_path, [24e-12, 3e-12] * 2, [17e-12 / 4.5e-9] * 4, fires=fires)
+    result = run_post("noload", tmp_path, monkeypatch, capsys)
+    assert result["iin_ua"] == pytest.approx(30 + 27 / 34 * 8, abs=0.01)
+    assert result["quiet_cycles"] == 2
+    assert result["correction_bound_ua"] == pytest.approx(0, abs=1e-3)
+
+
 def test_noload_fails_where_the_ratio_spreads(tmp_path, monkeypatch, capsys):
-    # phase-1 fires of 24 and 30 pC: ratios 27/34, 33/34 and 33/34 against 3.5 uA into Cout
+    # phase-1 fires of 24 and 30 pC: ratios 27/34 and 33/34 against 5 uA into Cout
     noload_raw(tmp_path, [24e-12, 3e-12, 30e-12, 3e-12], [17e-12 / 4.5e-9] * 4)
     with pytest.raises(RuntimeError, match="more than 0.3 uA"):
         run_post("noload", tmp_path, monkeypatch, capsys)
@@ -328,7 +341,7 @@ def test_noload_needs_two_quiet_cycles(tmp_path, monkeypatch, capsys):
     with pytest.raises(ValueError):
         run_post("noload", tmp_path, monkeypatch, capsys)
     # two give a single ratio, and no bound
-    noload_raw(tmp_path, [24e-12, 3e-12], [17e-12 / 4.5e-9] * 2, end=7.2e-6)
+    noload_raw(tmp_path, [24e-12, 3e-12], [17e-12 / 4.5e-9] * 2, end=7.3e-6)
     with pytest.raises(ValueError, match="two cycle ratios"):
         run_post("noload", tmp_path, monkeypatch, capsys)
 

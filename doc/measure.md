@@ -48,8 +48,9 @@ number still splits into the right count of tokens.
 | `efficiency_sources_pct(t, vout, iout, sources, a, b)` | the same with the input energy of several (v, i) sources |
 | `supply_current(i_branch)` | current drawn from a supply, positive |
 | `charge_per_fire(t, i, edges)` | charge between consecutive edges |
-| `fire_packets(t, iin, vout, fires, lead, window)` | VIN charge and VOUT rise of each fire, less the window before it |
-| `cycle_ratios(charge, rise, cout)` | VIN charge per unit into Cout over each pair of consecutive fires |
+| `fire_packets(t, iin, vout, fires, lead, window, period)` | VIN charge and VOUT rise of each event of fires, less the span before it |
+| `cycle_groups(event_phases)` | runs of events that hold whole cycles |
+| `cycle_ratios(charge, rise, cout, groups)` | VIN charge per unit into Cout over each run of events |
 | `held_charge_correction(mismatch, span, cout, ratios)` | current that the charge left on Cout adds to a span's mean, and its bound |
 | `undershoot(t, v, t_step, t_pre)` | mean over [t_step - t_pre, t_step] minus the minimum after t_step |
 | `recovery_time(t, v, t_step, lo, hi)` | time from t_step until v enters [lo, hi] for good |
@@ -115,34 +116,45 @@ could have moved the code and for the phase-1 fires that close the post's span. 
 `t_stop` is 9 us, and a run that reaches it without two kept window ends fails in the post. The
 deck's rule counts every rise of WEND, so a glitch can end the run early, and the post then
 fails rather than measure. At
-tt the code holds from about 2.5 us, so the run normally ends between 6 and 7 us.
+tt (`signoff sim signoff/golds.toml eff_1m8 --corner tt`, decks of commit 4183f98, extracted
+stage and routed controller, schematic of the other blocks) the code last moved at the window
+end at 2.56 us, the window ends at 4.16 and 5.76 us kept it, and the run ended at 6.30 us.
 
 The no-load deck runs until four fires of either phase have come after `t_quiet`, each with its
 `fire_window` of data after it, and stops at `t_stop` (17.5 us) otherwise.
 
 ## No-load current
 
-With no load the stage fires every microsecond or so, and the post takes its span between two
-fires of one phase, at the pair whose VOUT values are closest. The VOUT difference left between
-the span's ends is charge that Cout gained or lost in the span, and a 2 mV difference over a
-2.6 us span is 3.5 uA into 4.5 nF. The post therefore subtracts that charge, counted at the VIN
-charge that the fires take per unit they deliver:
+With no load the stage often fires on two decisions in a row, one fire of each phase, about
+every 3 us at tt in the run below, and the post takes its span between two fires of one phase, at the pair of fires whose
+VOUT values are closest. The VOUT difference left between the span's ends is charge that Cout
+gained or lost in the span, and 2 mV over 2.6 us is 3.5 uA into 4.5 nF. The post therefore
+subtracts that charge, counted at the VIN charge that the fires take per unit they deliver:
 
 - Cout is the drawn area of `XCOUT` in `cells/golds_core.sp` (read by `core_values` of the model
   bench) at 2 fF/um2.
-- Each fire after `t_quiet` gets the VIN charge and the VOUT rise over `fire_window` (100 ns, two
-  clock periods) from `fire_lead` (10 ns) before its edge, less the same over the window just
-  before, so the quiescent draw, the decisions and the output's own drain cancel.
-- Each pair of consecutive fires is one cycle of the 2:1 stage, and gives one ratio of VIN charge
-  to charge into Cout. The phases must alternate.
+- Fires after `t_quiet` less than two windows apart form one event. Each event gets the VIN
+  charge and the VOUT rise over a span from `fire_lead` (10 ns) before its first fire, lasting
+  `fire_window` (100 ns, two clock periods) plus whole clock periods over its fires, less the
+  same over the span just before it. The quiescent draw, the decisions and the output's own
+  drain cancel that way.
+- A cycle of the 2:1 stage is a phase-1 fire and the phase-2 fire after it, and only phase 1
+  draws the packet from VIN. Runs of events that start on phase 1 and hold as many fires of
+  each phase give one ratio each. The phases must alternate.
 - The correction is Cout x mismatch x mean ratio / span, and its bound is the same with the full
   spread of the ratios in place of the mean. The post prints both beside `iin_ua`, with the
   measured mean (`iin_measured_ua`) and the ratios.
 - The post fails when the bound exceeds 0.3 uA, or when fewer than two ratios are found.
 
 Note that Cout cancels in the correction itself, because the ratio is taken from the VOUT rise of
-the same fires. Cout matters only in the printed ratio, which is about 0.8 at tt (34 pC into
-Cout for each cycle, doc/packets.md).
+the same fires. Cout matters only in the printed ratio.
+
+The run at tt (`signoff sim signoff/golds.toml noload --corner tt` on the decks of commit 4183f98,
+extracted stage and routed controller, schematic of the other blocks) ended at 11.40 us with
+five fires after `t_quiet` (a lone phase-2 fire at 6.43 us, then pairs at 8.28 and 11.23 us).
+Its post, run again by hand on the same raw file with the grouping of fires into events, gave
+36.79 uA over a 6.65 us span whose ends differ by -1.92 mV, two cycle ratios of 0.767
+and 0.771, a correction of -1.00 uA with a bound of 0.006 uA, and 37.79 uA as the figure.
 
 ## PSM pin power
 
@@ -171,7 +183,7 @@ window end, whose mean over whole windows is exactly 1.2 V. The PSM case checks 
 and powers against a clock that draws 20 uA while high, and fails on a flipped clock current or
 a missing pin. The no-load cases draw 24 and 3 pC from VIN for 17 pC into Cout at each fire on a
 30 uA quiescent current and an 8 uA drain, so the known answer is 30 + 8 x 27/34 uA, 4 uA below
-the uncorrected mean. Phase-1 fires of 24 and 30 pC in either order spread the ratios enough to
+the uncorrected mean, with the fires apart or in pairs one decision apart. Phase-1 fires of 24 and 30 pC in either order spread the ratios enough to
 fail the 0.3 uA bound, and pass when the drain leaves 0.2 mV on Cout per cycle. One or two quiet
 fires and a truncated file fail. The step cases fail when the controller
 is not in PSM at the step or over the microsecond before it. `tests/test_cpu.py` checks the cost
