@@ -95,7 +95,10 @@ because a run that aborts still writes a shorter but well-formed file.
   left or the controller is not in PSM at the end, so a figure never mixes two codes.
 - The regulation post averages VOUT between the first and the last window end from `t_meas` to
   `t_stop`, so the mean covers whole windows, and fails when fewer than two window ends fall
-  there.
+  there. The run ends at 7.5 us, so that the 3.5 us from `t_meas` always hold two window ends
+  when no low decision restarts a window. At 3 mA and tt (`signoff sim signoff/golds.toml
+  regulation --corner tt --at iload=3e-3`, decks of commit 4183f98, RTL controller, extracted
+  stage) the mean was 1.2033 V over the window from 4.43 to 6.03 us.
 - The step post fails unless PSM holds over the microsecond before the step, which is also the
   reference span of the undershoot.
 - `latch_changes` counts a change when q crosses half the supply and qb crosses the other way
