@@ -14,7 +14,8 @@ GOLDS input current with no load
 .csparam t_every={t_every}
 .csparam t_stop={t_stop}
 .csparam fires={fires}
-.csparam fire_window={fire_window}
+* a fire counts once its window and one clock period after it are in the data, as the post needs
+.csparam fire_tail={fire_window+50n}
 .csparam phase_level={vdd/2}
 
 * SOURCES
@@ -57,7 +58,7 @@ let fired = 0
 while fired = 0
   delete all
   let n = length(time)
-  let after = (time[1,n-1] ge t_quiet) * (time[1,n-1] le (time[n-1] - fire_window))
+  let after = (time[1,n-1] ge t_quiet) * (time[1,n-1] le (time[n-1] - fire_tail))
   let count = 0
   foreach node xdut.xcore.p1 xdut.xcore.p2
     let rises = (v($node)[1,n-1] gt phase_level) * (v($node)[0,n-2] le phase_level) * after
