@@ -213,6 +213,18 @@ def psm(run):
     m.report("vout_mean_v", m.mean(run.t, run.vout, a, b))
     m.report("cycle_mismatch_mv", 1e3 * mismatch)
     m.report("psm_from_us", start * 1e6)
+    start_up(run)
+
+
+def start_up(run):
+    """Peak VOUT and peak input current from enable until the load starts, with no load."""
+    inside = (run.t >= run.p["t_en"]) & (run.t <= run.p["t_load"])
+    if np.count_nonzero(inside) < m.MIN_WINDOW_POINTS:
+        raise RuntimeError("no samples between enable and the load")
+    if np.any(run.iload()[inside] > 1e-9):
+        raise RuntimeError("the load draws current before t_load")
+    m.report("startup_peak_v", run.vout[inside].max())
+    m.report("inrush_peak_ma", 1e3 * run.iin()[inside].max())
 
 
 def wake(run):

@@ -199,7 +199,7 @@ def test_regulation_needs_a_whole_window(tmp_path, monkeypatch, capsys):
 
 # PULSE SKIPPING
 
-def psm_raw(folder, clock_sign=-1.0, with_pins=True):
+def psm_raw(folder, clock_sign=-1.0, with_pins=True, spikes=()):
     """A phase-1 fire every 1 us drawing 60 pC, VOUT equal at each, a 0.1 mA load, and a
     clock source that draws 20 uA while high."""
     timing = post.deck_params("psm")
@@ -209,11 +209,14 @@ def psm_raw(folder, clock_sign=-1.0, with_pins=True):
     iin = np.where(age < 10e-9, 60e-12 / 10e-9, 0.0)
     vout = 1.2 + 0.01 * np.clip(age / 10e-9, 0, 1) - 0.01 * np.clip((age - 10e-9) / 0.99e-6, 0, 1)
     p1 = np.where(age < 10e-9, VIN * np.clip(age / 0.5e-9, 0, 1), 0.0)
+    for when, current in spikes:
+        iin[np.argmin(np.abs(t - when))] += current
+    load = np.where(t > timing["t_load"], 1e-4, 0.0)
     code, psm = np.zeros(t.shape, dtype=int), np.ones(t.shape, dtype=bool)
     high = np.mod(n, 100) < 50
     names = ["time", "v(vout)", "i(vvin)", "i(vload)", "v(xdut.xcore.p1)", "v(xdut.xcore.low)",
              "v(xdut.code0)", "v(xdut.code1)", "v(xdut.code2)", "v(xdut.psm)"]
-    columns = [t, vout, -iin, np.full(t.shape, 1e-4), p1, np.zeros(t.shape), *code_levels(t, code, psm)]
+    columns = [t, vout, -iin, load, p1, np.zeros(t.shape), *code_levels(t, code, psm)]
     if with_pins:
         names += ["v(clks)", "i(vclk)", "v(refs)", "i(vrefs)"]
         columns += [np.where(high, VIN, 0.0), clock_sign * np.where(high, 20e-6, 0.0),
@@ -236,6 +239,15 @@ def test_psm_prints_the_pin_power(tmp_path, monkeypatch, capsys):
     assert result["pref_uw"] == pytest.approx(1.2, rel=1e-6)
     total = vin_power + VIN * 10e-6 + 1.2e-6
     assert result["eff_pins_pct"] == pytest.approx(100 * out_power / total, abs=0.01)
+
+
+def test_psm_start_up_peaks_come_from_before_the_load(tmp_path, monkeypatch, capsys):
+    timing = post.deck_params("psm")
+    # 20 mA between fires before the load starts, 50 mA after it; the fires alone draw 6 mA
+    psm_raw(tmp_path, spikes=[(0.5 * timing["t_load"], 20e-3), (timing["t_load"] + 1e-6, 50e-3)])
+    result = run_post("psm", tmp_path, monkeypatch, capsys)
+    assert result["inrush_peak_ma"] == pytest.approx(20, rel=1e-6)
+    assert result["startup_peak_v"] == pytest.approx(1.21, abs=1e-6)
 
 
 def test_psm_pin_power_fails_on_a_flipped_sign_or_a_missing_pin(tmp_path, monkeypatch, capsys):
