@@ -116,3 +116,31 @@ the hold-down device of `golds_dnls` (`doc/failures/dnls_ramp.md`) together with
 It read 34.4%, 33.6% and 30.0% of PSM efficiency at tt, slow and fast, and 31.7 uA of no-load
 current at tt. The stage's wiring (4.8 pF, most of it on the driver nets and the P1 and P2
 tracks) takes about 1.1 points at fast, so the fast corner is met with 0.04 points to spare.
+
+## Quiescent split on the current cells
+
+A scratch copy of the model's quiescent deck (VOUT 20 mV above VREF, so EVAL runs on both edges
+and nothing fires) with a 0 V source in every block's VIN gave the split below. Schematic,
+`ngspice -b`, 0.05 ns maximum step, averaged over 1.5 to 2 us, cells of commit e012bb6. With a
+0.2 ns step the tt total read 26.9 uA, and with a 2 ns step 27.6 uA. The fast total is higher
+than the 34.0 uA that was quoted before because it uses the fast corner's low resistors, which
+raise the bias and both preamp tails.
+
+| Block | tt | fast |
+|---|---|---|
+| golds_cmp, regulation | 7.58 uA | 10.59 uA |
+| of which preamp | 3.37 uA | 5.70 uA |
+| golds_cmp, low | 7.46 uA | 10.36 uA |
+| of which preamp | 3.37 uA | 5.70 uA |
+| golds_phase, no phase fired | 8.57 uA | 10.16 uA |
+| of which EVAL width delay | 2.89 uA | 3.53 uA |
+| of which EVAL buffers | 3.28 uA | 3.72 uA |
+| of which edge XOR | 1.36 uA | 1.60 uA |
+| of which clock gate | 1.04 uA | 1.31 uA |
+| golds_dnls on EVAL | 1.61 uA | 1.82 uA |
+| golds_bias | 1.05 uA | 1.81 uA |
+| all | 26.27 uA | 34.78 uA |
+
+Inside the EVAL width delay, 1.7 uA at tt charges d1, which carries the gate of the l=20
+pull-down XD4 (8.4 um2). The cuts tried on `golds_phase` and why they were not kept are in
+`doc/failures/eval_path_current.md`.
