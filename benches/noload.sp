@@ -7,7 +7,7 @@ GOLDS input current with no load
 * stage fire at once with its smallest packets, and the fires after t_quiet come at the no-load
 * rate.
 .param t_en=0.1u t_load=1.2u t_drain=2u t_pulse=4.4u t_meas=4.4u
-.param t_quiet=5.4u t_check=9u t_every=0.4u t_stop=17.5u
+.param t_quiet=5.4u t_check=9u t_every=0.4u t_stop=20u
 .param fires=4 fire_lead=10n fire_window=100n
 .csparam t_quiet={t_quiet}
 .csparam t_check={t_check}

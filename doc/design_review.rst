@@ -247,7 +247,14 @@ band-edge search and the pending list). Its cases are numbered as that review nu
        row had been moved to the pending list, so CI passed on a missed row that had been
        met.
      - serious
-     - The row is off the pending list and fails CI when missed. PSM_FIX_TEXT
+     - The row is off the pending list and fails CI when missed. The kept-on segment grew
+       from 32 to 44 um of S1 and segment 1 shrank from 16 to 4 um, so codes 1 to 5 keep their
+       width and a PSM fire carries 34 pC in place of 24 at tt (``doc/packets.md``), which
+       spreads each fire's fixed cost over more charge; CAP_PSM followed from the packet run.
+       The clock tree is built without insertion delay or dummy loads (9 ``clkbuf_2``,
+       ``doc/flow.md``). With the kit-cell junctions counted the psm bench read 35.14, 34.82
+       and 30.32% at tt, slow and fast (``signoff sim`` at commit 0c62630, extracted stage,
+       routed controller), so the fast corner keeps 0.32 points.
      - ``psm.eff_pct`` at three corners.
    * - 15
      - The kit's cell netlists give w and l alone, so every transistor of the routed
@@ -263,14 +270,25 @@ band-edge search and the pending list). Its cases are numbered as that review nu
        64-decision window (1.6 us), so a figure could be taken on a code that the next
        window end reverses. The 3 mA regulation span of 2 us covered 1.25 windows.
      - moderate
-     - WINDOW_FIX_TEXT
+     - Both decks save WEND and run on until two window ends after the code's last change
+       have kept it (``benches/held_code.spi``); the post measures over whole phase-1 cycles
+       that span those two window ends and fails when the run holds fewer
+       (``kept_span`` in ``golds/post.py``). The regulation mean is taken between the first
+       and last window end after its start, so it covers whole windows.
      - ``eff_1m8`` and ``regulation`` posts at three corners.
    * - 17
      - Both planted circuit faults were aimed at block benches, so no circuit fault moved a
        figure of the model.
      - moderate
-     - FAULT_FIX_TEXT
-     - FAULT_TEST_TEXT
+     - A slip in the bottom-plate wire load of ``golds_core`` (20 pF in place of 5 pF,
+       ``tests/faults/bottom_plate_estimate.patch``), which the model's stage resistance, fire
+       charge and bottom-plate runs read, is aimed at ``model_efficiency_1m8``, a row of
+       ``signoff/golds.toml`` that holds the specification's 1.8 mA limit on the model's own
+       figure. The ``model_fit`` bench runs the block runs, fit and sweep without the transistor
+       run, so the fault reruns about 5 minutes of decks at each corner
+       (``doc/model_fit.md``).
+     - The fault group of ``signoff run signoff/golds.toml`` (``model_fit`` at three corners on
+       the patched copy); the slip read 47.32% at fast against 52%.
    * - 18
      - The model's band-edge search found no hysteresis at any band edge of any corner:
        codes 4 and 5 alternate from 2,880 to 3,000 uA at fast, the top of the load range.

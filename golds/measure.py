@@ -311,19 +311,22 @@ def fire_packets(t, iin, vout, fires, lead, window, period):
     return np.array(charge), np.array(rise), events
 
 
-def cycle_groups(event_phases):
+def cycle_groups(event_phases, opening=1):
     """Runs of consecutive events that hold whole cycles, as lists of event indices.
 
     event_phases lists the phases (1 or 2) of the fires of each event, in order. A cycle of the
-    2:1 stage is a phase-1 fire and the phase-2 fire after it, and only phase 1 draws the packet
-    from VIN, so a run starts at an event that opens with phase 1 and closes when its phase-1
-    and phase-2 fires are equal in number. A run left open at the end is dropped.
+    2:1 stage is one phase-1 fire, which draws the packet from VIN, and one phase-2 fire. A run
+    starts at an event that opens with the phase opening and closes when its phase-1 and phase-2
+    fires are equal in number, so that Cfly ends it as it began: charged for opening 2,
+    discharged for opening 1. A run left open at the end is dropped.
     """
+    if opening not in (1, 2):
+        raise ValueError(f"opening phase {opening} is not 1 or 2")
     groups, current, balance = [], [], 0
     for index, phases in enumerate(event_phases):
         if any(phase not in (1, 2) for phase in phases) or len(phases) == 0:
             raise ValueError(f"event {index} has phases {phases}")
-        if not current and phases[0] != 1:
+        if not current and phases[0] != opening:
             continue
         current.append(index)
         balance += sum(1 if phase == 1 else -1 for phase in phases)

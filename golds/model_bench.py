@@ -1,7 +1,9 @@
 """Block runs, fit and sweep of the real-number model, against one transistor run at 0.75 mA.
 
-Usage: python3 -m golds.model_bench, from the project root under signoff, which sets
-SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_VREF.
+Usage: python3 -m golds.model_bench [--fit], from the project root under signoff, which sets
+SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_VREF. With --fit the
+transistor run is left out: the block runs, the fit and the sweep alone, whose longest deck is
+the controller's (about 5 minutes) against about 20 for the transistor run.
 """
 import math
 import os
@@ -328,7 +330,10 @@ def report_parameters(p):
     m.report("cout_pf", 1e12 * p["cout"])
 
 
-def main():
+def main(argv):
+    if argv not in ([], ["--fit"]):
+        raise BenchError(f"usage: python3 -m golds.model_bench [--fit], not {' '.join(argv)}")
+    fit_only = argv == ["--fit"]
     env = {}
     for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         if not os.environ.get(key):
@@ -350,11 +355,11 @@ def main():
     # for the decks that carry the controller's netlist.
     workers = min(WORKERS, len(os.sched_getaffinity(0)))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        whole = pool.submit(transistor_efficiency, folder, env, vin)
+        whole = None if fit_only else pool.submit(transistor_efficiency, folder, env, vin)
         runs = {Path(deck).stem: pool.submit(run_deck, deck, names, folder, env)
                 for deck, names in BLOCK_RUNS.items()}
         blocks = {name: run.result() for name, run in runs.items()}
-        transistors = whole.result()
+        transistors = None if fit_only else whole.result()
     quiet = blocks["quiescent"]
     if quiet["p1_max_v"] > vin / 2 or quiet["p2_max_v"] > vin / 2:
         raise BenchError("the stage fired in the quiescent run")
@@ -371,6 +376,10 @@ def main():
         m.report(f"model_allon_eff_{load_name(load)}_pct", rows[(load, "allon")]["eff_pct"])
     m.report("model_code_0m75", rows[(750, "segmented")]["code"])
     gain = rows[(300, "segmented")]["eff_pct"] - rows[(300, "allon")]["eff_pct"]
+    m.report("gain_0m3_pts", gain)
+    if fit_only:
+        m.report("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
+        return 0
 
     m.report("eff_0m75_pct", transistors["eff_pct"])
     m.report("code_0m75", transistors["code"])
@@ -379,7 +388,6 @@ def main():
     m.report("cycle_us", transistors["cycle_us"])
     m.report("cycle_mismatch_mv", transistors["cycle_mismatch_mv"])
     m.report("low_count", transistors["low_count"])
-    m.report("gain_0m3_pts", gain)
     m.report("agree_pts", abs(rows[(750, "segmented")]["eff_pct"] - transistors["eff_pct"]))
     m.report("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
     return 0
@@ -387,7 +395,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (BenchError, m.RawFileError, ValueError, RuntimeError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

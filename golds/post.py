@@ -306,7 +306,9 @@ def noload(run):
     fires, phases = quiet_fires(run)
     charge, rise, events = m.fire_packets(run.t, run.iin(), run.vout, fires, run.p["fire_lead"],
                                           run.p["fire_window"], CLOCK_PERIOD)
-    groups = m.cycle_groups([[phases[k] for k in event] for event in events])
+    # the cycles open on the phase of the first fire after the burst, so that the fewest fires
+    # give two of them
+    groups = m.cycle_groups([[phases[k] for k in event] for event in events], opening=phases[0])
     ratios = m.cycle_ratios(charge, rise, cout, groups)
     correction, bound = m.held_charge_correction(mismatch, b - a, cout, ratios)
 

@@ -538,6 +538,12 @@ def test_cycle_groups():
     assert measure.cycle_groups([[1], [2, 1], [2]]) == [[0, 1, 2]]
     # a cycle left open at the end is dropped
     assert measure.cycle_groups([[1, 2], [1]]) == [[0]]
+    # cycles that open on phase 2 begin and end with Cfly charged
+    assert measure.cycle_groups([[2], [1], [2], [1]], opening=2) == [[0, 1], [2, 3]]
+    assert measure.cycle_groups([[2], [1], [2], [1]]) == [[1, 2]]
+    assert measure.cycle_groups([[1], [2, 1], [2]], opening=2) == [[1]]
+    with pytest.raises(ValueError, match="opening"):
+        measure.cycle_groups([[1], [2]], opening=0)
     with pytest.raises(ValueError, match="phases"):
         measure.cycle_groups([[1, 3]])
     with pytest.raises(ValueError, match="phases"):

@@ -150,3 +150,15 @@ def test_core_values():
                                     "cout_l": 1500, "cbp": 5e-12}
     with pytest.raises(mb.BenchError):
         mb.core_values(text.replace("CBP", "CX"))
+
+
+@pytest.mark.parametrize("argv", [["--fitt"], ["--fit", "--fit"], ["fit"]])
+def test_unknown_arguments_fail(argv):
+    with pytest.raises(mb.BenchError):
+        mb.main(argv)
+
+
+def test_fit_mode_needs_signoff_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(mb.BenchError):
+        mb.main(["--fit"])

@@ -49,7 +49,7 @@ number still splits into the right count of tokens.
 | `supply_current(i_branch)` | current drawn from a supply, positive |
 | `charge_per_fire(t, i, edges)` | charge between consecutive edges |
 | `fire_packets(t, iin, vout, fires, lead, window, period)` | VIN charge and VOUT rise of each event of fires, less the span before it |
-| `cycle_groups(event_phases)` | runs of events that hold whole cycles |
+| `cycle_groups(event_phases, opening=1)` | runs of events that hold whole cycles, each opening on the given phase |
 | `cycle_ratios(charge, rise, cout, groups)` | VIN charge per unit into Cout over each run of events |
 | `held_charge_correction(mismatch, span, cout, ratios)` | current that the charge left on Cout adds to a span's mean, and its bound |
 | `undershoot(t, v, t_step, t_pre)` | mean over [t_step - t_pre, t_step] minus the minimum after t_step |
@@ -124,7 +124,7 @@ stage and routed controller, schematic of the other blocks) the code last moved 
 end at 2.56 us, the window ends at 4.16 and 5.76 us kept it, and the run ended at 6.30 us.
 
 The no-load deck runs until four fires of either phase have come after `t_quiet`, each with its
-`fire_window` of data after it, and stops at `t_stop` (17.5 us) otherwise.
+`fire_window` of data after it, and stops at `t_stop` (20 us) otherwise.
 
 ## No-load current
 
@@ -141,9 +141,10 @@ subtracts that charge, counted at the VIN charge that the fires take per unit th
   `fire_window` (100 ns, two clock periods) plus whole clock periods over its fires, less the
   same over the span just before it. The quiescent draw, the decisions and the output's own
   drain cancel that way.
-- A cycle of the 2:1 stage is a phase-1 fire and the phase-2 fire after it, and only phase 1
-  draws the packet from VIN. Runs of events that start on phase 1 and hold as many fires of
-  each phase give one ratio each. The phases must alternate.
+- A cycle of the 2:1 stage is one phase-1 fire, which draws the packet from VIN, and one
+  phase-2 fire. Runs of events that open on the phase of the first fire after `t_quiet` and hold
+  as many fires of each phase give one ratio each, so that Cfly ends each run as it began. The
+  phases must alternate.
 - The correction is Cout x mismatch x mean ratio / span, and its bound is the same with the full
   spread of the ratios in place of the mean. The post prints both beside `iin_ua`, with the
   measured mean (`iin_measured_ua`) and the ratios.

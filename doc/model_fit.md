@@ -138,6 +138,37 @@ row it moves, and CI no longer reruns the model bench under it. No other fault i
 model_agreement; the row still fails when the bench cannot take its figure, as the first three
 slips above show.
 
+## Circuit fault on a model figure
+
+The specification asks that one circuit fault move a figure of the model. A slip in a block that
+golds_phase does not reach is needed for that, because the model's block runs take their phases
+from their own sources. The fit reads the bottom-plate wire load of `cells/golds_core.sp`
+(`CBP`, through `core_values`) in its stage resistance, fire charge and bottom-plate runs, so a wrong estimate there
+moves the model's terms as it would move a real converter's.
+
+`tests/faults/bottom_plate_estimate.patch` enters that load as 20 pF, 4% of Cfly, in place of
+5 pF. The `model_fit` bench (`python3 -m golds.model_bench --fit`) runs the model's block runs,
+fit and sweep without the transistor run, and the row `model_efficiency_1m8` of
+`signoff/golds.toml` holds the specification's 1.8 mA limit of 52% on the model's own figure at
+each corner and its VIN. The fault is aimed at that row, so it reruns about 5 minutes of block
+decks at each corner instead of the model bench's 20.
+
+Runs of `signoff sim signoff/golds.toml model_fit` on the cells of commit 0c62630 with this
+bench, schematic except the extracted stage and the routed controller:
+
+| Corner | model_eff_1m8_pct | with the slip | model_eff_0m1_pct | with the slip | c_bp_pf with the slip |
+|---|---|---|---|---|---|
+| tt | 59.96 | 53.19 | 32.62 | 22.96 | 20.41 |
+| fast | 54.18 | 47.32 | 28.74 | 22.39 | 20.41 |
+
+The slip is caught at fast, where the model's 1.8 mA figure at 3.6 V has the least margin. At
+50 pF the stage fit left its physical range and the bench gave no figure, which fails the row
+but says nothing about the model, so 20 pF is the planted value. The model's 0.1 mA figure is
+not used for the row: at fast it reads 28.74% against 30.32% on transistors (psm bench, same
+cells), below the PSM limit without any slip, so a row on it would fail as built. That gap of
+1.6 points is the model's error at PSM, where each fire stands alone and the fit's averaged
+bottom-plate and gate terms count least well.
+
 ## Band edges on the fitted plant
 
 `make model-edges RUN='...'` (`model/golds_edges.sv`, driven by `golds/edges.py`) runs the RTL
