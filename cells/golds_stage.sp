@@ -7,14 +7,13 @@
 * one stage more, so their output is low when the switch is on.
 
 * SEGMENT 0
-* kept on, sized for PSM efficiency: fewer, larger PSM packets pay the per-fire charges
-* less often, and the PSM ripple stays well inside 50 mV at fast
-XS1_0 CT g1_0 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=44 l=0.5 ad=12.76 as=12.76 pd=88.58 ps=88.58
-XS2_0 CB g2_0 VOUT GND sky130_fd_pr__nfet_g5v0d10v5 w=29 l=0.5 ad=8.41 as=8.41 pd=58.58 ps=58.58
-XS3_0 CT g3_0 VOUT GND sky130_fd_pr__nfet_g5v0d10v5 w=29 l=0.5 ad=8.41 as=8.41 pd=58.58 ps=58.58
-XS4_0 CB g4_0 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=14.5 l=0.5 ad=4.205 as=4.205 pd=29.58 ps=29.58
+* kept on, at least 10 pC per phase at slow
+XS1_0 CT g1_0 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XS2_0 CB g2_0 VOUT GND sky130_fd_pr__nfet_g5v0d10v5 w=21 l=0.5 ad=6.09 as=6.09 pd=42.58 ps=42.58
+XS3_0 CT g3_0 VOUT GND sky130_fd_pr__nfet_g5v0d10v5 w=21 l=0.5 ad=6.09 as=6.09 pd=42.58 ps=42.58
+XS4_0 CB g4_0 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10.5 l=0.5 ad=3.045 as=3.045 pd=21.58 ps=21.58
 
-* driver of S1, wn 1.1, one stage more for the PMOS
+* driver of S1, wn 0.8, one stage more for the PMOS
 XG1_1_0 y1_0 P1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XG2_1_0 y1_0 ENA gp1_0 VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XG3_1_0 gp1_0 FORCE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -27,10 +26,10 @@ XB1_1_0 b1_0 a1_0 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as
 XB2_1_0 b1_0 a1_0 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XC1_1_0 c1_0 b1_0 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XC2_1_0 c1_0 b1_0 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XD1_1_0 g1_0 c1_0 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=0.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XD2_1_0 g1_0 c1_0 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XD1_1_0 g1_0 c1_0 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XD2_1_0 g1_0 c1_0 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
-* driver of S2, wn 1.12
+* driver of S2, wn 0.81
 XG1_2_0 y2_0 P1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XG2_2_0 y2_0 ENA gp2_0 VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XG3_2_0 gp2_0 FORCE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -41,10 +40,10 @@ XA1_2_0 a2_0 y2_0 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as
 XA2_2_0 a2_0 y2_0 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XB1_2_0 b2_0 a2_0 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XB2_2_0 b2_0 a2_0 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1_2_0 g2_0 b2_0 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.24 l=0.5 ad=0.6496 as=0.6496 pd=5.06 ps=5.06
-XC2_2_0 g2_0 b2_0 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.12 l=0.5 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
+XC1_2_0 g2_0 b2_0 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.62 l=0.5 ad=0.4698 as=0.4698 pd=3.82 ps=3.82
+XC2_2_0 g2_0 b2_0 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.81 l=0.5 ad=0.2349 as=0.2349 pd=2.2 ps=2.2
 
-* driver of S3, wn 1.12
+* driver of S3, wn 0.81
 XG1_3_0 y3_0 P2 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XG2_3_0 y3_0 ENA gp3_0 VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XG3_3_0 gp3_0 FORCE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -55,10 +54,10 @@ XA1_3_0 a3_0 y3_0 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as
 XA2_3_0 a3_0 y3_0 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XB1_3_0 b3_0 a3_0 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XB2_3_0 b3_0 a3_0 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1_3_0 g3_0 b3_0 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.24 l=0.5 ad=0.6496 as=0.6496 pd=5.06 ps=5.06
-XC2_3_0 g3_0 b3_0 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.12 l=0.5 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
+XC1_3_0 g3_0 b3_0 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.62 l=0.5 ad=0.4698 as=0.4698 pd=3.82 ps=3.82
+XC2_3_0 g3_0 b3_0 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.81 l=0.5 ad=0.2349 as=0.2349 pd=2.2 ps=2.2
 
-* driver of S4, wn 0.58
+* driver of S4, wn 0.42
 XG1_4_0 y4_0 P2 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XG2_4_0 y4_0 ENA gp4_0 VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XG3_4_0 gp4_0 FORCE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -69,16 +68,15 @@ XA1_4_0 a4_0 y4_0 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as
 XA2_4_0 a4_0 y4_0 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XB1_4_0 b4_0 a4_0 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XB2_4_0 b4_0 a4_0 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1_4_0 g4_0 b4_0 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.16 l=0.5 ad=0.3364 as=0.3364 pd=2.9 ps=2.9
-XC2_4_0 g4_0 b4_0 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.58 l=0.5 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
+XC1_4_0 g4_0 b4_0 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XC2_4_0 g4_0 b4_0 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SEGMENT 1
-* code 1, small: with segment 0 it makes the 48 um of S1 that code 1 needs, so codes 1 to 5
-* keep their capacity
-XS1_1 CT g1_1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS2_1 CB g2_1 VOUT GND sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XS3_1 CT g3_1 VOUT GND sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XS4_1 CB g4_1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.3 l=0.5 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* code 1
+XS1_1 CT g1_1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XS2_1 CB g2_1 VOUT GND sky130_fd_pr__nfet_g5v0d10v5 w=10.5 l=0.5 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XS3_1 CT g3_1 VOUT GND sky130_fd_pr__nfet_g5v0d10v5 w=10.5 l=0.5 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XS4_1 CB g4_1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=5.3 l=0.5 ad=1.537 as=1.537 pd=11.18 ps=11.18
 
 * driver of S1, wn 0.42, one stage more for the PMOS
 XG1_1_1 y1_1 P1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

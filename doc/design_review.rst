@@ -63,8 +63,9 @@ the row says so.
        input at 0.1 mA at slow.
      - serious
      - The kept-on segment is sized for at least 10 pC per phase at slow and at most
-       60 pC at fast, with a bottom-plate load of 1% of Cfly. It later grew from 32 to 44 um
-       of S1, which raised the PSM packet at tt from 24 to 34 pC (``doc/packets.md``).
+       60 pC at fast, with a bottom-plate load of 1% of Cfly. A segment of 44 um of S1 in
+       place of 32 um, tried later for PSM efficiency, made step recovery at fast miss its
+       limit and was taken back (``doc/failures/kept_on_segment.md``).
      - ``psm.eff_pct`` at three corners. Fast missed 30% until the comparators and the
        clock path were cut down; ``doc/psm_efficiency.md`` splits the input current by block
        and records the attempts.
@@ -81,8 +82,8 @@ the row says so.
      - moderate
      - The fire counter keeps counting in PSM, and a window of at least UP_0 leaves PSM
        for code 1.
-     - The Icarus test in ``tests/rtl`` counts through PSM windows of 14 fires, which
-       hold PSM, and 15 fires, which leave for code 1.
+     - The Icarus test in ``tests/rtl`` counts through PSM windows of 19 fires, which
+       hold PSM, and 20 fires, which leave for code 1.
    * - 8
      - Under pulse skipping a narrow code needs more fires, so the stretch gain at 0.3 mA
        may fail.
@@ -247,14 +248,13 @@ band-edge search and the pending list). Its cases are numbered as that review nu
        row had been moved to the pending list, so CI passed on a missed row that had been
        met.
      - serious
-     - The row is off the pending list and fails CI when missed. The kept-on segment grew
-       from 32 to 44 um of S1 and segment 1 shrank from 16 to 4 um, so codes 1 to 5 keep their
-       width and a PSM fire carries 34 pC in place of 24 at tt (``doc/packets.md``), which
-       spreads each fire's fixed cost over more charge; CAP_PSM followed from the packet run.
-       The clock tree is built without insertion delay or dummy loads (9 ``clkbuf_2``,
-       ``doc/flow.md``). With the kit-cell junctions counted the psm bench read 35.14, 34.82
-       and 30.32% at tt, slow and fast (``signoff sim`` at commit 0c62630, extracted stage,
-       routed controller), so the fast corner keeps 0.32 points.
+     - Not met. The clock tree is built without insertion delay or dummy loads (9
+       ``clkbuf_2``, ``doc/flow.md``), and a kept-on segment of 44 um of S1 in place of 32 um
+       raised PSM efficiency to 35.14, 34.82 and 30.32% at tt, slow and fast, but made step
+       recovery at fast miss its limit (2.51 us against 2 us) and was taken back
+       (``doc/failures/kept_on_segment.md``). The row stays in ``signoff/pending`` with the
+       figures of the final clean-clone run; the levers left change the VIN-side control or
+       the controller's sequence after a low, each a change of the architecture.
      - ``psm.eff_pct`` at three corners.
    * - 15
      - The kit's cell netlists give w and l alone, so every transistor of the routed
@@ -288,7 +288,7 @@ band-edge search and the pending list). Its cases are numbered as that review nu
        run, so the fault reruns about 5 minutes of decks at each corner
        (``doc/model_fit.md``).
      - The fault group of ``signoff run signoff/golds.toml`` (``model_fit`` at three corners on
-       the patched copy); the slip read 47.32% at fast against 52%.
+       the patched copy); the slip read 47.46% at fast against 52%.
    * - 18
      - The model's band-edge search found no hysteresis at any band edge of any corner:
        codes 4 and 5 alternate from 2,880 to 3,000 uA at fast, the top of the load range.

@@ -174,6 +174,26 @@ def inrush_lines(figures):
     return lines
 
 
+def no_load_start(out):
+    """{corner: (VOUT peak V, input current peak mA)} from enable with no load, psm bench."""
+    figures_by_corner = {}
+    for corner in CORNERS:
+        values = figures((out / "spec" / "psm" / corner / "post.log").read_text())
+        missing = [name for name in ("startup_peak_v", "inrush_peak_ma") if name not in values]
+        if missing:
+            raise ValueError(f"the psm post at {corner} prints no {', '.join(missing)}")
+        figures_by_corner[corner] = (values["startup_peak_v"], values["inrush_peak_ma"])
+    return figures_by_corner
+
+
+def no_load_start_lines(figures_by_corner):
+    lines = ["| Start-up with no load, psm bench, before its load starts | tt | slow | fast |",
+             "|---|---|---|---|"]
+    for k, (name, form) in enumerate((("VOUT peak (V)", "{:.3f}"), ("input current peak (mA)", "{:.1f}"))):
+        lines.append(f"| {name} | " + " | ".join(form.format(figures_by_corner[c][k]) for c in CORNERS) + " |")
+    return lines
+
+
 def replace_section(text, section):
     if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
         raise ValueError("the datasheet must hold the characteristics markers once, in order")
@@ -236,7 +256,8 @@ def main(argv):
     out, doc = Path(argv[1]), Path(argv[2])
     sheet = doc / "datasheet.md"
     lines = characteristics(out / "spec" / "values.csv", argv[3])
-    lines += [""] + inrush_lines(inrush(out)) + ["", END]
+    lines += [""] + inrush_lines(inrush(out))
+    lines += [""] + no_load_start_lines(no_load_start(out)) + ["", END]
     sheet.write_text(replace_section(sheet.read_text(), "\n".join(lines)))
     efficiency_plot(out, doc)
     step_plot(out, doc)

@@ -5,7 +5,7 @@ module golds_ctrl #(
   // 1.8 mA, where isolated fires move smaller packets than back-to-back ones. CAP_4
   // sits 8% below, so that code 4 holds 1.8 mA at fast and 3.3 V, where it counts
   // about 40 fires a window (UP_4 is 42), and at slow, where it counts 31 (DOWN_4 is 29).
-  parameter int CAP_PSM = 1130,
+  parameter int CAP_PSM = 810,
   parameter int CAP_1   = 1210,
   parameter int CAP_2   = 1750,
   parameter int CAP_3   = 2420,

@@ -64,3 +64,30 @@ def test_the_section_markers_must_stand_once(tmp_path):
     assert datasheet.replace_section(text, section) == "head\n" + section + "\ntail\n"
     with pytest.raises(ValueError):
         datasheet.replace_section("no markers\n", section)
+
+
+def write_psm_posts(out, texts):
+    for corner, text in texts.items():
+        folder = out / "spec" / "psm" / corner
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(text)
+
+
+def test_no_load_start_reads_each_corner(tmp_path):
+    write_psm_posts(tmp_path, {
+        "tt": "eff_pct = 35.1\nstartup_peak_v = 1.2625\ninrush_peak_ma = 38.8\n",
+        "slow": "startup_peak_v = 1.2375\ninrush_peak_ma = 30.2\n",
+        "fast": "inrush_peak_ma = 51.0\nstartup_peak_v = 1.2959\n"})
+    found = datasheet.no_load_start(tmp_path)
+    assert found == {"tt": (1.2625, 38.8), "slow": (1.2375, 30.2), "fast": (1.2959, 51.0)}
+    lines = datasheet.no_load_start_lines(found)
+    assert lines[2] == "| VOUT peak (V) | 1.262 | 1.238 | 1.296 |"
+    assert lines[3] == "| input current peak (mA) | 38.8 | 30.2 | 51.0 |"
+
+
+def test_no_load_start_missing_figure_or_corner_fails(tmp_path):
+    write_psm_posts(tmp_path, {"tt": "startup_peak_v = 1.26\n", "slow": "", "fast": ""})
+    with pytest.raises(ValueError, match="inrush_peak_ma"):
+        datasheet.no_load_start(tmp_path)
+    with pytest.raises(FileNotFoundError):
+        datasheet.no_load_start(tmp_path / "none")

@@ -136,8 +136,8 @@ module golds_ctrl_tb;
     window(10, 0, "10 fires at code 1 enter PSM");
 
     // PSM keeps counting and leaves on a full enough window
-    window(14, 0, "14 fires in PSM hold");
-    window(15, 1, "15 fires in PSM leave for code 1");
+    window(19, 0, "19 fires in PSM hold");
+    window(20, 1, "20 fires in PSM leave for code 1");
     window(26, 1, "26 fires at code 1 hold");
     window(13, 1, "13 fires at code 1 hold");
     window(12, 0, "12 fires at code 1 enter PSM");

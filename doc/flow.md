@@ -123,7 +123,7 @@ met3, and the grid is the platform's, with met1 rails and met4 and met5 straps.
 ## Results
 
 `make flow` with the settings above (the 0.9 ns min input delay and the clock tree of 9
-`clkbuf_2`), run on the controller of commit 1a61530 (CAP_PSM 1130). Every figure comes from the stock flow's routed design
+`clkbuf_2`), run after commit e012bb6. Every figure comes from the stock flow's routed design
 (6_final.odb). Parasitics are the flow's own OpenRCX extraction of the routed design with the
 platform's `rcx_patterns.rules` (6_final.spef), one nominal set used at both Liberty corners.
 Each corner is timed in an OpenROAD session of its own with only that Liberty loaded, the SDC
@@ -135,16 +135,12 @@ above, propagated clocks and the 5% derate.
 | antenna violations (check_antennas) | 0 | |
 | unrouted nets | 0 | |
 | violations | 0 | at most 0 |
-| setup slack, ss_n40C_1v28 | 0.629 ns | |
-| hold slack, ss_n40C_1v28 | 1.048 ns | |
-| slack_slow_ns | 0.629 ns | at least 0 |
-| setup slack, ff_n40C_1v56 | 4.173 ns | |
-| hold slack, ff_n40C_1v56 | 0.281 ns | |
-| slack_fast_ns | 0.281 ns | at least 0 |
-
-The same settings on the controller of commit e012bb6 (CAP_PSM 810) gave 0.396 ns of setup
-slack at ss_n40C_1v28, from fire to seg[1], and 0.279 ns of hold slack at ff_n40C_1v56, from
-reset_n to fires[1] (removal).
+| setup slack, ss_n40C_1v28 | 0.396 ns (fire to seg[1]) | |
+| hold slack, ss_n40C_1v28 | 0.966 ns (reset_n to fires[1], removal) | |
+| slack_slow_ns | 0.396 ns | at least 0 |
+| setup slack, ff_n40C_1v56 | 4.271 ns (low to wend) | |
+| hold slack, ff_n40C_1v56 | 0.279 ns (reset_n to fires[1], removal) | |
+| slack_fast_ns | 0.279 ns | at least 0 |
 
 With the tree of 18 `clkbuf_2` and the stock flags (the flow bench of the clean-clone run at
 commit 16d4c50) the slow slack was 0.185 ns, also from fire to seg[1], and the fast slack
@@ -154,12 +150,12 @@ commit 16d4c50) the slow slack was 0.185 ns, also from fire to seg[1], and the f
 | Design figure | Value |
 |---|---|
 | cells after synthesis | 238, 1,914 um2 |
-| cells after routing, without taps and fillers | 302 (283 at commit e012bb6, 293 with the stock tree flags, 294 with the clkbuf_16 tree) |
+| cells after routing, without taps and fillers | 283 (293 with the stock tree flags, 294 with the clkbuf_16 tree) |
 | registers, clock gates | 20, 2 |
 | clock buffers | 9 clkbuf_2 (18 clkbuf_2 with the stock tree flags, 16 clkbuf_16 and 2 clkbuf_1 before that) |
-| hold and port delay cells | 18 (15 at commit e012bb6, 16 with the stock tree flags) |
+| hold and port delay cells | 15 (16 with the stock tree flags) |
 | utilization, at floorplan and after routing | 42.5%, 61% (commit 51a53f3) |
-| flow wall time | 165 s in the run above |
+| flow wall time | 150 s in the run above |
 
 At commit 51a53f3 the flow's own final report, with both corners in one session, gave a worst
 setup slack of 0.699 ns and a worst hold slack of 0.259 ns. The post-route DRC here is the detailed router's.
@@ -222,26 +218,23 @@ routed netlist and the Yosys one drew the same charge from VIN within 0.8% (0.7 
 VOUT differed by up to 34 mV where their decisions fell on different edges; with the body network
 on and off, VOUT differed by at most 0.55 mV and the charge by less than 0.1%.
 
-The kinds as `flow/write_routed.py` printed them for `make ctrl-routed` on the controller of
-commit 1a61530:
-
 | Kind | Cells | Kit cells | Simulated |
 |---|---|---|---|
-| logic | 208 | gates, muxes, majority and XOR cells | yes |
-| buffer | 42 | buf_4, buf_6 | yes |
+| logic | 196 | gates, muxes, majority and XOR cells | yes |
+| buffer | 40 | buf_2, buf_4, buf_6 | yes |
 | flop | 20 | dfrtp_1, dfstp_1 | yes |
-| clock buffer | 11 | 9 clkbuf_2, 2 clkinv_1 | yes |
-| delay cell | 18 | clkdlybuf4s15_1, clkdlybuf4s50_1, dlygate4sd3_1, dlymetal6s2s_1, dlymetal6s4s_1 | yes |
+| clock buffer | 9 | clkbuf_2 | yes |
+| delay cell | 15 | clkdlybuf4s15_1, clkdlybuf4s50_1, dlygate4sd3_1 | yes |
 | clock gate | 2 | dlclkp_1 | yes |
 | tie | 1 | conb_1 | yes |
 | tap | 52 | tapvpwrvgnd_1 | no, its subcircuit holds no device |
-| fill | 414 | fill_1 to fill_8 | no, its subcircuit holds no device |
+| fill | 424 | fill_1 to fill_8 | no, its subcircuit holds no device |
 
 The routed design has no decap cell and no antenna diode. A decap would be written like any
 other cell. An antenna diode stops the writer, because the kit's `diode_2` gives its area and
 perimeter in units that the decks' scale of 1e-6 turns into about 450 F of junction (one ngspice
-run of the kit cell alone at tt, ramped to 1.2 V). The 302 simulated cells carry
-947.9 fF of wiring capacitance on 306 nets, from the extraction of the flow run above (the clk
+run of the kit cell alone at tt, ramped to 1.2 V). The 283 simulated cells carry
+873.3 fF of wiring capacitance on 287 nets, from the extraction of the flow run above (the clk
 port net alone is 6.1 fF). The cells themselves are the kit's schematics, without their internal
 parasitics.
 

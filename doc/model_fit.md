@@ -153,21 +153,25 @@ fit and sweep without the transistor run, and the row `model_efficiency_1m8` of
 each corner and its VIN. The fault is aimed at that row, so it reruns about 5 minutes of block
 decks at each corner instead of the model bench's 20.
 
-Runs of `signoff sim signoff/golds.toml model_fit` on the cells of commit 0c62630 with this
-bench, schematic except the extracted stage and the routed controller:
+Runs of `signoff sim signoff/golds.toml model_fit --corner fast`, schematic except the
+extracted stage and the routed controller, on the cells as they are now (kept-on segment of
+32 um) and, as a first try, on those of commit 0c62630 (kept-on segment of 44 um,
+`doc/failures/kept_on_segment.md`), each with and without the slip:
 
-| Corner | model_eff_1m8_pct | with the slip | model_eff_0m1_pct | with the slip | c_bp_pf with the slip |
-|---|---|---|---|---|---|
-| tt | 59.96 | 53.19 | 32.62 | 22.96 | 20.41 |
-| fast | 54.18 | 47.32 | 28.74 | 22.39 | 20.41 |
+| Cells | Corner | model_eff_1m8_pct | with the slip | model_eff_0m1_pct | with the slip | c_bp_pf with the slip |
+|---|---|---|---|---|---|---|
+| 32 um kept-on segment | fast | 54.24 | 47.46 | 27.12 | 18.60 | 20.42 |
+| 44 um, commit 0c62630 | fast | 54.18 | 47.32 | 28.74 | 22.39 | 20.41 |
+| 44 um, commit 0c62630 | tt | 59.96 | 53.19 | 32.62 | 22.96 | 20.41 |
 
 The slip is caught at fast, where the model's 1.8 mA figure at 3.6 V has the least margin. At
 50 pF the stage fit left its physical range and the bench gave no figure, which fails the row
 but says nothing about the model, so 20 pF is the planted value. The model's 0.1 mA figure is
-not used for the row: at fast it reads 28.74% against 30.32% on transistors (psm bench, same
-cells), below the PSM limit without any slip, so a row on it would fail as built. That gap of
-1.6 points is the model's error at PSM, where each fire stands alone and the fit's averaged
-bottom-plate and gate terms count least well.
+not used for the row: at fast it reads 28.74% against 30.32% on transistors with the 44 um
+segment (psm bench, same cells), below the PSM limit without any slip, so a row on it would
+fail as built. That gap of 1.6 points is the model's error at PSM, where each fire stands alone
+and the fit's averaged bottom-plate and gate terms count least well. The bench took 560 CPU s at
+fast on the 32 um cells, 4 decks at a time.
 
 ## Band edges on the fitted plant
 

@@ -15,9 +15,14 @@ file and takes the last microsecond of each code.
 
 ## Results at tt
 
-From one run of `make packets` at tt on the cells of commit 1a61530 (schematic, with
-`golds_stage` as its schematic, so without the stage's wiring, at the default reltol), about
-200 CPU s. The kept-on segment there is 44 um of S1 and segment 1 is 4 um.
+The cells now hold the kept-on segment of 32 um of S1 and segment 1 of 16 um. One run of
+`make packets` at tt on the cells of commit e012bb6, which are the same, gave 190, 95, 69, 51,
+37 and 24 pC from VIN per phase-1 fire for codes 5 to 1 and PSM.
+
+Commit 1a61530 tried a kept-on segment of 44 um and segment 1 of 4 um, and was taken back
+because it broke step recovery at fast (`doc/failures/kept_on_segment.md`). Its run (schematic,
+with `golds_stage` as its schematic, so without the stage's wiring, at the default reltol, about
+200 CPU s) is kept here as the record of that trial:
 
 | Code | Load | Fires per us | Charge from VIN per phase-1 fire | Net VOUT rise per fire, mean | max |
 |---|---|---|---|---|---|
@@ -28,11 +33,10 @@ From one run of `make packets` at tt on the cells of commit 1a61530 (schematic, 
 | 1 | 0.4 mA | 14.0 | 36 pC | 4.6 mV | 5.8 mV |
 | PSM | 0.1 mA | 4.0 | 34 pC | 5.7 mV | 6.8 mV |
 
-The same run on the cells before (kept-on segment 32 um, segment 1 16 um, commit e012bb6) gave
-190, 95, 69, 51, 37 and 24 pC, so codes 1 to 5 kept their packets within 3% and the PSM packet
-grew by 39%. CAP_PSM in `rtl/golds_ctrl.sv` grew by the same ratio, from 810 to 1130 uA.
+Codes 1 to 5 kept their packets within 3% of the 32 um cells, and the PSM packet grew by 39%.
+CAP_PSM in `rtl/golds_ctrl.sv` would grow by the same ratio, from 810 to 1130 uA; it is 810.
 
-Every code keeps its net rise below 40 mV. Code 5 moves about twice the charge of code 4, because
+In that run every code kept its net rise below 40 mV. Code 5 moves about twice the charge of code 4, because
 segment 5 holds half of the bank's width. At 1.8 mA its packet of about 190 pC gives about 32 mV
 of net rise, which is why VOUT touches the top of the 3% band after a low decision until the
 window closes (`step_recovery_margin` in `signoff/pending`). The fire counts are over one

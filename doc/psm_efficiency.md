@@ -149,7 +149,7 @@ pull-down XD4 (8.4 um2). The cuts tried on `golds_phase` and why they were not k
 
 With the controller as the stock flow routed it, the clean-clone run of `.ci/run` at commit
 58821c7 read 31.59, 30.33 and 28.73% of PSM efficiency at tt, slow and fast, below the limit at
-fast. Three changes followed, each in its own commit:
+fast. Three changes followed:
 
 - e012bb6: every transistor of the kit's cells gets drain and source junctions
   (`flow/write_spice.py`), which the specification asks of every simulated device. In the model's
@@ -157,18 +157,11 @@ fast. Three changes followed, each in its own commit:
   26.7 uA with them (`doc/flow.md`), so this change alone lowers the PSM figure.
 - 0115386: the clock tree is built without insertion delay or dummy loads, 9 `clkbuf_2` in place
   of 18, and the same deck read 23.6 uA.
-- 1a61530: the kept-on segment grows from 32 to 44 um of S1, and segment 1 shrinks from 16 to
-  4 um, so that codes 1 to 5 keep their width (`doc/packets.md`). Each fire costs the bottom
-  plate, the CT node, the phase buffers and the decisions that wait for it whatever its size,
-  so a larger PSM packet (34 pC in place of 24 at tt) spreads that cost over more charge, and at
-  no load the stage fires less often. PSM ripple was 13.5 mV at fast against 50 mV, which left
-  room for the larger packet. CAP_PSM of the controller followed from the packet run.
-
-The model gave 30.3% with the segments and 39.0% with all six on at 0.1 mA at tt before these
-changes (model bench of the run at 58821c7), so the packet size was the first lever. A model
-sweep of the kept-on width against ripple was not recorded; the width was set by the packet
-table and confirmed on transistors as below. Doubling the kept-on segment was not taken, because
-its packet would have coarsened the PSM band edges that CAP_PSM sets.
+- 1a61530: the kept-on segment grew from 32 to 44 um of S1, with segment 1 from 16 to 4 um so
+  that codes 1 to 5 kept their width (`doc/packets.md`). Each fire costs the bottom plate, the
+  CT node, the phase buffers and the decisions that wait for it whatever its size, so a larger
+  PSM packet (34 pC in place of 24 at tt) spreads that cost over more charge. PSM ripple was
+  13.5 mV at fast against 50 mV, which left room for it. This change was taken back.
 
 Runs of `signoff sim signoff/golds.toml BENCH --corner CORNER` at commit 0c62630, which holds
 all three changes (schematic, extracted stage, routed controller with its junctions):
@@ -178,15 +171,19 @@ all three changes (schematic, extracted stage, routed controller with its juncti
 | psm.eff_pct | 35.14% | 34.82% | 30.32% |
 | psm.eff_pins_pct (CLK and VREF added to the input) | 35.08% | 34.76% | 30.27% |
 | psm.ripple_mv | 15.2 | 7.3 | 18.8 |
-| psm.startup_peak_v, no load | 1.263 V | 1.237 V | 1.296 V |
-| psm.inrush_peak_ma, no load | 38.8 mA | 30.2 mA | 51.0 mA |
 | eff_1m8.eff_pct, VIN 3.3 V | 59.85% | not run | not run |
+| step.recover_us | 1.98 | 0.24 | 2.51 |
 | model, i_ctrl_ua | 24.81 | 24.06 | 25.53 |
 | model, i_q_vin_ua | 27.26 | 22.01 | 35.94 |
 | model, efficiency at 0.1 mA, segmented and all on | 32.62%, 38.69% | 33.39%, 43.32% | 28.74%, 32.64% |
-| model.agree_pts at 0.75 mA | 0.004 (52.71% against 52.71%) | not run | not run |
 
 The model figures at slow and fast come from the `model_fit` bench, which runs the same block
-decks without the transistor run. The fast corner keeps 0.32 points of PSM efficiency. Its
-margin against the 33% aimed at sits in the VIN-side control (36 uA at fast in the model's
-quiescent run), which the split above divides by block.
+decks without the transistor run. PSM efficiency was met at every corner, but step recovery at
+fast missed its limit of 2 us, because the larger segment carries most of the 1.8 mA step in PSM
+and the low decision, the only way out of PSM, came 0.88 us after the step
+(`doc/failures/kept_on_segment.md`). The kept-on segment is back at 32 um.
+
+The figures of the final clean-clone run with the 32 um segment are in the README. What is left
+to win at fast lies in the VIN-side control (36 uA at fast in the model's quiescent run, split by
+block above) and in the controller's sequence after a low, which would let a larger PSM packet
+keep step recovery; both change the architecture and need a review first.
