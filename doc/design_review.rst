@@ -288,7 +288,8 @@ band-edge search and the pending list). Its cases are numbered as that review nu
        run, so the fault reruns about 5 minutes of decks at each corner
        (``doc/model_fit.md``).
      - The fault group of ``signoff run signoff/golds.toml`` (``model_fit`` at three corners on
-       the patched copy); the slip read 47.46% at fast against 52%.
+       the patched copy); in the clean-clone run at commit 38afb61 the slip read 53.35, 60.54
+       and 47.46% at tt, slow and fast against 52%, caught at fast.
    * - 18
      - The model's band-edge search found no hysteresis at any band edge of any corner:
        codes 4 and 5 alternate from 2,880 to 3,000 uA at fast, the top of the load range.

@@ -6,104 +6,110 @@ figure below comes from the schematic, with one ngspice thread for each run.
 
 ## Cost of each run in CI
 
-The tables come from one run of `.ci/run` on a clean clone with an empty HOME at commit 16d4c50,
+The tables come from one run of `.ci/run` on a clean clone with an empty HOME at commit 38afb61,
 on a machine with 8 cores, and are printed by `python3 -m golds.cpu build/signoff/golds` and
 `python3 -m golds.cpu build/signoff/blocks`. The time is ngspice's own transient analysis time
 (`rusage trantime`), without the load of the kit's models and the post script. It runs with the
-clock, so with the block configuration beside the converter's, and the model bench's decks side
-by side, it reads up to twice what the same run takes alone. The trip rows hold 30 mismatch
-samples each. The whole-converter decks simulate the extracted `golds_stage`; eff_1m8, psm,
-noload and powerdown carry the routed controller. The eff_1m8 and no-load decks stop once their
-figure is taken, so their simulated time is where they ended. The model bench's own decks do not
-print their cost in this form and are not in the first table; the bench prints its CPU time as
-`cpu_s` (1,346, 1,495 and 1,326 s at tt, slow and fast, and 1,153, 1,317 and 1,100 s under the model fault).
+clock, so with the block configuration beside the converter's, and the model decks side by side,
+it reads up to twice what the same run takes alone. The trip rows hold 30 mismatch samples each.
+The whole-converter decks simulate the extracted `golds_stage`; eff_1m8, psm, noload and
+powerdown carry the routed controller with the junctions of its kit cells. The eff_1m8 and
+no-load decks stop once their figure is taken, so their simulated time is where they ended. The
+model's decks do not print their cost in this form and are not in the first table; each bench
+prints its CPU time as `cpu_s`: the model bench 1,777, 1,910 and 1,969 s at tt, slow and fast,
+and the `model_fit` bench 661, 664 and 687 s.
 
 | Runs | Count | Simulated per run (us) | Analysis (s) | Per simulated us (s) | Time points per run |
 |---|---|---|---|---|---|
-| psm / slow | 1 | 7.00 | 2060 | 294.3 | 20839 |
-| psm / tt | 1 | 7.00 | 1759 | 251.3 | 19046 |
-| psm / fast | 1 | 7.00 | 1713 | 244.7 | 18998 |
-| noload / tt | 1 | 9.00 | 1600 | 177.8 | 23339 |
-| proof / tt | 1 | 19.00 | 1444 | 76.0 | 94676 |
-| eff_1m8 / slow_vdd_3.3 | 1 | 4.80 | 1275 | 265.6 | 16167 |
-| eff_1m8 / fast_vdd_3.3 | 1 | 5.10 | 1170 | 229.5 | 16205 |
-| eff_1m8 / tt_vdd_3.3 | 1 | 4.80 | 1160 | 241.6 | 15195 |
-| trip / tt | 30 | 6.75 | 843 | 4.2 | 11310 |
-| regulation / fast_iload_0.003 | 1 | 6.00 | 528 | 88.1 | 30823 |
-| wake / slow | 1 | 9.50 | 507 | 53.3 | 49912 |
-| trip / slow | 30 | 6.75 | 498 | 2.5 | 10744 |
-| step / slow | 1 | 9.45 | 466 | 49.3 | 48389 |
-| wake / fast | 1 | 9.50 | 462 | 48.6 | 44499 |
-| wake / tt | 1 | 9.50 | 460 | 48.4 | 46031 |
-| step / fast | 1 | 9.45 | 443 | 46.8 | 45560 |
-| step / tt | 1 | 9.45 | 423 | 44.7 | 45422 |
-| trip / fast | 30 | 6.75 | 412 | 2.0 | 12142 |
-| regulation / slow_iload_0.003 | 1 | 6.00 | 333 | 55.6 | 35582 |
-| regulation / tt_iload_0.003 | 1 | 6.00 | 314 | 52.4 | 30953 |
-| regulation / fast_iload_5e-05 | 1 | 6.00 | 296 | 49.3 | 26561 |
-| regulation / tt_iload_5e-05 | 1 | 6.00 | 248 | 41.4 | 26329 |
-| regulation / slow_iload_5e-05 | 1 | 6.00 | 248 | 41.3 | 28171 |
-| powerdown / fast_temp_85 | 1 | 2.00 | 131 | 65.3 | 1605 |
-| powerdown / slow_temp_85 | 1 | 2.00 | 97 | 48.6 | 1605 |
-| powerdown / tt_temp_85 | 1 | 2.00 | 59 | 29.5 | 1605 |
-| bias / fast | 1 | 39.50 | 55 | 1.4 | 53949 |
-| bias / tt | 1 | 39.50 | 52 | 1.3 | 51156 |
-| bias / slow | 1 | 39.50 | 48 | 1.2 | 50177 |
-| all | 116 | | 19104 | | |
+| noload / tt | 1 | 12.60 | 2295 | 182.2 | 31447 |
+| psm / slow | 1 | 7.00 | 2151 | 307.2 | 20318 |
+| psm / tt | 1 | 7.00 | 1985 | 283.6 | 18646 |
+| psm / fast | 1 | 7.00 | 1958 | 279.7 | 18325 |
+| proof / tt | 1 | 19.00 | 1925 | 101.3 | 94676 |
+| eff_1m8 / fast_vdd_3.3 | 1 | 7.50 | 1912 | 254.9 | 24105 |
+| eff_1m8 / slow_vdd_3.3 | 1 | 6.30 | 1685 | 267.4 | 21171 |
+| eff_1m8 / tt_vdd_3.3 | 1 | 6.30 | 1627 | 258.3 | 20221 |
+| regulation / slow_iload_0.003 | 1 | 7.50 | 836 | 111.4 | 44871 |
+| regulation / fast_iload_0.003 | 1 | 7.50 | 755 | 100.7 | 39401 |
+| step / slow | 1 | 9.45 | 726 | 76.8 | 48389 |
+| wake / slow | 1 | 9.50 | 720 | 75.8 | 49912 |
+| wake / tt | 1 | 9.50 | 717 | 75.5 | 46031 |
+| trip / tt | 30 | 6.75 | 709 | 3.5 | 11310 |
+| regulation / fast_iload_5e-05 | 1 | 7.50 | 695 | 92.6 | 32982 |
+| step / tt | 1 | 9.45 | 661 | 69.9 | 45422 |
+| step / fast | 1 | 9.45 | 646 | 68.4 | 45560 |
+| wake / fast | 1 | 9.50 | 593 | 62.4 | 44499 |
+| regulation / slow_iload_5e-05 | 1 | 7.50 | 560 | 74.7 | 34574 |
+| regulation / tt_iload_0.003 | 1 | 7.50 | 534 | 71.2 | 38799 |
+| regulation / tt_iload_5e-05 | 1 | 7.50 | 463 | 61.8 | 32473 |
+| trip / fast | 30 | 6.75 | 419 | 2.1 | 12142 |
+| trip / slow | 30 | 6.75 | 404 | 2.0 | 10744 |
+| powerdown / fast_temp_85 | 1 | 2.00 | 124 | 61.9 | 1605 |
+| bias / fast | 1 | 39.50 | 112 | 2.8 | 53949 |
+| bias / slow | 1 | 39.50 | 72 | 1.8 | 50177 |
+| bias / tt | 1 | 39.50 | 70 | 1.8 | 51156 |
+| powerdown / slow_temp_85 | 1 | 2.00 | 68 | 34.1 | 1605 |
+| powerdown / tt_temp_85 | 1 | 2.00 | 64 | 32.1 | 1605 |
+| all | 116 | | 25488 | | |
 
 The block benches of `signoff/blocks.toml`, whose 31 runs per block are the nominal tt run and
 30 mismatch samples:
 
 | Runs | Count | Simulated per run (us) | Analysis (s) | Per simulated us (s) | Time points per run |
 |---|---|---|---|---|---|
-| start / tt | 31 | 2.10 | 2219 | 34.1 | 3819 |
-| upls / tt | 31 | 0.36 | 866 | 77.6 | 1849 |
-| phase / tt | 31 | 0.45 | 784 | 56.2 | 2835 |
-| decisions / fast | 1 | 1.65 | 107 | 64.7 | 17099 |
-| decisions / slow | 1 | 1.65 | 96 | 58.3 | 17050 |
-| decisions / tt | 1 | 1.65 | 95 | 57.5 | 17104 |
-| bias / tt | 1 | 39.50 | 81 | 2.0 | 51156 |
-| start / fast | 1 | 2.10 | 76 | 36.1 | 3907 |
-| start / slow | 1 | 2.10 | 58 | 27.5 | 3503 |
-| upls / fast | 1 | 0.36 | 34 | 93.5 | 1852 |
-| upls / slow | 1 | 0.36 | 28 | 76.5 | 1842 |
-| trip / tt | 1 | 6.75 | 27 | 4.0 | 11210 |
-| phase / slow | 1 | 0.45 | 26 | 58.5 | 2800 |
-| phase / fast | 1 | 0.45 | 24 | 53.8 | 2845 |
-| faults / vdiv_ratio / trip / tt | 1 | 6.75 | 14 | 2.1 | 11691 |
-| dnls / tt | 31 | 0.70 | 12 | 0.5 | 3540 |
-| drivers / fast | 1 | 0.25 | 9 | 34.0 | 1528 |
-| drivers / slow | 1 | 0.25 | 7 | 27.9 | 1544 |
-| drivers / tt | 1 | 0.25 | 6 | 25.3 | 1533 |
+| start / tt | 31 | 2.10 | 2783 | 42.8 | 3819 |
+| upls / tt | 31 | 0.36 | 1045 | 93.7 | 1849 |
+| phase / tt | 31 | 0.45 | 987 | 70.7 | 2835 |
+| decisions / slow | 1 | 1.65 | 119 | 72.2 | 17050 |
+| decisions / tt | 1 | 1.65 | 118 | 71.5 | 17104 |
+| decisions / fast | 1 | 1.65 | 115 | 69.6 | 17099 |
+| start / fast | 1 | 2.10 | 84 | 39.9 | 3907 |
+| bias / tt | 1 | 39.50 | 79 | 2.0 | 51156 |
+| start / slow | 1 | 2.10 | 69 | 32.9 | 3503 |
+| phase / slow | 1 | 0.45 | 36 | 80.5 | 2800 |
+| trip / tt | 1 | 6.75 | 36 | 5.3 | 11210 |
+| faults / phase_eval_width / phase / tt | 1 | 0.45 | 32 | 71.0 | 4837 |
+| faults / phase_eval_width / phase / fast | 1 | 0.45 | 32 | 70.9 | 5083 |
+| upls / slow | 1 | 0.36 | 30 | 84.7 | 1842 |
+| phase / fast | 1 | 0.45 | 30 | 67.3 | 2845 |
+| upls / fast | 1 | 0.36 | 28 | 76.6 | 1852 |
+| faults / vdiv_ratio / trip / tt | 1 | 6.75 | 27 | 4.0 | 11691 |
+| faults / phase_eval_width / phase / slow | 1 | 0.45 | 23 | 50.3 | 3409 |
+| dnls / tt | 31 | 0.70 | 12 | 0.6 | 3540 |
+| drivers / tt | 1 | 0.25 | 11 | 44.5 | 1533 |
+| drivers / fast | 1 | 0.25 | 10 | 39.2 | 1528 |
+| drivers / slow | 1 | 0.25 | 8 | 33.7 | 1544 |
 | dnls / slow | 1 | 0.70 | 0 | 0.7 | 3540 |
 | dnls / fast | 1 | 0.70 | 0 | 0.6 | 3540 |
-| all | 141 | | 4568 | | |
+| all | 144 | | 5714 | | |
 
-The stage's own configuration (`signoff/golds_stage.toml`) took about 20 s and prints no
+The stage's own configuration (`signoff/golds_stage.toml`) took about 25 s and prints no
 transient cost.
 
-The whole run took 4,329 s of wall time, against 3,303 s at commit f08f79e with the Yosys netlist
-and a goal of 20 minutes. The converter's spec group took 3,240 s and its fault group
-931 s. The block configuration took 661 s for its rows, beside the converter's.
-The most memory in use, read every 30 s, was 18.3 GB of 24. `/usr/bin/time` around the whole of
-`.ci/run` counted 26,374 s of user and 170 s of system CPU time over all its processes, which
-is the work that two cores would have to share. What changed since f08f79e:
+The whole run took 5,046 s of wall time, over the 80 minutes (4,800 s) that the project holds
+itself to, against 4,329 s at commit 16d4c50 and a goal of 20 minutes. The converter's spec group
+took 4,554 s and its fault group 320 s; the block configuration took 789 s for its rows and 36 s
+for its faults, beside the converter's. `/usr/bin/time` around the whole of `.ci/run` counted
+34,362 s of user and 215 s of system CPU time over all its processes. A `make ctrl-spice` run at
+the lowest priority (`nice -n 19`) shared the machine throughout. What changed since 16d4c50:
 
-- The netlist decks carry the routed controller (2,322 devices with its fingers merged and 875 fF
-  of wiring) in place of the Yosys netlist (1,605 devices). Their analysis time rose by about
-  half: psm 1,713 to 2,060 s against 1,157 to 1,302 s, eff_1m8 1,160 to 1,275 s against 811 to
-  854 s, and the
-  model bench's `cpu_s` rose from about 1,050 s to 1,326 to 1,495 s at each corner.
-- The no-load deck ends at 9.0 us in place of 12.2 us, because the routed controller draws more
-  from VOUT and the fires come 2.6 us apart in place of about 5 us.
-
-The benches that run the controller's RTL through d_cosim (regulation, wake, step and proof) cost
-about 35 CPU s per simulated us. The benches that measure input current (eff_1m8, psm, noload and
-powerdown) carry the controller's transistor netlist, because its current from VOUT is part of
-what they measure. A Newton iteration of a netlist deck costs 4.4 times one of an RTL deck: on
-2 us pieces at tt, the RTL deck (step) solved 4,458 equations in 19,156 iterations with 20.2 s of
-device load time, and the netlist deck (eff_1m8) 12,679 equations in 30,087 iterations with
-138.6 s.
+- The kit cells of the routed controller carry drain and source junctions, and the netlist decks
+  grew dearer per simulated us: psm 1,958 to 2,151 s for 7 us against 1,713 to 2,060 s.
+- eff_1m8 and the model's transistor run stop after two window ends have kept the code, in place
+  of 1.2 us of held code: eff_1m8 ran 6.3 to 7.5 us (1,627 to 1,912 s) against 4.8 to 5.1 us
+  (1,160 to 1,275 s), and the model bench's `cpu_s` rose from 1,326 to 1,495 s to 1,777 to
+  1,969 s. What this buys is a figure taken on a code that two window ends kept.
+- The no-load deck runs until four fires after the burst make two whole cycles, so that the
+  charge left on Cout is corrected and bounded: 12.6 us (2,295 s) against 9.0 us (1,600 s).
+- The `model_fit` bench (block runs, fit and sweep without the transistor run) adds 2,012 CPU s
+  at three corners, and the bottom-plate fault aimed at its row reruns it at three corners,
+  which took 320 s of wall time after every row had ended. What it buys is the circuit fault on
+  a figure of the model that the specification asks for; aimed at the model bench itself it
+  would rerun about 20 minutes of decks at each corner.
+- signoff starts runs in the order of the locked rows, and the model bench's row comes late: the
+  psm and no-load runs had ended 42 minutes into the run, the d_cosim benches, trip, bias, flow
+  and logic by 65 minutes, the `model_fit` bench at 68 and the model bench's transistor runs at
+  79 minutes, so the model decks took most of the run's last 15 minutes.
 
 ## Levers that were measured
 
@@ -267,6 +273,7 @@ eight-core build machine:
 | 87d8c51 | routed controller in the netlist decks, fingers merged, clock tree of clkbuf_2 | stopped after its spec group (about 4,400 s) | psm_efficiency failed at fast (28.73%); stopped to list it |
 | 16d4c50 | psm_efficiency listed in `signoff/pending` | 4,329 s | SIGNOFF PASS for the stage and the blocks; SIGNOFF FAIL for the converter, whose only failed row, psm_efficiency, was listed under the key `psm_efficiency` in place of `golds:spec:psm_efficiency`, so signoff did not match it |
 | 7a03bea | EVAL width fault aimed at the phase bench in place of the model bench, key of the pending row corrected | 11,376 s on two cores (`taskset -c 0,1`); no eight-core run | SIGNOFF PASS for the stage and the blocks, SIGNOFF OPEN for the converter |
+| 38afb61 | kit-cell junctions in the routed controller, clock tree of 9 clkbuf_2, decks that measure after two kept window ends, no-load correction for Cout's charge, `model_fit` bench and the bottom-plate fault | 5,046 s | SIGNOFF PASS for the stage and the blocks, SIGNOFF OPEN for the converter (PSM efficiency at fast) |
 
 The run at 9440db1 added the model bench at three corners (1,055, 1,173 and 1,077 CPU s at tt,
 slow and fast, as the bench prints its own `cpu_s`, most of it the whole-converter run at

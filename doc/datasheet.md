@@ -62,30 +62,30 @@ real-number model with a transistor run at the same corner.
 
 <!-- characteristics: written by python3 -m golds.datasheet, do not edit -->
 
-From the clean-clone run of .ci/run at commit 16d4c50. Where a corner has several values (mismatch samples, or the two ends of the load range), both extremes are given.
+From the clean-clone run of .ci/run at commit 38afb61. Where a corner has several values (mismatch samples, or the two ends of the load range), both extremes are given.
 
 | Characteristic | Limit | Unit | Min | tt | Max | Corners | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| input current with no load, averaged from a transient | at most 40 | uA | 38.81 | 38.81 | 38.81 | tt | met | transistors, extracted stage |
-| efficiency at 0.1 mA, measured only while the controller reports PSM | at least 30 | % | 28.73 | 31.59 | 31.59 | tt, slow, fast | not met | transistors, extracted stage |
-| output ripple peak-to-peak at 0.1 mA | at most 50 | mV | 5.943 | 13.3 | 13.45 | tt, slow, fast | met | transistors, extracted stage |
-| efficiency at 1.8 mA, VIN 3.3 V | at least 52 | % | 58.39 | 59.79 | 60.2 | tt, slow, fast | met | transistors, extracted stage |
+| input current with no load, averaged from a transient | at most 40 | uA | 35.55 | 35.55 | 35.55 | tt | met | transistors, extracted stage |
+| efficiency at 0.1 mA, measured only while the controller reports PSM | at least 30 | % | 28.42 | 31.82 | 31.82 | tt, slow, fast | not met | transistors, extracted stage |
+| output ripple peak-to-peak at 0.1 mA | at most 50 | mV | 9.303 | 15.4 | 15.4 | tt, slow, fast | met | transistors, extracted stage |
+| efficiency at 1.8 mA, VIN 3.3 V | at least 52 | % | 58.2 | 59.77 | 60.75 | tt, slow, fast | met | transistors, extracted stage |
 | the 20 us whole-converter run, load 1.8 to 0.1 to 1.8 mA: 1 when the code steps down, PSM is entered and PWM re-entered at all six segments, in that order | at least 1 |  | 1 | 1 | 1 | tt | met | transistors, extracted stage |
 | from enable to within 3% of 1.2 V and staying there, at 1 mA | at most 4 | us | 0.6896 | 0.9011 | 0.9543 | tt, slow, fast | met | transistors, extracted stage |
 | mean Vout at 1 mA after wake-up, at every corner | 1.164 to 1.236 | V | 1.199 | 1.199 | 1.201 | tt, slow, fast | met | transistors, extracted stage |
 | undershoot on a 0.1 to 1.8 mA load step with a 10 ns edge, from the mean before the step | at most 180 | mV | 61.73 | 61.73 | 65.59 | tt, slow, fast | met | transistors, extracted stage |
 | from the step until Vout is back within 1.2 V +-3% and stays there | at most 2 | us | 0.2183 | 1.874 | 1.874 | tt, slow, fast | met | transistors, extracted stage |
 | from the step until the segment code takes its last value | at most 10 | us | 0.2029 | 1.952 | 2.002 | tt, slow, fast | met | transistors, extracted stage |
-| mean output voltage from 0.05 to 3 mA (ends of the load range) | 1.164 to 1.236 | V | 1.192 | 1.202 to 1.203 | 1.205 | tt, slow, fast | met | transistors, extracted stage |
+| mean output voltage from 0.05 to 3 mA (ends of the load range) | 1.164 to 1.236 | V | 1.192 | 1.203 to 1.203 | 1.204 | tt, slow, fast | met | transistors, extracted stage |
 | input current with enable low, at 85 C | at most 2 | uA | 0.005741 | 0.01137 | 0.02805 | tt, slow, fast | met | transistors, extracted stage |
-| efficiency at 0.75 mA, model against transistors at the same corner | at most 3 | points | 0.04889 | 0.2844 | 1.032 | tt, slow, fast | met | model and transistors |
-| at 0.3 mA, segmented efficiency minus all-segments-on efficiency; model | at least 5 | points | -10.04 | -9.69 | -7.22 | tt, slow, fast | stretch, not met | model |
+| efficiency at 0.75 mA, model against transistors at the same corner | at most 3 | points | 0.1208 | 0.1208 | 0.9839 | tt, slow, fast | met | model and transistors |
+| at 0.3 mA, segmented efficiency minus all-segments-on efficiency; model | at least 5 | points | -9.98 | -9.64 | -7.31 | tt, slow, fast | stretch, not met | model |
 | regulation comparator trip point minus VREF, preamp and StrongARM untrimmed | -15 to 15 | mV | -6 | -4.5 to 2.5 | 3.5 | tt, slow, fast | met | schematic, 30 samples |
 | low comparator trip point below the regulation trip point, as a share of VREF | 3 to 5 | % | 3.375 | 3.542 to 4.583 | 4.708 | tt, slow, fast | met | schematic, 30 samples |
 | from enable (or VIN ramp with enable high) to the bias current within 10% of its final value | at most 1 | us | 0.3362 | 0.4376 | 0.5023 | tt, slow, fast | met | schematic |
 | the stock OpenROAD flow, routed: DRC, antenna and unrouted nets | at most 0 |  | 0 | 0 | 0 | tt | met | routed controller |
-| worst setup or hold slack at ss_n40C_1v28 with a 5% derate | at least 0 | ns | 0.185 | 0.185 | 0.185 | tt | met | routed controller |
-| worst setup or hold slack at ff_n40C_1v56 with a 5% derate | at least 0 | ns | 0.27 | 0.27 | 0.27 | tt | met | routed controller |
+| worst setup or hold slack at ss_n40C_1v28 with a 5% derate | at least 0 | ns | 0.396 | 0.396 | 0.396 | tt | met | routed controller |
+| worst setup or hold slack at ff_n40C_1v56 with a 5% derate | at least 0 | ns | 0.279 | 0.279 | 0.279 | tt | met | routed controller |
 | self-checking bench around the model: failed checks | at most 0 |  | 0 | 0 | 0 | tt | met | RTL and model |
 | Icarus reset test: unknown outputs after reset | at most 0 |  | 0 | 0 | 0 | tt | met | RTL |
 
@@ -94,12 +94,21 @@ From the clean-clone run of .ci/run at commit 16d4c50. Where a corner has severa
 | peak (mA) | 41.0 | 30.3 | 50.9 |
 | mean over the first us (mA) | 3.4 | 2.8 | 3.3 |
 
+| Start-up with no load, psm bench, before its load starts | tt | slow | fast |
+|---|---|---|---|
+| VOUT peak (V) | 1.263 | 1.238 | 1.296 |
+| input current peak (mA) | 38.5 | 30.2 | 51.0 |
+
 <!-- end of characteristics -->
 
 ## Open items
 
-Every locked row is met at every corner it names. The items below stay open in
+Every locked row but one is met at every corner it names. The items below stay open in
 `signoff/pending` with their figures:
+
+- PSM efficiency at 0.1 mA is 28.42% at fast against 30% (31.82% at tt, 31.25% at slow). A
+  larger kept-on segment met it at every corner but made step recovery at fast miss its limit,
+  and was taken back (`doc/failures/kept_on_segment.md`, `doc/psm_efficiency.md`).
 
 - Step recovery meets its 2 us limit with little margin (1.87 us at tt and 1.77 us at fast).
   After a low decision code 5 holds for one 64-decision window, and recovery follows that window.

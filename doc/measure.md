@@ -160,6 +160,14 @@ Its post, run again by hand on the same raw file with the grouping of fires into
 36.79 uA over a 6.65 us span whose ends differ by -1.92 mV, two cycle ratios of 0.767
 and 0.771, a correction of -1.00 uA with a bound of 0.006 uA, and 37.79 uA as the figure.
 
+With the kept-on segment of 44 um (commit 0c62630) the fires after the burst came about 3 us
+apart, phase 2 first, and the deck stopped at its 17.5 us end with three of them, so the post
+found one whole cycle and failed. The cycles now open on the phase of the first fire after
+`t_quiet` and the deck may run to 20 us. On the cells of commit 38afb61 (32 um segment) the run
+at tt ended at 12.60 us with four quiet fires in two cycles: 35.61 uA over a 3.90 us span whose
+ends differ by +0.062 mV, ratios of 0.797 and 0.800, a correction of 0.057 uA with a bound of
+0.0002 uA, and 35.55 uA as the figure (1,830 s of analysis).
+
 ## PSM pin power
 
 The psm post also prints the mean current and power drawn from the CLK and VREF sources

@@ -164,7 +164,9 @@ extracted stage and the routed controller, on the cells as they are now (kept-on
 | 44 um, commit 0c62630 | fast | 54.18 | 47.32 | 28.74 | 22.39 | 20.41 |
 | 44 um, commit 0c62630 | tt | 59.96 | 53.19 | 32.62 | 22.96 | 20.41 |
 
-The slip is caught at fast, where the model's 1.8 mA figure at 3.6 V has the least margin. At
+The slip is caught at fast, where the model's 1.8 mA figure at 3.6 V has the least margin. In
+the clean-clone run of `.ci/run` at commit 38afb61 the fault group read 53.35, 60.54 and 47.46%
+at tt, slow and fast under the slip (60.05, 67.49 and 54.24% without it) and took 320 s. At
 50 pF the stage fit left its physical range and the bench gave no figure, which fails the row
 but says nothing about the model, so 20 pF is the planted value. The model's 0.1 mA figure is
 not used for the row: at fast it reads 28.74% against 30.32% on transistors with the 44 um

@@ -183,7 +183,13 @@ fast missed its limit of 2 us, because the larger segment carries most of the 1.
 and the low decision, the only way out of PSM, came 0.88 us after the step
 (`doc/failures/kept_on_segment.md`). The kept-on segment is back at 32 um.
 
-The figures of the final clean-clone run with the 32 um segment are in the README. What is left
+With the 32 um segment, the clean-clone run of `.ci/run` at commit 38afb61 read 31.82, 31.25
+and 28.42% of PSM efficiency at tt, slow and fast (31.76, 31.21 and 28.37% with the CLK and VREF
+power added to the input), and 35.55 uA with no load at tt, against 31.59, 30.33 and 28.73% and
+38.81 uA at commit 58821c7 (the no-load figure there was one span without the correction for
+Cout's charge, `doc/measure.md`). The junctions and the smaller clock tree moved the fast figure
+by -0.31 points between those two runs; the model gives 27.12% at fast on the 32 um cells
+(`model_fit`). What is left
 to win at fast lies in the VIN-side control (36 uA at fast in the model's quiescent run, split by
 block above) and in the controller's sequence after a low, which would let a larger PSM packet
 keep step recovery; both change the architecture and need a review first.
