@@ -249,6 +249,7 @@ single steps of an older controller.
 |---|---|---|---|---|
 | Yosys, tt library (`make ctrl`) | 169 | 1,607 | 0 against the RTL's codes (3 against the old expectations) | 494 |
 | routed, with extracted wires (`make ctrl-routed` at commit 51a53f3, fingers not merged) | 294 | 3,264 | not known, the run was stopped unfinished | about 1,300, from its progress |
+| routed, fingers merged, kit-cell junctions, 9 `clkbuf_2` (`make ctrl-routed` at commit 38afb61) | 283 | | not known: the run had reached 4.75 of 8.6 us after about 75 CPU minutes when this was written | about 950, from its progress |
 
 The Yosys run used the deck of commit 412efdc and printed the codes 2, 4, 0, 2, 4, 5 and 3, which
 are the RTL's. It took 4,247 s of analysis time for 8.6 us. The routed run was started on the
@@ -259,7 +260,10 @@ Both ran one ngspice thread each on a machine shared with other simulations, so 
 high against an idle machine, but their ratio of about 2.6 stands. The routed netlist has twice
 the transistors, and its clock tree alone (16 `clkbuf_16` of 40 devices each) holds 640 of them
 and switches on every edge. In a converter deck the ratio was 2.4 before the fingers were merged
-(above). The merged routed netlist has not been run in this deck.
+(above). The merged routed netlist of commit 38afb61, with the junctions of its kit cells, was
+started in this deck with `make ctrl-spice BUILD=... CTRL_NETLIST=...` at the lowest priority
+beside a clean-clone CI run, and had not finished when this was written, so its codes against the
+RTL's are not known.
 
 ## Current from VOUT
 
