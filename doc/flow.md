@@ -249,7 +249,7 @@ single steps of an older controller.
 |---|---|---|---|---|
 | Yosys, tt library (`make ctrl`) | 169 | 1,607 | 0 against the RTL's codes (3 against the old expectations) | 494 |
 | routed, with extracted wires (`make ctrl-routed` at commit 51a53f3, fingers not merged) | 294 | 3,264 | not known, the run was stopped unfinished | about 1,300, from its progress |
-| routed, fingers merged, kit-cell junctions, 9 `clkbuf_2` (`make ctrl-routed` at commit 38afb61) | 283 | | not known: the run had reached 4.75 of 8.6 us after about 75 CPU minutes when this was written | about 950, from its progress |
+| routed, fingers merged, kit-cell junctions, 9 `clkbuf_2` (`make ctrl-routed` at commit 38afb61) | 283 | | 6 against the RTL's codes: read 2, 0.001, 3.20, 2.00, 0.001, 4.00 and 6.24 where the RTL gives 2, 4, 0, 2, 4, 5 and 3 | 1,307 |
 
 The Yosys run used the deck of commit 412efdc and printed the codes 2, 4, 0, 2, 4, 5 and 3, which
 are the RTL's. It took 4,247 s of analysis time for 8.6 us. The routed run was started on the
@@ -262,8 +262,10 @@ the transistors, and its clock tree alone (16 `clkbuf_16` of 40 devices each) ho
 and switches on every edge. In a converter deck the ratio was 2.4 before the fingers were merged
 (above). The merged routed netlist of commit 38afb61, with the junctions of its kit cells, was
 started in this deck with `make ctrl-spice BUILD=... CTRL_NETLIST=...` at the lowest priority
-beside a clean-clone CI run, and had not finished when this was written, so its codes against the
-RTL's are not known.
+beside a clean-clone CI run. It took 11,241 s of analysis for 8.6 us and read ctrl_failures = 6:
+from the first window end on its codes differ from the RTL's, and two of them (3.20 and 6.24) are
+not whole codes at the sampling instant. The cause was not studied; this netlist is the one the
+converter's input-current benches carry, so it is an open finding.
 
 ## Current from VOUT
 
