@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and
 the plan. They worked concrete cases through it by hand and ran no simulation. A second
 review of the plan added cases 9 to 12, and the next cases 13 to 19. Cases 20 to 22 come from a
-review of a proposed change to the controller's sequence, which was not built. The fixes are in the circuits, the controller and
-the benches. Each row names the bench, figure or record that covers it, and the last
+review of a proposed change to the controller's sequence, which was not built, and cases 24 to
+29 from a review of a PSM exit on a run of fires, also not built. The fixes are in the circuits,
+the controller and the benches. Each row names the bench, figure or record that covers it, and the last
 column says where that stands now. Where a row names a record that is not written yet,
 the row says so.
 
@@ -226,6 +227,37 @@ the row says so.
      - ``eff_1m8`` at three corners, whose post fails unless one code holds for the last
        1.2 us of the run.
 
+Review of the built design
+--------------------------
+
+A review of the landed netlists, benches and documents, after the specification was first
+met, found cases 9 to 13 of its own numbering. Cases 10, 11 and 13 are not built and are listed
+in ``signoff/pending``; the CLK and VREF power of case 12 is printed beside the PSM figure. Case 9 is
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 9
+     - EN tied to VIN: ENA rises with VIN, so the flops of ``golds_start`` get no reset at
+       power-up. With the start-up flop set and the hold flop clear (``.ic``, VIN and EN steady
+       at tt) VOUT stayed at 0 V for 8 us. The held low force latch has the same gap: set at
+       power-up, it keeps every segment forced.
+     - serious
+     - Both flops and the latch are cleared by ENA and RDY together, and RDY starts low after
+       every VIN ramp (``doc/failures/power_up_state.md``). On a 10 us VIN ramp the bias
+       still reports RDY at 1.52 V at tt, before the low comparator has decided, so the
+       start-up latch sets with VOUT at 0 V; that part is not fixed.
+     - ``start_power_states`` (eight states at tt) and ``start_power_ramp`` (tt, slow, fast,
+       listed in ``signoff/pending``) in ``signoff/blocks.toml``; ``vin_ramp_wake`` at slow in
+       ``signoff/golds.toml``.
+
 Review of the routed controller
 -------------------------------
 
@@ -298,3 +330,81 @@ band-edge search and the pending list). Its cases are numbered as that review nu
        as a row that allows no alternating run.
      - ``make model-edges`` (``doc/band_edges.md``), outside CI; listed as
        ``review_10_hysteresis_plant`` in ``signoff/pending``.
+
+Review of a PSM exit on a run of fires
+--------------------------------------
+
+A proposed change would bring the 44 um kept-on segment back (CAP_PSM 1130 uA, so UP_0 is 15)
+and leave PSM for code 5 once six decisions in a row have fired, as a low decision does in
+the controller but without the analog force. The aim was to keep the PSM efficiency of the
+larger packet while the run, not the slow sag to the low threshold, ends PSM after a step.
+One reviewer read only the specification and the changed plan and worked the cases by hand.
+The change was not built, because case 24 leaves step recovery within 0.1 us of its limit and
+case 26 leaves no margin on PSM efficiency at fast.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 24
+     - After a 0.1 to 1.8 mA step the run is seen after about 150 ns, but code 5 then holds
+       a whole 64-decision window, and each pair of code-5 fires (33 mV a fire at tt, 42 mV
+       at fast) lifts VOUT out of the 3% band until that window ends. Recovery would be 1.85
+       to 1.9 us against 2 us.
+     - moderate
+     - Not built. A short first window after any forced exit (16 decisions), with its own
+       thresholds; this is the step recovery work that ``step_recovery_margin`` lists.
+     - ``step.recover_us`` at three corners, with the step placed at several points of the
+       ripple and of the window.
+   * - 25
+     - Loads that PSM can carry also give long runs: 0.9 mA at tt is 0.8 of CAP_PSM and
+       gives runs of about nine, so PSM would leave for code 5 where the window end would
+       have chosen code 2, and VOUT would overshoot the band about five times a window.
+     - moderate
+     - Not built. Leave on a run for code 4 and keep code 5 for the low decision, with the
+       short window of case 24.
+     - Steps from 0.1 mA to 0.5, 0.9 and 1.2 mA at three corners.
+   * - 26
+     - PSM efficiency at fast would be 30.3% against 30%. A run counter clocked on every
+       decision draws 1 to 2 uW from VOUT, 3 to 6 uW from VIN, which takes the figure to
+       29.8 to 30.1%.
+     - serious
+     - Not built. Clock the counter only on a fire or a nonzero count, and lower the fixed
+       charge of each fire so that the row keeps more than a point of margin.
+     - ``psm.eff_pct`` at three corners with the counter in the transistor controller.
+   * - 27
+     - A step from 0.25 to 1.8 mA that lands a few decisions before a PSM window ends: the
+       count reaches UP_0, PSM goes to code 1, the code change clears the run and code 1 has
+       no run exit, so the low decision comes about 15 decisions later and recovery is about
+       2.05 us at tt and 2.4 us at fast.
+     - moderate
+     - Not built. Count runs in code 1 as well, keep the count through that code change and
+       give the run exit priority on the same edge.
+     - An Icarus case of a run across a window end at UP_0 - 1 fires; the step bench from
+       0.25 mA.
+   * - 28
+     - The plan drops the analog force on a run exit without a reason and leaves the run
+       count at reset, fires during the shifter delay and a low decision just after a run
+       exit undefined. The one or two decisions at PSM width cost about 7 mV at tt.
+     - minor
+     - Not built. Drive the force from the run-exit flop as well, and define those cases.
+     - The step bench with and without the force; Icarus cases of reset and of a run
+       followed by a low decision.
+   * - 29
+     - With a 4 um segment 1, PSM and code 1 differ by 9% in capacity and their hysteresis
+       is about one fire event (PSM leaves at 265 uA, code 1 returns at 227 uA at tt).
+     - minor
+     - Not built. Three counts of hysteresis there, and segment 1 kept only if the model
+       shows a gain.
+     - The model's band-edge search at each corner and a slow ramp from 0.2 to 0.3 mA and
+       back.
+
+The reviewer found that steady PSM at light load would not exit falsely: UP_0 limits the
+fire fraction to 15 of 64 decisions, so runs stay at two (three or four with two edges of
+decision lag), and a limit cycle between PSM and code 5 would need a load above 0.7 CAP_PSM
+in PSM and below 0.24 CAP_PSM at code 5.

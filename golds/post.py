@@ -381,6 +381,14 @@ def bias_start(run, t0, t_end, expected=None):
     return m.recovery_time(run.t[keep], i[keep], t0, 0.9 * final, 1.1 * final), final
 
 
+def vin_ramp(run):
+    """Start-up on a VIN ramp with EN tied to VIN, timed from VIN reaching its full value."""
+    t_up = run.p["t_ramp"]
+    m.report("wake_us", 1e6 * m.wake_time(run.t, run.vout, t_up, *BAND))
+    m.report("startup_peak_v", run.vout.max())
+    m.report("inrush_peak_ma", 1e3 * run.iin().max())
+
+
 def bias(run):
     """Two enables with VIN up, then two VIN ramps with EN following VIN."""
     p = run.p
@@ -410,8 +418,10 @@ def low_force_latch(raw, vin, prefix="xdut.xcore.xstart."):
     m.report("latch_changes", len(changes))
 
 
-BENCHES = {f.__name__: f for f in (regulation, eff_1m8, psm, wake, step, noload, powerdown, proof, bias)}
-WHOLE_CONVERTER = {"regulation", "eff_1m8", "psm", "wake", "step", "noload", "powerdown", "proof"}
+BENCHES = {f.__name__: f for f in (regulation, eff_1m8, psm, wake, vin_ramp, step, noload, powerdown,
+                                   proof, bias)}
+WHOLE_CONVERTER = {"regulation", "eff_1m8", "psm", "wake", "vin_ramp", "step", "noload", "powerdown",
+                   "proof"}
 
 
 def main(argv):

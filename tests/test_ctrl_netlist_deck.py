@@ -34,3 +34,18 @@ def test_deck_expects_the_rtl_codes(tmp_path):
     assert set(printed) == set(NAMES) | {"psm_w2"}, simulated.stdout
     assert {name: int(printed[name]) for name in NAMES} == expected_codes()
     assert printed["psm_w2"] == "1"
+
+
+def test_deck_reads_at_the_testbench_instants():
+    # The testbench prints each code at the instant where the deck measures it, 15 ns after the
+    # closing edge, so the two read the same decision.
+    bench = (ROOT / "tests" / "rtl" / "golds_ctrl_netlist_tb.sv").read_text()
+    block = bench.split("CODES AT THE DECK'S SAMPLE TIMES", 1)[1]
+    now_ps, printed = 0, {}
+    for delay, name in re.findall(r"^\s*(?:#(\d+)\s+)?\$display\(\"(\w+) = ", block, re.MULTILINE):
+        now_ps += int(delay or 0)
+        printed[name] = now_ps / 1000
+    measured = {name: float(at) for name, at in
+                re.findall(r"^meas tran (\w+) find \S+ at=([\d.]+)n$", DECK.read_text(), re.MULTILINE)}
+    assert set(printed) == set(NAMES) | {"psm_w2"}, printed
+    assert measured == printed

@@ -459,3 +459,36 @@ def test_bias_ramp_that_leaves_only_leakage_fails(tmp_path, monkeypatch, capsys)
     bias_raw(tmp_path, [0.2e-6, 0.1e-6, 0.05e-6, 0.0], second_ramp_unit=1e-12)
     with pytest.raises(RuntimeError, match="against"):
         run_post("bias", tmp_path, monkeypatch, capsys)
+
+
+# START-UP ON A VIN RAMP
+
+def vin_ramp_raw(folder, settle_after, end=16e-6):
+    """VIN ramps to full at t_ramp and VOUT reaches 1.2 V settle_after later, with inrush on the
+    way; settle_after None leaves VOUT at 0 V."""
+    t_ramp = post.deck_params("vin_ramp")["t_ramp"]
+    t = np.arange(0.0, end + STEP / 2, 20 * STEP)
+    vin = np.clip(t / t_ramp, 0, 1) * VIN
+    if settle_after is None:
+        vout = np.zeros(t.shape)
+    else:
+        vout = 1.2 * np.clip((t - (t_ramp - 1e-6)) / (settle_after + 1e-6), 0, 1)
+    iin = -np.where((t > t_ramp - 1e-6) & (t < t_ramp), 30e-3, 0.5e-3)
+    names, latch = quiet_latch(t)
+    write_raw(folder / "vin_ramp.raw", ["time", "v(vout)", "v(vin)", "i(vvin)"] + names,
+              [t, vout, vin, iin] + latch)
+
+
+def test_vin_ramp_times_from_vin_at_full(tmp_path, monkeypatch, capsys):
+    vin_ramp_raw(tmp_path, 2e-6)
+    result = run_post("vin_ramp", tmp_path, monkeypatch, capsys)
+    # VOUT crosses 0.97 x 1.2 V at 97% of its 3 us rise, 1 us of which is before t_ramp
+    assert result["wake_us"] == pytest.approx(0.97 * 3 - 1, abs=2e-3)
+    assert result["inrush_peak_ma"] == pytest.approx(30, abs=1e-6)
+    assert result["startup_peak_v"] == pytest.approx(1.2, abs=1e-9)
+
+
+def test_vin_ramp_without_start_fails(tmp_path, monkeypatch, capsys):
+    vin_ramp_raw(tmp_path, None)
+    with pytest.raises(measure.NotSettledError):
+        run_post("vin_ramp", tmp_path, monkeypatch, capsys)

@@ -51,16 +51,18 @@ save v(seg1) v(seg2) v(seg3) v(seg4) v(seg5) v(psm) v(code0) v(code1) v(code2) v
 tran 50p 8.6u
 
 * CODE AFTER EACH WINDOW
-* A code is read 5 ns after the closing edge of its window.
+* A code is read 15 ns after the closing edge of its window, 10 ns ahead of the next edge:
+* the flow holds every output to that instant (set_output_delay of 10 ns in a 25 ns period),
+* and the routed netlist at tt takes about 6 ns from the edge to a settled code.
 let code = (v(code0) + 2 * v(code1) + 4 * v(code2)) / 1.2
 meas tran code_reset find code at=140n
-meas tran code_w1 find code at=1742.5n
-meas tran code_w2 find code at=3342.5n
-meas tran code_w3 find code at=4942.5n
-meas tran code_w4 find code at=6542.5n
-meas tran code_low find code at=6767.5n
-meas tran code_w5 find code at=8467.5n
-meas tran psm_w2 find v(psm) at=3342.5n
+meas tran code_w1 find code at=1752.5n
+meas tran code_w2 find code at=3352.5n
+meas tran code_w3 find code at=4952.5n
+meas tran code_w4 find code at=6552.5n
+meas tran code_low find code at=6777.5n
+meas tran code_w5 find code at=8477.5n
+meas tran psm_w2 find v(psm) at=3352.5n
 meas tran idd_ua avg i(Vdd) from=1762.5n to=3312.5n
 
 let expected = vector(7)

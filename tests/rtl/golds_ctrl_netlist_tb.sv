@@ -46,7 +46,7 @@ module golds_ctrl_netlist_tb;
   // CODES AT THE DECK'S SAMPLE TIMES
   initial begin
     #140000 $display("code_reset = %0d", code);
-    #1602500 $display("code_w1 = %0d", code);
+    #1612500 $display("code_w1 = %0d", code);
     #1600000 $display("code_w2 = %0d", code);
     $display("psm_w2 = %0d", psm);
     #1600000 $display("code_w3 = %0d", code);

@@ -264,8 +264,19 @@ and switches on every edge. In a converter deck the ratio was 2.4 before the fin
 started in this deck with `make ctrl-spice BUILD=... CTRL_NETLIST=...` at the lowest priority
 beside a clean-clone CI run. It took 11,241 s of analysis for 8.6 us and read ctrl_failures = 6:
 from the first window end on its codes differ from the RTL's, and two of them (3.20 and 6.24) are
-not whole codes at the sampling instant. The cause was not studied; this netlist is the one the
-converter's input-current benches carry, so it is an open finding.
+not whole codes at the sampling instant.
+
+The deck was at fault, not the netlist. It read each code 5 ns after the closing edge, and the
+routed netlist at tt takes about 6 ns from the clock pin to a settled code (the clock gate, the
+gated clock tree, the flop, the decode and the output buffers), against 2.3 ns for the Yosys
+netlist. A run of the same netlist to 1.9 us with every node saved showed the window count,
+the fire count and the thermometer code exactly as the RTL has them: the code flops went from
+00011 to 01111 on the closing edge at 1737.5 ns, and the code outputs passed through 1 and 0
+before they read 4 at 1743.5 ns, so the read at 1742.5 ns caught 0.001. The flow holds every
+output only to 10 ns before the next edge (`set_output_delay` of 10 ns in a 25 ns period), so
+the deck now reads each code 15 ns after its closing edge, and
+`tests/test_ctrl_netlist_deck.py` checks that the deck and the Icarus testbench read at the same
+instants.
 
 ## Current from VOUT
 

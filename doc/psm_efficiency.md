@@ -193,3 +193,27 @@ by -0.31 points between those two runs; the model gives 27.12% at fast on the 32
 to win at fast lies in the VIN-side control (36 uA at fast in the model's quiescent run, split by
 block above) and in the controller's sequence after a low, which would let a larger PSM packet
 keep step recovery; both change the architecture and need a review first.
+
+## Preamp tail with high-sheet loads
+
+The preamp tails are a quarter of the VIN-side control, so we tried half the tail current
+with the output pole kept in place by a smaller load. Two bias units in place of four, with
+loads of `res_xhigh_po_0p35` at l = 108.5 (about 800 kohm, a quarter of the parasitic area of
+the present 400 kohm `res_high_po`), kept the output common mode within 10 mV of the present
+cell at tt. A scratch deck of `golds_bias` and one `golds_cmp` (not committed, models and
+corners as in the trip deck, no mismatch) ramped VOUT through VREF at 0.6 mV/ns, the slope of
+the 1.8 mA step, and timed the zero crossing of the preamp's differential output against that
+of the input.
+
+| Corner | Present cell: lag, VIN current | Two units, xhigh loads: lag, VIN current |
+|---|---|---|
+| tt | 18.2 ns, 9.06 uA | 31.3 ns, 7.41 uA |
+| slow | 18.7 ns, 6.90 uA | 31.4 ns, 5.64 uA |
+| fast | 19.5 ns, 13.22 uA | 28.3 ns, 10.44 uA |
+
+The currents are those of the bias and one comparator together. The lag grew by 9 to 13 ns,
+so the load resistor's own capacitance does not set the pole. The likely node is the one
+between the wide input pair and its cascode, whose capacitance is divided by the cascode's
+transconductance; that node was not probed. A decision would then act about two edges late,
+as in
+`doc/failures/comparator_lag.md`, and the cell is unchanged.
