@@ -152,7 +152,7 @@ $(BUILD)/model/golds_edges.vvp: rtl/golds_cgate.sv rtl/golds_ctrl.sv model/golds
 # mismatch row at tt. A new block needs its [[bench]] and rows in signoff/blocks.toml and its
 # name in BLOCKS. The decisions bench loads the shifters with the routed controller's input
 # cells, which make ctrl-routed writes.
-BLOCKS = upls dnls decisions drivers phase start
+BLOCKS = upls dnls decisions drivers phase start start_power
 SAMPLES ?= 30
 BLOCK_SIM = signoff sim signoff/blocks.toml
 

@@ -1,7 +1,8 @@
 .subckt golds_core VIN GND VOUT EN CLK VREF DCLK DRST DFIRE DLOW SEG1 SEG2 SEG3 SEG4 SEG5
 
 * CONTROL, VIN
-XSTART VIN GND EN rdy low evalb segh1 segh2 segh3 segh4 segh5 ena hold force lowq rstn golds_start
+XSTART VIN GND EN rdy low evalb segh1 segh2 segh3 segh4 segh5 ena hold force lowq rstn pbias VREF
++ golds_start
 XBIAS VIN GND ena pbias rdy golds_bias
 XVDIV VREF vlo GND golds_vdiv
 XREG VIN GND VREF VOUT pbias eval hold fire golds_cmp

@@ -1,4 +1,5 @@
 .subckt golds_start VIN GND EN RDY LOW EVALB SEG1 SEG2 SEG3 SEG4 SEG5 ENA HOLD FORCE LOWQ RSTN
++ PBIAS VREF
 * enable, bias-ready hold, start-up latch and the held low force
 
 * ENABLE BUFFER
@@ -29,8 +30,32 @@ XFR2N xfr RDY GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 
 XFR3P frn frnb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XFR3N frn frnb GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* VIN HEADROOM
+* The bias is ready from about 1.5 V of VIN, below where the comparators decide, and a
+* comparator that has not decided reads "not low". A bias unit through a copy of the preamp's
+* input device, gate at VREF, lifts vgd only where the preamps have headroom, so HOLD waits
+* for it as well, and once released stays so until the flops are cleared. Off once the
+* start-up flop has set.
+XVGE vgs stup VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XVGU vgt PBIAS vgs VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XVGR vgd VREF vgt vgt sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* about 2.3 Mohm, 1.5 V at a full unit
+XVGL vgd GND GND sky130_fd_pr__res_xhigh_po_0p35 l=310
+* ratioed: trips near an NMOS threshold on vgd
+XVGP vgb GND vgs VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XVGN vgb vgd GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRBP rdyb RDY VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRBN rdyb RDY GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* dq = RDY and (headroom or already released)
+XDQ1P xdq rdyb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XDQ2P dq vgb xdq VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XDQ3P dq HOLD xdq VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XDQ1N dq rdyb GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDQ2N dq vgb xdq2 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XDQ3N xdq2 HOLD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
 * HOLD UNTIL BIAS READY, released just after a decision
-XRDY VIN GND RDY gck frn q1 golds_dff
+XRDY VIN GND dq gck frn q1 golds_dff
 XHOP HOLD q1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XHON HOLD q1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -251,12 +251,12 @@ below.
        power-up, it keeps every segment forced.
      - serious
      - Both flops and the latch are cleared by ENA and RDY together, and RDY starts low after
-       every VIN ramp (``doc/failures/power_up_state.md``). On a 10 us VIN ramp the bias
-       still reports RDY at 1.52 V at tt, before the low comparator has decided, so the
-       start-up latch sets with VOUT at 0 V; that part is not fixed.
-     - ``start_power_states`` (eight states at tt) and ``start_power_ramp`` (tt, slow, fast,
-       listed in ``signoff/pending``) in ``signoff/blocks.toml``; ``vin_ramp_wake`` at slow in
-       ``signoff/golds.toml``.
+       every VIN ramp. On a VIN ramp the bias reports RDY near 1.5 V, before the comparators
+       decide, so HOLD also waits for a copy of the preamp's input device to conduct a bias
+       unit, which it does from 2.35 to 2.64 V of VIN across the corners
+       (``doc/failures/power_up_state.md``).
+     - ``start_power_states`` (eight states) and ``start_power_ramp`` (10 us ramp) at three
+       corners in ``signoff/blocks.toml``; ``vin_ramp_wake`` at slow in ``signoff/golds.toml``.
 
 Review of the routed controller
 -------------------------------

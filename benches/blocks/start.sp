@@ -42,7 +42,8 @@ RSEG4 segbs seg4 1k
 RSEG5 segbs seg5 1k
 
 * DEVICE UNDER TEST
-XSTART vin 0 en rdy low evalb seg1 seg2 seg3 seg4 seg5 ena hold force lowq rstn golds_start
+XSTART vin 0 en rdy low evalb seg1 seg2 seg3 seg4 seg5 ena hold force lowq rstn pbias vref
++ golds_start
 
 * BIAS AND COMPARATORS
 XBIAS vin 0 ena pbias rdy golds_bias

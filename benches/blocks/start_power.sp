@@ -47,7 +47,8 @@ RSEG4 0 seg4 1k
 RSEG5 0 seg5 1k
 
 * DEVICE UNDER TEST
-XSTART vin 0 en rdy low evalb seg1 seg2 seg3 seg4 seg5 ena hold force lowq rstn golds_start
+XSTART vin 0 en rdy low evalb seg1 seg2 seg3 seg4 seg5 ena hold force lowq rstn pbias vref
++ golds_start
 
 * BIAS AND COMPARATORS
 XBIAS vin 0 ena pbias rdy golds_bias
@@ -87,18 +88,28 @@ let trip = 0.96*vreal
 let decision = 25n
 
 * FORCED START, HOLD UNTIL RDY
+* Levels are taken against VIN as it ramps, and not below 1 V of VIN.
+let level = 0.5*v(vin) + 10*(v(vin) lt 1)
+let rdy_rel = v(rdy) - level
+let hold_rel = v(hold) - level
+let force_rel = v(force) - v(vin)
 let trdy = -1
 let thold = -1
-meas tran trdy when v(rdy)=$&half rise=1
-meas tran thold when v(hold)=$&half fall=1
+meas tran trdy when rdy_rel=0 rise=1
+meas tran thold when hold_rel=0 fall=1
 if trdy < 0 or thold < 0
   echo "Error: no RDY or no hold release"
   set okall = 0
   let trdy = 0
   let thold = 0
 end
-meas tran force_at_hold find v(force) at=$&thold
-if thold < trdy or thold - trdy > 2*decision or force_at_hold < vsup - margin
+meas tran force_at_hold find force_rel at=$&thold
+meas tran vin_hold find v(vin) at=$&thold
+let t_ready = trdy
+if t_up > trdy
+  let t_ready = t_up
+end
+if thold < trdy or thold - t_ready > 2*decision or force_at_hold < -margin
   set okall = 0
 end
 
@@ -123,17 +134,19 @@ if tdecide < 0 or trst < 0 or trelease < 0
   let trelease = 1
 end
 let t_early = 25n
-meas tran rstn_early max v(rstn) from=$&t_early to=$&tdecide
-if trst < tdecide or trst - tdecide > decision or trelease - trst > decision or rstn_early > margin
+let rstn_rel = v(rstn) - 0.1*v(vin) - 10*(v(vin) lt 1)
+meas tran rstn_early max rstn_rel from=$&t_early to=$&tdecide
+if trst < tdecide or trst - tdecide > decision or trelease - trst > decision or rstn_early > 0
   set okall = 0
 end
 
 let rdy_us = 1e6*(trdy - t_up)
 let hold_after_rdy_ns = 1e9*(thold - trdy)
+let vin_at_hold_v = vin_hold
 let rstn_after_low_ns = 1e9*(trst - tdecide)
 let release_after_rstn_ns = 1e9*(trelease - trst)
 if $failed = 0
-  print rdy_us hold_after_rdy_ns rstn_after_low_ns release_after_rstn_ns
+  print rdy_us hold_after_rdy_ns vin_at_hold_v rstn_after_low_ns release_after_rstn_ns
   echo "sequence_ok = $okall"
 else
   echo "Error: the bench did not run its checks, so no pass figure is printed"

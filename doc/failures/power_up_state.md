@@ -30,23 +30,42 @@ bias's ready node sits on a 49 um2 MIM capacitor that the kick clears. All eight
 passed at tt (`signoff sim signoff/blocks.toml start_power --corner tt --at state=0,...,7`),
 each releasing HOLD 16.6 ns after RDY and rst_n 3.9 ns after the first decision above the trip.
 
-## Still open: the 10 us VIN ramp
+## The 10 us VIN ramp
 
-On the ramp (state 8) the bench fails at tt, slow and fast. At tt the bias reports RDY when VIN
-is 1.52 V (4.61 us into the ramp). HOLD is released, but the low comparator has not yet
-resolved a decision, and its output, held at "not low" while HOLD was high, lets the start-up
-latch set at 4.66 us with VOUT at 0 V. rst_n rises there. The first resolved decision, "low",
-follows at 4.83 us and sets the held low force, which turns every segment on again, so the
-converter still starts, but through the low force and with rst_n already high while VOUT is
-near 0 V. RDY must wait for a VIN at which the comparators decide, or the start-up latch must
-set only on a resolved decision above the trip. Neither is built; the ramp row
-`start_power_ramp` is listed in `signoff/pending`.
+With that reset alone, the ramp (state 8) failed at tt, slow and fast. At tt the bias reported
+RDY when VIN was 1.52 V (4.61 us into the ramp). HOLD was released, but the low comparator had
+not yet resolved a decision, and its output, held at "not low" while HOLD was high, let the
+start-up latch set at 4.66 us with VOUT at 0 V. rst_n rose there. The first resolved decision,
+"low", followed at 4.83 us and set the held low force, which turned every segment on again, so
+the converter still started, but through the low force and with rst_n already high while VOUT
+was near 0 V.
 
 The whole converter on the same kind of ramp (`benches/vin_ramp.sp`: VIN from 0 to 3.0 V in
-10 us at slow, EN tied to VIN, the clock swinging to VIN, 1 mA, RTL controller) starts through
+10 us at slow, EN tied to VIN, the clock swinging to VIN, 1 mA, RTL controller) started through
 that path. rst_n rose while VIN was near 1.7 V and VOUT at 0 V, the held low force set at
 5.51 us and cleared at 9.03 us, and VOUT entered the 3% band for good at 9.01 us, with VIN at
-2.70 V, before VIN was up, so `vin_ramp.wake_us` read 0 against 4 us (`signoff sim
-signoff/golds.toml vin_ramp --corner slow` on these cells). The RTL controller does not model
-its own supply, so this run cannot show what a controller on transistors does when rst_n is
-already high as VOUT rises.
+2.70 V, so `vin_ramp.wake_us` read 0 against 4 us. The RTL controller does not model its own
+supply, so that run could not show what a controller on transistors does when rst_n is already
+high as VOUT rises.
+
+HOLD now also waits for VIN headroom. A bias unit feeds a copy of the preamp's input device
+(w=2 l=4, well on its source, gate at VREF) into about 2.3 Mohm of `res_xhigh_po`, and a ratioed
+stage turns the drop across it into a logic level; the hold flop samples RDY and that level,
+or RDY alone once HOLD has fallen, so the release cannot be taken back while the start-up
+latch waits. The copy is a smaller device than the preamp pair and needs more gate drive, so
+it conducts only above the VIN at which the preamps work. It takes one bias unit and the
+ratioed stage's current until the start-up latch sets, and nothing after it. `golds_start`
+gained the PBIAS and VREF ports for it.
+
+With both changes every one of the nine cases met its sequence at tt, slow and fast
+(`signoff sim signoff/blocks.toml start_power --corner tt,slow,fast --at state=0,...,8`). On the
+ramp HOLD fell at 2.49, 2.64 and 2.35 V of VIN at tt, slow and fast, rst_n stayed low until
+VOUT crossed the low trip, and it rose 3.8 to 3.9 ns after the first decision above the trip. The cell as it was failed states 2 and 4 and the ramp at all three corners with the
+same bench (the nine runs made on it).
+
+The whole-converter ramp at slow now starts through the forced start alone: HOLD fell at 8.81 us
+with VIN at 2.64 V, rst_n rose and the force dropped at 9.56 us with VOUT at 1.199 V, the held
+low force never set, and VOUT stayed inside the 3% band from 9.49 us, before VIN was up, so
+`vin_ramp.wake_us` read 0 against 4 us and the input current peaked at 26.8 mA
+(`signoff sim signoff/golds.toml vin_ramp --corner slow`). The wake bench read 0.90, 0.87 and
+0.75 us at tt, slow and fast, and 0.90 us at tt with the reset alone.
