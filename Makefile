@@ -73,15 +73,12 @@ $(BUILD)/golds_ctrl.vvp: benches/golds_ctrl_cosim.sv rtl/golds_cgate.sv rtl/gold
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $^
 
-# The block configuration runs beside the whole converter at a lower priority (nice 5, about a
-# quarter of a core's share against a converter run), so that it takes the cores that the
-# converter's last runs leave idle and slows its first runs less. Its longest run takes about
-# 2 minutes alone, well inside signoff's 30 minutes a run.
+# The block configuration runs beside the whole converter, whose last runs leave cores idle.
 test: packages ctrl ctrl-routed cosim stage
 	$(PYTHON) -m pytest -q
 	signoff run signoff/golds_stage.toml
 	signoff run signoff/golds.toml > $(BUILD)/golds_signoff.log 2>&1 & golds=$$!; \
-	nice -n 5 signoff run signoff/blocks.toml; blocks=$$?; \
+	signoff run signoff/blocks.toml; blocks=$$?; \
 	wait $$golds; status=$$?; cat $(BUILD)/golds_signoff.log; \
 	test $$blocks -eq 0 && test $$status -eq 0
 

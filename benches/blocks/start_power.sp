@@ -148,6 +148,8 @@ let release_after_rstn_ns = 1e9*(trelease - trst)
 if $failed = 0
   print rdy_us hold_after_rdy_ns vin_at_hold_v rstn_after_low_ns release_after_rstn_ns
   echo "sequence_ok = $okall"
+  let sim_us = 1e6*t_stop
+  echo "sim_us = $&sim_us"
 else
   echo "Error: the bench did not run its checks, so no pass figure is printed"
 end

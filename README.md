@@ -44,7 +44,7 @@ GND ──┴──────────────────────�
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone with an empty HOME at commit
-38afb61 (`signoff run` on `signoff/golds.toml`, all corners). The whole-converter rows simulate
+b9ef671 (`signoff run` on `signoff/golds.toml`, all corners). The whole-converter rows simulate
 the capacitance-only extraction of the drawn `golds_stage` and the schematic of every other
 block; the efficiency, PSM, no-load, power-down and model transistor rows carry the controller as
 the stock flow routed it, with the extracted capacitance of its wires and the drain and source
@@ -53,31 +53,32 @@ resistors, low MIM) and fast (ff, 3.6 V, 85 C, low resistors, low MIM).
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Mean VOUT at 0.05 mA | 1.164 to 1.236 V | 1.203 V | 1.202 V | 1.204 V |
+| Mean VOUT at 0.05 mA | 1.164 to 1.236 V | 1.203 V | 1.202 V | 1.205 V |
 | Mean VOUT at 3 mA | 1.164 to 1.236 V | 1.203 V | 1.192 V | 1.195 V |
-| Efficiency at 1.8 mA, VIN 3.3 V | at least 52% | 59.8% | 60.7% | 58.2% |
-| PSM efficiency at 0.1 mA | at least 30% | 31.8% | 31.3% | 28.4% (a) |
-| PSM ripple at 0.1 mA | at most 50 mV | 15.4 mV | 9.3 mV | 14.0 mV |
-| Wake-up to 3% at 1 mA, worse of two enables | at most 4 us | 0.90 us | 0.95 us | 0.69 us |
-| Undershoot, 0.1 to 1.8 mA step from PSM | at most 180 mV | 61.7 mV | 65.6 mV | 65.3 mV |
-| Recovery to 3% after the step | at most 2 us | 1.87 us (b) | 0.22 us | 1.77 us (b) |
-| Code settled after the step | at most 10 us | 1.95 us | 0.20 us | 2.00 us |
-| No-load input current | at most 40 uA (tt) | 35.5 uA | | |
-| Power-down input current at 85 C | at most 2 uA | 0.011 uA | 0.006 uA | 0.028 uA |
+| Efficiency at 1.8 mA, VIN 3.3 V | at least 52% | 59.9% | 60.8% | 58.2% |
+| PSM efficiency at 0.1 mA | at least 30% | 32.3% | 30.7% | 28.9% (a) |
+| PSM ripple at 0.1 mA | at most 50 mV | 14.1 mV | 5.5 mV | 14.0 mV |
+| Wake-up to 3% at 1 mA, worse of two enables | at most 4 us | 0.90 us | 0.87 us | 0.75 us |
+| Undershoot, 0.1 to 1.8 mA step from PSM | at most 180 mV | 64.0 mV | 65.6 mV | 61.3 mV |
+| Recovery to 3% after the step | at most 2 us | 1.90 us (b) | 0.22 us | 1.79 us (b) |
+| Code settled after the step | at most 10 us | 1.98 us | 0.20 us | 2.03 us |
+| No-load input current | at most 40 uA (tt) | 35.2 uA | | |
+| Power-down input current at 85 C | at most 2 uA | 0.012 uA | 0.006 uA | 0.029 uA |
 | Mean VOUT at 1 mA after wake-up | 1.164 to 1.236 V | 1.199 V | 1.199 V | 1.201 V |
+| Start on a 10 us VIN ramp with EN tied to VIN, after VIN is up (project row, slow) | at most 4 us | | 0 us, in band at VIN 2.85 V | |
 | Bias start-up, worse of two enables and two VIN ramps | at most 1 us | 0.44 us | 0.50 us | 0.34 us |
 | Regulation trip minus VREF, 30 mismatch samples | -15 to 15 mV | -4.5 to 2.5 mV | -4.5 to 2.5 mV | -6.0 to 3.5 mV |
 | Low trip below regulation trip, 30 samples | 3 to 5% | 3.54 to 4.58% | 3.54 to 4.63% | 3.38 to 4.71% |
 | Proof run: step down, PSM, six segments again | 1 (tt) | 1: step down at 7.33 us, PSM at 8.93 us, six segments at 13.28 us | | |
 | Icarus reset test, unknown outputs | 0 | 0 | | |
-| Model against transistors, efficiency at 0.75 mA | at most 3 points | 0.12 (model 52.82%, transistors 52.70%) | 0.98 (56.65%, 55.67%) | 0.25 (49.33%, 49.58%) |
-| Model efficiency at 1.8 mA at the corner's VIN (project row, `model_fit` bench) | at least 52% | 60.05% | 67.49% | 54.24% |
-| Segmented minus all six on at 0.3 mA, model | at least 5 points (stretch) | -9.64 (d) | -9.98 (d) | -7.31 (d) |
+| Model against transistors, efficiency at 0.75 mA | at most 3 points | 0.09 (model 52.82%, transistors 52.73%) | 0.90 (56.67%, 55.77%) | 0.08 (49.28%, 49.36%) |
+| Model efficiency at 1.8 mA at the corner's VIN (project row, `model_fit` bench) | at least 52% | 60.05% | 67.50% | 54.21% |
+| Segmented minus all six on at 0.3 mA, model | at least 5 points (stretch) | -9.64 (d) | -10.00 (d) | -7.28 (d) |
 | Controller bench around the model, failed checks | 0 | 0 of 843 | | |
 | Stock OpenROAD flow, routed: DRC, antenna and unrouted nets | 0 | 0 | | |
 | Worst slack at ss_n40C_1v28, 5% derate | at least 0 ns | 0.396 ns (setup; hold 0.966 ns) | | |
 | Worst slack at ff_n40C_1v56, 5% derate | at least 0 ns | 0.279 ns (hold; setup 4.271 ns) | | |
-| Lowest CB, step bench, whole run and once settled | above -0.3 V (design review 18) | -0.80 V, -0.28 V (c) | -0.85 V, -0.20 V (c) | -0.72 V, -0.49 V (c) |
+| Lowest CB, step bench, whole run and once settled | above -0.3 V (design review 18) | -0.80 V, -0.29 V (c) | -0.85 V, -0.20 V (c) | -0.72 V, -0.44 V (c) |
 | Code-5 switch resistance, `golds_stage` alone, extracted (`signoff/golds_stage.toml`) | at most 39 ohm | 20.9 ohm | 23.0 ohm | 21.1 ohm |
 
 (a) Not met at fast, and listed as `golds:spec:psm_efficiency` in `signoff/pending`. With the
@@ -85,7 +86,9 @@ unplaced Yosys netlist of the controller the row read 34.4, 33.6 and 30.04% (com
 the routed controller and the junctions of its kit cells draw more from VOUT on every decision
 (`doc/flow.md`). A kept-on segment of 44 um met the row at every corner (35.14, 34.82 and 30.32%)
 but made step recovery at fast read 2.51 us, and was taken back
-(`doc/failures/kept_on_segment.md`, `doc/psm_efficiency.md`).
+(`doc/failures/kept_on_segment.md`, `doc/psm_efficiency.md`). A PSM exit on a run of fires, which
+would let the larger segment stay, was reviewed and not built (`doc/design_review.rst`, cases 24
+to 29).
 (b) Recovery follows the 64-decision window that code 5 holds after the low decision, so its
 margin is thin. Listed as `step_recovery_margin` in `signoff/pending`.
 (c) No locked row. Listed as `bottom_plate` in `signoff/pending`; `doc/failures/bottom_plate.md`
@@ -95,19 +98,21 @@ records three sizings that were tried.
 fires more often and every fire pays its fixed charges; `doc/segmentation.md` has the transistor
 comparison at tt.
 
-With no load the psm bench starts the converter before its load comes on: VOUT peaked at 1.263,
-1.238 and 1.296 V and the input current at 38.5, 30.2 and 51.0 mA at tt, slow and fast in that
+With no load the psm bench starts the converter before its load comes on: VOUT peaked at 1.262,
+1.237 and 1.304 V and the input current at 38.6, 30.3 and 50.9 mA at tt, slow and fast in that
 run (datasheet).
 
 The same run gave `SIGNOFF PASS` for `signoff/golds_stage.toml` (zero DRC errors in the KLayout
 deck and Magic, an LVS match, the resistance row and the layout fault caught) and for
 `signoff/blocks.toml`, whose divider fault (the top unit of golds_vdiv drawn twice as long) and
-EVAL width fault (golds_phase) were caught by the nominal low-threshold row and the phase bench.
+EVAL width fault (golds_phase) were caught by the nominal low-threshold row and the phase bench,
+and whose `start_power` bench starts `golds_start` from all eight states of its flops and held low
+force and on a 10 us VIN ramp with EN tied to VIN, at every corner (`doc/failures/power_up_state.md`).
 For the converter it caught the controller's 63-decision window (logic bench) and a bottom-plate
 wire load of 20 pF in place of 5 pF in golds_core, which the model's block runs read
-(`model_efficiency_1m8` at fast read 47.46% against 52%, `doc/model_fit.md`). The converter ended
+(`model_efficiency_1m8` at fast read 47.45% against 52%, `doc/model_fit.md`). The converter ended
 in `SIGNOFF OPEN`, with PSM efficiency at fast its one failed row, listed in `signoff/pending`.
-The whole run took 5,046 s of wall time on eight cores, over the 80 minutes the project holds
+The whole run took 5,006 s of wall time on eight cores, over the 80 minutes the project holds
 itself to and against the specification's aim of 30 minutes (`doc/cpu.md`, and `ci_time` in
 `signoff/pending`). Every whole-converter post also checks the
 held low-force latch of golds_start, and no run showed a change that its inputs did not cause
@@ -124,7 +129,7 @@ average from 4 to 6 us. The rows that are not met, and the parts not built yet, 
 
 ![Proof run at tt](doc/proof_tt.png)
 
-The proof run at tt from the clean-clone run of commit 38afb61 (extracted stage), drawn by
+The proof run at tt from the clean-clone run of commit b9ef671 (extracted stage), drawn by
 `make datasheet` from its raw file. The datasheet, `doc/datasheet.md`, has the efficiency
 against load from the model and the transistors, the load step and the layout.
 
@@ -146,8 +151,8 @@ stage's layout and the routed controller that the configuration reads (the stock
 The tests: the measurement tests and the Icarus test in pytest, the stage layout, the stock
 flow for the routed controller's input cells that the decisions bench reads, then `signoff run`,
 whole, at every corner, on the stage's own configuration, on the block benches
-and on the converter (84 minutes for the whole of `.ci/run` on a clean clone with an empty HOME on
-eight cores at commit 38afb61, and 190 minutes on two cores at commit 7a03bea, `doc/cpu.md`):
+and on the converter (83 minutes for the whole of `.ci/run` on a clean clone with an empty HOME on
+eight cores at commit b9ef671, and 190 minutes on two cores at commit 7a03bea, `doc/cpu.md`):
 
     make test
 

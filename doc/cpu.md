@@ -6,110 +6,143 @@ figure below comes from the schematic, with one ngspice thread for each run.
 
 ## Cost of each run in CI
 
-The tables come from one run of `.ci/run` on a clean clone with an empty HOME at commit 38afb61,
+The tables come from one run of `.ci/run` on a clean clone with an empty HOME at commit b9ef671,
 on a machine with 8 cores, and are printed by `python3 -m golds.cpu build/signoff/golds` and
 `python3 -m golds.cpu build/signoff/blocks`. The time is ngspice's own transient analysis time
 (`rusage trantime`), without the load of the kit's models and the post script. It runs with the
 clock, so with the block configuration beside the converter's, and the model decks side by side,
-it reads up to twice what the same run takes alone. The trip rows hold 30 mismatch samples each.
+it reads up to twice what the same run takes alone, and the block runs, which ran at a lower
+priority, read up to three times. The trip rows hold 30 mismatch samples each.
 The whole-converter decks simulate the extracted `golds_stage`; eff_1m8, psm, noload and
 powerdown carry the routed controller with the junctions of its kit cells. The eff_1m8 and
 no-load decks stop once their figure is taken, so their simulated time is where they ended. The
 model's decks do not print their cost in this form and are not in the first table; each bench
-prints its CPU time as `cpu_s`: the model bench 1,777, 1,910 and 1,969 s at tt, slow and fast,
-and the `model_fit` bench 661, 664 and 687 s.
+prints its CPU time as `cpu_s`: the model bench 1,586, 1,663 and 1,740 s at tt, slow and fast,
+and the `model_fit` bench 601, 569 and 591 s.
 
 | Runs | Count | Simulated per run (us) | Analysis (s) | Per simulated us (s) | Time points per run |
 |---|---|---|---|---|---|
-| noload / tt | 1 | 12.60 | 2295 | 182.2 | 31447 |
-| psm / slow | 1 | 7.00 | 2151 | 307.2 | 20318 |
-| psm / tt | 1 | 7.00 | 1985 | 283.6 | 18646 |
-| psm / fast | 1 | 7.00 | 1958 | 279.7 | 18325 |
-| proof / tt | 1 | 19.00 | 1925 | 101.3 | 94676 |
-| eff_1m8 / fast_vdd_3.3 | 1 | 7.50 | 1912 | 254.9 | 24105 |
-| eff_1m8 / slow_vdd_3.3 | 1 | 6.30 | 1685 | 267.4 | 21171 |
-| eff_1m8 / tt_vdd_3.3 | 1 | 6.30 | 1627 | 258.3 | 20221 |
-| regulation / slow_iload_0.003 | 1 | 7.50 | 836 | 111.4 | 44871 |
-| regulation / fast_iload_0.003 | 1 | 7.50 | 755 | 100.7 | 39401 |
-| step / slow | 1 | 9.45 | 726 | 76.8 | 48389 |
-| wake / slow | 1 | 9.50 | 720 | 75.8 | 49912 |
-| wake / tt | 1 | 9.50 | 717 | 75.5 | 46031 |
-| trip / tt | 30 | 6.75 | 709 | 3.5 | 11310 |
-| regulation / fast_iload_5e-05 | 1 | 7.50 | 695 | 92.6 | 32982 |
-| step / tt | 1 | 9.45 | 661 | 69.9 | 45422 |
-| step / fast | 1 | 9.45 | 646 | 68.4 | 45560 |
-| wake / fast | 1 | 9.50 | 593 | 62.4 | 44499 |
-| regulation / slow_iload_5e-05 | 1 | 7.50 | 560 | 74.7 | 34574 |
-| regulation / tt_iload_0.003 | 1 | 7.50 | 534 | 71.2 | 38799 |
-| regulation / tt_iload_5e-05 | 1 | 7.50 | 463 | 61.8 | 32473 |
-| trip / fast | 30 | 6.75 | 419 | 2.1 | 12142 |
-| trip / slow | 30 | 6.75 | 404 | 2.0 | 10744 |
-| powerdown / fast_temp_85 | 1 | 2.00 | 124 | 61.9 | 1605 |
-| bias / fast | 1 | 39.50 | 112 | 2.8 | 53949 |
-| bias / slow | 1 | 39.50 | 72 | 1.8 | 50177 |
-| bias / tt | 1 | 39.50 | 70 | 1.8 | 51156 |
-| powerdown / slow_temp_85 | 1 | 2.00 | 68 | 34.1 | 1605 |
-| powerdown / tt_temp_85 | 1 | 2.00 | 64 | 32.1 | 1605 |
-| all | 116 | | 25488 | | |
+| noload / tt | 1 | 12.60 | 2624 | 208.3 | 31248 |
+| psm / slow | 1 | 7.00 | 2441 | 348.8 | 20288 |
+| proof / tt | 1 | 19.00 | 2274 | 119.7 | 94759 |
+| psm / tt | 1 | 7.00 | 2207 | 315.3 | 18537 |
+| psm / fast | 1 | 7.00 | 2119 | 302.8 | 18186 |
+| eff_1m8 / fast_vdd_3.3 | 1 | 7.50 | 2021 | 269.5 | 24114 |
+| eff_1m8 / slow_vdd_3.3 | 1 | 6.30 | 1772 | 281.2 | 21052 |
+| eff_1m8 / tt_vdd_3.3 | 1 | 6.30 | 1704 | 270.4 | 20159 |
+| wake / slow | 1 | 9.50 | 977 | 102.9 | 50127 |
+| wake / tt | 1 | 9.50 | 944 | 99.4 | 46112 |
+| regulation / slow_iload_0.003 | 1 | 7.50 | 830 | 110.7 | 44783 |
+| wake / fast | 1 | 9.50 | 812 | 85.5 | 44322 |
+| step / slow | 1 | 9.45 | 787 | 83.3 | 48496 |
+| step / tt | 1 | 9.45 | 768 | 81.3 | 45348 |
+| vin_ramp / slow | 1 | 16.00 | 762 | 47.6 | 58128 |
+| regulation / fast_iload_0.003 | 1 | 7.50 | 752 | 100.3 | 39573 |
+| step / fast | 1 | 9.45 | 701 | 74.2 | 45390 |
+| regulation / tt_iload_0.003 | 1 | 7.50 | 691 | 92.1 | 38530 |
+| regulation / fast_iload_5e-05 | 1 | 7.50 | 673 | 89.7 | 32872 |
+| regulation / slow_iload_5e-05 | 1 | 7.50 | 656 | 87.4 | 34505 |
+| trip / tt | 30 | 6.75 | 606 | 3.0 | 11310 |
+| regulation / tt_iload_5e-05 | 1 | 7.50 | 509 | 67.8 | 32506 |
+| trip / fast | 30 | 6.75 | 403 | 2.0 | 12142 |
+| trip / slow | 30 | 6.75 | 336 | 1.7 | 10744 |
+| powerdown / fast_temp_85 | 1 | 2.00 | 109 | 54.4 | 1605 |
+| bias / fast | 1 | 39.50 | 68 | 1.7 | 53949 |
+| powerdown / slow_temp_85 | 1 | 2.00 | 65 | 32.6 | 1605 |
+| powerdown / tt_temp_85 | 1 | 2.00 | 63 | 31.7 | 1605 |
+| bias / tt | 1 | 39.50 | 56 | 1.4 | 51156 |
+| bias / slow | 1 | 39.50 | 51 | 1.3 | 50177 |
+| all | 117 | | 28782 | | |
 
 The block benches of `signoff/blocks.toml`, whose 31 runs per block are the nominal tt run and
 30 mismatch samples:
 
 | Runs | Count | Simulated per run (us) | Analysis (s) | Per simulated us (s) | Time points per run |
 |---|---|---|---|---|---|
-| start / tt | 31 | 2.10 | 2783 | 42.8 | 3819 |
-| upls / tt | 31 | 0.36 | 1045 | 93.7 | 1849 |
-| phase / tt | 31 | 0.45 | 987 | 70.7 | 2835 |
-| decisions / slow | 1 | 1.65 | 119 | 72.2 | 17050 |
-| decisions / tt | 1 | 1.65 | 118 | 71.5 | 17104 |
-| decisions / fast | 1 | 1.65 | 115 | 69.6 | 17099 |
-| start / fast | 1 | 2.10 | 84 | 39.9 | 3907 |
-| bias / tt | 1 | 39.50 | 79 | 2.0 | 51156 |
-| start / slow | 1 | 2.10 | 69 | 32.9 | 3503 |
-| phase / slow | 1 | 0.45 | 36 | 80.5 | 2800 |
-| trip / tt | 1 | 6.75 | 36 | 5.3 | 11210 |
-| faults / phase_eval_width / phase / tt | 1 | 0.45 | 32 | 71.0 | 4837 |
-| faults / phase_eval_width / phase / fast | 1 | 0.45 | 32 | 70.9 | 5083 |
-| upls / slow | 1 | 0.36 | 30 | 84.7 | 1842 |
-| phase / fast | 1 | 0.45 | 30 | 67.3 | 2845 |
-| upls / fast | 1 | 0.36 | 28 | 76.6 | 1852 |
-| faults / vdiv_ratio / trip / tt | 1 | 6.75 | 27 | 4.0 | 11691 |
-| faults / phase_eval_width / phase / slow | 1 | 0.45 | 23 | 50.3 | 3409 |
-| dnls / tt | 31 | 0.70 | 12 | 0.6 | 3540 |
-| drivers / tt | 1 | 0.25 | 11 | 44.5 | 1533 |
-| drivers / fast | 1 | 0.25 | 10 | 39.2 | 1528 |
-| drivers / slow | 1 | 0.25 | 8 | 33.7 | 1544 |
-| dnls / slow | 1 | 0.70 | 0 | 0.7 | 3540 |
-| dnls / fast | 1 | 0.70 | 0 | 0.6 | 3540 |
-| all | 144 | | 5714 | | |
+| start / tt | 31 | 2.10 | 6663 | 102.4 | 3787 |
+| upls / tt | 31 | 0.36 | 2620 | 234.7 | 1849 |
+| phase / tt | 31 | 0.45 | 2412 | 172.9 | 2835 |
+| start_power / fast_state_8 | 1 | 14.00 | 524 | 37.4 | 21041 |
+| start_power / tt_state_8 | 1 | 14.00 | 460 | 32.9 | 20220 |
+| start_power / slow_state_8 | 1 | 14.00 | 452 | 32.3 | 19652 |
+| decisions / slow | 1 | 1.65 | 303 | 183.4 | 17050 |
+| decisions / tt | 1 | 1.65 | 301 | 182.5 | 17104 |
+| decisions / fast | 1 | 1.65 | 286 | 173.3 | 17099 |
+| bias / tt | 1 | 39.50 | 224 | 5.7 | 51156 |
+| start / fast | 1 | 2.10 | 216 | 102.6 | 3893 |
+| start / slow | 1 | 2.10 | 199 | 94.9 | 3510 |
+| start_power / fast_state_5 | 1 | 4.01 | 199 | 49.6 | 7509 |
+| start_power / tt_state_5 | 1 | 4.01 | 198 | 49.4 | 6927 |
+| start_power / fast_state_2 | 1 | 4.01 | 198 | 49.4 | 7540 |
+| start_power / tt_state_6 | 1 | 4.01 | 194 | 48.4 | 6933 |
+| start_power / tt_state_7 | 1 | 4.01 | 190 | 47.4 | 6931 |
+| start_power / fast_state_6 | 1 | 4.01 | 185 | 46.3 | 7534 |
+| start_power / fast_state_1 | 1 | 4.01 | 185 | 46.0 | 7511 |
+| start_power / fast_state_7 | 1 | 4.01 | 184 | 45.9 | 7526 |
+| start_power / tt_state_2 | 1 | 4.01 | 184 | 45.8 | 6963 |
+| start_power / slow_state_3 | 1 | 4.01 | 181 | 45.2 | 6900 |
+| start_power / fast_state_4 | 1 | 4.01 | 181 | 45.2 | 7515 |
+| start_power / tt_state_1 | 1 | 4.01 | 181 | 45.1 | 6918 |
+| start_power / fast_state_0 | 1 | 4.01 | 179 | 44.6 | 7506 |
+| start_power / slow_state_2 | 1 | 4.01 | 179 | 44.6 | 6895 |
+| start_power / slow_state_1 | 1 | 4.01 | 178 | 44.3 | 6882 |
+| start_power / tt_state_0 | 1 | 4.01 | 177 | 44.2 | 6928 |
+| start_power / tt_state_3 | 1 | 4.01 | 176 | 44.0 | 6959 |
+| start_power / fast_state_3 | 1 | 4.01 | 176 | 43.9 | 7540 |
+| start_power / slow_state_4 | 1 | 4.01 | 173 | 43.2 | 6871 |
+| start_power / tt_state_4 | 1 | 4.01 | 173 | 43.2 | 6923 |
+| start_power / slow_state_0 | 1 | 4.01 | 169 | 42.1 | 6865 |
+| start_power / slow_state_7 | 1 | 4.01 | 167 | 41.6 | 6910 |
+| start_power / slow_state_5 | 1 | 4.01 | 159 | 39.8 | 6896 |
+| start_power / slow_state_6 | 1 | 4.01 | 155 | 38.7 | 6890 |
+| faults / phase_eval_width / phase / fast | 1 | 0.45 | 125 | 278.1 | 5083 |
+| faults / phase_eval_width / phase / tt | 1 | 0.45 | 115 | 255.2 | 4837 |
+| phase / fast | 1 | 0.45 | 85 | 188.0 | 2845 |
+| phase / slow | 1 | 0.45 | 83 | 183.7 | 2800 |
+| upls / fast | 1 | 0.36 | 81 | 224.6 | 1852 |
+| faults / phase_eval_width / phase / slow | 1 | 0.45 | 80 | 178.2 | 3409 |
+| upls / slow | 1 | 0.36 | 75 | 208.5 | 1842 |
+| trip / tt | 1 | 6.75 | 68 | 10.1 | 11210 |
+| faults / vdiv_ratio / trip / tt | 1 | 6.75 | 59 | 8.7 | 11691 |
+| dnls / tt | 31 | 0.70 | 28 | 1.3 | 3540 |
+| drivers / slow | 1 | 0.25 | 23 | 92.1 | 1544 |
+| drivers / tt | 1 | 0.25 | 22 | 86.3 | 1533 |
+| drivers / fast | 1 | 0.25 | 21 | 85.1 | 1528 |
+| dnls / fast | 1 | 0.70 | 1 | 1.1 | 3540 |
+| dnls / slow | 1 | 0.70 | 1 | 1.1 | 3540 |
+| all | 171 | | 19848 | | |
 
 The stage's own configuration (`signoff/golds_stage.toml`) took about 25 s and prints no
 transient cost.
 
-The whole run took 5,046 s of wall time, over the 80 minutes (4,800 s) that the project holds
-itself to, against 4,329 s at commit 16d4c50 and a goal of 20 minutes. The converter's spec group
-took 4,554 s and its fault group 320 s; the block configuration took 789 s for its rows and 36 s
-for its faults, beside the converter's. `/usr/bin/time` around the whole of `.ci/run` counted
-34,362 s of user and 215 s of system CPU time over all its processes. A `make ctrl-spice` run at
-the lowest priority (`nice -n 19`) shared the machine throughout. What changed since 16d4c50:
+The `start_power` runs of the block configuration print no simulated time in the CI run, so
+the table takes it from the deck (4.01 us for the eight states and 14 us for the ramp, state 8);
+the deck now prints it.
 
-- The kit cells of the routed controller carry drain and source junctions, and the netlist decks
-  grew dearer per simulated us: psm 1,958 to 2,151 s for 7 us against 1,713 to 2,060 s.
-- eff_1m8 and the model's transistor run stop after two window ends have kept the code, in place
-  of 1.2 us of held code: eff_1m8 ran 6.3 to 7.5 us (1,627 to 1,912 s) against 4.8 to 5.1 us
-  (1,160 to 1,275 s), and the model bench's `cpu_s` rose from 1,326 to 1,495 s to 1,777 to
-  1,969 s. What this buys is a figure taken on a code that two window ends kept.
-- The no-load deck runs until four fires after the burst make two whole cycles, so that the
-  charge left on Cout is corrected and bounded: 12.6 us (2,295 s) against 9.0 us (1,600 s).
-- The `model_fit` bench (block runs, fit and sweep without the transistor run) adds 2,012 CPU s
-  at three corners, and the bottom-plate fault aimed at its row reruns it at three corners,
-  which took 320 s of wall time after every row had ended. What it buys is the circuit fault on
-  a figure of the model that the specification asks for; aimed at the model bench itself it
-  would rerun about 20 minutes of decks at each corner.
-- signoff starts runs in the order of the locked rows, and the model bench's row comes late: the
-  psm and no-load runs had ended 42 minutes into the run, the d_cosim benches, trip, bias, flow
-  and logic by 65 minutes, the `model_fit` bench at 68 and the model bench's transistor runs at
-  79 minutes, so the model decks took most of the run's last 15 minutes.
+The whole run took 5,006 s of wall time, over the 80 minutes (4,800 s) that the project holds
+itself to, against 5,046 s at commit 38afb61 and a goal of 20 minutes. The converter's spec group
+took 4,618 s and its fault group 241 s; the block configuration took 2,690 s for its rows and
+134 s for its faults, beside the converter's. `/usr/bin/time` around the whole of `.ci/run`
+counted 35,965 s of user and 229 s of system CPU time over all its processes. A `make
+ctrl-spice` run at the lowest priority (`nice -n 19`) shared the machine throughout. What changed
+since 38afb61:
+
+- The block configuration ran at `nice -n 5` beside the converter's, meant to leave the
+  converter's first runs the cores and to take those that its last runs leave idle. It did not:
+  its runs stretched over the first 47 minutes, the converter's first eight runs ended 29 to 44
+  minutes after signoff started against 28 to 39 at 38afb61, and the model bench started 51
+  minutes after signoff against 45. The Makefile runs it at the same priority again after this
+  run; running it after the converter's first runs was not tried.
+- `start_power` adds 27 block runs, about 5,700 s of analysis at the lower priority and about
+  1,100 s when run alone beside a few others. What it buys is the start from every power-up state and a VIN ramp
+  at three corners (`doc/failures/power_up_state.md`).
+- `vin_ramp` at slow adds one whole-converter run of 16 us, 762 s, which ran from 66 to 78 minutes
+  inside the model bench's time and did not lengthen the run. What it buys is a start on a VIN
+  ramp with EN tied to VIN, on the whole converter.
+- Timeline, in minutes from the start of `.ci/run` (signoff started at 2.5): the eff_1m8, psm,
+  proof and no-load runs ended between 31 and 47, the d_cosim benches by 63, trip, bias, flow
+  and logic by 70, the `model_fit` bench at 73, the model bench's transistor runs from 53 to 79,
+  and the fault group from 79 to 83.
 
 ## Levers that were measured
 
@@ -274,6 +307,7 @@ eight-core build machine:
 | 16d4c50 | psm_efficiency listed in `signoff/pending` | 4,329 s | SIGNOFF PASS for the stage and the blocks; SIGNOFF FAIL for the converter, whose only failed row, psm_efficiency, was listed under the key `psm_efficiency` in place of `golds:spec:psm_efficiency`, so signoff did not match it |
 | 7a03bea | EVAL width fault aimed at the phase bench in place of the model bench, key of the pending row corrected | 11,376 s on two cores (`taskset -c 0,1`); no eight-core run | SIGNOFF PASS for the stage and the blocks, SIGNOFF OPEN for the converter |
 | 38afb61 | kit-cell junctions in the routed controller, clock tree of 9 clkbuf_2, decks that measure after two kept window ends, no-load correction for Cout's charge, `model_fit` bench and the bottom-plate fault | 5,046 s | SIGNOFF PASS for the stage and the blocks, SIGNOFF OPEN for the converter (PSM efficiency at fast) |
+| b9ef671 | power-up states and VIN ramp of golds_start (27 block runs, one whole-converter ramp), the block configuration at `nice -n 5`, controller deck's read instants | 5,006 s | SIGNOFF PASS for the stage and the blocks, SIGNOFF OPEN for the converter (PSM efficiency at fast) |
 
 The run at 9440db1 added the model bench at three corners (1,055, 1,173 and 1,077 CPU s at tt,
 slow and fast, as the bench prints its own `cpu_s`, most of it the whole-converter run at

@@ -62,24 +62,24 @@ real-number model with a transistor run at the same corner.
 
 <!-- characteristics: written by python3 -m golds.datasheet, do not edit -->
 
-From the clean-clone run of .ci/run at commit 38afb61. Where a corner has several values (mismatch samples, or the two ends of the load range), both extremes are given.
+From the clean-clone run of .ci/run at commit b9ef671. Where a corner has several values (mismatch samples, or the two ends of the load range), both extremes are given.
 
 | Characteristic | Limit | Unit | Min | tt | Max | Corners | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| input current with no load, averaged from a transient | at most 40 | uA | 35.55 | 35.55 | 35.55 | tt | met | transistors, extracted stage |
-| efficiency at 0.1 mA, measured only while the controller reports PSM | at least 30 | % | 28.42 | 31.82 | 31.82 | tt, slow, fast | not met | transistors, extracted stage |
-| output ripple peak-to-peak at 0.1 mA | at most 50 | mV | 9.303 | 15.4 | 15.4 | tt, slow, fast | met | transistors, extracted stage |
-| efficiency at 1.8 mA, VIN 3.3 V | at least 52 | % | 58.2 | 59.77 | 60.75 | tt, slow, fast | met | transistors, extracted stage |
+| input current with no load, averaged from a transient | at most 40 | uA | 35.16 | 35.16 | 35.16 | tt | met | transistors, extracted stage |
+| efficiency at 0.1 mA, measured only while the controller reports PSM | at least 30 | % | 28.94 | 32.31 | 32.31 | tt, slow, fast | not met | transistors, extracted stage |
+| output ripple peak-to-peak at 0.1 mA | at most 50 | mV | 5.503 | 14.14 | 14.14 | tt, slow, fast | met | transistors, extracted stage |
+| efficiency at 1.8 mA, VIN 3.3 V | at least 52 | % | 58.2 | 59.86 | 60.79 | tt, slow, fast | met | transistors, extracted stage |
 | the 20 us whole-converter run, load 1.8 to 0.1 to 1.8 mA: 1 when the code steps down, PSM is entered and PWM re-entered at all six segments, in that order | at least 1 |  | 1 | 1 | 1 | tt | met | transistors, extracted stage |
-| from enable to within 3% of 1.2 V and staying there, at 1 mA | at most 4 | us | 0.6896 | 0.9011 | 0.9543 | tt, slow, fast | met | transistors, extracted stage |
+| from enable to within 3% of 1.2 V and staying there, at 1 mA | at most 4 | us | 0.7481 | 0.901 | 0.901 | tt, slow, fast | met | transistors, extracted stage |
 | mean Vout at 1 mA after wake-up, at every corner | 1.164 to 1.236 | V | 1.199 | 1.199 | 1.201 | tt, slow, fast | met | transistors, extracted stage |
-| undershoot on a 0.1 to 1.8 mA load step with a 10 ns edge, from the mean before the step | at most 180 | mV | 61.73 | 61.73 | 65.59 | tt, slow, fast | met | transistors, extracted stage |
-| from the step until Vout is back within 1.2 V +-3% and stays there | at most 2 | us | 0.2183 | 1.874 | 1.874 | tt, slow, fast | met | transistors, extracted stage |
-| from the step until the segment code takes its last value | at most 10 | us | 0.2029 | 1.952 | 2.002 | tt, slow, fast | met | transistors, extracted stage |
-| mean output voltage from 0.05 to 3 mA (ends of the load range) | 1.164 to 1.236 | V | 1.192 | 1.203 to 1.203 | 1.204 | tt, slow, fast | met | transistors, extracted stage |
-| input current with enable low, at 85 C | at most 2 | uA | 0.005741 | 0.01137 | 0.02805 | tt, slow, fast | met | transistors, extracted stage |
-| efficiency at 0.75 mA, model against transistors at the same corner | at most 3 | points | 0.1208 | 0.1208 | 0.9839 | tt, slow, fast | met | model and transistors |
-| at 0.3 mA, segmented efficiency minus all-segments-on efficiency; model | at least 5 | points | -9.98 | -9.64 | -7.31 | tt, slow, fast | stretch, not met | model |
+| undershoot on a 0.1 to 1.8 mA load step with a 10 ns edge, from the mean before the step | at most 180 | mV | 61.33 | 63.98 | 65.59 | tt, slow, fast | met | transistors, extracted stage |
+| from the step until Vout is back within 1.2 V +-3% and stays there | at most 2 | us | 0.2182 | 1.895 | 1.895 | tt, slow, fast | met | transistors, extracted stage |
+| from the step until the segment code takes its last value | at most 10 | us | 0.203 | 1.978 | 2.027 | tt, slow, fast | met | transistors, extracted stage |
+| mean output voltage from 0.05 to 3 mA (ends of the load range) | 1.164 to 1.236 | V | 1.192 | 1.203 to 1.203 | 1.205 | tt, slow, fast | met | transistors, extracted stage |
+| input current with enable low, at 85 C | at most 2 | uA | 0.00582 | 0.01157 | 0.0286 | tt, slow, fast | met | transistors, extracted stage |
+| efficiency at 0.75 mA, model against transistors at the same corner | at most 3 | points | 0.08411 | 0.09394 | 0.9038 | tt, slow, fast | met | model and transistors |
+| at 0.3 mA, segmented efficiency minus all-segments-on efficiency; model | at least 5 | points | -10 | -9.64 | -7.28 | tt, slow, fast | stretch, not met | model |
 | regulation comparator trip point minus VREF, preamp and StrongARM untrimmed | -15 to 15 | mV | -6 | -4.5 to 2.5 | 3.5 | tt, slow, fast | met | schematic, 30 samples |
 | low comparator trip point below the regulation trip point, as a share of VREF | 3 to 5 | % | 3.375 | 3.542 to 4.583 | 4.708 | tt, slow, fast | met | schematic, 30 samples |
 | from enable (or VIN ramp with enable high) to the bias current within 10% of its final value | at most 1 | us | 0.3362 | 0.4376 | 0.5023 | tt, slow, fast | met | schematic |
@@ -91,13 +91,13 @@ From the clean-clone run of .ci/run at commit 38afb61. Where a corner has severa
 
 | Input current after enable, wake bench at 1 mA | tt | slow | fast |
 |---|---|---|---|
-| peak (mA) | 41.0 | 30.3 | 50.9 |
-| mean over the first us (mA) | 3.4 | 2.8 | 3.3 |
+| peak (mA) | 41.0 | 30.5 | 50.9 |
+| mean over the first us (mA) | 3.4 | 2.9 | 3.3 |
 
 | Start-up with no load, psm bench, before its load starts | tt | slow | fast |
 |---|---|---|---|
-| VOUT peak (V) | 1.263 | 1.238 | 1.296 |
-| input current peak (mA) | 38.5 | 30.2 | 51.0 |
+| VOUT peak (V) | 1.262 | 1.237 | 1.304 |
+| input current peak (mA) | 38.6 | 30.3 | 50.9 |
 
 <!-- end of characteristics -->
 

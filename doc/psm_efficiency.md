@@ -189,7 +189,12 @@ power added to the input), and 35.55 uA with no load at tt, against 31.59, 30.33
 38.81 uA at commit 58821c7 (the no-load figure there was one span without the correction for
 Cout's charge, `doc/measure.md`). The junctions and the smaller clock tree moved the fast figure
 by -0.31 points between those two runs; the model gives 27.12% at fast on the 32 um cells
-(`model_fit`). What is left
+(`model_fit`). The clean-clone run at commit b9ef671, whose only change on this path is the start
+sequence of `golds_start` (nothing that draws current in PSM), read 32.31, 30.74 and 28.94%.
+The figure moved by about half a point at each corner, up at tt and fast and down at slow,
+with no change to the PSM circuit, which is more than a tenth of the margins the row would have.
+The cause, most likely which fires the span holds once the start-up has shifted, was not
+studied. What is left
 to win at fast lies in the VIN-side control (36 uA at fast in the model's quiescent run, split by
 block above) and in the controller's sequence after a low, which would let a larger PSM packet
 keep step recovery; both change the architecture and need a review first.
