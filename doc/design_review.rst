@@ -295,7 +295,8 @@ band-edge search and the pending list). Its cases are numbered as that review nu
      - Each kit-cell transistor gets ad, as, pd and ps from a per-diffusion rule in
        ``flow/write_spice.py`` (0.29 um beyond the gate, as in the project's own cells),
        tested in ``tests/test_write_routed.py``.
-     - ``make ctrl-spice CTRL_NETLIST=build/golds_ctrl_routed.sp`` against the RTL's codes;
+     - ``make ctrl-spice CTRL_NETLIST=build/golds_ctrl_routed.sp`` against the RTL's codes
+       (no failure once the deck reads each code 15 ns after its edge, ``doc/flow.md``);
        ``noload``, ``psm``, ``eff_1m8`` and ``model`` at three corners.
    * - 16
      - The eff_1m8 and model decks stopped once the code had held 1.2 us, less than one

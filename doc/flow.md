@@ -250,6 +250,7 @@ single steps of an older controller.
 | Yosys, tt library (`make ctrl`) | 169 | 1,607 | 0 against the RTL's codes (3 against the old expectations) | 494 |
 | routed, with extracted wires (`make ctrl-routed` at commit 51a53f3, fingers not merged) | 294 | 3,264 | not known, the run was stopped unfinished | about 1,300, from its progress |
 | routed, fingers merged, kit-cell junctions, 9 `clkbuf_2` (`make ctrl-routed` at commit 38afb61) | 283 | | 6 against the RTL's codes: read 2, 0.001, 3.20, 2.00, 0.001, 4.00 and 6.24 where the RTL gives 2, 4, 0, 2, 4, 5 and 3 | 1,307 |
+| the same, codes read 15 ns after the closing edge (deck of commit 37b7b86) | 283 | | 0: read 2, 4, 0, 2, 4, 5 and 3, the RTL's codes, and PSM after window 2 | 1,252 |
 
 The Yosys run used the deck of commit 412efdc and printed the codes 2, 4, 0, 2, 4, 5 and 3, which
 are the RTL's. It took 4,247 s of analysis time for 8.6 us. The routed run was started on the
@@ -276,7 +277,11 @@ before they read 4 at 1743.5 ns, so the read at 1742.5 ns caught 0.001. The flow
 output only to 10 ns before the next edge (`set_output_delay` of 10 ns in a 25 ns period), so
 the deck now reads each code 15 ns after its closing edge, and
 `tests/test_ctrl_netlist_deck.py` checks that the deck and the Icarus testbench read at the same
-instants.
+instants. The same netlist in the corrected deck, at the lowest priority beside a clean-clone CI run
+and two other runs, read ctrl_failures = 0, the RTL's seven codes and PSM after the second
+window, with 8.38 uA from its 1.2 V supply over the second window, in 10,768 s of analysis
+for 8.6 us (`make ctrl-spice BUILD=... CTRL_NETLIST=...` on the netlist of commit 38afb61,
+whose controller sources are those of this commit).
 
 ## Current from VOUT
 

@@ -193,8 +193,14 @@ by -0.31 points between those two runs; the model gives 27.12% at fast on the 32
 sequence of `golds_start` (nothing that draws current in PSM), read 32.31, 30.74 and 28.94%.
 The figure moved by about half a point at each corner, up at tt and fast and down at slow,
 with no change to the PSM circuit, which is more than a tenth of the margins the row would have.
-The cause, most likely which fires the span holds once the start-up has shifted, was not
-studied. What is left
+The likely cause is how few PSM cycles the span holds. Read from the raw files of that run,
+single phase-1 cycles after PSM entry gave 29.9 to 34.2% at tt (six cycles of 0.32 to 0.37 us),
+25.2 to 33.8% at slow (fourteen of 0.15 to 0.20 us) and 27.8 to 30.0% at fast (five of 0.47 to
+0.50 us), each with its own VOUT difference between its ends of up to 0.9 mV. The post's span of
+about 2 us, whose ends it picks for equal VOUT, averages only four to fourteen such cycles,
+and which of them it holds changes with any shift of the start-up. A span that holds the
+figure to a tenth of its margin would need several times as many cycles, at about 300 s of
+analysis per simulated us; that was not tried. What is left
 to win at fast lies in the VIN-side control (36 uA at fast in the model's quiescent run, split by
 block above) and in the controller's sequence after a low, which would let a larger PSM packet
 keep step recovery; both change the architecture and need a review first.
