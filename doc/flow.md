@@ -281,7 +281,7 @@ instants. The same netlist in the corrected deck, at the lowest priority beside 
 and two other runs, read ctrl_failures = 0, the RTL's seven codes and PSM after the second
 window, with 8.38 uA from its 1.2 V supply over the second window, in 10,768 s of analysis
 for 8.6 us (`make ctrl-spice BUILD=... CTRL_NETLIST=...` on the netlist of commit 38afb61,
-whose controller sources are those of this commit).
+byte for byte the one that the clean-clone run at commit b9ef671 built).
 
 ## Current from VOUT
 
