@@ -3,24 +3,26 @@
 With EN tied to VIN, ENA rises with VIN, so the two flops of `golds_start` (the hold flop and
 the start-up flop) and its held low force latch saw no reset at power-up; ENA was their only
 clear. A whole-converter run at tt (the wake deck by hand, VIN and EN high from the start, the
-start-up flop set by `.ic` and the hold flop clear) held VOUT at 0.0003 V for 8 us: HOLD stayed high, nothing fired,
-and the flop clock is gated off once the start-up flop is set, so the hold flop never sampled
-RDY again.
+start-up flop set by `.ic` and the hold flop clear) held VOUT at 0.0003 V for 8 us. HOLD stayed
+high and nothing fired, because the flop clock is gated off once the start-up flop is set, so
+the hold flop never sampled RDY again.
 
 ## Bench
 
 `benches/blocks/start_power.sp` runs `golds_start` with the bias, divider, both comparators and
 its loads, EN tied to VIN through 1 kohm, EVAL, EVALB and the shifted code scaled to VIN, and
 VOUT from a source that rises from 0 V 0.2 us after VIN is up. Each run must show the force on
-when HOLD falls, HOLD falling within two decisions after RDY, rst_n low until the first low
+when HOLD falls, HOLD falling after RDY and within two decisions of RDY or, on the ramp, of
+VIN reaching its full value, rst_n low until the first low
 comparator decision above its trip and rising within a decision of it, and the force released
 within a decision of rst_n. `state` 0 to 7 sets the hold flop, the start-up flop and the held
 low force latch by `.ic`, with VIN steady and the bias's ready node at 0 V, as a power-up leaves
 it; `state` 8 ramps VIN from 0 V over 10 us.
 
 On the cell as it was, the two states run at tt failed: state 2 (start-up flop set, hold flop
-clear) and state 4 (low force latch set). the first never released HOLD, and in the second the force never dropped,
-because the latch clears only on ENA or when the unforced code reads all six.
+clear) and state 4 (low force latch set). The first never released HOLD, and in the second the
+force never dropped, because the latch clears only on ENA or when the unforced code reads all
+six.
 
 ## Fix
 
@@ -53,15 +55,16 @@ HOLD now also waits for VIN headroom. A bias unit feeds a copy of the preamp's i
 stage turns the drop across it into a logic level; the hold flop samples RDY and that level,
 or RDY alone once HOLD has fallen, so the release cannot be taken back while the start-up
 latch waits. The copy is a smaller device than the preamp pair and needs more gate drive, so
-it conducts only above the VIN at which the preamps work. It takes one bias unit and the
+it is meant to conduct only above the VIN at which the preamps work. It takes one bias unit and the
 ratioed stage's current until the start-up latch sets, and nothing after it. `golds_start`
 gained the PBIAS and VREF ports for it.
 
 With both changes every one of the nine cases met its sequence at tt, slow and fast
 (`signoff sim signoff/blocks.toml start_power --corner tt,slow,fast --at state=0,...,8`). On the
 ramp HOLD fell at 2.49, 2.64 and 2.35 V of VIN at tt, slow and fast, rst_n stayed low until
-VOUT crossed the low trip, and it rose 3.8 to 3.9 ns after the first decision above the trip. The cell as it was failed states 2 and 4 and the ramp at all three corners with the
-same bench (the nine runs made on it).
+VOUT crossed the low trip, and it rose 3.8 to 3.9 ns after the first decision above the trip.
+The cell as it was failed states 2 and 4 and the ramp at all three corners with the same bench
+(the nine runs made on it).
 
 The whole-converter ramp at slow now starts through the forced start alone: HOLD fell at 8.81 us
 with VIN at 2.64 V, rst_n rose and the force dropped at 9.56 us with VOUT at 1.199 V, the held
