@@ -198,9 +198,13 @@ single phase-1 cycles after PSM entry gave 29.9 to 34.2% at tt (six cycles of 0.
 25.2 to 33.8% at slow (fourteen of 0.15 to 0.20 us) and 27.8 to 30.0% at fast (five of 0.47 to
 0.50 us), each with its own VOUT difference between its ends of up to 0.9 mV. The post's span of
 about 2 us, whose ends it picks for equal VOUT, averages only four to fourteen such cycles,
-and which of them it holds changes with any shift of the start-up. A span that holds the
-figure to a tenth of its margin would need several times as many cycles, at about 300 s of
-analysis per simulated us; that was not tried. What is left
+and which of them it holds changes with any shift of the start-up. Copies of that run's psm deck at tt and fast, run by hand to 15 us in place of 7 us,
+read 32.56% at tt over 9.25 us of PSM (5.11 to 14.36 us) and 28.72% at fast over 9.15 us
+(4.31 to 13.46 us), with VOUT equal at the span's ends within 0.05 mV. Spans of 3 us started
+every microsecond read 32.16 to 32.77% at tt and 27.96 to 28.97% at fast. So the row at fast
+is missed by about 1.3 points whatever the span, and a span that holds the figure to a tenth
+of a point needs about 9 us of PSM, some 2,000 s more analysis at each corner than the bench
+runs now; the bench was left as it is. What is left
 to win at fast lies in the VIN-side control (36 uA at fast in the model's quiescent run, split by
 block above) and in the controller's sequence after a low, which would let a larger PSM packet
 keep step recovery; both change the architecture and need a review first.
