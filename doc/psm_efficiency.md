@@ -203,7 +203,7 @@ read 32.56% at tt over 9.25 us of PSM (5.11 to 14.36 us) and 28.72% at fast over
 (4.31 to 13.46 us), with VOUT equal at the span's ends within 0.05 mV. Spans of 3 us started
 every microsecond read 32.16 to 32.77% at tt and 27.96 to 28.97% at fast. So the row at fast
 is missed by about 1.3 points whatever the span, and a span that holds the figure to a tenth
-of a point needs about 9 us of PSM, some 2,000 s more analysis at each corner than the bench
+of a point needs about 9 us of PSM, 900 to 1,800 s more analysis at each corner than the bench
 runs now; the bench was left as it is. What is left
 to win at fast lies in the VIN-side control (36 uA at fast in the model's quiescent run, split by
 block above) and in the controller's sequence after a low, which would let a larger PSM packet
