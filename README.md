@@ -144,7 +144,8 @@ the list in `signoff/pending`.
 The main job, the proof run at tt with a plot of VOUT, the load and the code in
 `build/proof_tt.png`. On a clean clone with an empty HOME it also builds the packages, the
 stage's layout and the routed controller that the configuration reads (the stock flow took
-162 s); the whole command took 1,720 s on two cores at commit 851e8da, beside six other runs:
+104 s); the whole command took 946 s on a clean clone with an empty HOME at commit fa8e1b9, on
+eight cores beside two other runs for its first 12 minutes:
 
     make proof
 
