@@ -231,9 +231,9 @@ Review of the built design
 --------------------------
 
 A review of the landed netlists, benches and documents, after the specification was first
-met, found cases 9 to 13 of its own numbering. Cases 10, 11 and 13 are not built and are listed
-in ``signoff/pending``; the CLK and VREF power of case 12 is printed beside the PSM figure. Case 9 is
-below.
+met, found cases 9 to 13 of its own numbering. Cases 10 and 11 are not built and are listed
+in ``signoff/pending``; the CLK and VREF power of case 12 is printed beside the PSM figure. Cases 9
+and 13 are below.
 
 .. list-table::
    :header-rows: 1
@@ -257,6 +257,20 @@ below.
        (``doc/failures/power_up_state.md``).
      - ``start_power_states`` (eight states) and ``start_power_ramp`` (10 us ramp) at three
        corners in ``signoff/blocks.toml``; ``vin_ramp_wake`` at slow in ``signoff/golds.toml``.
+   * - 13
+     - CB falls to -0.80, -0.85 and -0.72 V at tt, slow and fast in the forced start and to
+       -0.34 V after a 1.5 us clock stop and restart, so the n+ drains on it conduct to the
+       substrate.
+     - serious
+     - Not built. Limit what one phase moves while Vfly - VOUT is large, every segment still
+       on; listed as ``bottom_plate`` in ``signoff/pending``.
+     - ``cb_min_v`` and ``cb_min_settled_v`` of the wake and step benches at three corners; a
+       clock-stop run is not built.
+
+A first user's command was checked the same way: on a clean clone with an empty HOME, ``make
+proof`` once stopped after 5 s because it did not build the stage layout that
+``signoff/golds.toml`` reads. The target now builds the packages, the stage layout and the
+routed controller first, and took 946 s at commit fa8e1b9 (README).
 
 Review of the routed controller
 -------------------------------
