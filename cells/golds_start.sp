@@ -41,6 +41,9 @@ XVGU vgt PBIAS vgs VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4
 XVGR vgd VREF vgt vgt sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * about 2.3 Mohm, 1.5 V at a full unit
 XVGL vgd GND GND sky130_fd_pr__res_xhigh_po_0p35 l=310
+* drain junction on vgd: the res_xhigh_po model turns negative beyond about 2 kV, and without a
+* junction the operating point at ff and -20 C put vgd at -3,778 V, so HOLD never fell
+XVGC vgd GND GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ratioed: trips near an NMOS threshold on vgd
 XVGP vgb GND vgs VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XVGN vgb vgd GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
