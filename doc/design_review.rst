@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
 the plan. They worked concrete cases through it by hand and ran no simulation. A second
 review of the plan added cases 9 to 12, and the next cases 13 to 19. Cases 20 to 22 come from a
 review of a proposed change to the controller's sequence, which was not built, and cases 24 to
-29 from a review of a PSM exit on a run of fires, also not built. The fixes are in the circuits,
+29 from a review of a PSM exit on a run of fires, also not built. A later form of both, a run exit
+with quarter windows, was built after case 30, and its review gave cases 31 to 36. The fixes are in the circuits,
 the controller and the benches. Each row names the bench, figure or record that covers it, and the last
 column says where that stands now. Where a row names a record that is not written yet,
 the row says so.
@@ -168,7 +169,7 @@ the row says so.
      - After a low decision code 5 holds for a whole window, and at 1.8 mA its packets keep
        VOUT outside 3% until the window closes, so recovery is 1.9 us against 2 us at tt.
      - serious
-     - Not fixed yet. It is listed as ``step_recovery_margin`` in ``signoff/pending``.
+     - After a forced exit code 5 holds only for quarter windows of 16 decisions (case 30).
      - ``step.recover_us`` at three corners.
    * - 18
      - While charge flows in phase 2 the bottom plate CB goes below ground by about
@@ -195,10 +196,9 @@ the row says so.
        1.8 mA step gives 9 fires, doubled to 18, above DOWN_5, so code 5 holds for a short
        and a long window and recovery takes about 2.5 us.
      - serious
-     - The change was not built. A short window would need its own exit from code 5 and
-       would start at the first skip.
-     - An Icarus case with 9 fires in a short window at code 5 that expects code 4, once the
-       change is reworked; ``step_recovery_margin`` in ``signoff/pending``.
+     - Built later as quarter windows (case 30). Each starts at the first quiet decision, counts
+       every fire four times and can step code 5 down.
+     - Icarus cases of 3, 6, 8 and 16 fires in a quarter (``tests/rtl/golds_ctrl_tb.sv``).
    * - 21
      - The code-5 thresholds assume CAP_5 = 6000 uA. The review took the plan's figure of 40
        to 50 mV of VOUT rise per code-5 fire at 1.8 mA, about 10 mA of capacity, and found
@@ -372,8 +372,8 @@ case 26 leaves no margin on PSM efficiency at fast.
        at fast) lifts VOUT out of the 3% band until that window ends. Recovery would be 1.85
        to 1.9 us against 2 us.
      - moderate
-     - Not built. A short first window after any forced exit (16 decisions), with its own
-       thresholds; this is the step recovery work that ``step_recovery_margin`` lists.
+     - Not built with this segment. The quarter windows of case 30 end the code-5 hold after
+       any forced exit.
      - ``step.recover_us`` at three corners, with the step placed at several points of the
        ripple and of the window.
    * - 25
@@ -381,16 +381,16 @@ case 26 leaves no margin on PSM efficiency at fast.
        gives runs of about nine, so PSM would leave for code 5 where the window end would
        have chosen code 2, and VOUT would overshoot the band about five times a window.
      - moderate
-     - Not built. Leave on a run for code 4 and keep code 5 for the low decision, with the
-       short window of case 24.
+     - Not built. The run exit of case 30 goes to code 5, because the proof row asks for six
+       segments after the load returns, and its first quarter steps the code down.
      - Steps from 0.1 mA to 0.5, 0.9 and 1.2 mA at three corners.
    * - 26
      - PSM efficiency at fast would be 30.3% against 30%. A run counter clocked on every
        decision draws 1 to 2 uW from VOUT, 3 to 6 uW from VIN, which takes the figure to
        29.8 to 30.1%.
      - serious
-     - Not built. Clock the counter only on a fire or a nonzero count, and lower the fixed
-       charge of each fire so that the row keeps more than a point of margin.
+     - The run counter of case 30 is clocked only on a PSM fire or a nonzero count. The fixed
+       charge of a fire is unchanged, and PSM efficiency stays in ``signoff/pending``.
      - ``psm.eff_pct`` at three corners with the counter in the transistor controller.
    * - 27
      - A step from 0.25 to 1.8 mA that lands a few decisions before a PSM window ends: the
@@ -398,8 +398,9 @@ case 26 leaves no margin on PSM efficiency at fast.
        no run exit, so the low decision comes about 15 decisions later and recovery is about
        2.05 us at tt and 2.4 us at fast.
      - moderate
-     - Not built. Count runs in code 1 as well, keep the count through that code change and
-       give the run exit priority on the same edge.
+     - Not built. In case 30 a run exit has priority over a window end on its own edge, but a
+       window that ends first moves the code by its count, and a low from that code is
+       followed by quarter windows.
      - An Icarus case of a run across a window end at UP_0 - 1 fires; the step bench from
        0.25 mA.
    * - 28
@@ -407,15 +408,16 @@ case 26 leaves no margin on PSM efficiency at fast.
        count at reset, fires during the shifter delay and a low decision just after a run
        exit undefined. The one or two decisions at PSM width cost about 7 mV at tt.
      - minor
-     - Not built. Drive the force from the run-exit flop as well, and define those cases.
+     - In case 30 the run exit has no force, and its six segments arrive through the shifters
+       one decision later. Reset clears the run count, and a low after a run exit restarts the
+       quarters.
      - The step bench with and without the force; Icarus cases of reset and of a run
        followed by a low decision.
    * - 29
      - With a 4 um segment 1, PSM and code 1 differ by 9% in capacity and their hysteresis
        is about one fire event (PSM leaves at 265 uA, code 1 returns at 227 uA at tt).
      - minor
-     - Not built. Three counts of hysteresis there, and segment 1 kept only if the model
-       shows a gain.
+     - Does not arise. Segment 1 stays at 16 um beside the 32 um kept-on segment.
      - The model's band-edge search at each corner and a slow ramp from 0.2 to 0.3 mA and
        back.
 
@@ -423,3 +425,94 @@ The reviewer found that steady PSM at light load would not exit falsely: UP_0 li
 fire fraction to 15 of 64 decisions, so runs stay at two (three or four with two edges of
 decision lag), and a limit cycle between PSM and code 5 would need a load above 0.7 CAP_PSM
 in PSM and below 0.24 CAP_PSM at code 5.
+
+Step recovery across VIN and temperature
+----------------------------------------
+
+The step rows hold over the whole supply and temperature range, so the step bench also runs at
+3.6 V and -20 C with tt and ff devices (``step_recovery_cold`` and the rows beside it in
+``signoff/golds.toml``; ``doc/failures/step_recovery_cold.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 30
+     - 1.8 mA step at 3.6 V, -20 C: PSM lasts until the late low trip, then code 5 holds a
+       window (recovery 2.30 us at tt).
+     - serious
+     - Run exit after six PSM fires. Quarter windows after a forced exit.
+     - ``step_recovery_cold`` rows.
+
+Review of the run exit and quarter windows
+------------------------------------------
+
+One reviewer read only the specification and the changed plan (a run of six PSM fires leaves
+PSM for code 5 without the analog force, and after any forced exit up to four windows of 16
+decisions, each counting every fire four times, can step code 5 down) and worked the cases by
+hand. The fixes of cases 31, 33, 34 and 35 were built before the first transistor run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 31
+     - A step from 0.1 to 0.75 mA at tt: runs of about 14 fires give a run exit, the code-5
+       pair lifts VOUT about 76 mV, the first quarter counts no fire and returns to PSM, and
+       the cycle repeats every 0.6 us, for loads of about 0.68 to 0.84 mA at tt and 0.95 to
+       1.13 mA at fast.
+     - serious
+     - A quarter never steps below code 1. PSM is entered from a full window alone.
+     - Icarus case of a quiet quarter that lands on code 1. The model bench's steps from
+       0.1 mA to 0.5 to 1.2 mA, whose plant fires without decision lag and so cannot show
+       the pair. ``make step-crossings`` steps to 0.8 mA at tt and 1 mA at fast.
+   * - 32
+     - At tt the sixth fire comes near 1.167 V and the segments arrive one decision later
+       near 1.162 V, below the 1.164 V the controller is said to work down to. The RTL runs
+       do not model the controller's supply.
+     - moderate
+     - None in the logic. The low decision's exit already relies on the controller's code-5
+       output at and below the low trip, and the run exit leaves PSM earlier, so VOUT falls
+       less far than it did before the change.
+     - The lowest VOUT of the step runs (``step.undershoot_mv``). The routed netlist below
+       1.28 V, where no library is timed, was not simulated.
+   * - 33
+     - Counter widths were not given. A quarter can count 16 of 16 fires and a full window
+       64 of 64, and a narrower count would wrap to zero and enter PSM at full load.
+     - moderate
+     - The count is 7 bits. A full window's count reaches 64, and a quarter's, four per
+       fire, reaches 64 as well.
+     - Icarus cases of 16 of 16 fires in a quarter and 64 of 64 at code 5, both holding
+       code 5.
+   * - 34
+     - An unreset run counter would start unknown, hold its gated clock's enable unknown and
+       make the code unknown at the first PSM entry.
+     - minor
+     - The run count and the quarter count reset with the other flops.
+     - The reset test's monitor of unknown outputs runs through PSM entry and two run exits
+       (``reset_unknowns = 0``).
+   * - 35
+     - WEND would rise on an edge where a run exit discards a closing PSM window, so a bench
+       waiting for two window ends would count it.
+     - minor
+     - WEND marks the close of a full window with no forced exit on its edge. Quarters raise
+       no WEND.
+     - Icarus case of a run exit on the closing decision of a PSM window.
+   * - 36
+     - On the 1.8 mA step at tt the run exit comes before the low trip, so the proof run no
+       longer shows the low comparator leaving PSM.
+     - minor
+     - Both exits go to all six segments. The low decision still leaves PSM first where the
+       step is large against the kept-on segment.
+     - The model bench's step to 3 mA, which leaves PSM on the low decision with six
+       segments forced. The proof row at tt.

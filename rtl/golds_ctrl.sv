@@ -33,7 +33,10 @@ module golds_ctrl #(
 );
 
   // WINDOW AND TABLE SIZES
-  localparam int WINDOW = 64;            // decisions per window
+  localparam int WINDOW   = 64;          // decisions per window
+  localparam int QUARTER  = 16;          // decisions per quarter window after a forced exit
+  localparam int QUARTERS = 4;           // quarter windows at most before full windows resume
+  localparam int RUN      = 6;           // consecutive PSM fires that leave PSM
   localparam int NEVER  = WINDOW + 1;    // a count that no window reaches
   localparam int W      = 7;             // count width, 0 to 64
   localparam int TABLE  = 6 * 5 * W;
@@ -132,21 +135,36 @@ module golds_ctrl #(
   // no decode glitch reaches the level shifters.
   logic [5:0]   decisions;               // decisions of this window so far
   logic [5:0]   fires;                   // fires before the closing decision, so at most 63
-  logic         restart;                 // window waits for a quiet decision after a low
+  logic         restart;                 // window waits for a quiet decision after a forced exit
+  logic [2:0]   quarters;                // quarter windows left, 0 to QUARTERS
+  logic [2:0]   run;                     // consecutive fires in PSM, 0 to RUN
+
+  // FORCED EXITS
+  // A run of fires leaves PSM for six segments as a low decision does, because the
+  // kept-on segment alone can carry most of a large step and VOUT then sags slowly
+  // to the low trip. The exit takes the decision after the run, so that fire, which
+  // arrives late in the decision, stays out of its path.
+  logic run_exit;
+  logic forced;
+
+  assign run_exit = ~seg[1] & (run == 3'(RUN));
+  assign forced   = low | run_exit;
 
   // WINDOW COUNT
+  logic         quarter;
   logic [W-1:0] count;
   logic         closing;
 
+  assign quarter = |quarters;
   assign count   = {1'b0, fires} + W'(fire);
-  assign closing = &decisions;
+  assign closing = quarter ? decisions[3:0] == 4'(QUARTER - 1) : &decisions;
 
   // CODE DECODE
   assign code[2] = seg[4];
   assign code[1] = seg[2] & ~seg[4];
   assign code[0] = (seg[1] & ~seg[2]) | (seg[3] & ~seg[4]) | seg[5];
   assign psm     = ~seg[1];
-  assign wend    = closing & ~low;
+  assign wend    = closing & ~quarter & ~forced;
 
   // NEXT CODE
   logic [2:0] band;
@@ -164,26 +182,60 @@ module golds_ctrl #(
 
   assign move = count >= UP[code * W +: W] || (seg[1] && count <= DOWN[code * W +: W]);
 
+  // NEXT CODE AFTER A QUARTER
+  // Every forced exit sets code 5 and the quarters end at the first move, so a quarter
+  // judges code 5 alone. Its count c reads as 4c in a full window, so code 5 steps down
+  // when 4c <= DOWN_5, to the band of 4c. A quarter never enters PSM: its count follows
+  // a code-5 overshoot, and PSM at a load that then reads zero would leave again on the
+  // next run.
+  function automatic int quarter_edge(input int j);
+    return (edge_count(5, j) + 3) / 4;
+  endfunction
+
+  localparam int QUARTER_DOWN = down_count(5) / 4;
+
+  logic [2:0] quarter_band;
+  logic       quarter_move;
+  logic [5:1] quarter_target;
+
+  always_comb begin
+    quarter_band = 3'd1;
+    for (int j = 2; j <= 5; j++)
+      if (count >= W'(quarter_edge(j))) quarter_band = 3'(j);
+
+    for (int k = 1; k <= 5; k++)
+      quarter_target[k] = quarter_band >= 3'(k);
+  end
+
+  assign quarter_move = count <= W'(QUARTER_DOWN);
+
   // CLOCK GATES
   // Only the decision count changes on every edge. The fire count and the code
   // get their clock on the edges that can change them, to save controller current.
   logic count_clk;
   logic code_clk;
+  logic run_clk;
 
-  golds_cgate count_gate (.clk, .enable(low | restart | fire | closing), .gclk(count_clk));
-  golds_cgate code_gate  (.clk, .enable(low | closing),                  .gclk(code_clk));
+  golds_cgate count_gate (.clk, .enable(forced | restart | fire | closing), .gclk(count_clk));
+  golds_cgate code_gate  (.clk, .enable(forced | closing),               .gclk(code_clk));
+  golds_cgate run_gate   (.clk, .enable((~seg[1] & fire) | (|run)),      .gclk(run_clk));
 
   // SEQUENCE
   always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n)           decisions <= '0;
-    else if (low | restart) decisions <= '0;
-    else                    decisions <= decisions + 1'b1;
+    if (!reset_n)                                   decisions <= '0;
+    else if (forced | restart | (quarter & closing)) decisions <= '0;
+    else                                            decisions <= decisions + 1'b1;
+
+  always_ff @(posedge run_clk or negedge reset_n)
+    if (!reset_n)                      run <= '0;
+    else if (~seg[1] & fire & ~forced) run <= run + 1'b1;
+    else                               run <= '0;
 
   always_ff @(posedge count_clk or negedge reset_n)
     if (!reset_n) begin
       fires   <= '0;
       restart <= 1'b0;
-    end else if (low) begin
+    end else if (forced) begin
       fires   <= '0;
       restart <= 1'b1;
     end else if (restart) begin
@@ -193,8 +245,15 @@ module golds_ctrl #(
       fires   <= closing ? '0 : count[5:0];
 
   always_ff @(posedge code_clk or negedge reset_n)
-    if (!reset_n)                        seg <= 5'b00011;
-    else if (low)                        seg <= 5'b11111;
-    else if (!restart && closing && move) seg <= target;
+    if (!reset_n)                                            seg <= 5'b00011;
+    else if (forced)                                         seg <= 5'b11111;
+    else if (!restart && closing && quarter && quarter_move) seg <= quarter_target;
+    else if (!restart && closing && !quarter && move)        seg <= target;
+
+  // Quarters end at the first one that moves the code.
+  always_ff @(posedge code_clk or negedge reset_n)
+    if (!reset_n)                            quarters <= '0;
+    else if (forced)                         quarters <= 3'(QUARTERS);
+    else if (!restart && closing && quarter) quarters <= quarter_move ? '0 : quarters - 1'b1;
 
 endmodule

@@ -9,7 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "rtl" / "golds_ctrl_netlist.sp"
 SOURCES = [ROOT / "rtl" / "golds_cgate.sv", ROOT / "rtl" / "golds_ctrl.sv",
            ROOT / "tests" / "rtl" / "golds_ctrl_netlist_tb.sv"]
-NAMES = ["code_reset", "code_w1", "code_w2", "code_w3", "code_w4", "code_low", "code_w5"]
+NAMES = ["code_reset", "code_w1", "code_w2", "code_run", "code_q1", "code_w4", "code_low",
+         "code_q2"]
 
 
 def expected_codes():

@@ -54,23 +54,30 @@ module golds_ctrl_model_tb;
   endfunction
 
   // WINDOW MONITOR
-  // Every window that no low decision restarted must hold exactly WINDOW decisions.
+  // Every window that no forced exit (a low decision or a run of fires in PSM) restarted
+  // must hold exactly WINDOW decisions. Forced exits are counted for the step cases, and a
+  // low that comes while the window still waits for its first quiet decision belongs to the
+  // exit before it.
   event window_end;
   int   since_wend = 0;
   bit   spacing_known = 1'b0;
-  bit   low_in_window = 1'b0;
+  bit   forced_in_window = 1'b0;
+  int   forced_exits = 0;
 
   always @(posedge clk)
     if (!rst_n) spacing_known = 1'b0;
     else begin
       since_wend++;
-      if (low) low_in_window = 1'b1;
+      if (dut.forced) begin
+        forced_in_window = 1'b1;
+        if (!dut.restart) forced_exits++;
+      end
       if (wend) begin
-        if (spacing_known && !low_in_window)
+        if (spacing_known && !forced_in_window)
           check(since_wend == WINDOW, $sformatf("window of %0d decisions", since_wend));
-        spacing_known = 1'b1;
-        since_wend    = 0;
-        low_in_window = 1'b0;
+        spacing_known    = 1'b1;
+        since_wend       = 0;
+        forced_in_window = 1'b0;
         -> window_end;
       end
     end
@@ -127,10 +134,43 @@ module golds_ctrl_model_tb;
     check(ok, $sformatf("code at the %0d uA edge from %0d uA", edge_ua, start_ua));
   endtask
 
+  // STEP FROM PSM
+  // From steady PSM at 0.1 mA to load_ua: at most one forced exit, and the code settles on the
+  // band code within 10 us. A prompt step must leave PSM for seg 11111 within 20 decisions.
+  realtime step_time;
+
+  task automatic step_from_psm(input int load_ua, input bit prompt, output bit by_low);
+    bit left = 1'b0;
+    staircase(100);
+    check(psm === 1'b1, $sformatf("PSM before the step to %0d uA", load_ua));
+    set_load(load_ua);
+    step_time = $realtime;
+    forced_exits = 0;
+    by_low = 1'b0;
+    repeat (20) begin
+      @(posedge clk);
+      by_low = low === 1'b1;
+      #1;
+      if (seg === 5'b11111) begin
+        left = 1'b1;
+        break;
+      end
+    end
+    if (prompt)
+      check(left, $sformatf("a step to %0d uA leaves PSM for seg 11111 within 20 decisions", load_ua));
+    #10us;
+    windows(SETTLE);
+    check(forced_exits <= 1, $sformatf("%0d forced exits on a step to %0d uA", forced_exits, load_ua));
+    check(last_change - step_time <= 10us,
+          $sformatf("code settles within 10 us of a step to %0d uA (last change after %0.2f us)",
+                    load_ua, (last_change - step_time) / 1us));
+    check(allowed(code, load_ua), $sformatf("band code after a step to %0d uA", load_ua));
+  endtask
+
   // SEQUENCE
   int      loads_ua [12] = '{3000, 2500, 2000, 1800, 1500, 1000, 750, 500, 300, 250, 100, 50};
-  realtime step_time;
   bit      low_held;
+  bit      by_low;
 
   initial begin
     $timeformat(-9, 0, " ns", 0);
@@ -160,28 +200,15 @@ module golds_ctrl_model_tb;
     foreach (loads_ua[i]) staircase(loads_ua[i]);
     for (int i = 10; i >= 0; i--) staircase(loads_ua[i]);
 
-    // Step from PSM at 0.1 mA to 1.8 mA
-    staircase(100);
-    check(psm === 1'b1, "PSM before the step");
-    set_load(1800);
-    step_time = $realtime;
-    repeat (400) begin
-      @(posedge clk);
-      #1;
-      if (low === 1'b1) break;
-    end
-    check(low === 1'b1, "the step reaches the low trip");
-    check(plant.segments == 6, "the low decision fires with six segments");
-    @(posedge clk);
-    #1;
-    check(seg === 5'b11111 && code === 3'd5 && psm === 1'b0,
-          "PSM left for seg 11111 on the edge that samples the low decision");
-    #10us;
-    windows(SETTLE);
-    check(last_change - step_time <= 10us,
-          $sformatf("code settles within 10 us of the step (last change after %0.2f us)",
-                    (last_change - step_time) / 1us));
-    check(code === 3'(band_code(1800)), "code after the step is the band code at 1.8 mA");
+    // Steps from PSM. At 1.8 mA the kept-on segment fires six times in a row before VOUT
+    // reaches the low trip, and at 3 mA the low decision comes first and forces six segments.
+    step_from_psm(1800, 1'b1, by_low);
+    check(!by_low, "a step to 1800 uA leaves PSM on a run of fires");
+    step_from_psm(3000, 1'b1, by_low);
+    check(by_low && plant.segments == 6, "a step to 3000 uA leaves PSM on the low decision, six segments forced");
+
+    // Loads that PSM nearly carries give long runs and small counts after the code-5 overshoot
+    for (int load_ua = 500; load_ua <= 1200; load_ua += 50) step_from_psm(load_ua, 1'b0, by_low);
 
     // Each band edge held, reached from below and from above
     foreach (edges_ua[j]) begin

@@ -20,18 +20,22 @@ Rrst rst_src rst_n 500
 * releases after edge 5, so the first window is decisions 6 to 69.
 *   window 1, decisions 6-69: 64 fires at code 2, up to 4
 *   window 2, 70-133: 5 fires at code 4, down to PSM
-*   window 3, 134-197: 48 fires in PSM, leave for code 2
-*   window 4, 198-261: 64 fires at code 2, up to 4
-*   low at 270 with fires to 273, quiet 274, window 275-338 with 12 fires at code 5, down to 3
+*   PSM from 134: six fires in a row, run exit to code 5 on decision 140, fires to 141
+*   quarter 143-158: 3 fires at code 5, down to 3
+*   window 159-222: 48 fires at code 3, up to 4
+*   low at 230 with fires to 233, quarter 235-250 with 6 fires holds code 5, quarter
+*   251-266 with 2 fires, down to 2
 * The RTL reaches the same codes on this stimulus in tests/rtl/golds_ctrl_netlist_tb.sv.
 Vfire fire_src 0 PWL(0 0
 + 150n 0 150.2n 1.2 1875n 1.2 1875.2n 0
-+ 3350n 0 3350.2n 1.2 4550n 1.2 4550.2n 0
-+ 4950n 0 4950.2n 1.2 6550n 1.2 6550.2n 0
-+ 6750n 0 6750.2n 1.2 6850n 1.2 6850.2n 0
-+ 6875n 0 6875.2n 1.2 7175n 1.2 7175.2n 0)
++ 3350n 0 3350.2n 1.2 3550n 1.2 3550.2n 0
++ 3625n 0 3625.2n 1.2 3700n 1.2 3700.2n 0
++ 3975n 0 3975.2n 1.2 5175n 1.2 5175.2n 0
++ 5750n 0 5750.2n 1.2 5850n 1.2 5850.2n 0
++ 5900n 0 5900.2n 1.2 6050n 1.2 6050.2n 0
++ 6325n 0 6325.2n 1.2 6375n 1.2 6375.2n 0)
 Rfire fire_src fire 500
-Vlow low_src 0 PWL(0 0 6750n 0 6750.2n 1.2 6775n 1.2 6775.2n 0)
+Vlow low_src 0 PWL(0 0 5750n 0 5750.2n 1.2 5775n 1.2 5775.2n 0)
 Rlow low_src low 500
 
 * DEVICE UNDER TEST
@@ -48,47 +52,51 @@ Xload5 0 seg5 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 .control
 set num_threads=1
 save v(seg1) v(seg2) v(seg3) v(seg4) v(seg5) v(psm) v(code0) v(code1) v(code2) v(wend) i(Vdd)
-tran 50p 8.6u
+tran 50p 6.8u
 
 * CODE AFTER EACH WINDOW
-* A code is read 15 ns after the closing edge of its window, 10 ns ahead of the next edge:
+* A code is read 15 ns after the closing edge of its window or quarter, or of the run exit or
+* low, 10 ns ahead of the next edge:
 * the flow holds every output to that instant (set_output_delay of 10 ns in a 25 ns period),
 * and the routed netlist at tt takes about 6 ns from the edge to a settled code.
 let code = (v(code0) + 2 * v(code1) + 4 * v(code2)) / 1.2
 meas tran code_reset find code at=140n
 meas tran code_w1 find code at=1752.5n
 meas tran code_w2 find code at=3352.5n
-meas tran code_w3 find code at=4952.5n
-meas tran code_w4 find code at=6552.5n
-meas tran code_low find code at=6777.5n
-meas tran code_w5 find code at=8477.5n
+meas tran code_run find code at=3527.5n
+meas tran code_q1 find code at=3977.5n
+meas tran code_w4 find code at=5577.5n
+meas tran code_low find code at=5777.5n
+meas tran code_q2 find code at=6677.5n
 meas tran psm_w2 find v(psm) at=3352.5n
 meas tran idd_ua avg i(Vdd) from=1762.5n to=3312.5n
 
-let expected = vector(7)
+let expected = vector(8)
 let expected[0] = 2
 let expected[1] = 4
 let expected[2] = 0
-let expected[3] = 2
-let expected[4] = 4
-let expected[5] = 5
-let expected[6] = 3
-let found = vector(7)
+let expected[3] = 5
+let expected[4] = 3
+let expected[5] = 4
+let expected[6] = 5
+let expected[7] = 2
+let found = vector(8)
 let found[0] = code_reset
 let found[1] = code_w1
 let found[2] = code_w2
-let found[3] = code_w3
-let found[4] = code_w4
-let found[5] = code_low
-let found[6] = code_w5
+let found[3] = code_run
+let found[4] = code_q1
+let found[5] = code_w4
+let found[6] = code_low
+let found[7] = code_q2
 
 * A measure that fails keeps its old value, so every one is checked for a result.
 let failures = 0
-if length(code_reset) = 0 | length(code_w5) = 0 | length(idd_ua) = 0
+if length(code_reset) = 0 | length(code_q2) = 0 | length(idd_ua) = 0
   let failures = failures + 100
 end
 let k = 0
-while k < 7
+while k < 8
   if abs(found[k] - expected[k]) > 0.1
     let failures = failures + 1
   end
@@ -99,10 +107,10 @@ if psm_w2 < 1.0
 end
 
 let supply_ua = -1e6 * idd_ua
-echo "ctrl_codes = $&code_reset $&code_w1 $&code_w2 $&code_w3 $&code_w4 $&code_low $&code_w5"
+echo "ctrl_codes = $&code_reset $&code_w1 $&code_w2 $&code_run $&code_q1 $&code_w4 $&code_low $&code_q2"
 echo "ctrl_failures = $&failures"
 echo "ctrl_idd_ua = $&supply_ua"
-echo "sim_us = 8.6"
+echo "sim_us = 6.8"
 rusage everything
 .endc
 

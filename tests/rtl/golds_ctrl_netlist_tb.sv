@@ -29,17 +29,21 @@ module golds_ctrl_netlist_tb;
     #150000 fire = 1;
     #1725000 fire = 0;
     #1475000 fire = 1;
+    #200000 fire = 0;
+    #75000 fire = 1;
+    #75000 fire = 0;
+    #275000 fire = 1;
     #1200000 fire = 0;
-    #400000 fire = 1;
-    #1600000 fire = 0;
-    #200000 fire = 1;
+    #575000 fire = 1;
     #100000 fire = 0;
-    #25000 fire = 1;
-    #300000 fire = 0;
+    #50000 fire = 1;
+    #150000 fire = 0;
+    #275000 fire = 1;
+    #50000 fire = 0;
   end
 
   initial begin
-    #6750000 low = 1;
+    #5750000 low = 1;
     #25000 low = 0;
   end
 
@@ -49,10 +53,11 @@ module golds_ctrl_netlist_tb;
     #1612500 $display("code_w1 = %0d", code);
     #1600000 $display("code_w2 = %0d", code);
     $display("psm_w2 = %0d", psm);
-    #1600000 $display("code_w3 = %0d", code);
+    #175000 $display("code_run = %0d", code);
+    #450000 $display("code_q1 = %0d", code);
     #1600000 $display("code_w4 = %0d", code);
-    #225000 $display("code_low = %0d", code);
-    #1700000 $display("code_w5 = %0d", code);
+    #200000 $display("code_low = %0d", code);
+    #900000 $display("code_q2 = %0d", code);
     $finish;
   end
 endmodule

@@ -1,4 +1,4 @@
-// Self-checking testbench of golds_ctrl: reset, window moves, PSM and the low override.
+// Self-checking testbench of golds_ctrl: reset, window moves, PSM, the forced exits and their quarter windows.
 `timescale 1ns / 1ps
 
 module golds_ctrl_tb;
@@ -63,28 +63,38 @@ module golds_ctrl_tb;
     #1;
   endtask
 
-  // One window of 64 decisions with the fires spread evenly. The code must
-  // hold until the closing decision and take its new value there.
-  task automatic window(input int fires, input int end_code, input string what);
+  // A span of decisions with the fires spread evenly. The code must hold until
+  // the closing decision and take its new value there. A full window of 64
+  // raises wend on its closing decision alone; a quarter of 16 never does.
+  task automatic span(input int length, input int fires, input int end_code, input string what);
     int start_code;
     bit early;
     bit wend_ok;
-    start_code  = code;
+    start_code = code;
     early   = 1'b0;
     wend_ok = 1'b1;
-    for (int i = 0; i < 64; i++) begin
+    for (int i = 0; i < length; i++) begin
       @(negedge clk);
-      fire = ((i + 1) * fires / 64) != (i * fires / 64);
+      fire = ((i + 1) * fires / length) != (i * fires / length);
       low  = 1'b0;
       #1;
-      if (wend !== (i == 63)) wend_ok = 1'b0;
+      if (wend !== (length == 64 && i == 63)) wend_ok = 1'b0;
       @(posedge clk);
       #1;
-      if (i < 63 && code !== 3'(start_code)) early = 1'b1;
+      if (i < length - 1 && code !== 3'(start_code)) early = 1'b1;
     end
-    check(wend_ok, {what, ": wend on the closing decision alone"});
-    check(!early, {what, ": code held inside the window"});
+    check(wend_ok, {what, length == 64 ? ": wend on the closing decision alone" : ": no wend in a quarter"});
+    check(!early, {what, ": code held until the closing decision"});
     expect_code(end_code, what);
+  endtask
+
+  task automatic window(input int fires, input int end_code, input string what);
+    span(64, fires, end_code, what);
+  endtask
+
+  // One quarter window after a forced exit
+  task automatic quarter(input int fires, input int end_code, input string what);
+    span(16, fires, end_code, what);
   endtask
 
   // The release lands 3 ns after a rising edge, so the next two decide calls
@@ -144,17 +154,19 @@ module golds_ctrl_tb;
     window(2, 0, "2 fires in PSM hold");
 
     // Low from PSM in mid-window, then a recovery of fires
-    for (int i = 0; i < 20; i++) decide(1'b1, 1'b0);
+    for (int i = 0; i < 20; i++) decide(i % 4 == 0, 1'b0);
     decide(1'b1, 1'b1);
     expect_code(5, "low in PSM sets code 5");
     check(wend === 1'b0, "no window end after a low");
     decide(1'b1, 1'b1);
     for (int i = 0; i < 20; i++) decide(1'b1, 1'b0);
     check(wend === 1'b0, "window held while the stage fires after a low");
+    expect_code(5, "code 5 held while the stage fires after a low");
     decide(1'b0, 1'b0);
 
-    // The restarted window counts only the 3 fires that follow
-    window(3, 1, "restarted window at code 5 counts the new load");
+    // The first quarter counts only the fires that follow, scaled by four
+    quarter(3, 3, "3 fires in the first quarter step code 5 to code 3");
+    window(30, 3, "full window resumes after a quarter that moved the code");
 
     // Low in PWM on a closing decision, with a second low during the recovery
     for (int i = 0; i < 63; i++) decide(1'b0, 1'b0);
@@ -166,13 +178,57 @@ module golds_ctrl_tb;
     check(wend === 1'b0, "a low on the closing decision cancels the window end");
     @(posedge clk);
     #1;
-    expect_code(5, "low at code 1 sets code 5");
+    expect_code(5, "low at code 3 sets code 5");
     decide(1'b1, 1'b0);
     decide(1'b0, 1'b1);
     decide(1'b1, 1'b0);
     decide(1'b0, 1'b0);
-    window(30, 5, "window after a repeated low");
+
+    // Quarters that keep code 5, four at most, then a full window
+    quarter(6, 5, "6 fires in a quarter hold code 5");
+    quarter(16, 5, "16 of 16 fires in a quarter hold code 5");
+    quarter(8, 5, "8 fires in a quarter hold code 5");
+    quarter(6, 5, "the fourth quarter holds code 5");
+    window(64, 5, "64 of 64 fires at code 5 hold");
     window(2, 0, "2 fires at code 5 enter PSM");
+
+    // A quiet quarter lands on code 1, not on PSM
+    decide(1'b0, 1'b1);
+    expect_code(5, "low in PSM sets code 5 again");
+    decide(1'b0, 1'b0);
+    quarter(0, 1, "a quiet quarter after a low lands on code 1");
+    window(12, 0, "12 fires at code 1 enter PSM");
+
+    // Runs of fires in PSM
+    for (int i = 0; i < 5; i++) decide(1'b1, 1'b0);
+    decide(1'b0, 1'b0);
+    expect_code(0, "a run of five fires holds PSM");
+    for (int i = 0; i < 6; i++) decide(1'b1, 1'b0);
+    expect_code(0, "six fires of a new run hold PSM up to the sixth");
+    decide(1'b0, 1'b0);
+    expect_code(5, "the decision after the sixth fire in a row leaves PSM for code 5");
+    check(wend === 1'b0, "no window end on a run exit");
+    decide(1'b1, 1'b0);
+    decide(1'b0, 1'b0);
+    quarter(2, 2, "2 fires in the quarter after a run exit step to code 2");
+    window(3, 0, "3 fires at code 2 enter PSM");
+
+    // A run exit on the closing decision of a PSM window
+    for (int i = 0; i < 64; i++) begin
+      @(negedge clk);
+      fire = i >= 57 || (i % 8 == 0 && i < 50);
+      low  = 1'b0;
+      #1;
+      if (i == 63) check(wend === 1'b0, "a run exit on the closing decision cancels the window end");
+      @(posedge clk);
+      #1;
+      if (i < 63) expect_code(0, "PSM held until the run reaches six");
+    end
+    expect_code(5, "a run exit on the closing decision sets code 5");
+    decide(1'b0, 1'b0);
+    quarter(1, 1, "1 fire in the quarter steps code 5 to code 1");
+    window(10, 0, "10 fires at code 1 enter PSM");
+    for (int i = 0; i < 3; i++) decide(1'b1, 1'b0);
 
     // Reset asserted between edges from PSM; the first two edges after release stay in reset
     reset_pulse(7.1);

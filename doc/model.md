@@ -117,17 +117,19 @@ The band code of a load is PSM below 0.25 mA, then codes 1 to 5 from the edges a
 | Reset against a low | VOUT from 0 V with an 8 mA load, above the capacity of code 5, so that low is held; `rst_n` low for six decisions | low is held, seg reads 00011 in reset and for two edges after release, then 11111 on the third |
 | Staircase | 3, 2.5, 2, 1.8, 1.5, 1, 0.75, 0.5, 0.3, 0.25, 0.1 and 0.05 mA and back up, each held 12 windows | the code is the band code at each of the last 4 window ends |
 | PSM entry | the staircase at 0.1 and 0.05 mA | `psm` is high and seg reads 00000 |
-| Step and PSM exit | 0.1 to 1.8 mA from PSM | the low decision fires with six segments, seg reads 11111 on the edge that samples it, the last code change falls within 10 us of the step and the code is then 4 |
+| Steps from PSM | 0.1 to 1.8 mA and 0.1 to 3 mA from PSM | seg reads 11111 within 20 decisions of the step, at 1.8 mA on a run of six fires and at 3 mA on the low decision with six segments forced; one forced exit, the last code change within 10 us of the step and the band code after it |
+| Steps that PSM nearly carries | 0.1 mA to each load from 0.5 to 1.2 mA in 0.05 mA steps | at most one forced exit, the last code change within 10 us and the band code after it |
 | Band edge hold | each edge held 40 windows, reached from 80% and from 120% of it | the code changes at most once in the last 32 windows and stays a neighbour code |
-| Window length | every window of the run | a window that no low decision restarted holds exactly 64 decisions |
+| Window length | every window of the run | a window that no forced exit restarted holds exactly 64 decisions |
 
-One run of `make logic` on the working copy of commit 58841c5 gave 843 passed checks and
-`failures = 0` in 0.85 CPU s, after `reset_unknowns = 0` from the reset test.
+One run of `make logic` on the working copy of the controller with its run exit and quarter
+windows gave 1,332 passed checks and `failures = 0`, after `reset_unknowns = 0` from the reset
+test.
 
 The fault `ctrl_window_63` (`tests/faults/ctrl_window_63.patch`) restarts the decision count at 1
-after each window end. With it applied to a copy, `make logic` printed `failures = 780`, all from
-the window length check. The codes still settle in band, because a 63-decision window moves each
-count estimate by only 1.6%.
+after each full window's end. With it applied to a copy of the same working copy, the model bench
+printed `failures = 1183`, all from the window length check. The codes still settle in band,
+because a 63-decision window moves each count estimate by only 1.6%.
 
 ## Plant sensitivity
 
