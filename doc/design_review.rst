@@ -196,8 +196,8 @@ the row says so.
        1.8 mA step gives 9 fires, doubled to 18, above DOWN_5, so code 5 holds for a short
        and a long window and recovery takes about 2.5 us.
      - serious
-     - Built later as quarter windows (case 30). Each starts at the first quiet decision, counts
-       every fire four times and can step code 5 down.
+     - Built later as quarter windows (case 30). Each starts at the first quiet decision, is
+       read as a full window of four times its count and can step code 5 down.
      - Icarus cases of 3, 6, 8 and 16 fires in a quarter (``tests/rtl/golds_ctrl_tb.sv``).
    * - 21
      - The code-5 thresholds assume CAP_5 = 6000 uA. The review took the plan's figure of 40
@@ -454,8 +454,8 @@ Review of the run exit and quarter windows
 
 One reviewer read only the specification and the changed plan (a run of six PSM fires leaves
 PSM for code 5 without the analog force, and after any forced exit up to four windows of 16
-decisions, each counting every fire four times, can step code 5 down) and worked the cases by
-hand. The fixes of cases 31, 33, 34 and 35 were built before the first transistor run.
+decisions, each read as a full window of four times its count, can step code 5 down) and worked
+the cases by hand. The fixes of cases 31, 33, 34 and 35 were built before the first transistor run.
 
 .. list-table::
    :header-rows: 1
@@ -490,8 +490,8 @@ hand. The fixes of cases 31, 33, 34 and 35 were built before the first transisto
      - Counter widths were not given. A quarter can count 16 of 16 fires and a full window
        64 of 64, and a narrower count would wrap to zero and enter PSM at full load.
      - moderate
-     - The count is 7 bits. A full window's count reaches 64, and a quarter's, four per
-       fire, reaches 64 as well.
+     - The count is 7 bits. It reaches 64 in a full window and 16 in a quarter, which a
+       table of its own reads for code 5.
      - Icarus cases of 16 of 16 fires in a quarter and 64 of 64 at code 5, both holding
        code 5.
    * - 34

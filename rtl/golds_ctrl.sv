@@ -210,15 +210,13 @@ module golds_ctrl #(
   assign quarter_move = count <= W'(QUARTER_DOWN);
 
   // CLOCK GATES
-  // Only the decision count changes on every edge. The fire count and the code
-  // get their clock on the edges that can change them, to save controller current.
+  // Only the decision count changes on every edge. The counts and the code get
+  // their clock on the edges that can change them, to save controller current.
   logic count_clk;
   logic code_clk;
-  logic run_clk;
 
-  golds_cgate count_gate (.clk, .enable(forced | restart | fire | closing), .gclk(count_clk));
-  golds_cgate code_gate  (.clk, .enable(forced | closing),               .gclk(code_clk));
-  golds_cgate run_gate   (.clk, .enable((~seg[1] & fire) | (|run)),      .gclk(run_clk));
+  golds_cgate count_gate (.clk, .enable(forced | restart | fire | closing | (|run)), .gclk(count_clk));
+  golds_cgate code_gate  (.clk, .enable(forced | closing),                           .gclk(code_clk));
 
   // SEQUENCE
   always_ff @(posedge clk or negedge reset_n)
@@ -226,7 +224,7 @@ module golds_ctrl #(
     else if (forced | restart | (quarter & closing)) decisions <= '0;
     else                                            decisions <= decisions + 1'b1;
 
-  always_ff @(posedge run_clk or negedge reset_n)
+  always_ff @(posedge count_clk or negedge reset_n)
     if (!reset_n)                      run <= '0;
     else if (~seg[1] & fire & ~forced) run <= run + 1'b1;
     else                               run <= '0;
