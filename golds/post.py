@@ -1,8 +1,10 @@
 """Figures of the whole-converter benches, printed as "name = number" after each run.
 
 Usage: python3 -m golds.post BENCH
-The raw file is $SIGNOFF_DIR/BENCH.raw and the timing comes from the .param lines of
-benches/BENCH.sp, so that the deck and its figures share one set of numbers.
+The raw file is $SIGNOFF_DIR/BENCH.raw and the timing comes from the .param lines of the run's
+own deck, $SIGNOFF_DIR/run.sp, so that the deck and its figures share one set of numbers.
+signoff appends there the parameters that a row or --at sets, and as in ngspice the last value
+of a name holds.
 """
 import os
 import re
@@ -75,7 +77,8 @@ class Run:
         if not folder:
             raise RuntimeError("SIGNOFF_DIR is not set")
         self.raw = m.read_raw(Path(folder) / f"{bench}.raw")
-        self.p = deck_params(bench)
+        deck = Path(folder) / "run.sp"
+        self.p = spice_params(deck.read_text(), str(deck))
         self.t = self.raw.time
         self.vout = self.raw["v(vout)"] if "v(vout)" in self.raw else None
         self.vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))

@@ -18,7 +18,11 @@ def figures(text):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
 
 
-def run_post(bench, folder, monkeypatch, capsys):
+def run_post(bench, folder, monkeypatch, capsys, params=""):
+    """The post on a folder whose run deck is the bench deck with params appended, as signoff
+    appends the parameters that a row or --at sets."""
+    deck = (Path(post.ROOT) / "benches" / f"{bench}.sp").read_text()
+    (folder / "run.sp").write_text(deck + params)
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_VDD", str(VIN))
     assert post.main(["post", bench]) == 0
@@ -368,11 +372,13 @@ def test_noload_fails_on_a_truncated_file(tmp_path, monkeypatch, capsys):
 
 # LOAD STEP
 
-def step_raw(folder, code_before, psm_from=np.inf, flip_at=None):
-    """VOUT dips 80 mV after the deck's step and is back inside 3% 0.5 us later."""
+def step_raw(folder, code_before, psm_from=np.inf, flip_at=None, t_step=None, t_stop=None):
+    """VOUT dips 80 mV after the step (the deck's unless given) and is back inside 3% 0.5 us
+    later."""
     timing = post.deck_params("step")
-    t_step = timing["t_step"]
-    t = np.arange(0, timing["t_stop"] + STEP / 2, STEP)
+    t_step = timing["t_step"] if t_step is None else t_step
+    t_stop = timing["t_stop"] if t_stop is None else t_stop
+    t = np.arange(0, t_stop + STEP / 2, STEP)
     after = np.clip((t - t_step) / 0.25e-6, 0, None)
     vout = 1.2 - 0.08 * np.where(after < 1, after, np.clip(2 - after, 0, 1))
     code = np.where(t < t_step + 50e-9, code_before, 5)
@@ -401,6 +407,22 @@ def test_step_from_psm(tmp_path, monkeypatch, capsys):
     assert result["cb_min_v"] == pytest.approx(-0.8)
     assert result["cb_min_settled_v"] == pytest.approx(-0.25)
     assert result["latch_changes"] == 0
+
+
+def test_step_takes_the_timing_that_the_run_sets(tmp_path, monkeypatch, capsys):
+    # a step at 8 us, set by --at: at the deck's 5.5 us the controller is still at code 2
+    step_raw(tmp_path, 0, psm_from=2e-6, t_step=8e-6, t_stop=11.95e-6)
+    result = run_post("step", tmp_path, monkeypatch, capsys, "\n.param t_step=8u\n.param t_stop=11.95u\n")
+    assert result["recover_us"] == pytest.approx(0.3875, abs=1e-3)
+    assert result["code_before"] == 0
+
+
+def test_step_fails_without_its_run_deck(tmp_path, monkeypatch, capsys):
+    step_raw(tmp_path, 0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VIN))
+    with pytest.raises(FileNotFoundError):
+        post.main(["post", "step"])
 
 
 def test_step_fails_on_a_latch_flip(tmp_path, monkeypatch, capsys):
