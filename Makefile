@@ -205,6 +205,47 @@ segmentation: ctrl-routed cosim stage
 	  --at allon=0,1 -j 3
 	for run in $(SEGMENTATION_RUNS)/*/; do echo "$$run"; cat "$$run/post.log"; done
 
+# The step bench at tt, ss and ff against VIN 3.0 and 3.6 V and -20 and 85 C, steps to 0.8 mA at
+# tt and 1 mA at fast, which PSM nearly carries, and the step at ss, 3.0 V, -20 C and at ff,
+# 3.6 V, -20 C on copies whose golds_vdiv puts the low trip at either end of its mismatch spread
+# (tests/cases/low_trip_*.patch); about 40 minutes on eight cores. At 3.0 V and 85 C PSM begins
+# after 4.5 us, so the step there comes at 8 us. The figures are recorded in
+# doc/step_crossings.md with the commit that made them.
+STEP_CROSSINGS = $(BUILD)/step_crossings
+STEP_COPY = cells benches golds signoff
+
+.PHONY: step-crossings
+
+step-crossings: ctrl-routed cosim stage
+	rm -rf $(STEP_CROSSINGS)
+	mkdir -p $(STEP_CROSSINGS)
+	for trip in shallow deep; do \
+	  mkdir -p $(STEP_CROSSINGS)/$$trip/build && cp -r $(STEP_COPY) $(STEP_CROSSINGS)/$$trip/ && \
+	  cp $(BUILD)/golds_stage.gds $(BUILD)/golds_ctrl_routed.sp $(BUILD)/golds_ctrl.vvp \
+	    $(STEP_CROSSINGS)/$$trip/build/ && \
+	  patch -s -d $(STEP_CROSSINGS)/$$trip -p1 < tests/cases/low_trip_$$trip.patch || exit 1; \
+	done
+	{ signoff sim signoff/golds.toml step --corner tt,slow,fast --at vdd=3.0,3.6 --at temp=-20 \
+	    -j 3 --out $(STEP_CROSSINGS)/cold > $(STEP_CROSSINGS)/cold.log 2>&1 & \
+	  signoff sim signoff/golds.toml step --corner tt,slow,fast --at vdd=3.6 --at temp=85 \
+	    -j 3 --out $(STEP_CROSSINGS)/hot > $(STEP_CROSSINGS)/hot.log 2>&1 & \
+	  signoff sim signoff/golds.toml step --corner tt,slow,fast --at vdd=3.0 --at temp=85 \
+	    --at t_step=8u --at t_stop=11.95u -j 3 --out $(STEP_CROSSINGS)/late > $(STEP_CROSSINGS)/late.log 2>&1 & \
+	  signoff sim signoff/golds.toml step --corner tt --at i_step=0.8m --at vdd=3.3 --at temp=27 \
+	    -j 1 --out $(STEP_CROSSINGS)/tt_0m8 > $(STEP_CROSSINGS)/tt_0m8.log 2>&1 & \
+	  signoff sim signoff/golds.toml step --corner fast --at i_step=1m --at vdd=3.6 --at temp=85 \
+	    -j 1 --out $(STEP_CROSSINGS)/fast_1m > $(STEP_CROSSINGS)/fast_1m.log 2>&1 & \
+	  for trip in shallow deep; do \
+	    (cd $(STEP_CROSSINGS)/$$trip && signoff sim signoff/golds.toml step --corner slow \
+	       --at vdd=3.0 --at temp=-20 -j 1 --out build/slow > ../$${trip}_slow.log 2>&1) & \
+	    (cd $(STEP_CROSSINGS)/$$trip && signoff sim signoff/golds.toml step --corner fast \
+	       --at vdd=3.6 --at temp=-20 -j 1 --out build/fast > ../$${trip}_fast.log 2>&1) & \
+	  done; wait; } || true
+	cd $(STEP_CROSSINGS) && for log in cold hot late tt_0m8 fast_1m shallow_slow shallow_fast deep_slow deep_fast; do \
+	  sed -n 's/^step /'"$$log"' /p' $$log.log; done \
+	  | awk '{print; runs++; if (!/recover_us=/) lost++} \
+	         END {if (runs != 18 || lost) {print runs " runs, " lost + 0 " without a figure"; exit 1}}'
+
 # ---- DATASHEET ----
 
 .PHONY: datasheet

@@ -3,7 +3,7 @@ GOLDS load step 0.1 to 1.8 mA
 .include $ROOT/cells/golds_core.sp
 .include $ROOT/cells/golds_phase.sp
 .include $ROOT/cells/golds_start.sp
-.param t_en=0.1u t_load=1.2u t_drain=2.5u t_step=5.5u t_stop=9.45u
+.param t_en=0.1u t_load=1.2u t_drain=2.5u t_step=5.5u t_stop=9.45u i_step=1.8m
 
 * SOURCES
 VVIN vin 0 {vdd}
@@ -22,7 +22,7 @@ XDUT vin 0 vout en clk vref golds_top_rtl
 * PSM begins 4.0 to 4.3 us after enable at the three corners, so the step comes at 5.5 us,
 * after at least 1 us of PSM
 VLOAD vout vl 0
-ILOAD vl 0 pwl(0 0 {t_load} 0 {t_load+10n} 1m {t_drain} 1m {t_drain+10n} 0.1m {t_step} 0.1m {t_step+10n} 1.8m)
+ILOAD vl 0 pwl(0 0 {t_load} 0 {t_load+10n} 1m {t_drain} 1m {t_drain+10n} 0.1m {t_step} 0.1m {t_step+10n} {i_step})
 
 * KLU: the same waveforms as Sparse 1.3, and faster on this many devices. reltol 2e-3 moved
 * VOUT by at most 0.4 mV over 3 us of the step deck and saves a fifth of the time. trtol stays

@@ -6,7 +6,9 @@ domain of a handheld chip. Two clocked comparators decide on each edge of a 20 M
 whether the stage fires a phase. Every power switch is split into six segments, and a
 SystemVerilog controller on the output picks how many of them conduct from the rate of fires,
 so that each fire moves a small packet at every load. Below about 0.25 mA the converter runs
-in pulse-skipping mode (PSM) on the kept-on segment alone.
+in pulse-skipping mode (PSM) on the kept-on segment alone. PSM is left for all six segments on a
+low decision, 4% below the reference, or on a run of six fires, and the controller then steps the
+code down from windows of 16 decisions until one of them moves it.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices. The switch stage
 (`golds_stage`, the 24 switches with their drivers) is drawn by a klayout.db script, and every
@@ -167,8 +169,10 @@ against supply, temperature and passives (`make crossings`, outside CI). The res
 `doc/crossings.md`. `make packets` runs the packet-size bench of `doc/packets.md`.
 
 Longer records run outside CI and are written into `doc/` with the commit that made them:
-`make staircase` (the load staircase from 3 to 0.05 mA on transistors, `doc/staircase.md`) and
-`make segmentation` (the controller's segments against all six held on, `doc/segmentation.md`).
+`make staircase` (the load staircase from 3 to 0.05 mA on transistors, `doc/staircase.md`),
+`make segmentation` (the controller's segments against all six held on, `doc/segmentation.md`)
+and `make step-crossings` (the load step over VIN, temperature and the low trip's spread,
+`doc/step_crossings.md`).
 After a whole `make test`, `make datasheet RUN='...'` writes the table of characteristics and the
 plots of `doc/datasheet.md` from that run's outputs.
 
