@@ -13,9 +13,9 @@ within 0.18 to 0.23 us wherever the low decision does not come first.
 
 ## Results
 
-One run of `make step-crossings` on the working copy after commit 436c43c, with the controller's
-RTL in an earlier form of the same sequence that gives the same codes on every case of both
-Icarus benches. The target then ran the twelve crossings in one invocation and the two smaller
+One run of `make step-crossings` on a working copy whose cells are those of commit 5b575b0, with
+the controller's RTL in an earlier form of the same sequence (the quarter's count taken four per
+fire) that gives the same codes on every case of both Icarus benches. The target then ran the twelve crossings in one invocation and the two smaller
 steps without fixing their supply and temperature, so those two also ran at 3.6 V and -20 C
 (last two rows). The three crossings at 3.0 V and 85 C failed the post's PSM check with the step
 at 5.5 us and were rerun with it at 8 us, as the target now does; those runs were measured by
