@@ -37,9 +37,9 @@ module golds_ctrl #(
   localparam int QUARTER  = 16;          // decisions per quarter window after a forced exit
   localparam int QUARTERS = 4;           // quarter windows at most before full windows resume
   localparam int RUN      = 6;           // consecutive PSM fires that leave PSM
-  localparam int NEVER  = WINDOW + 1;    // a count that no window reaches
-  localparam int W      = 7;             // count width, 0 to 64
-  localparam int TABLE  = 6 * 5 * W;
+  localparam int NEVER    = WINDOW + 1;  // a count that no window reaches
+  localparam int W        = 7;           // count width, 0 to 64
+  localparam int TABLE    = 6 * 5 * W;
 
   function automatic int capacity(input int k);
     case (k)
