@@ -36,7 +36,7 @@ module golds_ctrl #(
   localparam int WINDOW   = 64;          // decisions per window
   localparam int QUARTER  = 16;          // decisions per quarter window after a forced exit
   localparam int QUARTERS = 4;           // quarter windows at most before full windows resume
-  localparam int RUN      = 6;           // consecutive PSM fires that leave PSM
+  localparam int RUN      = 15;          // consecutive PSM fires that leave PSM
   localparam int NEVER    = WINDOW + 1;  // a count that no window reaches
   localparam int W        = 7;           // count width, 0 to 64
   localparam int TABLE    = 6 * 5 * W;
@@ -137,17 +137,19 @@ module golds_ctrl #(
   logic [5:0]   fires;                   // fires before the closing decision, so at most 63
   logic         restart;                 // window waits for a quiet decision after a forced exit
   logic [2:0]   quarters;                // quarter windows left, 0 to QUARTERS
-  logic [2:0]   run;                     // consecutive fires in PSM, 0 to RUN
+  logic [3:0]   run;                     // consecutive fires in PSM, 0 to RUN
 
   // FORCED EXITS
   // A run of fires leaves PSM for six segments as a low decision does, because the
   // kept-on segment alone can carry most of a large step and VOUT then sags slowly
-  // to the low trip. The exit takes the decision after the run, so that fire, which
-  // arrives late in the decision, stays out of its path.
+  // to the low trip. RUN lies above the fires that refill a load pulse of about
+  // 100 pC (about 7 at tt and 12 at slow), so such a pulse keeps PSM. The exit takes
+  // the decision after the run, so that fire, which arrives late in the decision,
+  // stays out of its path.
   logic run_exit;
   logic forced;
 
-  assign run_exit = ~seg[1] & (run == 3'(RUN));
+  assign run_exit = ~seg[1] & (run == 4'(RUN));
   assign forced   = low | run_exit;
 
   // WINDOW COUNT
@@ -164,7 +166,7 @@ module golds_ctrl #(
   assign code[1] = seg[2] & ~seg[4];
   assign code[0] = (seg[1] & ~seg[2]) | (seg[3] & ~seg[4]) | seg[5];
   assign psm     = ~seg[1];
-  assign wend    = closing & ~quarter & ~forced;
+  assign wend    = closing & (~quarter | quarters == 3'd1) & ~forced;
 
   // NEXT CODE
   logic [2:0] band;

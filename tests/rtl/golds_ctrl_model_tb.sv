@@ -63,6 +63,7 @@ module golds_ctrl_model_tb;
   bit   spacing_known = 1'b0;
   bit   forced_in_window = 1'b0;
   int   forced_exits = 0;
+  int   run_exits = 0;
 
   always @(posedge clk)
     if (!rst_n) spacing_known = 1'b0;
@@ -71,6 +72,7 @@ module golds_ctrl_model_tb;
       if (dut.forced) begin
         forced_in_window = 1'b1;
         if (!dut.restart) forced_exits++;
+        if (dut.run_exit) run_exits++;
       end
       if (wend) begin
         if (spacing_known && !forced_in_window)
@@ -146,6 +148,7 @@ module golds_ctrl_model_tb;
     set_load(load_ua);
     step_time = $realtime;
     forced_exits = 0;
+    run_exits = 0;
     by_low = 1'b0;
     repeat (20) begin
       @(posedge clk);
@@ -200,12 +203,23 @@ module golds_ctrl_model_tb;
     foreach (loads_ua[i]) staircase(loads_ua[i]);
     for (int i = 10; i >= 0; i--) staircase(loads_ua[i]);
 
-    // Steps from PSM. At 1.8 mA the kept-on segment fires six times in a row before VOUT
-    // reaches the low trip, and at 3 mA the low decision comes first and forces six segments.
+    // Steps from PSM. At 1 mA the kept-on segment nearly carries the load and fires 15 times in
+    // a row before VOUT reaches the low trip; at 3 mA the low decision comes first and forces six
+    // segments. The 1.8 mA step of the specification leaves within 20 decisions either way.
+    step_from_psm(1000, 1'b0, by_low);
+    check(run_exits == 1 && forced_exits == 1, "a step to 1000 uA leaves PSM once, on a run of fires");
     step_from_psm(1800, 1'b1, by_low);
-    check(!by_low, "a step to 1800 uA leaves PSM on a run of fires");
     step_from_psm(3000, 1'b1, by_low);
     check(by_low && plant.segments == 6, "a step to 3000 uA leaves PSM on the low decision, six segments forced");
+
+    // A pulse of 3 mA for 40 ns (120 pC) in PSM at 0.1 mA is refilled by a short run, and PSM holds
+    staircase(100);
+    forced_exits = 0;
+    set_load(3000);
+    #40ns;
+    set_load(100);
+    windows(2);
+    check(forced_exits == 0 && psm === 1'b1, "a 120 pC load pulse in PSM keeps PSM");
 
     // Loads that PSM nearly carries give long runs and small counts after the code-5 overshoot
     for (int load_ua = 500; load_ua <= 1200; load_ua += 50) step_from_psm(load_ua, 1'b0, by_low);

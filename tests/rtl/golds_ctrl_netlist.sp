@@ -20,22 +20,22 @@ Rrst rst_src rst_n 500
 * releases after edge 5, so the first window is decisions 6 to 69.
 *   window 1, decisions 6-69: 64 fires at code 2, up to 4
 *   window 2, 70-133: 5 fires at code 4, down to PSM
-*   PSM from 134: six fires in a row, run exit to code 5 on decision 140, fires to 141
-*   quarter 143-158: 3 fires at code 5, down to 3
-*   window 159-222: 48 fires at code 3, up to 4
-*   low at 230 with fires to 233, quarter 235-250 with 6 fires holds code 5, quarter
-*   251-266 with 2 fires, down to 2
+*   PSM from 134: 15 fires in a row, run exit to code 5 on decision 149, fires to 150
+*   quarter 152-167: 3 fires at code 5, down to 3
+*   window 168-231: 48 fires at code 3, up to 4
+*   low at 239 with fires to 242, quarter 244-259 with 6 fires holds code 5, quarter
+*   260-275 with 2 fires, down to 2
 * The RTL reaches the same codes on this stimulus in tests/rtl/golds_ctrl_netlist_tb.sv.
 Vfire fire_src 0 PWL(0 0
 + 150n 0 150.2n 1.2 1875n 1.2 1875.2n 0
-+ 3350n 0 3350.2n 1.2 3550n 1.2 3550.2n 0
-+ 3625n 0 3625.2n 1.2 3700n 1.2 3700.2n 0
-+ 3975n 0 3975.2n 1.2 5175n 1.2 5175.2n 0
-+ 5750n 0 5750.2n 1.2 5850n 1.2 5850.2n 0
-+ 5900n 0 5900.2n 1.2 6050n 1.2 6050.2n 0
-+ 6325n 0 6325.2n 1.2 6375n 1.2 6375.2n 0)
++ 3350n 0 3350.2n 1.2 3775n 1.2 3775.2n 0
++ 3850n 0 3850.2n 1.2 3925n 1.2 3925.2n 0
++ 4200n 0 4200.2n 1.2 5400n 1.2 5400.2n 0
++ 5975n 0 5975.2n 1.2 6075n 1.2 6075.2n 0
++ 6125n 0 6125.2n 1.2 6275n 1.2 6275.2n 0
++ 6550n 0 6550.2n 1.2 6600n 1.2 6600.2n 0)
 Rfire fire_src fire 500
-Vlow low_src 0 PWL(0 0 5750n 0 5750.2n 1.2 5775n 1.2 5775.2n 0)
+Vlow low_src 0 PWL(0 0 5975n 0 5975.2n 1.2 6000n 1.2 6000.2n 0)
 Rlow low_src low 500
 
 * DEVICE UNDER TEST
@@ -52,7 +52,7 @@ Xload5 0 seg5 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 .control
 set num_threads=1
 save v(seg1) v(seg2) v(seg3) v(seg4) v(seg5) v(psm) v(code0) v(code1) v(code2) v(wend) i(Vdd)
-tran 50p 6.8u
+tran 50p 7u
 
 * CODE AFTER EACH WINDOW
 * A code is read 15 ns after the closing edge of its window or quarter, or of the run exit or
@@ -63,11 +63,11 @@ let code = (v(code0) + 2 * v(code1) + 4 * v(code2)) / 1.2
 meas tran code_reset find code at=140n
 meas tran code_w1 find code at=1752.5n
 meas tran code_w2 find code at=3352.5n
-meas tran code_run find code at=3527.5n
-meas tran code_q1 find code at=3977.5n
-meas tran code_w4 find code at=5577.5n
-meas tran code_low find code at=5777.5n
-meas tran code_q2 find code at=6677.5n
+meas tran code_run find code at=3752.5n
+meas tran code_q1 find code at=4202.5n
+meas tran code_w4 find code at=5802.5n
+meas tran code_low find code at=6002.5n
+meas tran code_q2 find code at=6902.5n
 meas tran psm_w2 find v(psm) at=3352.5n
 meas tran idd_ua avg i(Vdd) from=1762.5n to=3312.5n
 
@@ -110,7 +110,7 @@ let supply_ua = -1e6 * idd_ua
 echo "ctrl_codes = $&code_reset $&code_w1 $&code_w2 $&code_run $&code_q1 $&code_w4 $&code_low $&code_q2"
 echo "ctrl_failures = $&failures"
 echo "ctrl_idd_ua = $&supply_ua"
-echo "sim_us = 6.8"
+echo "sim_us = 7"
 rusage everything
 .endc
 

@@ -29,7 +29,7 @@ module golds_ctrl_netlist_tb;
     #150000 fire = 1;
     #1725000 fire = 0;
     #1475000 fire = 1;
-    #200000 fire = 0;
+    #425000 fire = 0;
     #75000 fire = 1;
     #75000 fire = 0;
     #275000 fire = 1;
@@ -43,7 +43,7 @@ module golds_ctrl_netlist_tb;
   end
 
   initial begin
-    #5750000 low = 1;
+    #5975000 low = 1;
     #25000 low = 0;
   end
 
@@ -53,7 +53,7 @@ module golds_ctrl_netlist_tb;
     #1612500 $display("code_w1 = %0d", code);
     #1600000 $display("code_w2 = %0d", code);
     $display("psm_w2 = %0d", psm);
-    #175000 $display("code_run = %0d", code);
+    #400000 $display("code_run = %0d", code);
     #450000 $display("code_q1 = %0d", code);
     #1600000 $display("code_w4 = %0d", code);
     #200000 $display("code_low = %0d", code);

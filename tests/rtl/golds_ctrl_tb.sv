@@ -64,9 +64,11 @@ module golds_ctrl_tb;
   endtask
 
   // A span of decisions with the fires spread evenly. The code must hold until
-  // the closing decision and take its new value there. A full window of 64
-  // raises wend on its closing decision alone; a quarter of 16 never does.
-  task automatic span(input int length, input int fires, input int end_code, input string what);
+  // the closing decision and take its new value there. A full window of 64 and
+  // the fourth quarter raise wend on their closing decision alone; the first
+  // three quarters never do.
+  task automatic span(input int length, input int fires, input int end_code, input bit ends,
+                      input string what);
     int start_code;
     bit early;
     bit wend_ok;
@@ -78,23 +80,23 @@ module golds_ctrl_tb;
       fire = ((i + 1) * fires / length) != (i * fires / length);
       low  = 1'b0;
       #1;
-      if (wend !== (length == 64 && i == 63)) wend_ok = 1'b0;
+      if (wend !== (ends && i == length - 1)) wend_ok = 1'b0;
       @(posedge clk);
       #1;
       if (i < length - 1 && code !== 3'(start_code)) early = 1'b1;
     end
-    check(wend_ok, {what, length == 64 ? ": wend on the closing decision alone" : ": no wend in a quarter"});
+    check(wend_ok, {what, ends ? ": wend on the closing decision alone" : ": no wend in the quarter"});
     check(!early, {what, ": code held until the closing decision"});
     expect_code(end_code, what);
   endtask
 
   task automatic window(input int fires, input int end_code, input string what);
-    span(64, fires, end_code, what);
+    span(64, fires, end_code, 1'b1, what);
   endtask
 
-  // One quarter window after a forced exit
+  // One of the first three quarter windows after a forced exit
   task automatic quarter(input int fires, input int end_code, input string what);
-    span(16, fires, end_code, what);
+    span(16, fires, end_code, 1'b0, what);
   endtask
 
   // The release lands 3 ns after a rising edge, so the next two decide calls
@@ -188,7 +190,7 @@ module golds_ctrl_tb;
     quarter(6, 5, "6 fires in a quarter hold code 5");
     quarter(16, 5, "16 of 16 fires in a quarter hold code 5");
     quarter(8, 5, "8 fires in a quarter hold code 5");
-    quarter(6, 5, "the fourth quarter holds code 5");
+    span(16, 6, 5, 1'b1, "the fourth quarter holds code 5 and ends like a full window");
     window(64, 5, "64 of 64 fires at code 5 hold");
     window(2, 0, "2 fires at code 5 enter PSM");
 
@@ -200,13 +202,13 @@ module golds_ctrl_tb;
     window(12, 0, "12 fires at code 1 enter PSM");
 
     // Runs of fires in PSM
-    for (int i = 0; i < 5; i++) decide(1'b1, 1'b0);
+    for (int i = 0; i < 14; i++) decide(1'b1, 1'b0);
     decide(1'b0, 1'b0);
-    expect_code(0, "a run of five fires holds PSM");
-    for (int i = 0; i < 6; i++) decide(1'b1, 1'b0);
-    expect_code(0, "six fires of a new run hold PSM up to the sixth");
+    expect_code(0, "a run of 14 fires holds PSM");
+    for (int i = 0; i < 15; i++) decide(1'b1, 1'b0);
+    expect_code(0, "15 fires of a new run hold PSM up to the 15th");
     decide(1'b0, 1'b0);
-    expect_code(5, "the decision after the sixth fire in a row leaves PSM for code 5");
+    expect_code(5, "the decision after the 15th fire in a row leaves PSM for code 5");
     check(wend === 1'b0, "no window end on a run exit");
     decide(1'b1, 1'b0);
     decide(1'b0, 1'b0);
@@ -216,7 +218,7 @@ module golds_ctrl_tb;
     // A run exit on the closing decision of a PSM window
     for (int i = 0; i < 64; i++) begin
       @(negedge clk);
-      fire = i >= 57 || (i % 8 == 0 && i < 50);
+      fire = i >= 48 || (i % 8 == 0 && i < 40);
       low  = 1'b0;
       #1;
       if (i == 63) check(wend === 1'b0, "a run exit on the closing decision cancels the window end");
