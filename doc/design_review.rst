@@ -446,7 +446,7 @@ The step rows hold over the whole supply and temperature range, so the step benc
      - 1.8 mA step at 3.6 V, -20 C: PSM lasts until the late low trip, then code 5 holds a
        window (recovery 2.30 us at tt).
      - serious
-     - Run exit after six PSM fires. Quarter windows after a forced exit.
+     - Run exit after 15 PSM fires. Quarter windows after a forced exit.
      - ``step_recovery_cold`` rows.
 
 Review of the run exit and quarter windows
@@ -455,7 +455,11 @@ Review of the run exit and quarter windows
 One reviewer read only the specification and the changed plan (a run of six PSM fires leaves
 PSM for code 5 without the analog force, and after any forced exit up to four windows of 16
 decisions, each read as a full window of four times its count, can step code 5 down) and worked
-the cases by hand. The fixes of cases 31, 33, 34 and 35 were built before the first transistor run.
+the cases by hand. The fixes of cases 31, 33, 34 and 35 were built before the first transistor run. The
+first clean-clone run then showed that a run of six was too short: the 120 pC load pulse of the
+no-load bench gave six fires in a row at tt and a run exit, and code 5 overshot the band. The run
+is now 15 fires, above what such a pulse takes at tt and slow
+(``doc/failures/step_recovery_cold.md``).
 
 .. list-table::
    :header-rows: 1
@@ -505,9 +509,11 @@ the cases by hand. The fixes of cases 31, 33, 34 and 35 were built before the fi
      - WEND would rise on an edge where a run exit discards a closing PSM window, so a bench
        waiting for two window ends would count it.
      - minor
-     - WEND marks the close of a full window with no forced exit on its edge. Quarters raise
-       no WEND.
-     - Icarus case of a run exit on the closing decision of a PSM window.
+     - WEND marks the close of a full window, or of the fourth quarter, which ends 64
+       decisions as a full window does, with no forced exit on its edge. The first three
+       quarters raise no WEND.
+     - Icarus cases of a run exit on the closing decision of a PSM window and of the fourth
+       quarter's WEND.
    * - 36
      - On the 1.8 mA step at tt the run exit comes before the low trip, so the proof run no
        longer shows the low comparator leaving PSM.

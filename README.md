@@ -7,7 +7,7 @@ whether the stage fires a phase. Every power switch is split into six segments, 
 SystemVerilog controller on the output picks how many of them conduct from the rate of fires,
 so that each fire moves a small packet at every load. Below about 0.25 mA the converter runs
 in pulse-skipping mode (PSM) on the kept-on segment alone. PSM is left for all six segments on a
-low decision, 4% below the reference, or on a run of six fires, and the controller then steps the
+low decision, 4% below the reference, or on a run of 15 fires, and the controller then steps the
 code down from windows of 16 decisions until one of them moves it.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices. The switch stage

@@ -7,7 +7,7 @@ whether the stage fires a phase, so the converter pulse-skips at every load. Eac
 into six segments, and a small controller on the output picks how many conduct from the rate of
 fires, so that a fire moves a packet sized for the load. Below about 0.25 mA the converter runs
 in pulse-skipping mode (PSM) on the kept-on segment alone. A low decision, 4% below the
-reference, turns every segment on from the same edge, and a run of six fires in PSM does so from
+reference, turns every segment on from the same edge, and a run of 15 fires in PSM does so from
 the next decision. After either, windows of 16 decisions step the code down.
 
 ## Block diagram

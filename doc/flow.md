@@ -239,7 +239,7 @@ port net alone is 6.1 fF). The cells themselves are the kit's schematics, withou
 parasitics.
 
 `make ctrl-spice` runs the netlist alone on transistors at tt (`tests/rtl/golds_ctrl_netlist.sp`,
-6.8 us at 40 MHz decisions through three windows, PSM, a run exit, a low decision and three
+7 us at 40 MHz decisions through three windows, PSM, a run exit, a low decision and three
 quarter windows), and `make ctrl-spice CTRL_NETLIST=build/golds_ctrl_routed.sp` runs the routed
 netlist in the same deck. The deck's expected codes are those that the RTL reaches on the same
 stimulus in Icarus (`tests/rtl/golds_ctrl_netlist_tb.sv`, checked by pytest). Until commit

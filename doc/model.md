@@ -117,7 +117,8 @@ The band code of a load is PSM below 0.25 mA, then codes 1 to 5 from the edges a
 | Reset against a low | VOUT from 0 V with an 8 mA load, above the capacity of code 5, so that low is held; `rst_n` low for six decisions | low is held, seg reads 00011 in reset and for two edges after release, then 11111 on the third |
 | Staircase | 3, 2.5, 2, 1.8, 1.5, 1, 0.75, 0.5, 0.3, 0.25, 0.1 and 0.05 mA and back up, each held 12 windows | the code is the band code at each of the last 4 window ends |
 | PSM entry | the staircase at 0.1 and 0.05 mA | `psm` is high and seg reads 00000 |
-| Steps from PSM | 0.1 to 1.8 mA and 0.1 to 3 mA from PSM | seg reads 11111 within 20 decisions of the step, at 1.8 mA on a run of six fires and at 3 mA on the low decision with six segments forced; one forced exit, the last code change within 10 us of the step and the band code after it |
+| Steps from PSM | 0.1 to 1, 1.8 and 3 mA from PSM | at 1 mA one exit, on a run of 15 fires; at 1.8 and 3 mA seg reads 11111 within 20 decisions of the step, at 3 mA on the low decision with six segments forced; one forced exit, the last code change within 10 us of the step and the band code after it |
+| Load pulse in PSM | 3 mA for 40 ns (120 pC) at 0.1 mA | no forced exit, PSM two window ends later |
 | Steps that PSM nearly carries | 0.1 mA to each load from 0.5 to 1.2 mA in 0.05 mA steps | at most one forced exit, the last code change within 10 us and the band code after it |
 | Band edge hold | each edge held 40 windows, reached from 80% and from 120% of it | the code changes at most once in the last 32 windows and stays a neighbour code |
 | Window length | every window of the run | a window that no forced exit restarted holds exactly 64 decisions |

@@ -23,29 +23,37 @@ describes the same mechanism for a wider segment at 85 C.
 
 The controller now ends both parts early, and keeps the low decision's exit as it was.
 
-- Run exit. In PSM a 3-bit counter, clocked with the fire count on a fire and on the decision
-  after a run, counts fires in a row. The decision after the sixth leaves PSM for code 5 with the same restart as a low
-  decision, but without the VIN-side force. Steady PSM cannot hold runs that long, because a
-  window of 20 fires in 64 decisions already leaves PSM.
+- Run exit. In PSM a 4-bit counter, clocked with the fire count on a fire and on the decision
+  after a run, counts fires in a row. The decision after the 15th leaves PSM for code 5 with the
+  same restart as a low decision, but without the VIN-side force. Steady PSM cannot hold runs
+  that long, because a window of 20 fires in 64 decisions already leaves PSM, and a short load
+  pulse of about 100 pC is refilled by about 7 fires at tt and 12 at slow.
 - Quarter windows. After a low decision or a run exit, the next windows are 16 decisions long.
   A quarter's count c reads as 4c in a full window, so code 5 steps down when 4c is at most
   DOWN_5 (c at most 5), to the band of 4c: code 2, 3 or 4 for c of 2, 3 or 4 and 5. The first
-  quarter that moves the code, or the fourth, ends them. A quarter never enters PSM, because the count after
-  a code-5 overshoot can read zero at a load that PSM cannot carry, which would give a cycle
-  between PSM and code 5 (design review case 31).
+  quarter that moves the code, or the fourth, ends them, and the fourth raises WEND as a full
+  window would. A quarter never enters PSM, because the count after a code-5 overshoot can read
+  zero at a load that PSM cannot carry, which would give a cycle between PSM and code 5 (design
+  review case 31).
 
 The first cut took the run exit on the sixth fire itself and scaled the quarter's count after
 the adder. The stock flow then missed setup at ss_n40C_1v28 by 0.670 ns, from the fire input
 through the count and the band compare into seg[4]. Selecting between precomputed results for a
 fire and for a quiet decision moved the miss to the code-to-code path (-0.455 ns). A form that
 took the run exit from flops one decision later and counted four per fire in a quarter met
-setup by 0.164 ns, but the routed netlist grew from 283 to 402 cells, and PSM efficiency read
-31.44 and 28.32% at tt and fast, and at slow a PSM window counted 20 fires, UP_0, and left PSM
-for code 1 before the psm bench could measure (`signoff sim signoff/golds.toml psm`). The design
-that was kept judges a quarter by its own small table for code 5, which a quarter alone can
-hold, and clocks the run count with the fire count. Its routed netlist has 340 cells, 26 flops
-and two clock gates, and meets setup by 0.283 ns at ss_n40C_1v28 and hold by 0.292 ns at
-ff_n40C_1v56 (`make ctrl-routed` on the working copy).
+setup by 0.164 ns, but the routed netlist grew from 283 to 402 cells, and at slow a PSM window
+counted 20 fires, UP_0, and left PSM for code 1 before the psm bench could measure. Judging a
+quarter by its own small table for code 5, which a quarter alone can hold, and clocking the run
+count with the fire count brought the netlist to 340 cells.
+
+That form, with a run of six, went through a clean-clone run of `.ci/run` at commit 3eb1ea2,
+which failed on two benches. The no-load bench's 120 pC load pulse in PSM gave six fires in a
+row at tt, so PSM was left for code 5, the burst timing that the bench relies on was lost and
+its post found one cycle where it needs two. At 3 mA the quarters after a low decision kept code
+5 for 64 decisions without a WEND, so the regulation post found one window end in its span at
+tt and slow where it needs two. The run is now 15 fires, and the fourth quarter raises WEND.
+The routed netlist has 381 cells and 27 flops and meets setup by 0.400 ns at ss_n40C_1v28 and
+hold by 0.275 ns at ff_n40C_1v56 (`make ctrl-routed` on the working copy).
 
 ## Results
 
