@@ -309,9 +309,11 @@ def noload(run):
     fires, phases = quiet_fires(run)
     charge, rise, events = m.fire_packets(run.t, run.iin(), run.vout, fires, run.p["fire_lead"],
                                           run.p["fire_window"], CLOCK_PERIOD)
-    # the cycles open on the phase of the first fire after the burst, so that the fewest fires
-    # give two of them
-    groups = m.cycle_groups([[phases[k] for k in event] for event in events], opening=phases[0])
+    # the cycles open on the phase that gives the more of them, the first fire's on a tie: a
+    # pair of fires in one event can leave the first fire's phase one cycle short
+    event_phases = [[phases[k] for k in event] for event in events]
+    groups = max((m.cycle_groups(event_phases, opening=phase) for phase in (phases[0], 3 - phases[0])),
+                 key=len)
     ratios = m.cycle_ratios(charge, rise, cout, groups)
     correction, bound = m.held_charge_correction(mismatch, b - a, cout, ratios)
 

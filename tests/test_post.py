@@ -327,6 +327,17 @@ def test_noload_with_fires_in_pairs(tmp_path, monkeypatch, capsys):
     assert result["correction_bound_ua"] == pytest.approx(0, abs=1e-3)
 
 
+def test_noload_opens_its_cycles_where_a_pair_closes_them(tmp_path, monkeypatch, capsys):
+    # phases 1, 2, 1 and a pair 2-1: cycles opened on phase 1 close once, on phase 2 twice
+    fires = [5.6e-6, 6.9e-6, 8.2e-6, 9.5e-6, 9.525e-6]
+    noload_raw(tmp_path, [24e-12, 3e-12, 24e-12, 3e-12, 24e-12], [17e-12 / 4.5e-9] * 5,
+               fires=fires, end=10.8e-6)
+    result = run_post("noload", tmp_path, monkeypatch, capsys)
+    assert result["quiet_cycles"] == 2
+    assert result["charge_ratio"] == pytest.approx(27 / 34, rel=1e-3)
+    assert result["correction_bound_ua"] == pytest.approx(0, abs=1e-3)
+
+
 def test_noload_fails_where_the_ratio_spreads(tmp_path, monkeypatch, capsys):
     # phase-1 fires of 24 and 30 pC: ratios 27/34 and 33/34 against 5 uA into Cout
     noload_raw(tmp_path, [24e-12, 3e-12, 30e-12, 3e-12], [17e-12 / 4.5e-9] * 4)
